@@ -1,0 +1,51 @@
+# ---------------------------------------------------------------------------
+# Makefile     sample flow and tests of degray
+# ---------------------------------------------------------------------------
+
+JOBS    ?= $(shell nproc)
+BUILD   ?= build
+RUN     ?= local
+CORNER  := tt_025C_1v80
+CELLS   := inv_1 buf_1 nand2_1 nor2_1 a2bb2o_2
+DEGRAY  := $(BUILD)/cmake/degray
+LIBRARY := $(BUILD)/$(CORNER)/cells/degray_cells.lib
+
+.PHONY: sample check build unit extract cells signoff pending report
+
+# ---------------------------------------------------------------------------
+# Main job on the sample
+# ---------------------------------------------------------------------------
+
+sample: cells report
+
+build:
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD)/cmake -j $(JOBS)
+
+extract:
+	signoff extract signoff/cells.toml
+
+cells: build extract
+	$(DEGRAY) cells --cells $(CELLS) -j $(JOBS) --build $(BUILD) --run "$(RUN)"
+
+report:
+	cat $(BUILD)/$(CORNER)/cells/report.md
+
+# ---------------------------------------------------------------------------
+# Tests
+# ---------------------------------------------------------------------------
+
+check: unit cells signoff pending
+
+unit: build
+	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
+
+signoff:
+	signoff run signoff/cells.toml
+
+# The accuracy gates may never stand on the pending list.
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+	@if grep -E '^[^#[:space:]]*(:reference|degray:unseen|degray:interface|degray:timed-paths|degray:step-test)' signoff/pending; then \
+	  echo "an accuracy gate stands on signoff/pending"; exit 1; fi

@@ -1,0 +1,112 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst     findings of the architecture review and their cover
+.. ---------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1 Scope
+=======
+
+The architecture was reviewed before any design work, in three readings that had only the
+requirements and the plan. This table carries each finding with its failing case, its severity,
+the fix in the plan and the test or run that covers it. A finding whose part is not built yet
+says so, and stands in signoff/pending under the key given in its last column.
+
+2 Findings
+==========
+
+The table lists the nine findings in the review's order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 24 24 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - An ebufn_8 output carries 9.75 fF of off-state capacitance, which OpenSTA adds to its net
+       while a table indexed by external load already holds it. The subject is then late by
+       about 29 ps on a 198 ps rise.
+     - high
+     - Tables of an output that carries a capacitance are indexed by total net capacitance and
+       simulated at the index less the pin capacitance. signoff's items on those tables stand as
+       'tool:' rows, and Degray's playback stands in.
+     - A unit test of the index offset and the three-state playback run, both with ebufn_8.
+     - Not built. Three-state outputs come with ebufn_8 in the next step, pending as
+       degray:review:1.
+   * - 2
+     - With TE_B falling, Z rises for A = 1 and falls for A = 0, so a sense rule on output edges
+       writes both three-state arcs non_unate, and the planted sense fault changes nothing.
+     - high
+     - Enable and disable senses come from the unateness of the enable function and of the
+       three_state expression in the input.
+     - A unit test that ebufn_8 gives negative_unate enable and positive_unate disable, and the
+       ebufn_8 [[fault]] in signoff/cells.toml.
+     - Not built, with finding 1. Pending as degray:review:2. The sense rule of combinational
+       arcs is built and covered by Search.A2bb2oCandidatesOfA1N, Search.A2bb2oCandidatesOfB1 and
+       Search.XorGivesNonUnate.
+   * - 3
+     - Shorting Y_W and Y_E moves Y_E by about 2.6 ps in a 470 ps path with a 23 ps bound, and a
+       duplicated 20 um input wire moves OpenSTA by 0.3 ps, so neither promotion fault can fail
+       the delay comparison.
+     - high
+     - Ledger, charge and path read-back checks, a wire-part comparison at every physical port,
+       and faults planted on an output with an asymmetric trunk.
+     - The two promotion [[fault]] entries.
+     - Not built. Part 2 and the comparator are later steps, pending as degray:review:3.
+   * - 4
+     - A context that names inv_1 as driving cell adds 41 to 70 ps of driver delay in OpenSTA
+       that the flat run's ideal ramp never sees.
+     - high
+     - Contexts hold only set_input_transition, set_input_delay, set_load and set_output_delay,
+       and any other command is refused with its line.
+     - A garbled-context test with a set_driving_cell line.
+     - Not built. Contexts come with the input formats, pending as degray:review:4.
+   * - 5
+     - On a disable the flat run's outputs keep their level, so no threshold is crossed, and on
+       an enable the output floats at a leakage-set level.
+     - high
+     - The flat reference applies the table's three-state definitions, and OpenSTA's figures are
+       compared by arc class.
+     - The interface comparison of the CI block's three-state output, both classes.
+     - Not built. The comparator is a later step, pending as degray:review:5.
+   * - 6
+     - A ten-input, twelve-instance block needed about 15,600 runs (5.6 CPU hours), and the cell
+       library about 20,800 runs with a 144-point validation lattice.
+     - high
+     - Full tables only for candidates that are slowest at a probe, twelve validation points a
+       table, a six-instance CI block, and run counts printed by every stage.
+     - For the cells, the stage counts that `degray cells` prints and runs/cells/report.md. The
+       CI block is not built.
+     - Built for the cell library. The CI block is pending as degray:review:6.
+   * - 7
+     - At 5 ps and 0.5 fF, mux4_1 S0 to X slew is 22.7 ps at a 10 ps step and 20.7 ps at 1 ps, an
+       error of 1.9 ps before any interpolation.
+     - high
+     - Each run's largest step is the least of 10 ps, a tenth of the input ramp and a twentieth
+       of the expected output slew, in a window fitted to the point.
+     - Search.LargestStepTakesTheLeast, and the step test of `degray cells`, which halves the
+       step at every table's fastest corner and fails the cell at 0.1 ps or more (figures in
+       runs/cells/report.md).
+     - Built and covered for the five cells. mux4_1 itself comes in the next step.
+   * - 8
+     - A feedthrough with ports at x = 0 and x = 120 um, tapped at x = 30 and x = 90 um, shares
+       seven nodes between its pin and port subtrees.
+     - medium
+     - The block is refused with an error naming the net, and multi-port nets are T-shaped.
+     - A refused case in tests/cases and a row in signoff/pending.
+     - Not built. Part 2 is a later step, pending as degray:review:8.
+   * - 9
+     - sg13g2's files, model sections and supply pins differ from sky130's, so a kit hard-wired
+       to sky130 can't serve the second release.
+     - medium
+     - The kit is a descriptor.
+     - LibertyKit.SelectsTypicalAt25C for sky130hd and LibertyKit.UnknownKitThrowsNamingIt for
+       nokit.
+     - Built for sky130hd. The sg13g2 descriptor is pending as degray:review:9.

@@ -1,0 +1,181 @@
+.. ---------------------------------------------------------------------------
+.. method.rst     characterisation method of the cell library
+.. ---------------------------------------------------------------------------
+
+=====================
+Characterisation method
+=====================
+
+1 Scope
+=======
+
+This datasheet describes how Degray characterises a kit cell into the Liberty cell library
+build/tt_025C_1v80/cells/degray_cells.lib. The figures of section 12 name the run that made them.
+Blocks, three-state arcs and the promoted wiring are not built yet, and signoff/pending lists them.
+
+2 Corner and units
+==================
+
+The corner is chosen in code. Degray lists the kit's sky130_fd_sc_hd__tt_*.lib files, reads each
+header up to the first cell group, and picks the lowest nom_voltage, then the lowest
+nom_temperature. Both typical files are at 1.80 V, so the lower temperature breaks the tie. The
+values below are read from the chosen header and written into the library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Corner
+     - tt_025C_1v80
+   * - Voltage, temperature
+     - 1.80 V, 25 C
+   * - Time, capacitance, resistance units
+     - 1 ns, 1 pF, 1 kohm
+   * - Delay thresholds
+     - 50 % input, 50 % output, rise and fall
+   * - Slew thresholds
+     - 20 % and 80 %, rise and fall
+   * - slew_derate_from_library
+     - 1.0
+   * - default_max_transition
+     - 1.5 ns
+
+Only the header and each cell's direction, function and three_state attributes are read from the
+kit Liberty. No table is read. A cell's area is the SIZE of its macro in the kit LEF.
+
+3 Netlists and models
+=====================
+
+Each cell is simulated from build/extracted/CELL.spice, the Magic re-extraction with
+capacitance only that ``signoff extract signoff/cells.toml`` writes. signoff simulates the same
+file (``parasitics = "c"``). The device models are libs.tech/combined/sky130.lib.spice, section
+tt, at the header's temperature. VPWR and VPB are held at the corner voltage, VGND and VNB at 0 V.
+
+4 Runs
+======
+
+4.1 Deck and session
+--------------------
+
+decks/cell.sp is the deck template. It holds the models, the cell, a supply source on every
+supply pin, a PWL source on every input and a capacitor on every output. Degray writes one deck a
+cell under build/tt_025C_1v80/cells/decks/. A worker process loads it once through ngSpice_Circ,
+and every run after that alters the PWL sources and the load capacitors and runs its own tran.
+Each worker holds one libngspice with one ngspice thread, and the parent merges the results in the
+order of the requests, so the library does not depend on the worker count.
+
+The deck's options are ``noinit klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17``.
+
+4.2 Input waveform
+------------------
+
+The measured input is a straight ramp. Its 20-80 % time equals the table's slew, so the full ramp
+lasts the slew times the derate divided by 0.6. The ramp starts 20 ps into the run, after the
+operating point. Every other input is held at its side-state level for the whole run.
+
+4.3 Step and window
+-------------------
+
+A run's largest step is the least of 10 ps, a tenth of the full input ramp, and a twentieth of
+the output slew expected at that point. The expected slew is 0.7 times the slew of the scout curve
+(section 7) at the point's load. A run whose measured slew asks for a shorter step than it had is
+run once more with the measured slew expected. The run ends after the ramp, three expected
+delays, four expected slews and 50 ps. The window's expected slew is 1.5 times the scout
+curve's plus a fifth of the ramp, and its expected delay is the scout curve's plus half the ramp.
+
+4.4 Failed runs
+---------------
+
+A run gives no value when ngspice prints an error or "timestep too small", when the transient
+stops before its end, when a vector is missing, when the output does not cross a threshold, or
+when the output ends more than 1 % of the swing from its final rail. The error names the deck's
+hash, the run's alter list and its tran line. The cell it belonged to is left out of the library
+and listed in build/tt_025C_1v80/cells/left_out.txt with the error.
+
+4.5 Result cache
+----------------
+
+Measured figures are cached in build/cache/, never vectors. The key is a SHA-256 over the deck's
+text and the text of every file it reaches through .lib, .include and .inc, the alter list, the
+tran line, the probes and the ngspice version string.
+
+5 Measurement
+=============
+
+Crossings are interpolated linearly between time points, and the last crossing in the edge's
+direction is taken. Delay runs from the input's 50 % crossing to the output's 50 % crossing.
+Slew is the time between the 20 % and 80 % crossings divided by the derate. Pin capacitance is the
+integral of the driving source's current over the input ramp divided by the supply.
+
+6 Arcs and candidates
+=====================
+
+An arc joins an input to an output whose function depends on it. For every input edge, Degray
+enumerates the levels of the other inputs and keeps each assignment under which the output
+toggles. Each kept assignment is a candidate, tagged with its output edge. A table holds one
+output edge of an arc, and its candidates come from either input edge.
+
+Every candidate is simulated at the four corners and the middle point of the base grid. A
+candidate more than 3 % below the slowest, in delay and in slew, at all five probes is dropped.
+A candidate that is slowest in delay or slew at one probe at least gets a full table. Every table
+entry is the greatest over the fully tabled candidates, for delay and slew alike.
+
+The timing sense is positive_unate when every candidate gives the input's edge at the output,
+negative_unate when every one gives the other edge, and non_unate otherwise.
+
+7 Maximum capacitance
+=====================
+
+For each output and output edge, the first candidate of that edge is simulated at the first slew
+of the grid (5 ps) while the load grows: 0.5 fF, then 8 fF, then 1.2 times the load at which a
+line through the last two points reaches default_max_transition. Once a load is found whose slew
+reaches 1.5 ns, six steps of Illinois false position close in on it. The output's max_capacitance
+is the lower end of the final bracket, the least over the two edges. These runs make the scout
+curve of delay and slew against load that sets each later run's step and window.
+
+8 Grids and refinement
+======================
+
+The base grid has 7 slews from 5 ps to 1.5 ns and 7 loads from 0.5 fF to the output's maximum
+capacitance, each axis in equal ratios. The load index is the output net's total capacitance.
+
+In each of at most three rounds, the tabled candidates are simulated at the centre of every grid
+cell not yet checked. A cell whose centre bilinear interpolation misses by more than half the bound
+(2.5 % or 1 ps, whichever is larger) is split. The axis whose curvature, read from the grid's own
+values, predicts the larger miss gains the interval's midpoint, and both axes gain one when the
+smaller prediction is at least half the larger. No axis grows past 12 points. After the third
+round a closing check simulates the centres of the new cells, and a table that still misses there
+leaves its cell out.
+
+9 Validation
+============
+
+Twelve validation points a table lie inside the diagonal intervals of the base grid, at a third
+and at two thirds of each interval on both axes, the last interval included. They never enter a
+table and never steer the refinement. Every candidate that survived the probes is simulated there.
+A survivor without a full table that lies above the table by more than half the bound gets a full
+table, and the table is refined again.
+
+The unseen-point figure of a table is its worst error over the validation points against the
+greatest survivor there. It is held to 5 % or 2 ps, whichever is larger, for delay and slew. A
+cell with a table that misses is left out of the library.
+
+10 Step test
+============
+
+At each table's fastest corner (5 ps and 0.5 fF), every tabled candidate is run again at half the
+largest step. The change in delay and in slew must stay under 0.1 ps, or the cell is left out.
+
+11 Pin capacitance
+==================
+
+Each input is ramped at 50 ps, with the outputs at 0.5 fF, under every level of the other inputs.
+rise_capacitance and fall_capacitance keep the greatest charge over swing of their edge, and
+capacitance is the mean of the two, as the kit writes it.
+
+12 Results
+==========
+
+The figures of the last recorded run are in runs/cells/report.md, which names its run, with the
+committed library runs/cells/degray_cells.lib that the same run wrote.

@@ -1,0 +1,129 @@
+// ---------------------------------------------------------------------------
+// main.cpp     the degray command and its verbs
+// ---------------------------------------------------------------------------
+
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <thread>
+#include <vector>
+
+#include <boost/program_options.hpp>
+
+#include "app/report.h"
+#include "arcs/characterise.h"
+#include "liberty/kit.h"
+#include "liberty/writer.h"
+#include "spice/pool.h"
+#include "spice/worker.h"
+
+namespace fs = std::filesystem;
+namespace po = boost::program_options;
+
+namespace {
+
+const char* usage =
+    "usage: degray VERB [options]\n"
+    "  cells     characterise kit cells into build/CORNER/cells/degray_cells.lib\n"
+    "  worker    run requests from the parent (started by degray itself)\n";
+
+// ---------------------------------------------------------------------------
+// cells
+// ---------------------------------------------------------------------------
+
+int cells(int argc, char** argv) {
+  po::options_description options("degray cells");
+  options.add_options()
+      ("help", "this text")
+      ("kit", po::value<std::string>()->default_value("sky130hd"), "process kit")
+      ("cells", po::value<std::vector<std::string>>()->multitoken()->required(),
+       "cell names without the library prefix")
+      ("jobs,j", po::value<int>()->default_value(
+           static_cast<int>(std::max(1u, std::thread::hardware_concurrency()))),
+       "worker processes")
+      ("build", po::value<std::string>()->default_value("build"), "build folder")
+      ("netlists", po::value<std::string>()->default_value("build/extracted"),
+       "folder of the extracted cell netlists")
+      ("run", po::value<std::string>()->default_value(""), "name of the run, for the report");
+  po::variables_map values;
+  po::store(po::parse_command_line(argc, argv, options), values);
+  if (values.count("help")) {
+    std::cout << options;
+    return 0;
+  }
+  po::notify(values);
+
+  const degray::liberty::Kit kit = degray::liberty::findKit(values["kit"].as<std::string>());
+  const degray::liberty::Corner corner = degray::liberty::selectCorner(kit);
+  const std::string build = values["build"].as<std::string>();
+  const std::string folder = build + "/" + corner.name + "/cells";
+  fs::create_directories(folder);
+  std::cout << "corner " << corner.name << " from " << corner.file << "\n";
+
+  degray::spice::WorkerPool pool(values["jobs"].as<int>(), folder + "/workers",
+                                 build + "/cache", degray::spice::selfExecutable());
+  std::cout << "workers " << pool.size() << ", " << pool.version() << "\n";
+
+  degray::arcs::Settings settings;
+  degray::arcs::CellCharacteriser characteriser(pool, kit, corner, settings, folder + "/decks");
+
+  std::vector<degray::arcs::CellReport> reports;
+  for (const std::string& short_name : values["cells"].as<std::vector<std::string>>()) {
+    const std::string cell = kit.library + "__" + short_name;
+    const std::string netlist = values["netlists"].as<std::string>() + "/" + cell + ".spice";
+    if (!fs::exists(netlist)) {
+      std::cerr << "degray cells: " << netlist
+                << " is missing; run signoff extract signoff/cells.toml first\n";
+      return 2;
+    }
+    degray::arcs::CellReport report = characteriser.characterise(cell, netlist);
+    for (const auto& stage : report.stages)
+      std::cout << degray::app::stageLine(cell, stage) << "\n";
+    std::cout << cell << (report.passed ? " passed" : " left out") << "\n";
+    for (const std::string& failure : report.failures)
+      std::cout << "  " << failure << "\n";
+    std::cout.flush();
+    reports.push_back(std::move(report));
+  }
+
+  degray::liberty::Library library;
+  library.name = "degray_cells_" + corner.name;
+  library.comment = "Written by degray cells from the Magic extractions of the kit cells,\n"
+                    "simulated with ngspice at " + corner.name + ". Do not edit.";
+  library.corner = corner;
+  library.kit = kit;
+  for (const auto& report : reports)
+    if (report.passed)
+      library.cells.push_back(report.liberty);
+  degray::liberty::writeLibrary(library, folder + "/degray_cells.lib");
+
+  degray::app::writeCellReports(reports, corner, settings, pool.counts(),
+                                values["run"].as<std::string>(), folder);
+  std::cout << "wrote " << folder << "/degray_cells.lib with " << library.cells.size() << " of "
+            << reports.size() << " cells\n";
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  if (argc < 2) {
+    std::cerr << usage;
+    return 2;
+  }
+  const std::string verb = argv[1];
+  try {
+    if (verb == "worker")
+      return degray::spice::runWorker(3, 4);
+    if (verb == "cells")
+      return cells(argc - 1, argv + 1);
+  } catch (const std::exception& error) {
+    std::cerr << "degray " << verb << ": " << error.what() << "\n";
+    return 1;
+  }
+  std::cerr << "degray: unknown verb '" << verb << "'\n" << usage;
+  return 2;
+}

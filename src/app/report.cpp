@@ -1,0 +1,147 @@
+// ---------------------------------------------------------------------------
+// report.cpp     run reports of the cell library
+// ---------------------------------------------------------------------------
+
+#include "app/report.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <stdexcept>
+
+namespace degray::app {
+
+namespace {
+
+std::string format(const char* pattern, double value) {
+  char text[64];
+  std::snprintf(text, sizeof text, pattern, value);
+  return text;
+}
+
+std::string percent(const arcs::UnseenError& error) {
+  return error.reference != 0 ? format("%.2f", 100 * error.error / std::fabs(error.reference))
+                              : "-";
+}
+
+std::ofstream open(const std::string& file) {
+  std::ofstream stream(file);
+  if (!stream)
+    throw std::runtime_error("can't write " + file);
+  return stream;
+}
+
+}  // namespace
+
+std::string stageLine(const std::string& cell, const arcs::StageCount& stage) {
+  double mean = stage.simulated ? stage.seconds / static_cast<double>(stage.simulated) : 0;
+  char text[256];
+  std::snprintf(text, sizeof text,
+                "%-28s %-20s runs %6ld  cached %6ld  failed %3ld  mean %.3f s  loads %2ld",
+                cell.c_str(), stage.stage.c_str(), stage.simulated, stage.cached, stage.failed,
+                mean, stage.loads);
+  return text;
+}
+
+void writeCellReports(const std::vector<arcs::CellReport>& reports, const liberty::Corner& corner,
+                      const arcs::Settings& settings, const spice::PoolCounts& counts,
+                      const std::string& run, const std::string& folder) {
+  // Per table
+  {
+    std::ofstream csv = open(folder + "/tables.csv");
+    csv << "cell,related_pin,pin,edge,candidates,survivors,tabled,slews,loads,rounds,"
+           "unseen_delay_ps,unseen_delay_pct,unseen_slew_ps,unseen_slew_pct,"
+           "step_delay_ps,step_slew_ps,step_reruns,passed\n";
+    for (const auto& report : reports)
+      for (const auto& table : report.tables)
+        csv << report.cell << "," << table.input << "," << table.output << ","
+            << spice::edgeName(table.output_edge) << "," << table.candidates << ","
+            << table.survivors << "," << table.tabled << "," << table.slews.size() << ","
+            << table.loads.size() << "," << table.refinement_rounds << ","
+            << format("%.3f", table.unseen_delay.error * 1e12) << ","
+            << percent(table.unseen_delay) << ","
+            << format("%.3f", table.unseen_slew.error * 1e12) << ","
+            << percent(table.unseen_slew) << ","
+            << format("%.4f", table.step_change_delay * 1e12) << ","
+            << format("%.4f", table.step_change_slew * 1e12) << "," << table.step_reruns << ","
+            << (table.failures.empty() ? "yes" : "no") << "\n";
+  }
+
+  // Cells left out
+  {
+    std::ofstream list = open(folder + "/left_out.txt");
+    for (const auto& report : reports)
+      if (!report.passed)
+        for (const std::string& failure : report.failures)
+          list << report.cell << "  " << failure << "\n";
+  }
+
+  // Summary
+  std::ofstream md = open(folder + "/report.md");
+  md << "# Cell library characterisation\n\n";
+  md << "Written by `degray cells`" << (run.empty() ? "" : " in run " + run) << ". Corner "
+     << corner.name << " from " << corner.file << ", " << corner.voltage << " V, "
+     << corner.temperature << " C.\n\n";
+
+  md << "## 1 Cells\n\nThe table gives each cell's result and its worst unseen-point errors.\n\n";
+  md << "| cell | result | tables | candidates | tabled | worst delay error (ps, %) | worst slew "
+        "error (ps, %) | step test (ps) |\n|---|---|---|---|---|---|---|---|\n";
+  for (const auto& report : reports) {
+    std::size_t candidates = 0, tabled = 0;
+    const arcs::TableReport* delay = nullptr;
+    const arcs::TableReport* slew = nullptr;
+    double step = 0;
+    for (const auto& table : report.tables) {
+      candidates += table.candidates;
+      tabled += table.tabled;
+      if (!delay || table.unseen_delay.ratio > delay->unseen_delay.ratio)
+        delay = &table;
+      if (!slew || table.unseen_slew.ratio > slew->unseen_slew.ratio)
+        slew = &table;
+      step = std::max({step, table.step_change_delay, table.step_change_slew});
+    }
+    md << "| " << report.cell << " | " << (report.passed ? "written" : "left out") << " | "
+       << report.tables.size() << " | " << candidates << " | " << tabled << " | ";
+    if (delay)
+      md << format("%.2f", delay->unseen_delay.error * 1e12) << ", " << percent(delay->unseen_delay);
+    md << " | ";
+    if (slew)
+      md << format("%.2f", slew->unseen_slew.error * 1e12) << ", " << percent(slew->unseen_slew);
+    md << " | " << format("%.3f", step * 1e12) << " |\n";
+  }
+
+  md << "\n## 2 Runs\n\nThe table gives ngspice runs by stage, summed over the cells.\n\n";
+  md << "| stage | simulated | cached | failed | mean run time (s) | deck loads | load time (s) "
+        "|\n|---|---|---|---|---|---|---|\n";
+  std::vector<std::string> order;
+  std::map<std::string, arcs::StageCount> sums;
+  for (const auto& report : reports)
+    for (const auto& stage : report.stages) {
+      if (!sums.count(stage.stage))
+        order.push_back(stage.stage);
+      auto& sum = sums[stage.stage];
+      sum.simulated += stage.simulated;
+      sum.cached += stage.cached;
+      sum.failed += stage.failed;
+      sum.seconds += stage.seconds;
+      sum.loads += stage.loads;
+      sum.load_seconds += stage.load_seconds;
+    }
+  for (const std::string& name : order) {
+    const auto& sum = sums[name];
+    md << "| " << name << " | " << sum.simulated << " | " << sum.cached << " | " << sum.failed
+       << " | "
+       << format("%.3f", sum.simulated ? sum.seconds / static_cast<double>(sum.simulated) : 0)
+       << " | " << sum.loads << " | " << format("%.1f", sum.load_seconds) << " |\n";
+  }
+  md << "| all | " << counts.simulated << " | " << counts.cached << " | " << counts.failed
+     << " | "
+     << format("%.3f", counts.simulated ? counts.seconds / static_cast<double>(counts.simulated)
+                                        : 0)
+     << " | " << counts.loads << " | " << format("%.1f", counts.load_seconds) << " |\n";
+  (void)settings;
+}
+
+}  // namespace degray::app

@@ -1,0 +1,1020 @@
+// ---------------------------------------------------------------------------
+// characterise.cpp     worst-arc search and tables of one cell
+// ---------------------------------------------------------------------------
+
+#include "arcs/characterise.h"
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+#include <tuple>
+
+#include "arcs/function.h"
+#include "arcs/table.h"
+#include "liberty/reader.h"
+#include "spice/deck.h"
+
+namespace degray::arcs {
+
+namespace fs = std::filesystem;
+using spice::Probe;
+using spice::RunRequest;
+using spice::RunResult;
+
+namespace {
+
+std::string picoseconds(double seconds) {
+  std::ostringstream text;
+  text.precision(4);
+  text << seconds * 1e12 << " ps";
+  return text.str();
+}
+
+// Linear in load between measured points, extended along the end intervals.
+double alongLoad(const std::vector<double>& loads, const std::vector<double>& values, double load) {
+  if (loads.size() == 1)
+    return values.front();
+  std::size_t k = interval(loads, load);
+  double share = (load - loads[k]) / (loads[k + 1] - loads[k]);
+  return values[k] + share * (values[k + 1] - values[k]);
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Internal state
+// ---------------------------------------------------------------------------
+
+// Delay and slew against load at the first slew, from the maximum capacitance search.
+struct CellCharacteriser::Scout {
+  std::vector<double> loads;
+  std::vector<double> delays;
+  std::vector<double> slews;
+
+  void add(double load, double delay, double slew) {
+    auto at = std::lower_bound(loads.begin(), loads.end(), load);
+    std::size_t k = static_cast<std::size_t>(at - loads.begin());
+    if (at != loads.end() && *at == load)
+      return;
+    loads.insert(loads.begin() + static_cast<long>(k), load);
+    delays.insert(delays.begin() + static_cast<long>(k), delay);
+    slews.insert(slews.begin() + static_cast<long>(k), slew);
+  }
+};
+
+// What a run expects, for its largest step and its window.
+struct Expectation {
+  double step_slew = 10e-12;
+  double window_slew = 50e-12;
+  double window_delay = 50e-12;
+};
+
+struct CellCharacteriser::Plan {
+  enum class Kind { Transition, Capacitance };
+
+  Kind kind = Kind::Transition;
+  Candidate candidate;               // Capacitance: input, input_edge and side only
+  double slew = 0;
+  double load = 0;
+  double scale = 1;                  // share of the step rule; 0.5 for the step test
+  Expectation expect;
+};
+
+struct CellCharacteriser::Table {
+  std::string input;
+  std::string output;
+  Edge edge = Edge::Rise;
+  std::vector<Candidate> candidates;
+  std::vector<std::size_t> tabled;
+  std::vector<std::size_t> survivors;
+  std::vector<double> slews;
+  std::vector<double> loads;
+  std::vector<std::pair<double, double>> validation;
+  std::set<std::tuple<double, double, double, double>> checked;
+  Eigen::MatrixXd delay;
+  Eigen::MatrixXd slew;
+  TableReport report;
+
+  using Key = std::tuple<std::size_t, double, double, double>;
+  std::map<Key, ProbeFigures> figures;
+
+  bool failed() const { return !report.failures.empty(); }
+  const ProbeFigures* at(std::size_t candidate, double slew_at, double load_at,
+                         double scale = 1) const {
+    auto found = figures.find({candidate, slew_at, load_at, scale});
+    return found == figures.end() ? nullptr : &found->second;
+  }
+};
+
+// ---------------------------------------------------------------------------
+// Work on one cell
+// ---------------------------------------------------------------------------
+
+class CellCharacteriser::Work {
+public:
+  Work(CellCharacteriser& owner, const std::string& cell, const std::string& netlist)
+      : owner_(owner), cell_(cell), netlist_(netlist) {}
+
+  CellReport run();
+
+private:
+  struct Point {
+    std::size_t table;
+    std::size_t candidate;
+    double slew;
+    double load;
+    double scale;
+  };
+
+  // setup
+  void prepare();
+  std::string writeDeck();
+
+  // runs
+  RunRequest request(const Plan& plan) const;
+  double ramp(double slew, Edge edge) const;
+  Expectation expectFromScout(const std::string& output, Edge edge, double slew,
+                              double load) const;
+  void measure(const std::vector<Point>& points);
+  void stage(const std::string& name);
+
+  // steps of the method
+  void findMaxCapacitance();
+  void probe();
+  void fillGrid(Table& table, std::vector<Point>& points);
+  void computeMaximum(Table& table);
+  void refine(const std::vector<std::size_t>& tables);
+  std::vector<GridCell> uncheckedCells(const Table& table) const;
+  void validate();
+  void stepTest();
+  void pinCapacitance();
+  void assemble();
+
+  double bound(double reference) const {
+    return std::max(owner_.settings_.bound_share * std::fabs(reference),
+                    owner_.settings_.bound_floor);
+  }
+
+  CellCharacteriser& owner_;
+  std::string cell_;
+  std::string netlist_;
+  std::string deck_;
+  liberty::CellFunction function_;
+  std::vector<std::string> inputs_;
+  std::vector<std::string> outputs_;
+  std::map<std::string, ExpressionPtr> expressions_;
+  std::map<std::pair<std::string, Edge>, Scout> scouts_;
+  std::map<std::string, double> max_capacitance_;
+  std::vector<Table> tables_;
+  std::map<std::string, std::pair<double, double>> capacitance_;  // rise, fall
+  CellReport report_;
+  spice::PoolCounts last_counts_;
+  std::string last_stage_;
+};
+
+// ---------------------------------------------------------------------------
+// Setup
+// ---------------------------------------------------------------------------
+
+void CellCharacteriser::Work::prepare() {
+  const liberty::Kit& kit = owner_.kit_;
+  function_ = liberty::readCellFunction(owner_.corner_.file, cell_);
+  for (const liberty::PinFunction& pin : function_.pins) {
+    if (pin.direction == "input") {
+      inputs_.push_back(pin.name);
+    } else if (pin.direction == "output") {
+      if (!pin.three_state.empty())
+        throw std::runtime_error(cell_ + ": output " + pin.name +
+                                 " is three-state, which this release does not characterise");
+      if (pin.function.empty())
+        throw std::runtime_error(cell_ + ": output " + pin.name + " has no function");
+      outputs_.push_back(pin.name);
+      expressions_[pin.name] = Expression::parse(pin.function);
+    } else {
+      throw std::runtime_error(cell_ + ": pin " + pin.name + " is " + pin.direction +
+                               ", which this release does not characterise");
+    }
+  }
+  (void)kit;
+
+  for (const std::string& output : outputs_) {
+    for (const std::string& input : inputs_) {
+      std::vector<Candidate> all =
+          enumerateCandidates(*expressions_[output], inputs_, input, output);
+      if (all.empty())
+        continue;
+      for (Edge edge : {Edge::Rise, Edge::Fall}) {
+        Table table;
+        table.input = input;
+        table.output = output;
+        table.edge = edge;
+        for (const Candidate& candidate : all)
+          if (candidate.output_edge == edge)
+            table.candidates.push_back(candidate);
+        table.report.input = input;
+        table.report.output = output;
+        table.report.output_edge = edge;
+        table.report.candidates = table.candidates.size();
+        tables_.push_back(std::move(table));
+      }
+    }
+  }
+  if (tables_.empty())
+    throw std::runtime_error(cell_ + " has no arc");
+  deck_ = writeDeck();
+}
+
+std::string CellCharacteriser::Work::writeDeck() {
+  const liberty::Kit& kit = owner_.kit_;
+  spice::CellBench bench;
+  bench.title = cell_ + " at " + owner_.corner_.name;
+  bench.verb = "cells";
+  bench.cell = cell_;
+  bench.netlist = fs::absolute(netlist_).string();
+  bench.model_file = kit.model_file;
+  bench.model_section = kit.model_section;
+  bench.options = owner_.settings_.options;
+  bench.temperature = owner_.corner_.temperature;
+  bench.ports = spice::subcircuitPorts(netlist_, cell_);
+  bench.supplies = {{kit.power_pin, owner_.corner_.voltage},
+                    {kit.nwell_pin, owner_.corner_.voltage},
+                    {kit.ground_pin, 0.0},
+                    {kit.pwell_pin, 0.0}};
+  bench.inputs = inputs_;
+  bench.outputs = outputs_;
+  for (const std::string& port : bench.ports) {
+    bool known = bench.supplies.count(port) ||
+                 std::count(inputs_.begin(), inputs_.end(), port) ||
+                 std::count(outputs_.begin(), outputs_.end(), port);
+    if (!known)
+      throw std::runtime_error(netlist_ + ": port " + port + " of " + cell_ +
+                               " is neither a supply nor a pin of the Liberty cell");
+  }
+
+  fs::create_directories(owner_.deck_folder_);
+  const std::string file = owner_.deck_folder_ + "/" + cell_ + ".sp";
+  std::ofstream stream(file);
+  stream << spice::cellDeck(bench);
+  if (!stream)
+    throw std::runtime_error("can't write deck " + file);
+  return fs::absolute(file).string();
+}
+
+// ---------------------------------------------------------------------------
+// Runs
+// ---------------------------------------------------------------------------
+
+double CellCharacteriser::Work::ramp(double slew, Edge edge) const {
+  const liberty::Thresholds& t = owner_.corner_.thresholds;
+  double span = edge == Edge::Rise ? t.upper_rise - t.lower_rise : t.upper_fall - t.lower_fall;
+  return slew * owner_.corner_.slew_derate / span;
+}
+
+Expectation CellCharacteriser::Work::expectFromScout(const std::string& output, Edge edge,
+                                                     double slew, double load) const {
+  const Scout& scout = scouts_.at({output, edge});
+  const double full = ramp(slew, edge);
+  const double scout_slew = std::max(alongLoad(scout.loads, scout.slews, load), 1e-12);
+  const double scout_delay = std::max(alongLoad(scout.loads, scout.delays, load), 1e-12);
+
+  // A faster side state or a faster input can give a sharper output than the scout saw,
+  // so the step takes a margin below it; the confirmation in measure() catches the rest.
+  Expectation expect;
+  expect.step_slew = 0.7 * scout_slew;
+  expect.window_slew = 1.5 * scout_slew + 0.2 * full;
+  expect.window_delay = scout_delay + 0.5 * full;
+  return expect;
+}
+
+RunRequest CellCharacteriser::Work::request(const Plan& plan) const {
+  const liberty::Corner& corner = owner_.corner_;
+  const liberty::Thresholds& t = corner.thresholds;
+  const Settings& settings = owner_.settings_;
+  const double vdd = corner.voltage;
+  const Candidate& candidate = plan.candidate;
+  const double full = ramp(plan.slew, candidate.input_edge);
+  const double lead = settings.lead;
+
+  RunRequest run;
+  run.deck = deck_;
+  run.max_step = largestStep(full, plan.expect.step_slew) * plan.scale;
+
+  for (const std::string& pin : inputs_) {
+    if (pin == candidate.input) {
+      double from = candidate.input_edge == Edge::Rise ? 0.0 : vdd;
+      double to = vdd - from;
+      run.alters.push_back(spice::pwlAlter(pin, {{0, from}, {lead, from}, {lead + full, to}}));
+    } else {
+      double level = candidate.side.at(pin) ? vdd : 0.0;
+      run.alters.push_back(spice::pwlAlter(pin, {{0, level}, {lead, level}}));
+    }
+  }
+  for (const std::string& pin : outputs_) {
+    double load = plan.kind == Plan::Kind::Transition && pin == candidate.output
+                      ? plan.load
+                      : settings.first_load;
+    run.alters.push_back(spice::loadAlter(pin, load));
+  }
+
+  if (plan.kind == Plan::Kind::Capacitance) {
+    run.stop = lead + full + std::max(10e-12, 0.1 * full);
+    run.probes.push_back(
+        Probe::charge(spice::sourceName(candidate.input), lead, lead + full, 0.0, vdd));
+    return run;
+  }
+
+  const Edge in = candidate.input_edge;
+  const Edge out = candidate.output_edge;
+  const double in_share = in == Edge::Rise ? t.input_rise : t.input_fall;
+  const double out_share = out == Edge::Rise ? t.output_rise : t.output_fall;
+  const double lower = out == Edge::Rise ? t.lower_rise : t.lower_fall;
+  const double upper = out == Edge::Rise ? t.upper_rise : t.upper_fall;
+  run.stop = lead + full + 3 * plan.expect.window_delay + 4 * plan.expect.window_slew + 50e-12;
+  const std::string node_in = spice::nodeName(candidate.input);
+  const std::string node_out = spice::nodeName(candidate.output);
+  run.probes.push_back(Probe::delay(node_in, in, in_share, node_out, out, out_share, 0.0, vdd));
+  run.probes.push_back(Probe::slew(node_out, out, lower, upper, corner.slew_derate, 0.0, vdd));
+  run.probes.push_back(Probe::settle(node_out, out == Edge::Rise ? vdd : 0.0,
+                                     settings.settle_share, 0.0, vdd));
+  return run;
+}
+
+void CellCharacteriser::Work::stage(const std::string& name) {
+  const spice::PoolCounts& now = owner_.pool_.counts();
+  if (!last_stage_.empty()) {
+    StageCount count;
+    count.stage = last_stage_;
+    count.simulated = now.simulated - last_counts_.simulated;
+    count.cached = now.cached - last_counts_.cached;
+    count.failed = now.failed - last_counts_.failed;
+    count.seconds = now.seconds - last_counts_.seconds;
+    count.loads = now.loads - last_counts_.loads;
+    count.load_seconds = now.load_seconds - last_counts_.load_seconds;
+    report_.stages.push_back(count);
+  }
+  last_counts_ = now;
+  last_stage_ = name;
+}
+
+// Runs every point not measured yet. A run whose measured slew asks for a shorter step
+// than the one it had is run again with that slew expected.
+void CellCharacteriser::Work::measure(const std::vector<Point>& points) {
+  std::vector<Point> wanted;
+  std::set<std::tuple<std::size_t, std::size_t, double, double, double>> seen;
+  for (const Point& point : points) {
+    Table& table = tables_[point.table];
+    if (table.failed() || table.at(point.candidate, point.slew, point.load, point.scale))
+      continue;
+    if (seen.insert({point.table, point.candidate, point.slew, point.load, point.scale}).second)
+      wanted.push_back(point);
+  }
+  if (wanted.empty())
+    return;
+
+  std::vector<Plan> plans;
+  std::vector<RunRequest> requests;
+  for (const Point& point : wanted) {
+    const Table& table = tables_[point.table];
+    Plan plan;
+    plan.candidate = table.candidates[point.candidate];
+    plan.slew = point.slew;
+    plan.load = point.load;
+    plan.scale = point.scale;
+    plan.expect = expectFromScout(table.output, table.edge, point.slew, point.load);
+    plans.push_back(plan);
+    requests.push_back(request(plan));
+  }
+  std::vector<RunResult> results = owner_.pool_.run(requests);
+
+  std::vector<std::size_t> again;
+  for (std::size_t k = 0; k < wanted.size(); ++k) {
+    if (!results[k].ok)
+      continue;
+    const double full = ramp(plans[k].slew, plans[k].candidate.input_edge);
+    const double rule = largestStep(full, results[k].values[1]) * plans[k].scale;
+    if (requests[k].max_step > rule * (1 + 1e-9)) {
+      plans[k].expect.step_slew = results[k].values[1];
+      requests[k] = request(plans[k]);
+      again.push_back(k);
+    }
+  }
+  if (!again.empty()) {
+    std::vector<RunRequest> repeated;
+    for (std::size_t k : again)
+      repeated.push_back(requests[k]);
+    std::vector<RunResult> second = owner_.pool_.run(repeated);
+    for (std::size_t r = 0; r < again.size(); ++r) {
+      results[again[r]] = second[r];
+      ++tables_[wanted[again[r]].table].report.step_reruns;
+    }
+  }
+
+  for (std::size_t k = 0; k < wanted.size(); ++k) {
+    Table& table = tables_[wanted[k].table];
+    if (!results[k].ok) {
+      if (!table.failed())
+        table.report.failures.push_back(table.candidates[wanted[k].candidate].label() +
+                                        " at slew " + picoseconds(wanted[k].slew) + ", load " +
+                                        std::to_string(wanted[k].load * 1e15) +
+                                        " fF: " + results[k].error);
+      continue;
+    }
+    table.figures[{wanted[k].candidate, wanted[k].slew, wanted[k].load, wanted[k].scale}] =
+        ProbeFigures{results[k].values[0], results[k].values[1]};
+  }
+}
+
+// ---------------------------------------------------------------------------
+// Maximum capacitance
+// ---------------------------------------------------------------------------
+
+// For each output and edge, the load at which the output slew reaches the header's
+// default_max_transition at the first slew: a bracket search, then false position for a
+// fixed count of steps. Every run also feeds the scout curve.
+void CellCharacteriser::Work::findMaxCapacitance() {
+  const Settings& settings = owner_.settings_;
+  const double limit = owner_.corner_.default_max_transition;
+
+  struct Search {
+    std::string output;
+    Edge edge = Edge::Rise;
+    Candidate candidate;
+    std::vector<double> loads;
+    std::vector<double> slews;
+    Bracket bracket;
+    bool bracketed = false;
+    int steps = 0;
+    bool done = false;
+    std::string failure;
+  };
+  std::vector<Search> searches;
+  for (const std::string& output : outputs_)
+    for (Edge edge : {Edge::Rise, Edge::Fall})
+      for (const Table& table : tables_)
+        if (table.output == output && table.edge == edge && !table.candidates.empty()) {
+          Search search;
+          search.output = output;
+          search.edge = edge;
+          search.candidate = table.candidates.front();
+          searches.push_back(search);
+          break;
+        }
+
+  for (;;) {
+    std::vector<std::size_t> active;
+    std::vector<RunRequest> requests;
+    std::vector<double> loads;
+    for (std::size_t s = 0; s < searches.size(); ++s) {
+      Search& search = searches[s];
+      if (search.done)
+        continue;
+      const double load = search.bracketed
+                              ? search.bracket.next()
+                              : nextBracketLoad(search.loads, search.slews, limit,
+                                                settings.first_load);
+
+      // The nearest measured load, scaled by the load ratio, is the neighbour's expectation.
+      Scout& scout = scouts_[{search.output, search.edge}];
+      Plan plan;
+      plan.candidate = search.candidate;
+      plan.slew = settings.first_slew;
+      plan.load = load;
+      if (!scout.loads.empty()) {
+        std::size_t nearest = 0;
+        for (std::size_t k = 1; k < scout.loads.size(); ++k)
+          if (std::fabs(std::log(scout.loads[k] / load)) <
+              std::fabs(std::log(scout.loads[nearest] / load)))
+            nearest = k;
+        const double ratio = load / scout.loads[nearest];
+        plan.expect.step_slew = 0.7 * scout.slews[nearest] * std::min(1.0, ratio);
+        plan.expect.window_slew = scout.slews[nearest] * std::max(1.0, ratio);
+        plan.expect.window_delay = scout.delays[nearest] * std::max(1.0, ratio);
+      }
+      active.push_back(s);
+      loads.push_back(load);
+      requests.push_back(request(plan));
+    }
+    if (active.empty())
+      break;
+
+    std::vector<RunResult> results = owner_.pool_.run(requests);
+    for (std::size_t a = 0; a < active.size(); ++a) {
+      Search& search = searches[active[a]];
+      const std::string name = search.output + " " + spice::edgeName(search.edge);
+      ++search.steps;
+      if (!results[a].ok) {
+        search.failure = "maximum capacitance of " + name + ": " + results[a].error;
+        search.done = true;
+        continue;
+      }
+      const double load = loads[a];
+      const double slew = results[a].values[1];
+      scouts_[{search.output, search.edge}].add(load, results[a].values[0], slew);
+      search.loads.push_back(load);
+      search.slews.push_back(slew);
+
+      if (search.bracketed) {
+        search.bracket.update(load, slew - limit);
+        search.done = search.steps >= settings.false_position_steps;
+      } else if (slew >= limit) {
+        if (search.loads.size() == 1) {
+          search.failure = name + " slew exceeds default_max_transition at the first load";
+          search.done = true;
+          continue;
+        }
+        search.bracketed = true;
+        search.steps = 0;
+        search.bracket.low = search.loads[search.loads.size() - 2];
+        search.bracket.low_excess = search.slews[search.slews.size() - 2] - limit;
+        search.bracket.high = load;
+        search.bracket.high_excess = slew - limit;
+      } else if (search.steps >= settings.bracket_steps) {
+        search.failure = name + " slew stays under default_max_transition up to " +
+                         std::to_string(load * 1e15) + " fF";
+        search.done = true;
+      }
+    }
+  }
+
+  for (const Search& search : searches) {
+    if (!search.failure.empty()) {
+      report_.failures.push_back(search.failure);
+      continue;
+    }
+    auto [entry, fresh] = max_capacitance_.emplace(search.output, search.bracket.low);
+    if (!fresh)
+      entry->second = std::min(entry->second, search.bracket.low);
+  }
+}
+
+// ---------------------------------------------------------------------------
+// Probes and full tables
+// ---------------------------------------------------------------------------
+
+void CellCharacteriser::Work::probe() {
+  const Settings& settings = owner_.settings_;
+  std::vector<Point> points;
+  for (std::size_t t = 0; t < tables_.size(); ++t) {
+    Table& table = tables_[t];
+    table.slews = geometricAxis(settings.first_slew, owner_.corner_.default_max_transition,
+                                settings.grid_points);
+    table.loads =
+        geometricAxis(settings.first_load, max_capacitance_.at(table.output), settings.grid_points);
+    table.validation = validationPoints(table.slews, table.loads);
+    for (std::size_t c = 0; c < table.candidates.size(); ++c)
+      for (auto [i, j] : probeIndexes(table.slews.size(), table.loads.size()))
+        points.push_back({t, c, table.slews[i], table.loads[j], 1});
+  }
+  measure(points);
+
+  for (Table& table : tables_) {
+    if (table.failed())
+      continue;
+    std::vector<std::vector<ProbeFigures>> figures;
+    for (std::size_t c = 0; c < table.candidates.size(); ++c) {
+      figures.emplace_back();
+      for (auto [i, j] : probeIndexes(table.slews.size(), table.loads.size()))
+        figures.back().push_back(*table.at(c, table.slews[i], table.loads[j]));
+    }
+    ProbeChoice choice = chooseCandidates(figures, settings.probe_drop);
+    table.tabled = choice.tabled;
+    table.survivors = choice.survivors;
+    table.report.tabled = table.tabled.size();
+    table.report.survivors = table.survivors.size();
+  }
+}
+
+void CellCharacteriser::Work::fillGrid(Table& table, std::vector<Point>& points) {
+  const std::size_t index = static_cast<std::size_t>(&table - tables_.data());
+  for (std::size_t c : table.tabled)
+    for (double slew : table.slews)
+      for (double load : table.loads)
+        points.push_back({index, c, slew, load, 1});
+}
+
+void CellCharacteriser::Work::computeMaximum(Table& table) {
+  if (table.failed())
+    return;
+  const Eigen::Index rows = static_cast<Eigen::Index>(table.slews.size());
+  const Eigen::Index columns = static_cast<Eigen::Index>(table.loads.size());
+  table.delay = Eigen::MatrixXd::Constant(rows, columns, -1e300);
+  table.slew = Eigen::MatrixXd::Constant(rows, columns, -1e300);
+  for (std::size_t c : table.tabled)
+    for (Eigen::Index i = 0; i < rows; ++i)
+      for (Eigen::Index j = 0; j < columns; ++j) {
+        const ProbeFigures* figures = table.at(c, table.slews[static_cast<std::size_t>(i)],
+                                               table.loads[static_cast<std::size_t>(j)]);
+        if (!figures)
+          throw std::logic_error("grid point without figures in " + table.input + " to " +
+                                 table.output);
+        table.delay(i, j) = std::max(table.delay(i, j), figures->delay);
+        table.slew(i, j) = std::max(table.slew(i, j), figures->slew);
+      }
+}
+
+// ---------------------------------------------------------------------------
+// Refinement
+// ---------------------------------------------------------------------------
+
+std::vector<GridCell> CellCharacteriser::Work::uncheckedCells(const Table& table) const {
+  std::vector<GridCell> cells;
+  for (std::size_t i = 0; i + 1 < table.slews.size(); ++i)
+    for (std::size_t j = 0; j + 1 < table.loads.size(); ++j)
+      if (!table.checked.count({table.slews[i], table.slews[i + 1], table.loads[j],
+                                table.loads[j + 1]}))
+        cells.push_back({i, j});
+  return cells;
+}
+
+// Up to the round limit: simulate the centre of every cell not checked yet, split the cells
+// whose centre bilinear interpolation misses by more than half the bound, and fill the new
+// grid points. A closing check then reports any miss that remains.
+void CellCharacteriser::Work::refine(const std::vector<std::size_t>& indexes) {
+  const Settings& settings = owner_.settings_;
+  std::set<std::size_t> open(indexes.begin(), indexes.end());
+
+  auto check = [&](bool split) {
+    std::vector<Point> points;
+    std::map<std::size_t, std::vector<GridCell>> cells;
+    for (std::size_t t : open) {
+      Table& table = tables_[t];
+      if (table.failed())
+        continue;
+      cells[t] = uncheckedCells(table);
+      for (const GridCell& cell : cells[t])
+        for (std::size_t c : table.tabled)
+          points.push_back({t, c, 0.5 * (table.slews[cell.i] + table.slews[cell.i + 1]),
+                            0.5 * (table.loads[cell.j] + table.loads[cell.j + 1]), 1});
+    }
+    measure(points);
+
+    std::vector<Point> fill;
+    std::set<std::size_t> closed;
+    for (auto& [t, list] : cells) {
+      Table& table = tables_[t];
+      if (table.failed())
+        continue;
+      std::vector<GridCell> missed;
+      double worst = 0;
+      for (const GridCell& cell : list) {
+        const double slew = 0.5 * (table.slews[cell.i] + table.slews[cell.i + 1]);
+        const double load = 0.5 * (table.loads[cell.j] + table.loads[cell.j + 1]);
+        double delay_reference = -1e300, slew_reference = -1e300;
+        for (std::size_t c : table.tabled) {
+          const ProbeFigures* figures = table.at(c, slew, load);
+          delay_reference = std::max(delay_reference, figures->delay);
+          slew_reference = std::max(slew_reference, figures->slew);
+        }
+        double miss = 0;
+        for (auto [values, reference] :
+             {std::pair<const Eigen::MatrixXd*, double>{&table.delay, delay_reference},
+              std::pair<const Eigen::MatrixXd*, double>{&table.slew, slew_reference}}) {
+          double model = interpolate(table.slews, table.loads, *values, slew, load);
+          miss = std::max(miss, std::fabs(model - reference) / (0.5 * bound(reference)));
+        }
+        worst = std::max(worst, miss);
+        if (miss > 1)
+          missed.push_back(cell);
+        table.checked.insert({table.slews[cell.i], table.slews[cell.i + 1], table.loads[cell.j],
+                              table.loads[cell.j + 1]});
+      }
+      table.report.centre_miss_ratio = worst;
+      if (missed.empty()) {
+        closed.insert(t);
+        continue;
+      }
+      if (!split) {
+        std::ostringstream text;
+        text << missed.size() << " grid-cell centres still miss bilinear interpolation after "
+             << settings.refinement_rounds << " rounds, worst at " << worst
+             << " times half the bound";
+        table.report.failures.push_back(text.str());
+        continue;
+      }
+      Insertions add = chooseInsertions(table.slews, table.loads, {&table.delay, &table.slew},
+                                        missed, settings.axis_limit);
+      if (add.axis_1.empty() && add.axis_2.empty())
+        continue;
+      insertPoints(table.slews, add.axis_1);
+      insertPoints(table.loads, add.axis_2);
+      ++table.report.refinement_rounds;
+      fillGrid(table, fill);
+    }
+    measure(fill);
+    for (std::size_t t : open)
+      computeMaximum(tables_[t]);
+    for (std::size_t t : closed)
+      open.erase(t);
+  };
+
+  for (int round = 0; round < settings.refinement_rounds && !open.empty(); ++round)
+    check(true);
+  if (!open.empty())
+    check(false);
+}
+
+// ---------------------------------------------------------------------------
+// Validation
+// ---------------------------------------------------------------------------
+
+// Every survivor is simulated at the validation points. One that lies above the table by
+// more than half the bound gets a full table, and the table is refined again.
+void CellCharacteriser::Work::validate() {
+  for (std::size_t pass = 0;; ++pass) {
+    std::vector<Point> points;
+    for (std::size_t t = 0; t < tables_.size(); ++t)
+      for (std::size_t c : tables_[t].survivors)
+        for (auto [slew, load] : tables_[t].validation)
+          points.push_back({t, c, slew, load, 1});
+    measure(points);
+
+    std::vector<std::size_t> again;
+    for (std::size_t t = 0; t < tables_.size(); ++t) {
+      Table& table = tables_[t];
+      if (table.failed())
+        continue;
+      std::vector<std::size_t> promoted;
+      for (std::size_t c : table.survivors) {
+        if (std::count(table.tabled.begin(), table.tabled.end(), c))
+          continue;
+        for (auto [slew, load] : table.validation) {
+          const ProbeFigures* figures = table.at(c, slew, load);
+          double delay = interpolate(table.slews, table.loads, table.delay, slew, load);
+          double slew_model = interpolate(table.slews, table.loads, table.slew, slew, load);
+          if (figures->delay - delay > 0.5 * bound(figures->delay) ||
+              figures->slew - slew_model > 0.5 * bound(figures->slew)) {
+            promoted.push_back(c);
+            break;
+          }
+        }
+      }
+      if (promoted.empty())
+        continue;
+      table.tabled.insert(table.tabled.end(), promoted.begin(), promoted.end());
+      std::sort(table.tabled.begin(), table.tabled.end());
+      table.report.tabled = table.tabled.size();
+      table.checked.clear();
+      again.push_back(t);
+    }
+    if (again.empty() || pass > tables_.front().candidates.size() + 4)
+      break;
+    std::vector<Point> fill;
+    for (std::size_t t : again)
+      fillGrid(tables_[t], fill);
+    measure(fill);
+    for (std::size_t t : again)
+      computeMaximum(tables_[t]);
+    refine(again);
+  }
+
+  for (Table& table : tables_) {
+    if (table.failed())
+      continue;
+    for (auto [slew, load] : table.validation) {
+      double delay_reference = -1e300, slew_reference = -1e300;
+      for (std::size_t c : table.survivors) {
+        const ProbeFigures* figures = table.at(c, slew, load);
+        delay_reference = std::max(delay_reference, figures->delay);
+        slew_reference = std::max(slew_reference, figures->slew);
+      }
+      for (auto [values, reference, worst] :
+           {std::tuple<const Eigen::MatrixXd*, double, UnseenError*>{
+                &table.delay, delay_reference, &table.report.unseen_delay},
+            std::tuple<const Eigen::MatrixXd*, double, UnseenError*>{
+                &table.slew, slew_reference, &table.report.unseen_slew}}) {
+        double model = interpolate(table.slews, table.loads, *values, slew, load);
+        double ratio = std::fabs(model - reference) / bound(reference);
+        if (ratio >= worst->ratio)
+          *worst = UnseenError{model - reference, reference, ratio};
+      }
+    }
+    for (auto [name, worst] : {std::pair<const char*, const UnseenError*>{
+                                   "delay", &table.report.unseen_delay},
+                               std::pair<const char*, const UnseenError*>{
+                                   "slew", &table.report.unseen_slew}}) {
+      if (worst->ratio > 1) {
+        std::ostringstream text;
+        text << "unseen-point " << name << " error " << picoseconds(worst->error) << " against "
+             << picoseconds(worst->reference) << " misses 5 % or 2 ps";
+        table.report.failures.push_back(text.str());
+      }
+    }
+  }
+}
+
+// ---------------------------------------------------------------------------
+// Step test
+// ---------------------------------------------------------------------------
+
+// At each table's fastest corner, the tabled candidates run again at half the step.
+void CellCharacteriser::Work::stepTest() {
+  std::vector<Point> points;
+  for (std::size_t t = 0; t < tables_.size(); ++t)
+    for (std::size_t c : tables_[t].tabled)
+      points.push_back({t, c, tables_[t].slews.front(), tables_[t].loads.front(), 0.5});
+  measure(points);
+
+  for (Table& table : tables_) {
+    if (table.failed())
+      continue;
+    for (std::size_t c : table.tabled) {
+      const ProbeFigures* full = table.at(c, table.slews.front(), table.loads.front(), 1);
+      const ProbeFigures* half = table.at(c, table.slews.front(), table.loads.front(), 0.5);
+      table.report.step_change_delay =
+          std::max(table.report.step_change_delay, std::fabs(full->delay - half->delay));
+      table.report.step_change_slew =
+          std::max(table.report.step_change_slew, std::fabs(full->slew - half->slew));
+    }
+    const double limit = owner_.settings_.step_test_limit;
+    if (table.report.step_change_delay >= limit || table.report.step_change_slew >= limit)
+      table.report.failures.push_back(
+          "halving the step at the fastest corner moves delay by " +
+          picoseconds(table.report.step_change_delay) + " and slew by " +
+          picoseconds(table.report.step_change_slew) + ", not under 0.1 ps");
+  }
+}
+
+// ---------------------------------------------------------------------------
+// Pin capacitance
+// ---------------------------------------------------------------------------
+
+// Charge over swing from the driving source over the input ramp, for every side state;
+// rise and fall each keep the greatest.
+void CellCharacteriser::Work::pinCapacitance() {
+  const Settings& settings = owner_.settings_;
+  std::vector<Plan> plans;
+  for (const std::string& pin : inputs_) {
+    std::vector<std::string> others;
+    for (const std::string& name : inputs_)
+      if (name != pin)
+        others.push_back(name);
+    for (Edge edge : {Edge::Rise, Edge::Fall})
+      for (std::size_t state = 0; state < (std::size_t{1} << others.size()); ++state) {
+        Plan plan;
+        plan.kind = Plan::Kind::Capacitance;
+        plan.candidate.input = pin;
+        plan.candidate.input_edge = edge;
+        for (std::size_t k = 0; k < others.size(); ++k)
+          plan.candidate.side[others[k]] = (state >> (others.size() - 1 - k)) & 1;
+        plan.slew = settings.capacitance_slew;
+        plan.load = settings.first_load;
+        const double full = ramp(plan.slew, edge);
+        plan.expect.step_slew = full;
+        plans.push_back(plan);
+      }
+  }
+  std::vector<RunRequest> requests;
+  for (const Plan& plan : plans)
+    requests.push_back(request(plan));
+  std::vector<RunResult> results = owner_.pool_.run(requests);
+
+  for (std::size_t k = 0; k < plans.size(); ++k) {
+    if (!results[k].ok) {
+      report_.failures.push_back("pin capacitance of " + plans[k].candidate.input + ": " +
+                                 results[k].error);
+      continue;
+    }
+    auto& pair = capacitance_[plans[k].candidate.input];
+    double& kept = plans[k].candidate.input_edge == Edge::Rise ? pair.first : pair.second;
+    kept = std::max(kept, results[k].values[0]);
+  }
+}
+
+// ---------------------------------------------------------------------------
+// Liberty cell
+// ---------------------------------------------------------------------------
+
+void CellCharacteriser::Work::assemble() {
+  liberty::Cell& cell = report_.liberty;
+  cell.name = cell_;
+  cell.area = liberty::readLefArea(owner_.kit_.lef_file, cell_);
+
+  for (const liberty::PinFunction& source : function_.pins) {
+    liberty::Pin pin;
+    pin.name = source.name;
+    pin.direction = source.direction;
+    pin.function = source.function;
+    if (source.direction == "input") {
+      auto [rise, fall] = capacitance_.at(source.name);
+      pin.rise_capacitance = rise;
+      pin.fall_capacitance = fall;
+      pin.capacitance = 0.5 * (rise + fall);
+    } else {
+      pin.max_capacitance = max_capacitance_.at(source.name);
+      pin.max_transition = owner_.corner_.default_max_transition;
+      for (const std::string& input : inputs_) {
+        const Table* rise = nullptr;
+        const Table* fall = nullptr;
+        std::vector<Candidate> all;
+        for (const Table& table : tables_)
+          if (table.output == source.name && table.input == input) {
+            (table.edge == Edge::Rise ? rise : fall) = &table;
+            all.insert(all.end(), table.candidates.begin(), table.candidates.end());
+          }
+        if (!rise && !fall)
+          continue;
+        if (!rise || !fall)
+          throw std::logic_error(cell_ + ": arc " + input + " to " + source.name +
+                                 " toggles its output one way only");
+        liberty::Timing timing;
+        timing.related_pin = input;
+        timing.timing_sense = senseOf(all);
+        timing.timing_type = "combinational";
+        timing.cell_rise = {rise->slews, rise->loads, rise->delay};
+        timing.rise_transition = {rise->slews, rise->loads, rise->slew};
+        timing.cell_fall = {fall->slews, fall->loads, fall->delay};
+        timing.fall_transition = {fall->slews, fall->loads, fall->slew};
+        pin.timings.push_back(timing);
+      }
+    }
+    cell.pins.push_back(pin);
+  }
+}
+
+// ---------------------------------------------------------------------------
+// Flow
+// ---------------------------------------------------------------------------
+
+CellReport CellCharacteriser::Work::run() {
+  report_.cell = cell_;
+  try {
+    prepare();
+
+    stage("maximum capacitance");
+    findMaxCapacitance();
+    if (report_.failures.empty()) {
+      stage("probes");
+      probe();
+
+      stage("tables");
+      std::vector<Point> points;
+      std::vector<std::size_t> all;
+      for (Table& table : tables_) {
+        fillGrid(table, points);
+        all.push_back(static_cast<std::size_t>(&table - tables_.data()));
+      }
+      measure(points);
+      for (Table& table : tables_)
+        computeMaximum(table);
+
+      stage("refinement");
+      refine(all);
+
+      stage("validation");
+      validate();
+
+      stage("step test");
+      stepTest();
+
+      stage("pin capacitance");
+      pinCapacitance();
+    }
+    stage("");
+  } catch (const std::exception& error) {
+    report_.failures.push_back(error.what());
+  }
+
+  for (Table& table : tables_) {
+    table.report.slews = table.slews;
+    table.report.loads = table.loads;
+    table.report.delay = table.delay;
+    table.report.slew = table.slew;
+    for (const std::string& failure : table.report.failures)
+      report_.failures.push_back(table.input + " to " + table.output + " " +
+                                 spice::edgeName(table.edge) + ": " + failure);
+    report_.tables.push_back(table.report);
+  }
+  if (max_capacitance_.size() == outputs_.size() && !outputs_.empty())
+    report_.max_capacitance = max_capacitance_.begin()->second;
+
+  if (report_.failures.empty()) {
+    try {
+      assemble();
+    } catch (const std::exception& error) {
+      report_.failures.push_back(error.what());
+    }
+  }
+  report_.passed = report_.failures.empty();
+  return report_;
+}
+
+// ---------------------------------------------------------------------------
+// Characteriser
+// ---------------------------------------------------------------------------
+
+CellCharacteriser::CellCharacteriser(spice::WorkerPool& pool, const liberty::Kit& kit,
+                                     const liberty::Corner& corner, const Settings& settings,
+                                     const std::string& deck_folder)
+    : pool_(pool), kit_(kit), corner_(corner), settings_(settings), deck_folder_(deck_folder) {}
+
+CellReport CellCharacteriser::characterise(const std::string& cell, const std::string& netlist) {
+  Work work(*this, cell, netlist);
+  return work.run();
+}
+
+}  // namespace degray::arcs

@@ -1,0 +1,121 @@
+// ---------------------------------------------------------------------------
+// characterise.h     worst-arc search and tables of one cell
+// ---------------------------------------------------------------------------
+
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include <Eigen/Dense>
+
+#include "arcs/search.h"
+#include "liberty/kit.h"
+#include "liberty/writer.h"
+#include "spice/pool.h"
+
+namespace degray::arcs {
+
+// ---------------------------------------------------------------------------
+// Settings
+// ---------------------------------------------------------------------------
+
+// Counts and bounds of the method; doc/method.rst gives each with its reason.
+struct Settings {
+  int grid_points             = 7;
+  double first_slew           = 5e-12;     // s
+  double first_load           = 0.5e-15;   // F
+  double probe_drop           = 0.03;
+  double bound_share          = 0.05;      // unseen-point bound
+  double bound_floor          = 2e-12;     // s
+  int refinement_rounds       = 3;
+  std::size_t axis_limit      = 12;
+  int bracket_steps           = 8;         // maximum capacitance search
+  int false_position_steps         = 6;
+  double settle_share         = 0.01;
+  double step_test_limit      = 0.1e-12;   // s
+  double lead                 = 20e-12;    // flat input before the edge, s
+  double capacitance_slew     = 50e-12;    // input slew of the pin capacitance runs, s
+  std::string options         = "noinit klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17";
+};
+
+// ---------------------------------------------------------------------------
+// Results
+// ---------------------------------------------------------------------------
+
+struct StageCount {
+  std::string stage;
+  long simulated = 0;
+  long cached = 0;
+  long failed = 0;
+  double seconds = 0;
+  long loads = 0;
+  double load_seconds = 0;
+};
+
+// Worst error of a table over its validation points, with the reference there.
+struct UnseenError {
+  double error = 0;         // s, signed model minus reference
+  double reference = 0;     // s
+  double ratio = 0;         // |error| over the bound
+};
+
+struct TableReport {
+  std::string input;
+  std::string output;
+  Edge output_edge = Edge::Rise;
+  std::size_t candidates = 0;
+  std::size_t survivors = 0;
+  std::size_t tabled = 0;
+  std::vector<double> slews;
+  std::vector<double> loads;
+  Eigen::MatrixXd delay;
+  Eigen::MatrixXd slew;
+  int refinement_rounds = 0;
+  double centre_miss_ratio = 0;   // last check's worst miss over half the bound
+  UnseenError unseen_delay;
+  UnseenError unseen_slew;
+  double step_change_delay = 0;   // s, fastest corner, step halved
+  double step_change_slew = 0;
+  long step_reruns = 0;
+  std::vector<std::string> failures;
+};
+
+struct CellReport {
+  std::string cell;
+  bool passed = false;
+  liberty::Cell liberty;
+  std::vector<TableReport> tables;
+  std::vector<StageCount> stages;
+  std::vector<std::string> failures;
+  double max_capacitance = 0;
+};
+
+// ---------------------------------------------------------------------------
+// Characteriser
+// ---------------------------------------------------------------------------
+
+class CellCharacteriser {
+public:
+  CellCharacteriser(spice::WorkerPool& pool, const liberty::Kit& kit,
+                    const liberty::Corner& corner, const Settings& settings,
+                    const std::string& deck_folder);
+
+  // CELL is the full name; NETLIST the extracted SPICE of the cell.
+  CellReport characterise(const std::string& cell, const std::string& netlist);
+
+private:
+  struct Scout;
+  struct Table;
+  struct Plan;
+  class Work;
+
+  spice::WorkerPool& pool_;
+  liberty::Kit kit_;
+  liberty::Corner corner_;
+  Settings settings_;
+  std::string deck_folder_;
+};
+
+}  // namespace degray::arcs

@@ -1,0 +1,285 @@
+// ---------------------------------------------------------------------------
+// search.cpp     candidates, probes, grids and refinement of the arc search
+// ---------------------------------------------------------------------------
+
+#include "arcs/search.h"
+
+#include <algorithm>
+#include <cmath>
+#include <set>
+#include <stdexcept>
+
+namespace degray::arcs {
+
+// ---------------------------------------------------------------------------
+// Candidates
+// ---------------------------------------------------------------------------
+
+std::string Candidate::label() const {
+  std::string text = input + " " + spice::edgeName(input_edge) + " to " + output + " " +
+                     spice::edgeName(output_edge);
+  if (!side.empty()) {
+    text += " with";
+    for (const auto& [name, level] : side)
+      text += " " + name + "=" + (level ? "1" : "0");
+  }
+  return text;
+}
+
+std::vector<Candidate> enumerateCandidates(const Expression& function,
+                                           const std::vector<std::string>& inputs,
+                                           const std::string& input, const std::string& output) {
+  if (std::find(inputs.begin(), inputs.end(), input) == inputs.end())
+    throw std::invalid_argument("input " + input + " is not an input of the cell");
+  std::vector<std::string> others;
+  for (const std::string& name : inputs)
+    if (name != input)
+      others.push_back(name);
+  if (others.size() > 20)
+    throw std::invalid_argument("too many side inputs to enumerate");
+
+  std::vector<Candidate> found;
+  for (Edge edge : {Edge::Rise, Edge::Fall}) {
+    const std::size_t states = std::size_t{1} << others.size();
+    for (std::size_t state = 0; state < states; ++state) {
+      std::map<std::string, bool> values;
+      for (std::size_t k = 0; k < others.size(); ++k)
+        values[others[k]] = (state >> (others.size() - 1 - k)) & 1;
+      std::map<std::string, bool> side = values;
+
+      values[input] = edge == Edge::Fall;
+      bool before = function.evaluate(values);
+      values[input] = edge == Edge::Rise;
+      bool after = function.evaluate(values);
+      if (before == after)
+        continue;
+
+      Candidate candidate;
+      candidate.input = input;
+      candidate.output = output;
+      candidate.input_edge = edge;
+      candidate.output_edge = after ? Edge::Rise : Edge::Fall;
+      candidate.side = side;
+      found.push_back(candidate);
+    }
+  }
+  return found;
+}
+
+std::string senseOf(const std::vector<Candidate>& candidates) {
+  if (candidates.empty())
+    throw std::invalid_argument("an arc without candidates has no sense");
+  bool same = true;
+  bool other = true;
+  for (const Candidate& candidate : candidates) {
+    same &= candidate.output_edge == candidate.input_edge;
+    other &= candidate.output_edge != candidate.input_edge;
+  }
+  return same ? "positive_unate" : other ? "negative_unate" : "non_unate";
+}
+
+// ---------------------------------------------------------------------------
+// Probes
+// ---------------------------------------------------------------------------
+
+ProbeChoice chooseCandidates(const std::vector<std::vector<ProbeFigures>>& figures, double drop) {
+  if (figures.empty())
+    throw std::invalid_argument("no candidate to choose from");
+  const std::size_t probes = figures.front().size();
+  for (const auto& row : figures)
+    if (row.size() != probes || probes == 0)
+      throw std::invalid_argument("every candidate needs a figure at every probe");
+
+  std::set<std::size_t> tabled;
+  std::vector<bool> kept(figures.size(), false);
+  for (std::size_t p = 0; p < probes; ++p) {
+    std::size_t slowest_delay = 0;
+    std::size_t slowest_slew = 0;
+    for (std::size_t c = 1; c < figures.size(); ++c) {
+      if (figures[c][p].delay > figures[slowest_delay][p].delay)
+        slowest_delay = c;
+      if (figures[c][p].slew > figures[slowest_slew][p].slew)
+        slowest_slew = c;
+    }
+    tabled.insert(slowest_delay);
+    tabled.insert(slowest_slew);
+
+    const double delay_floor = figures[slowest_delay][p].delay -
+                               drop * std::fabs(figures[slowest_delay][p].delay);
+    const double slew_floor = figures[slowest_slew][p].slew -
+                              drop * std::fabs(figures[slowest_slew][p].slew);
+    for (std::size_t c = 0; c < figures.size(); ++c)
+      if (figures[c][p].delay >= delay_floor || figures[c][p].slew >= slew_floor)
+        kept[c] = true;
+  }
+
+  ProbeChoice choice;
+  choice.tabled.assign(tabled.begin(), tabled.end());
+  for (std::size_t c = 0; c < figures.size(); ++c)
+    if (kept[c])
+      choice.survivors.push_back(c);
+  return choice;
+}
+
+// ---------------------------------------------------------------------------
+// Grids
+// ---------------------------------------------------------------------------
+
+std::vector<double> geometricAxis(double first, double last, int count) {
+  if (count < 2 || !(first > 0) || !(last > first))
+    throw std::invalid_argument("a geometric axis needs two points or more rising from above 0");
+  std::vector<double> axis(static_cast<std::size_t>(count));
+  const double ratio = std::pow(last / first, 1.0 / (count - 1));
+  for (int k = 0; k < count; ++k)
+    axis[static_cast<std::size_t>(k)] = first * std::pow(ratio, k);
+  axis.back() = last;
+  return axis;
+}
+
+std::vector<std::pair<std::size_t, std::size_t>> probeIndexes(std::size_t count_1,
+                                                              std::size_t count_2) {
+  if (count_1 < 2 || count_2 < 2)
+    throw std::invalid_argument("probes need two points on each axis");
+  const std::size_t last_1 = count_1 - 1;
+  const std::size_t last_2 = count_2 - 1;
+  return {{0, 0}, {0, last_2}, {last_1, 0}, {last_1, last_2}, {last_1 / 2, last_2 / 2}};
+}
+
+std::vector<std::pair<double, double>> validationPoints(const std::vector<double>& axis_1,
+                                                        const std::vector<double>& axis_2) {
+  const std::size_t intervals = std::min(axis_1.size(), axis_2.size());
+  if (intervals < 2)
+    throw std::invalid_argument("validation needs two points on each axis");
+  std::vector<std::pair<double, double>> points;
+  for (std::size_t k = 0; k + 1 < intervals; ++k)
+    for (double share : {1.0 / 3.0, 2.0 / 3.0})
+      points.emplace_back(axis_1[k] + share * (axis_1[k + 1] - axis_1[k]),
+                          axis_2[k] + share * (axis_2[k + 1] - axis_2[k]));
+  return points;
+}
+
+double largestStep(double ramp, double expected_slew) {
+  if (!(ramp > 0) || !(expected_slew > 0))
+    throw std::invalid_argument("the step needs a ramp and an expected slew above zero");
+  return std::min({10e-12, ramp / 10.0, expected_slew / 20.0});
+}
+
+// ---------------------------------------------------------------------------
+// Maximum capacitance
+// ---------------------------------------------------------------------------
+
+double nextBracketLoad(const std::vector<double>& loads, const std::vector<double>& slews,
+                       double limit, double first) {
+  if (loads.size() != slews.size())
+    throw std::invalid_argument("bracket search: loads and slews differ in count");
+  if (loads.empty())
+    return first;
+  const double last = loads.back();
+  if (loads.size() == 1)
+    return 16 * last;
+  const double rise = slews.back() - slews[slews.size() - 2];
+  const double run = last - loads[loads.size() - 2];
+  double next = 16 * last;
+  if (rise > 0 && run > 0)
+    next = 1.2 * (last + (limit - slews.back()) * run / rise);
+  return std::clamp(next, 1.1 * last, 16 * last);
+}
+
+double Bracket::next() const {
+  if (!(low < high) || !(low_excess < 0) || !(high_excess >= 0))
+    throw std::logic_error("false position needs a load under the limit and one over it");
+  return low + (high - low) * (-low_excess) / (high_excess - low_excess);
+}
+
+void Bracket::update(double load, double excess) {
+  if (excess < 0) {
+    low = load;
+    low_excess = excess;
+    if (kept == 1)
+      high_excess *= 0.5;
+    kept = 1;
+  } else {
+    high = load;
+    high_excess = excess;
+    if (kept == -1)
+      low_excess *= 0.5;
+    kept = -1;
+  }
+}
+
+// ---------------------------------------------------------------------------
+// Refinement
+// ---------------------------------------------------------------------------
+
+namespace {
+
+// Miss at the interval's midpoint that a parabola through three grid points predicts
+// for the chord between points k and k + 1, relative to the chord's mean value.
+double predictedMiss(const std::vector<double>& x, const std::vector<double>& y, std::size_t k) {
+  double worst = 0;
+  const double middle = 0.5 * (x[k] + x[k + 1]);
+  const double chord = 0.5 * (y[k] + y[k + 1]);
+  const double scale = std::max(std::fabs(chord), 1e-30);
+  for (std::size_t start : {k == 0 ? k : k - 1, k + 2 < x.size() ? k : k - 1}) {
+    if (start + 2 >= x.size())
+      continue;
+    const double x0 = x[start], x1 = x[start + 1], x2 = x[start + 2];
+    const double parabola =
+        y[start] * (middle - x1) * (middle - x2) / ((x0 - x1) * (x0 - x2)) +
+        y[start + 1] * (middle - x0) * (middle - x2) / ((x1 - x0) * (x1 - x2)) +
+        y[start + 2] * (middle - x0) * (middle - x1) / ((x2 - x0) * (x2 - x1));
+    worst = std::max(worst, std::fabs(parabola - chord) / scale);
+  }
+  return worst;
+}
+
+}  // namespace
+
+Insertions chooseInsertions(const std::vector<double>& axis_1, const std::vector<double>& axis_2,
+                            const std::vector<const Eigen::MatrixXd*>& surfaces,
+                            const std::vector<GridCell>& missed, std::size_t limit) {
+  std::set<double> add_1, add_2;
+  for (const GridCell& cell : missed) {
+    if (cell.i + 1 >= axis_1.size() || cell.j + 1 >= axis_2.size())
+      throw std::invalid_argument("a missed cell lies outside the grid");
+
+    double miss_1 = 0, miss_2 = 0;
+    for (const Eigen::MatrixXd* surface : surfaces) {
+      for (std::size_t j : {cell.j, cell.j + 1}) {
+        std::vector<double> column(axis_1.size());
+        for (std::size_t i = 0; i < axis_1.size(); ++i)
+          column[i] = (*surface)(static_cast<Eigen::Index>(i), static_cast<Eigen::Index>(j));
+        miss_1 = std::max(miss_1, predictedMiss(axis_1, column, cell.i));
+      }
+      for (std::size_t i : {cell.i, cell.i + 1}) {
+        std::vector<double> row(axis_2.size());
+        for (std::size_t j = 0; j < axis_2.size(); ++j)
+          row[j] = (*surface)(static_cast<Eigen::Index>(i), static_cast<Eigen::Index>(j));
+        miss_2 = std::max(miss_2, predictedMiss(axis_2, row, cell.j));
+      }
+    }
+
+    const bool room_1 = axis_1.size() + add_1.size() < limit;
+    const bool room_2 = axis_2.size() + add_2.size() < limit;
+    bool split_1 = miss_1 >= 0.5 * miss_2;
+    bool split_2 = miss_2 >= 0.5 * miss_1;
+    if (split_1 && !room_1)
+      split_2 = true;
+    if (split_2 && !room_2)
+      split_1 = true;
+    if (split_1 && room_1)
+      add_1.insert(0.5 * (axis_1[cell.i] + axis_1[cell.i + 1]));
+    if (split_2 && room_2)
+      add_2.insert(0.5 * (axis_2[cell.j] + axis_2[cell.j + 1]));
+  }
+  return {std::vector<double>(add_1.begin(), add_1.end()),
+          std::vector<double>(add_2.begin(), add_2.end())};
+}
+
+void insertPoints(std::vector<double>& axis, const std::vector<double>& values) {
+  std::set<double> merged(axis.begin(), axis.end());
+  merged.insert(values.begin(), values.end());
+  axis.assign(merged.begin(), merged.end());
+}
+
+}  // namespace degray::arcs

@@ -1,0 +1,136 @@
+// ---------------------------------------------------------------------------
+// search.h     candidates, probes, grids and refinement of the arc search
+// ---------------------------------------------------------------------------
+
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include <Eigen/Dense>
+
+#include "arcs/function.h"
+#include "spice/measure.h"
+
+namespace degray::arcs {
+
+using spice::Edge;
+
+// ---------------------------------------------------------------------------
+// Candidates
+// ---------------------------------------------------------------------------
+
+// One input edge under one assignment of the other inputs that toggles the output.
+struct Candidate {
+  std::string input;
+  std::string output;
+  Edge input_edge = Edge::Rise;
+  Edge output_edge = Edge::Rise;
+  std::map<std::string, bool> side;
+
+  std::string label() const;
+};
+
+// Every candidate of the arc INPUT to OUTPUT, input rise first, side states in binary order
+// of INPUTS (first input most significant). An input that can't toggle the output gives none.
+std::vector<Candidate> enumerateCandidates(const Expression& function,
+                                           const std::vector<std::string>& inputs,
+                                           const std::string& input, const std::string& output);
+
+// positive_unate when every candidate gives the input's edge at the output, negative_unate
+// when every one gives the other edge, non_unate otherwise. Throws on an empty list.
+std::string senseOf(const std::vector<Candidate>& candidates);
+
+// ---------------------------------------------------------------------------
+// Probes
+// ---------------------------------------------------------------------------
+
+// figures[c][p] holds candidate c's delay and slew at probe point p.
+struct ProbeFigures {
+  double delay = 0;
+  double slew = 0;
+};
+
+struct ProbeChoice {
+  std::vector<std::size_t> tabled;     // slowest in delay or slew at one probe at least
+  std::vector<std::size_t> survivors;  // within the drop share of the slowest somewhere
+};
+
+// A candidate more than DROP (0.03) below the slowest in delay and in slew at every probe is
+// dropped. The slowest at each probe (the first of equal ones) gets a full table.
+ProbeChoice chooseCandidates(const std::vector<std::vector<ProbeFigures>>& figures, double drop);
+
+// ---------------------------------------------------------------------------
+// Grids
+// ---------------------------------------------------------------------------
+
+// COUNT points from FIRST to LAST in equal ratios.
+std::vector<double> geometricAxis(double first, double last, int count);
+
+// The four corners and the middle point of a grid, as (index_1, index_2) pairs.
+std::vector<std::pair<std::size_t, std::size_t>> probeIndexes(std::size_t count_1,
+                                                              std::size_t count_2);
+
+// Two points inside every diagonal interval of the base grid, at a third and two thirds
+// of the interval on both axes; the last interval included.
+std::vector<std::pair<double, double>> validationPoints(const std::vector<double>& axis_1,
+                                                        const std::vector<double>& axis_2);
+
+// Largest step: the least of 10 ps, a tenth of the full input ramp and a twentieth of the
+// expected output slew.
+double largestStep(double ramp, double expected_slew);
+
+// ---------------------------------------------------------------------------
+// Maximum capacitance
+// ---------------------------------------------------------------------------
+
+// Next load of the bracket search for the load at which the slew reaches LIMIT: FIRST,
+// then 16 times it, then 1.2 times the load that a line through the last two points
+// predicts, kept within 1.1 and 16 times the last load.
+double nextBracketLoad(const std::vector<double>& loads, const std::vector<double>& slews,
+                       double limit, double first);
+
+// Illinois false position on excess = slew - limit, between a load below the limit and
+// one above it. An end kept twice running has its excess halved, so both ends close in.
+struct Bracket {
+  double low = 0;
+  double high = 0;
+  double low_excess = 0;     // below zero
+  double high_excess = 0;    // zero or above
+  int kept = 0;              // -1 low kept last, +1 high kept last
+
+  double next() const;
+  void update(double load, double excess);
+};
+
+// ---------------------------------------------------------------------------
+// Refinement
+// ---------------------------------------------------------------------------
+
+// Grid cell (i, j) spans axis_1[i..i+1] and axis_2[j..j+1].
+struct GridCell {
+  std::size_t i = 0;
+  std::size_t j = 0;
+  bool operator<(const GridCell& other) const {
+    return i < other.i || (i == other.i && j < other.j);
+  }
+};
+
+// Midpoints to add to each axis so that the missed cells are split. The axis whose
+// curvature, read from the grid's own values, predicts the larger miss gains its midpoint,
+// and both gain one when the smaller prediction is at least half the larger. An axis at
+// LIMIT points gains nothing.
+struct Insertions {
+  std::vector<double> axis_1;
+  std::vector<double> axis_2;
+};
+
+Insertions chooseInsertions(const std::vector<double>& axis_1, const std::vector<double>& axis_2,
+                            const std::vector<const Eigen::MatrixXd*>& surfaces,
+                            const std::vector<GridCell>& missed, std::size_t limit);
+
+// Inserts VALUES into AXIS, keeping it sorted and free of duplicates.
+void insertPoints(std::vector<double>& axis, const std::vector<double>& values);
+
+}  // namespace degray::arcs

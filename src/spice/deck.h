@@ -1,0 +1,55 @@
+// ---------------------------------------------------------------------------
+// deck.h     SPICE deck templates with named fields
+// ---------------------------------------------------------------------------
+
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace degray::spice {
+
+// Folder of the deck templates; DEGRAY_DECKS overrides the source tree's decks/.
+std::string deckFolder();
+
+// Replaces every {name} in TEXT. A field with no value, or a value for no field, throws
+// naming the template and the field.
+std::string fillTemplate(const std::string& text, const std::map<std::string, std::string>& fields,
+                         const std::string& template_name);
+
+// ---------------------------------------------------------------------------
+// Cell bench
+// ---------------------------------------------------------------------------
+
+// One cell with a PWL source on every input and a capacitor on every output.
+struct CellBench {
+  std::string title;
+  std::string verb;
+  std::string cell;
+  std::string netlist;
+  std::string model_file;
+  std::string model_section;
+  std::string options;
+  double temperature = 25;
+  std::vector<std::string> ports;                // the subcircuit's order
+  std::map<std::string, double> supplies;        // port and volts
+  std::vector<std::string> inputs;
+  std::vector<std::string> outputs;
+};
+
+std::string cellDeck(const CellBench& bench);
+
+// Ports of the subcircuit CELL in a netlist file, in order. Throws naming the file.
+std::vector<std::string> subcircuitPorts(const std::string& netlist, const std::string& cell);
+
+// Names in the deck, lower case as ngspice keeps them.
+std::string nodeName(const std::string& pin);
+std::string sourceName(const std::string& pin);
+std::string loadName(const std::string& pin);
+
+// Alter commands: a PWL source through (time, volts) points, and a load capacitor.
+std::string pwlAlter(const std::string& pin, const std::vector<std::pair<double, double>>& points);
+std::string loadAlter(const std::string& pin, double farads);
+
+}  // namespace degray::spice

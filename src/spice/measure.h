@@ -1,0 +1,56 @@
+// ---------------------------------------------------------------------------
+// measure.h     crossings, delay, slew and charge from vectors
+// ---------------------------------------------------------------------------
+
+#pragma once
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace degray::spice {
+
+enum class Edge { Rise, Fall };
+
+Edge opposite(Edge edge);
+const char* edgeName(Edge edge);          // rise, fall
+
+struct Wave {
+  std::vector<double> time;
+  std::vector<double> value;
+};
+
+// A measurement that can't be made: no crossing, an unsettled output, a short vector.
+class MeasureError : public std::runtime_error {
+public:
+  using std::runtime_error::runtime_error;
+};
+
+// Time of the last crossing of LEVEL in the direction of EDGE, found by linear
+// interpolation between time points. Throws MeasureError when there is none.
+double lastCrossing(const Wave& wave, double level, Edge edge);
+
+// Time of the first crossing after AFTER.
+double firstCrossing(const Wave& wave, double level, Edge edge, double after = -1e300);
+
+// Delay from the input's threshold crossing to the output's, thresholds as shares of
+// the swing between low and high.
+double delay(const Wave& input, Edge input_edge, double input_share, const Wave& output,
+             Edge output_edge, double output_share, double low, double high);
+
+// Slew: the time between the lower and upper threshold crossings of EDGE, divided by
+// the library's slew derate.
+double slew(const Wave& output, Edge edge, double lower_share, double upper_share, double low,
+            double high, double derate);
+
+// Integral of CURRENT from t0 to t1 (trapezoids, ends interpolated).
+double charge(const Wave& current, double t0, double t1);
+
+// Throws MeasureError unless the last value lies within SHARE of the swing of RAIL.
+void requireSettled(const Wave& wave, double rail, double swing, double share,
+                    const std::string& node);
+
+// Value at time T by linear interpolation; clamped at the ends.
+double valueAt(const Wave& wave, double t);
+
+}  // namespace degray::spice

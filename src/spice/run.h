@@ -1,0 +1,95 @@
+// ---------------------------------------------------------------------------
+// run.h     one transient run: alters, analysis and probes
+// ---------------------------------------------------------------------------
+
+#pragma once
+
+#include <iosfwd>
+#include <string>
+#include <vector>
+
+#include "spice/measure.h"
+
+namespace degray::spice {
+
+// ---------------------------------------------------------------------------
+// Probes
+// ---------------------------------------------------------------------------
+
+// One figure measured from the vectors of a run, in SI units. Node names are the
+// deck's, in lower case as ngspice keeps them.
+struct Probe {
+  enum class Kind { Delay, Slew, Charge, Settle };
+
+  Kind kind = Kind::Delay;
+  std::string node;             // output node; for Charge the voltage source
+  std::string from_node;        // Delay: input node
+  Edge edge = Edge::Rise;       // output edge
+  Edge from_edge = Edge::Rise;  // Delay: input edge
+  double share = 0.5;           // Delay: output threshold
+  double from_share = 0.5;      // Delay: input threshold
+  double lower = 0.2;           // Slew thresholds
+  double upper = 0.8;
+  double derate = 1.0;
+  double low = 0.0;             // rails of the swing
+  double high = 0.0;
+  double t0 = 0.0;              // Charge window
+  double t1 = 0.0;
+  double rail = 0.0;            // Settle: final rail, within share of the swing
+
+  static Probe delay(const std::string& from_node, Edge from_edge, double from_share,
+                     const std::string& node, Edge edge, double share, double low, double high);
+  static Probe slew(const std::string& node, Edge edge, double lower, double upper,
+                    double derate, double low, double high);
+  static Probe charge(const std::string& source, double t0, double t1, double low, double high);
+  static Probe settle(const std::string& node, double rail, double share, double low, double high);
+
+  // The vectors that the probe reads.
+  std::vector<std::string> vectors() const;
+};
+
+// ---------------------------------------------------------------------------
+// Requests and results
+// ---------------------------------------------------------------------------
+
+struct RunRequest {
+  std::string deck;                   // path of the deck file
+  std::vector<std::string> alters;    // each a full ngspice alter command
+  double max_step = 0;                // s
+  double stop = 0;                    // s
+  std::vector<Probe> probes;
+
+  // ngspice's transient command for this run.
+  std::string analysis() const;
+
+  // The request as protocol text, without the deck. It is also the run's part of the
+  // cache key, so it holds every number at full precision.
+  std::string body() const;
+};
+
+struct RunResult {
+  bool ok = false;
+  bool cached = false;
+  double seconds = 0;                 // simulation time in the worker, load excluded
+  double load_seconds = 0;            // time to load the deck, when this run loaded it
+  std::vector<double> values;         // one per probe; a Settle probe gives its last value
+  std::string error;
+};
+
+// ---------------------------------------------------------------------------
+// Protocol between parent and workers
+// ---------------------------------------------------------------------------
+
+void writeRequest(std::ostream& stream, long id, const RunRequest& request);
+
+// Reads one request; returns false at end of input. Throws std::runtime_error on a
+// garbled request.
+bool readRequest(std::istream& stream, long& id, RunRequest& request);
+
+void writeResult(std::ostream& stream, long id, const RunResult& result);
+bool readResult(std::istream& stream, long& id, RunResult& result);
+
+// Whole-precision text of a number, identical for identical doubles.
+std::string exact(double value);
+
+}  // namespace degray::spice

@@ -1,0 +1,97 @@
+// ---------------------------------------------------------------------------
+// worker.cpp     worker process loop over run requests
+// ---------------------------------------------------------------------------
+
+#include "spice/worker.h"
+
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <exception>
+#include <iostream>
+#include <set>
+
+#include <ext/stdio_filebuf.h>
+
+#include "spice/session.h"
+
+namespace degray::spice {
+
+std::vector<double> measureProbes(const std::vector<Probe>& probes,
+                                  const std::map<std::string, Wave>& waves) {
+  auto wave = [&](const std::string& name) -> const Wave& {
+    auto found = waves.find(name);
+    if (found == waves.end())
+      throw MeasureError("vector " + name + " was not read");
+    return found->second;
+  };
+
+  std::vector<double> values;
+  for (const Probe& probe : probes) {
+    switch (probe.kind) {
+      case Probe::Kind::Delay:
+        values.push_back(delay(wave(probe.from_node), probe.from_edge, probe.from_share,
+                               wave(probe.node), probe.edge, probe.share, probe.low, probe.high));
+        break;
+      case Probe::Kind::Slew:
+        values.push_back(slew(wave(probe.node), probe.edge, probe.lower, probe.upper, probe.low,
+                              probe.high, probe.derate));
+        break;
+      case Probe::Kind::Charge:
+        values.push_back(std::fabs(charge(wave(probe.node + "#branch"), probe.t0, probe.t1)) /
+                         (probe.high - probe.low));
+        break;
+      case Probe::Kind::Settle: {
+        const Wave& settled = wave(probe.node);
+        requireSettled(settled, probe.rail, probe.high - probe.low, probe.share, probe.node);
+        values.push_back(settled.value.back());
+        break;
+      }
+    }
+  }
+  return values;
+}
+
+int runWorker(int in_fd, int out_fd) {
+  __gnu_cxx::stdio_filebuf<char> in_buffer(in_fd, std::ios::in);
+  __gnu_cxx::stdio_filebuf<char> out_buffer(out_fd, std::ios::out);
+  std::istream in(&in_buffer);
+  std::ostream out(&out_buffer);
+
+  Session session;
+  out << "hello " << session.version() << "\n";
+  out.flush();
+
+  long id = 0;
+  RunRequest request;
+  while (readRequest(in, id, request)) {
+    RunResult result;
+    auto start = std::chrono::steady_clock::now();
+    try {
+      if (session.deck() != request.deck) {
+        session.load(request.deck);
+        auto loaded = std::chrono::steady_clock::now();
+        result.load_seconds = std::chrono::duration<double>(loaded - start).count();
+        start = loaded;
+      }
+
+      std::set<std::string> names;
+      for (const Probe& probe : request.probes)
+        for (const std::string& name : probe.vectors())
+          names.insert(name);
+      auto waves = session.run(request.alters, request.analysis(), request.stop,
+                               std::vector<std::string>(names.begin(), names.end()));
+      result.values = measureProbes(request.probes, waves);
+      result.ok = true;
+    } catch (const std::exception& error) {
+      result.ok = false;
+      result.error = error.what();
+    }
+    result.seconds =
+        std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    writeResult(out, id, result);
+  }
+  return 0;
+}
+
+}  // namespace degray::spice

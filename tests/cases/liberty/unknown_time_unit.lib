@@ -1,0 +1,27 @@
+/* time_unit is in hours */
+
+library (unknown_time_unit) {
+  time_unit : "1hr" ;
+  voltage_unit : "1V" ;
+  current_unit : "1mA" ;
+  pulling_resistance_unit : "1kohm" ;
+  leakage_power_unit : "1nW" ;
+  capacitive_load_unit (1, pf) ;
+  input_threshold_pct_rise : 50 ;
+  input_threshold_pct_fall : 50 ;
+  output_threshold_pct_rise : 50 ;
+  output_threshold_pct_fall : 50 ;
+  slew_lower_threshold_pct_rise : 20 ;
+  slew_lower_threshold_pct_fall : 20 ;
+  slew_upper_threshold_pct_rise : 80 ;
+  slew_upper_threshold_pct_fall : 80 ;
+  slew_derate_from_library : 1 ;
+  default_max_transition : 1.5 ;
+  nom_process : 1 ;
+  nom_temperature : 25 ;
+  nom_voltage : 1.8 ;
+  default_operating_conditions : typical ;
+  cell (unused) {
+    area : 1 ;
+  }
+}

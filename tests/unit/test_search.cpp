@@ -1,0 +1,242 @@
+// ---------------------------------------------------------------------------
+// test_search.cpp     candidates, probes, grids and refinement choices
+// ---------------------------------------------------------------------------
+
+#include "arcs/search.h"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+#include <gtest/gtest.h>
+
+using namespace degray::arcs;
+using degray::spice::Edge;
+
+namespace {
+
+const std::vector<std::string> a2bb2o_inputs{"A1_N", "A2_N", "B1", "B2"};
+
+ExpressionPtr a2bb2o() {
+  return Expression::parse("(B1&B2) | (!A1_N&!A2_N)");
+}
+
+std::vector<std::vector<ProbeFigures>> figures(std::vector<std::vector<double>> delays) {
+  std::vector<std::vector<ProbeFigures>> out;
+  for (const auto& row : delays) {
+    out.emplace_back();
+    for (double delay : row)
+      out.back().push_back({delay, delay});
+  }
+  return out;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Candidates
+// ---------------------------------------------------------------------------
+
+TEST(Search, A2bb2oCandidatesOfA1N) {
+  // A1_N toggles X only with A2_N = 0 and B1 & B2 = 0: three side states a direction.
+  std::vector<Candidate> found = enumerateCandidates(*a2bb2o(), a2bb2o_inputs, "A1_N", "X");
+  ASSERT_EQ(found.size(), 6u);
+  for (const Candidate& candidate : found) {
+    EXPECT_FALSE(candidate.side.at("A2_N"));
+    EXPECT_FALSE(candidate.side.at("B1") && candidate.side.at("B2"));
+    EXPECT_NE(candidate.input_edge, candidate.output_edge);
+  }
+  EXPECT_EQ(found.front().input_edge, Edge::Rise);
+  EXPECT_EQ(found.front().label(), "A1_N rise to X fall with A2_N=0 B1=0 B2=0");
+  EXPECT_EQ(senseOf(found), "negative_unate");
+}
+
+TEST(Search, A2bb2oCandidatesOfB1) {
+  std::vector<Candidate> found = enumerateCandidates(*a2bb2o(), a2bb2o_inputs, "B1", "X");
+  ASSERT_EQ(found.size(), 6u);
+  for (const Candidate& candidate : found) {
+    EXPECT_TRUE(candidate.side.at("B2"));
+    EXPECT_EQ(candidate.input_edge, candidate.output_edge);
+  }
+  EXPECT_EQ(senseOf(found), "positive_unate");
+}
+
+TEST(Search, XorGivesNonUnate) {
+  auto function = Expression::parse("A^B");
+  std::vector<Candidate> found = enumerateCandidates(*function, {"A", "B"}, "A", "Y");
+  ASSERT_EQ(found.size(), 4u);
+  EXPECT_EQ(senseOf(found), "non_unate");
+}
+
+TEST(Search, InputOutsideFunctionGivesNoCandidate) {
+  auto function = Expression::parse("A&B");
+  EXPECT_TRUE(enumerateCandidates(*function, {"A", "B", "C"}, "C", "Y").empty());
+  EXPECT_THROW(senseOf({}), std::invalid_argument);
+  EXPECT_THROW(enumerateCandidates(*function, {"A", "B"}, "D", "Y"), std::invalid_argument);
+}
+
+// ---------------------------------------------------------------------------
+// Probes
+// ---------------------------------------------------------------------------
+
+TEST(Search, SlowestIsTabledInEitherOrder) {
+  ProbeChoice first = chooseCandidates(figures({{10, 10}, {12, 12}}), 0.03);
+  ProbeChoice second = chooseCandidates(figures({{12, 12}, {10, 10}}), 0.03);
+  EXPECT_EQ(first.tabled, std::vector<std::size_t>{1});
+  EXPECT_EQ(second.tabled, std::vector<std::size_t>{0});
+  EXPECT_EQ(first.survivors, std::vector<std::size_t>{1});
+  EXPECT_EQ(second.survivors, std::vector<std::size_t>{0});
+}
+
+TEST(Search, SlowestAtOneProbeEachIsTabled) {
+  ProbeChoice choice = chooseCandidates(figures({{10, 20}, {20, 10}, {5, 5}}), 0.03);
+  EXPECT_EQ(choice.tabled, (std::vector<std::size_t>{0, 1}));
+  EXPECT_EQ(choice.survivors, (std::vector<std::size_t>{0, 1}));
+}
+
+TEST(Search, DropShareIsExact) {
+  // 2.9 % below the slowest survives, 3.1 % below is dropped.
+  ProbeChoice close = chooseCandidates(figures({{100}, {97.1}}), 0.03);
+  ProbeChoice far = chooseCandidates(figures({{100}, {96.9}}), 0.03);
+  EXPECT_EQ(close.survivors, (std::vector<std::size_t>{0, 1}));
+  EXPECT_EQ(far.survivors, (std::vector<std::size_t>{0}));
+}
+
+TEST(Search, SlewAloneKeepsCandidate) {
+  std::vector<std::vector<ProbeFigures>> given{{{100, 10}}, {{50, 12}}};
+  ProbeChoice choice = chooseCandidates(given, 0.03);
+  EXPECT_EQ(choice.tabled, (std::vector<std::size_t>{0, 1}));
+}
+
+TEST(Search, RaggedProbesFail) {
+  std::vector<std::vector<ProbeFigures>> given{{{1, 1}, {1, 1}}, {{1, 1}}};
+  EXPECT_THROW(chooseCandidates(given, 0.03), std::invalid_argument);
+  EXPECT_THROW(chooseCandidates({}, 0.03), std::invalid_argument);
+}
+
+// ---------------------------------------------------------------------------
+// Grids
+// ---------------------------------------------------------------------------
+
+TEST(Search, GeometricAxisEnds) {
+  std::vector<double> axis = geometricAxis(5e-12, 1.5e-9, 7);
+  ASSERT_EQ(axis.size(), 7u);
+  EXPECT_DOUBLE_EQ(axis.front(), 5e-12);
+  EXPECT_DOUBLE_EQ(axis.back(), 1.5e-9);
+  EXPECT_NEAR(axis[1] / axis[0], axis[6] / axis[5], 1e-9);
+  EXPECT_THROW(geometricAxis(1, 1, 7), std::invalid_argument);
+  EXPECT_THROW(geometricAxis(0, 1, 7), std::invalid_argument);
+}
+
+TEST(Search, ValidationPointsReachLastInterval) {
+  std::vector<double> one{0, 3, 6, 9}, two{0, 30, 60, 90};
+  auto points = validationPoints(one, two);
+  ASSERT_EQ(points.size(), 6u);
+  EXPECT_DOUBLE_EQ(points.front().first, 1);
+  EXPECT_DOUBLE_EQ(points.front().second, 10);
+  EXPECT_DOUBLE_EQ(points.back().first, 8);
+  EXPECT_DOUBLE_EQ(points.back().second, 80);
+  for (auto [x, y] : points) {
+    EXPECT_EQ(std::count(one.begin(), one.end(), x), 0);
+    EXPECT_EQ(std::count(two.begin(), two.end(), y), 0);
+  }
+  auto base = validationPoints(geometricAxis(5e-12, 1.5e-9, 7), geometricAxis(5e-16, 1e-13, 7));
+  EXPECT_EQ(base.size(), 12u);
+}
+
+TEST(Search, ProbesAreCornersAndMiddle) {
+  auto probes = probeIndexes(7, 7);
+  ASSERT_EQ(probes.size(), 5u);
+  EXPECT_EQ(probes[3], (std::pair<std::size_t, std::size_t>{6, 6}));
+  EXPECT_EQ(probes[4], (std::pair<std::size_t, std::size_t>{3, 3}));
+}
+
+TEST(Search, LargestStepTakesTheLeast) {
+  EXPECT_DOUBLE_EQ(largestStep(1e-9, 1e-9), 10e-12);
+  EXPECT_DOUBLE_EQ(largestStep(50e-12, 1e-9), 5e-12);
+  EXPECT_DOUBLE_EQ(largestStep(1e-9, 40e-12), 2e-12);
+  EXPECT_THROW(largestStep(0, 1e-12), std::invalid_argument);
+}
+
+// ---------------------------------------------------------------------------
+// Refinement
+// ---------------------------------------------------------------------------
+
+TEST(Search, CurvedAxisGainsItsMidpoint) {
+  // Curved along axis 1 only: values(i, j) = x1^2 + x2.
+  std::vector<double> one{1, 2, 3, 4}, two{1, 2, 3, 4};
+  Eigen::MatrixXd values(4, 4);
+  for (int i = 0; i < 4; ++i)
+    for (int j = 0; j < 4; ++j)
+      values(i, j) = one[i] * one[i] + two[j];
+  Insertions add = chooseInsertions(one, two, {&values}, {{1, 1}}, 12);
+  EXPECT_EQ(add.axis_1, std::vector<double>{2.5});
+  EXPECT_TRUE(add.axis_2.empty());
+
+  Eigen::MatrixXd turned = values.transpose();
+  Insertions other = chooseInsertions(one, two, {&turned}, {{1, 1}}, 12);
+  EXPECT_TRUE(other.axis_1.empty());
+  EXPECT_EQ(other.axis_2, std::vector<double>{2.5});
+}
+
+TEST(Search, FullAxisGivesWayToTheOther) {
+  std::vector<double> one{1, 2, 3, 4}, two{1, 2, 3, 4};
+  Eigen::MatrixXd values(4, 4);
+  for (int i = 0; i < 4; ++i)
+    for (int j = 0; j < 4; ++j)
+      values(i, j) = one[i] * one[i] + two[j];
+  Insertions add = chooseInsertions(one, two, {&values}, {{1, 1}}, 4);
+  EXPECT_TRUE(add.axis_1.empty());
+  EXPECT_TRUE(add.axis_2.empty());
+  Eigen::MatrixXd narrow = values.leftCols(3);
+  Insertions room = chooseInsertions(one, {1, 2, 3}, {&narrow}, {{1, 1}}, 4);
+  EXPECT_TRUE(room.axis_1.empty());
+  EXPECT_EQ(room.axis_2, std::vector<double>{2.5});
+}
+
+TEST(Search, InsertKeepsOrderWithoutDuplicates) {
+  std::vector<double> axis{1, 2, 4};
+  insertPoints(axis, {3, 2, 1.5});
+  EXPECT_EQ(axis, (std::vector<double>{1, 1.5, 2, 3, 4}));
+}
+
+// ---------------------------------------------------------------------------
+// Maximum capacitance
+// ---------------------------------------------------------------------------
+
+TEST(Search, BracketLoadsFollowTheLine) {
+  EXPECT_DOUBLE_EQ(nextBracketLoad({}, {}, 1.5e-9, 0.5e-15), 0.5e-15);
+  EXPECT_DOUBLE_EQ(nextBracketLoad({0.5e-15}, {10e-12}, 1.5e-9, 0.5e-15), 8e-15);
+  // Slew rises 10 ps a fF through 100 ps at 10 fF: 1.5 ns is reached at 150 fF, so 180 fF is
+  // next.
+  EXPECT_NEAR(nextBracketLoad({10e-15, 20e-15}, {100e-12, 200e-12}, 1.5e-9, 0.5e-15), 180e-15,
+              1e-20);
+  // A prediction below the last load, or far beyond it, is held within 1.1 and 16 times it.
+  EXPECT_DOUBLE_EQ(nextBracketLoad({1e-15, 2e-15}, {10e-12, 1e-9}, 0.5e-9, 0.5e-15), 2.2e-15);
+  EXPECT_DOUBLE_EQ(nextBracketLoad({1e-15, 2e-15}, {10e-12, 10.001e-12}, 1.5e-9, 0.5e-15), 32e-15);
+  EXPECT_THROW(nextBracketLoad({1e-15}, {}, 1.5e-9, 0.5e-15), std::invalid_argument);
+}
+
+TEST(Search, FalsePositionClosesBothEnds) {
+  // excess = load^2 - 2 has its root at sqrt(2), and a plain false position keeps one end.
+  Bracket bracket;
+  bracket.low = 0;
+  bracket.low_excess = -2;
+  bracket.high = 4;
+  bracket.high_excess = 14;
+  for (int step = 0; step < 12; ++step) {
+    double load = bracket.next();
+    bracket.update(load, load * load - 2);
+    EXPECT_LE(bracket.low, std::sqrt(2.0));
+    EXPECT_GE(bracket.high, std::sqrt(2.0));
+  }
+  EXPECT_NEAR(bracket.low, std::sqrt(2.0), 1e-6);
+  EXPECT_NEAR(bracket.high, std::sqrt(2.0), 1e-6);
+
+  Bracket reversed;
+  reversed.low = 2;
+  reversed.low_excess = 1;
+  reversed.high = 1;
+  reversed.high_excess = -1;
+  EXPECT_THROW(reversed.next(), std::logic_error);
+}

@@ -1,0 +1,237 @@
+// ---------------------------------------------------------------------------
+// test_spice.cpp     session, workers, cache and deck templates
+// ---------------------------------------------------------------------------
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+#include <gtest/gtest.h>
+
+#include "spice/cache.h"
+#include "spice/deck.h"
+#include "spice/pool.h"
+#include "spice/run.h"
+
+using namespace degray::spice;
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string caseDeck(const std::string& name) {
+  return fs::absolute("tests/cases/decks/" + name).string();
+}
+
+// A fresh folder under the build tree for one test.
+std::string scratch(const std::string& name) {
+  fs::path folder = fs::temp_directory_path() / ("degray_test_" + name);
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  return folder.string();
+}
+
+void write(const std::string& file, const std::string& text) {
+  std::ofstream stream(file);
+  stream << text;
+}
+
+RunRequest rcStep() {
+  RunRequest request;
+  request.deck = caseDeck("rc_step.sp");
+  request.alters = {"alter r1 = 10000"};
+  request.max_step = 0.5e-12;
+  request.stop = 5e-9;
+  request.probes = {Probe::delay("in", Edge::Rise, 0.5, "out", Edge::Rise, 0.5, 0.0, 1.8),
+                    Probe::settle("out", 1.8, 0.01, 0.0, 1.8)};
+  return request;
+}
+
+RunRequest capacitorCharge(Edge edge) {
+  const double ramp = 60e-12;
+  const double from = edge == Edge::Rise ? 0.0 : 1.8;
+  RunRequest request;
+  request.deck = caseDeck("cap_charge.sp");
+  request.alters = {"alter @v_in[pwl] = [ 0 " + exact(from) + " 20e-12 " + exact(from) + " " +
+                    exact(20e-12 + ramp) + " " + exact(1.8 - from) + " ]"};
+  request.max_step = 1e-12;
+  request.stop = 100e-12;
+  request.probes = {Probe::charge("v_in", 20e-12, 20e-12 + ramp, 0.0, 1.8)};
+  return request;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Second computations
+// ---------------------------------------------------------------------------
+
+TEST(Spice, RcStepDelayIsLn2TimesRc) {
+  WorkerPool pool(1, scratch("rc"), scratch("rc_cache"), DEGRAY_BINARY);
+  std::vector<RunResult> results = pool.run({rcStep()});
+  ASSERT_TRUE(results[0].ok) << results[0].error;
+  EXPECT_NEAR(results[0].values[0], std::log(2.0) * 100e-12, 0.005 * 69.3e-12);
+}
+
+TEST(Spice, ChargeOverSwingOfTenFemtofarads) {
+  WorkerPool pool(1, scratch("charge"), scratch("charge_cache"), DEGRAY_BINARY);
+  std::vector<RunResult> results = pool.run({capacitorCharge(Edge::Rise), capacitorCharge(Edge::Fall)});
+  for (const RunResult& result : results) {
+    ASSERT_TRUE(result.ok) << result.error;
+    EXPECT_NEAR(result.values[0], 10e-15, 0.01e-15);
+  }
+}
+
+// ---------------------------------------------------------------------------
+// Failures
+// ---------------------------------------------------------------------------
+
+TEST(Spice, ShortedSourcesFailNamingDeckAndAlters) {
+  RunRequest request;
+  request.deck = caseDeck("shorted_sources.sp");
+  request.alters = {"alter r1 = 2000"};
+  request.max_step = 1e-12;
+  request.stop = 10e-12;
+  request.probes = {Probe::settle("a", 1.8, 0.01, 0.0, 1.8)};
+  WorkerPool pool(1, scratch("short"), scratch("short_cache"), DEGRAY_BINARY);
+  RunResult result = pool.run({request})[0];
+  EXPECT_FALSE(result.ok);
+  EXPECT_NE(result.error.find(deckDigest(request.deck).substr(0, 16)), std::string::npos);
+  EXPECT_NE(result.error.find("alter r1 = 2000"), std::string::npos);
+  EXPECT_EQ(pool.counts().failed, 1);
+}
+
+TEST(Spice, MissingCrossingFailsTheRun) {
+  RunRequest request = rcStep();
+  request.probes = {Probe::delay("in", Edge::Rise, 0.5, "out", Edge::Fall, 0.5, 0.0, 1.8)};
+  WorkerPool pool(1, scratch("cross"), scratch("cross_cache"), DEGRAY_BINARY);
+  RunResult result = pool.run({request})[0];
+  EXPECT_FALSE(result.ok);
+  EXPECT_NE(result.error.find("fall"), std::string::npos);
+}
+
+TEST(Spice, UnsettledOutputFailsTheRun) {
+  RunRequest request = rcStep();
+  request.stop = 150e-12;
+  WorkerPool pool(1, scratch("settle"), scratch("settle_cache"), DEGRAY_BINARY);
+  RunResult result = pool.run({request})[0];
+  EXPECT_FALSE(result.ok);
+  EXPECT_NE(result.error.find("out ends at"), std::string::npos);
+}
+
+TEST(Spice, MissingVectorFailsTheRun) {
+  RunRequest request = rcStep();
+  request.probes = {Probe::settle("nowhere", 1.8, 0.01, 0.0, 1.8)};
+  WorkerPool pool(1, scratch("vector"), scratch("vector_cache"), DEGRAY_BINARY);
+  RunResult result = pool.run({request})[0];
+  EXPECT_FALSE(result.ok);
+  EXPECT_NE(result.error.find("nowhere"), std::string::npos);
+}
+
+// ---------------------------------------------------------------------------
+// Workers and cache
+// ---------------------------------------------------------------------------
+
+TEST(Spice, ResultsDoNotDependOnWorkerCount) {
+  std::vector<RunRequest> requests;
+  for (double ohms : {5e3, 10e3, 20e3, 40e3}) {
+    RunRequest request = rcStep();
+    request.alters = {"alter r1 = " + exact(ohms)};
+    requests.push_back(request);
+  }
+  WorkerPool one(1, scratch("one"), scratch("one_cache"), DEGRAY_BINARY);
+  WorkerPool two(2, scratch("two"), scratch("two_cache"), DEGRAY_BINARY);
+  std::vector<RunResult> first = one.run(requests);
+  std::vector<RunResult> second = two.run(requests);
+  for (std::size_t k = 0; k < requests.size(); ++k) {
+    ASSERT_TRUE(first[k].ok && second[k].ok);
+    EXPECT_EQ(first[k].values, second[k].values);
+  }
+  EXPECT_LT(first[0].values[0], first[1].values[0]);
+  EXPECT_LT(first[2].values[0], first[3].values[0]);
+}
+
+TEST(Spice, SecondRunComesFromCache) {
+  const std::string cache = scratch("again_cache");
+  WorkerPool pool(1, scratch("again"), cache, DEGRAY_BINARY);
+  RunResult first = pool.run({rcStep()})[0];
+  RunResult second = pool.run({rcStep()})[0];
+  ASSERT_TRUE(first.ok && second.ok);
+  EXPECT_FALSE(first.cached);
+  EXPECT_TRUE(second.cached);
+  EXPECT_EQ(first.values, second.values);
+}
+
+TEST(Spice, KeyChangesWithIncludedFile) {
+  const std::string folder = scratch("key");
+  write(folder + "/models.spice", "* models\n.param width=1\n");
+  write(folder + "/deck.sp", "* deck\n.include \"models.spice\"\nr1 a 0 1k\n.end\n");
+  RunRequest request = rcStep();
+  const std::string before = ResultCache::key(deckDigest(folder + "/deck.sp"), request, "45");
+  write(folder + "/models.spice", "* models\n.param width=2\n");
+  const std::string after = ResultCache::key(deckDigest(folder + "/deck.sp"), request, "45");
+  EXPECT_NE(before, after);
+
+  EXPECT_NE(ResultCache::key("d", request, "45"), ResultCache::key("d", request, "44"));
+  RunRequest altered = request;
+  altered.alters.push_back("alter c_out = 2e-14");
+  EXPECT_NE(ResultCache::key("d", request, "45"), ResultCache::key("d", altered, "45"));
+  RunRequest longer = request;
+  longer.stop *= 2;
+  EXPECT_NE(ResultCache::key("d", request, "45"), ResultCache::key("d", longer, "45"));
+}
+
+TEST(Spice, MissingIncludeFails) {
+  const std::string folder = scratch("missing");
+  write(folder + "/deck.sp", "* deck\n.include \"absent.spice\"\n.end\n");
+  EXPECT_THROW(deckDigest(folder + "/deck.sp"), std::runtime_error);
+}
+
+// ---------------------------------------------------------------------------
+// Protocol and templates
+// ---------------------------------------------------------------------------
+
+TEST(Spice, RequestRoundTrip) {
+  RunRequest request = rcStep();
+  request.probes.push_back(Probe::slew("out", Edge::Fall, 0.2, 0.8, 1.0, 0.0, 1.8));
+  request.probes.push_back(Probe::charge("v_in", 1e-12, 2e-12, 0.0, 1.8));
+  std::stringstream stream;
+  writeRequest(stream, 7, request);
+  long id = 0;
+  RunRequest read;
+  ASSERT_TRUE(readRequest(stream, id, read));
+  EXPECT_EQ(id, 7);
+  EXPECT_EQ(read.body(), request.body());
+  EXPECT_EQ(read.deck, request.deck);
+}
+
+TEST(Spice, GarbledRequestFails) {
+  long id = 0;
+  RunRequest read;
+  std::stringstream unknown("run 1\ndeck x.sp\nprobe y\nend\n");
+  EXPECT_THROW(readRequest(unknown, id, read), std::runtime_error);
+  std::stringstream unended("run 1\ndeck x.sp\ntran 1e-12 1e-9\n");
+  EXPECT_THROW(readRequest(unended, id, read), std::runtime_error);
+  std::stringstream number("run 1\ntran 1e-12 soon\nend\n");
+  EXPECT_THROW(readRequest(number, id, read), std::runtime_error);
+  RunRequest bad = rcStep();
+  bad.alters = {"tran 1p 1n"};
+  EXPECT_THROW(bad.body(), std::invalid_argument);
+}
+
+TEST(Spice, TemplateFieldsMustMatch) {
+  EXPECT_EQ(fillTemplate("r1 {a} {b} 1k", {{"a", "in"}, {"b", "out"}}, "t"), "r1 in out 1k");
+  EXPECT_THROW(fillTemplate("r1 {a} {b} 1k", {{"a", "in"}}, "t"), std::runtime_error);
+  EXPECT_THROW(fillTemplate("r1 {a} 1k", {{"a", "in"}, {"c", "x"}}, "t"), std::runtime_error);
+  EXPECT_THROW(fillTemplate("r1 {a 1k", {{"a", "in"}}, "t"), std::runtime_error);
+}
+
+TEST(Spice, SubcircuitPortsInOrder) {
+  const std::string folder = scratch("ports");
+  write(folder + "/cell.spice", "* cell\n.subckt inv A VGND VNB\n+ VPB VPWR Y\nX0 Y A VGND VNB n\n.ends\n");
+  EXPECT_EQ(subcircuitPorts(folder + "/cell.spice", "inv"),
+            (std::vector<std::string>{"A", "VGND", "VNB", "VPB", "VPWR", "Y"}));
+  EXPECT_THROW(subcircuitPorts(folder + "/cell.spice", "nand"), std::runtime_error);
+  EXPECT_THROW(subcircuitPorts(folder + "/absent.spice", "inv"), std::runtime_error);
+}

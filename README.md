@@ -1,0 +1,57 @@
+# Degray
+
+Degray is a gray-box characteriser for small hand-placed sky130_fd_sc_hd blocks. It writes each
+block as one Liberty cell of worst-case port-to-port arcs and a SPEF of the block's promoted port
+wiring, for timing closure at the kit's lowest-voltage typical corner, tt_025C_1v80. Every number
+in a written model comes from Degray's own ngspice runs through the libngspice shared API.
+
+This release holds the characterisation method and the cell library it builds from five kit cells
+(inv_1, buf_1, nand2_1, nor2_1 and a2bb2o_2). doc/method.rst describes the method as a datasheet,
+doc/design_review.rst tracks the design review, and signoff/pending lists every part of the
+specification not built yet.
+
+## 1 Commands
+
+Two commands do all the set-up on a fresh machine, from the repository's root.
+
+| command | what it does |
+|---|---|
+| `make sample` | builds Degray, extracts the cell netlists with signoff and characterises the sample into build/tt_025C_1v80/cells/degray_cells.lib, then prints the run report |
+| `make check` | builds, runs the unit tests, characterises the sample, runs `signoff run signoff/cells.toml` whole, prints signoff/pending and fails when an accuracy gate stands on it |
+
+`.ci/run` installs the Debian packages below and calls `make check`. `JOBS=N` sets the number of
+worker processes (default: the core count), and `RUN=name` names the run in the reports.
+
+## 2 Tools and packages
+
+Degray needs the tools below on the machine. The Debian packages are installed by `.ci/run`.
+
+| tool or package | used for |
+|---|---|
+| `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
+| ngspice 45 with libngspice and sharedspice.h | every simulation, through the shared API |
+| the sky130A kit under $PDK_ROOT | sky130_fd_sc_hd Liberty headers, functions and LEF sizes, and the device models |
+| cmake, g++ | the build, at -O2 |
+| libboost-dev, libboost-program-options-dev | the command line |
+| libeigen3-dev | tables |
+| libgtest-dev | unit tests, run by ctest |
+| libssl-dev | SHA-256 of the result cache, from OpenSSL's libcrypto, since neither Boost nor Eigen has one |
+
+signoff's verdict is its last line. SIGNOFF PASS is the only signed-off state. SIGNOFF OPEN means
+that everything that failed stands on signoff/pending with its reason, and SIGNOFF FAIL or SIGNOFF
+ERROR fails `make check`.
+
+## 3 Layout
+
+The source follows the parts of the architecture, one folder each.
+
+| folder | holds |
+|---|---|
+| src/spice | session manager: libngspice session, worker processes, deck templates, measurement, result cache |
+| src/arcs | worst-arc search: cell functions, candidates, probes, grids, refinement, validation |
+| src/liberty | kit descriptor, corner selection, Liberty reader and writer |
+| src/app | the `degray` command and its reports |
+| decks | SPICE deck templates with named fields |
+| tests/unit, tests/cases | GoogleTest unit tests and the inputs they read |
+| signoff | sign-off configurations, locked limits and the pending list |
+| runs/cells | the committed report and Liberty sample of the last recorded run |
