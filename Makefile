@@ -2,6 +2,9 @@
 # Makefile     sample flow and tests of degray
 # ---------------------------------------------------------------------------
 
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 JOBS    ?= $(shell nproc)
 BUILD   ?= build
 RUN     ?= local
@@ -10,7 +13,7 @@ CELLS   := inv_1 buf_1 nand2_1 nor2_1 a2bb2o_2
 DEGRAY  := $(BUILD)/cmake/degray
 LIBRARY := $(BUILD)/$(CORNER)/cells/degray_cells.lib
 
-.PHONY: sample check build unit extract cells signoff pending report
+.PHONY: sample check build unit extract cells signoff pending report record
 
 # ---------------------------------------------------------------------------
 # Main job on the sample
@@ -41,7 +44,7 @@ unit: build
 	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
 
 signoff:
-	signoff run signoff/cells.toml
+	signoff run signoff/cells.toml | tee $(BUILD)/signoff_cells.txt
 
 # The accuracy gates may never stand on the pending list.
 pending:
@@ -49,3 +52,17 @@ pending:
 	@cat signoff/pending
 	@if grep -E '^[^#[:space:]]*(:reference|degray:unseen|degray:interface|degray:timed-paths|degray:step-test)' signoff/pending; then \
 	  echo "an accuracy gate stands on signoff/pending"; exit 1; fi
+
+# ---------------------------------------------------------------------------
+# Committed sample
+# ---------------------------------------------------------------------------
+
+# After make check, copies the library and the report into runs/cells with signoff's verdict.
+record:
+	mkdir -p runs/cells
+	cp $(LIBRARY) runs/cells/degray_cells.lib
+	{ cat $(BUILD)/$(CORNER)/cells/report.md; \
+	  printf '\n## 4 Sign-off\n\n`signoff run signoff/cells.toml` judged this library in the same run.\n'; \
+	  printf 'Its figures line and its last line follow.\n\n'; \
+	  grep '^figures:' $(BUILD)/signoff_cells.txt | sed 's/^/    /'; \
+	  tail -n 1 $(BUILD)/signoff_cells.txt | sed 's/^/    /'; } > runs/cells/report.md

@@ -130,8 +130,8 @@ negative_unate when every one gives the other edge, and non_unate otherwise.
 For each output and output edge, the first candidate of that edge is simulated at the first slew
 of the grid (5 ps) while the load grows: 0.5 fF, then 8 fF, then 1.2 times the load at which a
 line through the last two points reaches default_max_transition. Once a load is found whose slew
-reaches 1.5 ns, six steps of Illinois false position close in on it. The output's max_capacitance
-is the lower end of the final bracket, the least over the two edges. These runs make the scout
+reaches 1.5 ns, ten steps of bisection close in on it. The output's max_capacitance is the lower
+end of the final bracket, the least over the two edges. These runs make the scout
 curve of delay and slew against load that sets each later run's step and window.
 
 8 Grids and refinement

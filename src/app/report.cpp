@@ -85,34 +85,61 @@ void writeCellReports(const std::vector<arcs::CellReport>& reports, const libert
      << corner.name << " from " << corner.file << ", " << corner.voltage << " V, "
      << corner.temperature << " C.\n\n";
 
-  md << "## 1 Cells\n\nThe table gives each cell's result and its worst unseen-point errors.\n\n";
-  md << "| cell | result | tables | candidates | tabled | worst delay error (ps, %) | worst slew "
-        "error (ps, %) | step test (ps) |\n|---|---|---|---|---|---|---|---|\n";
+  md << "## 1 Cells\n\nThe first table gives each cell's arcs, candidates and result.\n\n";
+  md << "| cell | result | arcs | tables | candidates | tabled | step test (ps) |\n"
+        "|---|---|---|---|---|---|---|\n";
   for (const auto& report : reports) {
     std::size_t candidates = 0, tabled = 0;
-    const arcs::TableReport* delay = nullptr;
-    const arcs::TableReport* slew = nullptr;
     double step = 0;
     for (const auto& table : report.tables) {
       candidates += table.candidates;
       tabled += table.tabled;
-      if (!delay || table.unseen_delay.ratio > delay->unseen_delay.ratio)
-        delay = &table;
-      if (!slew || table.unseen_slew.ratio > slew->unseen_slew.ratio)
-        slew = &table;
       step = std::max({step, table.step_change_delay, table.step_change_slew});
     }
     md << "| " << report.cell << " | " << (report.passed ? "written" : "left out") << " | "
-       << report.tables.size() << " | " << candidates << " | " << tabled << " | ";
-    if (delay)
-      md << format("%.2f", delay->unseen_delay.error * 1e12) << ", " << percent(delay->unseen_delay);
-    md << " | ";
-    if (slew)
-      md << format("%.2f", slew->unseen_slew.error * 1e12) << ", " << percent(slew->unseen_slew);
-    md << " | " << format("%.3f", step * 1e12) << " |\n";
+       << report.tables.size() / 2 << " | " << report.tables.size() << " | " << candidates
+       << " | " << tabled << " | " << format("%.3f", step * 1e12) << " |\n";
   }
 
-  md << "\n## 2 Runs\n\nThe table gives ngspice runs by stage, summed over the cells.\n\n";
+  // Each table of the report holds one output edge, so its delay is cell_rise or cell_fall
+  // and its slew rise_transition or fall_transition.
+  md << "\nThe second table gives each cell's worst unseen-point error for each table kind, in "
+        "ps and in % of ngspice, over twelve validation points a table. The bound is 5 % or "
+        "2 ps, whichever is larger.\n\n";
+  md << "| cell | cell_rise | cell_fall | rise_transition | fall_transition |\n"
+        "|---|---|---|---|---|\n";
+  for (const auto& report : reports) {
+    const arcs::UnseenError* worst[4] = {nullptr, nullptr, nullptr, nullptr};
+    for (const auto& table : report.tables) {
+      const bool rise = table.output_edge == spice::Edge::Rise;
+      const arcs::UnseenError*& delay = worst[rise ? 0 : 1];
+      const arcs::UnseenError*& slew = worst[rise ? 2 : 3];
+      if (!delay || table.unseen_delay.ratio > delay->ratio)
+        delay = &table.unseen_delay;
+      if (!slew || table.unseen_slew.ratio > slew->ratio)
+        slew = &table.unseen_slew;
+    }
+    md << "| " << report.cell;
+    for (const arcs::UnseenError* error : worst)
+      md << " | "
+         << (error ? format("%.2f", error->error * 1e12) + ", " + percent(*error) : std::string("-"));
+    md << " |\n";
+  }
+
+  md << "\n## 2 Maximum capacitance\n\nThe table gives each output's max_capacitance and the "
+        "greatest slew that the written tables hold there at the first slew, which must lie "
+        "within 2 % under default_max_transition.\n\n";
+  md << "| cell | pin | max_capacitance (fF) | slew there (ps) |\n|---|---|---|---|\n";
+  for (const auto& report : reports)
+    for (const auto& [pin, farads] : report.max_capacitance) {
+      auto found = report.slew_at_max_capacitance.find(pin);
+      md << "| " << report.cell << " | " << pin << " | " << format("%.3f", farads * 1e15) << " | "
+         << (found == report.slew_at_max_capacitance.end() ? std::string("-")
+                                                            : format("%.1f", found->second * 1e12))
+         << " |\n";
+    }
+
+  md << "\n## 3 Runs\n\nThe table gives ngspice runs by stage, summed over the cells.\n\n";
   md << "| stage | simulated | cached | failed | mean run time (s) | deck loads | load time (s) "
         "|\n|---|---|---|---|---|---|---|\n";
   std::vector<std::string> order;

@@ -144,13 +144,17 @@ private:
   void stage(const std::string& name);
 
   // steps of the method
-  void findMaxCapacitance();
+  struct Search;
+  void findMaxCapacitance(std::vector<Search> searches);
+  std::vector<Search> firstSearches() const;
+  std::vector<Search> overLimit();
   void probe();
   void fillGrid(Table& table, std::vector<Point>& points);
   void computeMaximum(Table& table);
   void refine(const std::vector<std::size_t>& tables);
   std::vector<GridCell> uncheckedCells(const Table& table) const;
   void validate();
+  void checkMaxCapacitance();
   void stepTest();
   void pinCapacitance();
   void assemble();
@@ -433,25 +437,22 @@ void CellCharacteriser::Work::measure(const std::vector<Point>& points) {
 // Maximum capacitance
 // ---------------------------------------------------------------------------
 
-// For each output and edge, the load at which the output slew reaches the header's
-// default_max_transition at the first slew: a bracket search, then false position for a
-// fixed count of steps. Every run also feeds the scout curve.
-void CellCharacteriser::Work::findMaxCapacitance() {
-  const Settings& settings = owner_.settings_;
-  const double limit = owner_.corner_.default_max_transition;
+// One search for the load at which a candidate's output slew reaches the limit.
+struct CellCharacteriser::Work::Search {
+  std::string output;
+  Edge edge = Edge::Rise;
+  Candidate candidate;
+  std::vector<double> loads;
+  std::vector<double> slews;
+  Bracket bracket;
+  bool bracketed = false;
+  int steps = 0;
+  bool done = false;
+  std::string failure;
+};
 
-  struct Search {
-    std::string output;
-    Edge edge = Edge::Rise;
-    Candidate candidate;
-    std::vector<double> loads;
-    std::vector<double> slews;
-    Bracket bracket;
-    bool bracketed = false;
-    int steps = 0;
-    bool done = false;
-    std::string failure;
-  };
+// The first candidate of each output edge starts the search.
+std::vector<CellCharacteriser::Work::Search> CellCharacteriser::Work::firstSearches() const {
   std::vector<Search> searches;
   for (const std::string& output : outputs_)
     for (Edge edge : {Edge::Rise, Edge::Fall})
@@ -464,6 +465,44 @@ void CellCharacteriser::Work::findMaxCapacitance() {
           searches.push_back(search);
           break;
         }
+  return searches;
+}
+
+// Candidates whose probe at the first slew and the greatest load lies over the limit. Each
+// output edge gives its slowest such candidate.
+std::vector<CellCharacteriser::Work::Search> CellCharacteriser::Work::overLimit() {
+  const double limit = owner_.corner_.default_max_transition;
+  std::map<std::pair<std::string, Edge>, std::pair<double, Candidate>> worst;
+  for (const Table& table : tables_) {
+    if (table.failed())
+      continue;
+    for (std::size_t c = 0; c < table.candidates.size(); ++c) {
+      const ProbeFigures* figures = table.at(c, table.slews.front(), table.loads.back());
+      if (!figures || figures->slew <= limit)
+        continue;
+      auto& entry = worst[{table.output, table.edge}];
+      if (figures->slew > entry.first)
+        entry = {figures->slew, table.candidates[c]};
+    }
+  }
+  std::vector<Search> searches;
+  for (const auto& [key, entry] : worst) {
+    Search search;
+    search.output = key.first;
+    search.edge = key.second;
+    search.candidate = entry.second;
+    searches.push_back(search);
+  }
+  return searches;
+}
+
+// For each search, the load at which the candidate's output slew reaches the header's
+// default_max_transition at the first slew: a bracket search, then bisection for a fixed
+// count of steps. An output's max_capacitance is the least over its searches, and every run
+// also feeds the scout curve.
+void CellCharacteriser::Work::findMaxCapacitance(std::vector<Search> searches) {
+  const Settings& settings = owner_.settings_;
+  const double limit = owner_.corner_.default_max_transition;
 
   for (;;) {
     std::vector<std::size_t> active;
@@ -520,7 +559,7 @@ void CellCharacteriser::Work::findMaxCapacitance() {
 
       if (search.bracketed) {
         search.bracket.update(load, slew - limit);
-        search.done = search.steps >= settings.false_position_steps;
+        search.done = search.steps >= settings.bisection_steps;
       } else if (slew >= limit) {
         if (search.loads.size() == 1) {
           search.failure = name + " slew exceeds default_max_transition at the first load";
@@ -530,9 +569,7 @@ void CellCharacteriser::Work::findMaxCapacitance() {
         search.bracketed = true;
         search.steps = 0;
         search.bracket.low = search.loads[search.loads.size() - 2];
-        search.bracket.low_excess = search.slews[search.slews.size() - 2] - limit;
         search.bracket.high = load;
-        search.bracket.high_excess = slew - limit;
       } else if (search.steps >= settings.bracket_steps) {
         search.failure = name + " slew stays under default_max_transition up to " +
                          std::to_string(load * 1e15) + " fF";
@@ -808,6 +845,33 @@ void CellCharacteriser::Work::validate() {
 }
 
 // ---------------------------------------------------------------------------
+// Maximum capacitance check
+// ---------------------------------------------------------------------------
+
+// The tables' own entries at the first slew and the greatest load are a second simulation of
+// the search's end point. Their greatest slew must lie just under default_max_transition.
+void CellCharacteriser::Work::checkMaxCapacitance() {
+  const double limit = owner_.corner_.default_max_transition;
+  for (const std::string& output : outputs_) {
+    double greatest = 0;
+    bool complete = true;
+    for (const Table& table : tables_)
+      if (table.output == output) {
+        complete &= !table.failed();
+        if (!table.failed())
+          greatest = std::max(greatest, table.slew(0, table.slew.cols() - 1));
+      }
+    if (!complete)
+      continue;
+    report_.slew_at_max_capacitance[output] = greatest;
+    if (greatest > limit * (1 + 1e-9) || greatest < owner_.settings_.max_capacitance_floor * limit)
+      report_.failures.push_back("the greatest slew of " + output + " at max_capacitance is " +
+                                 picoseconds(greatest) + ", not within 2 % under " +
+                                 picoseconds(limit));
+  }
+}
+
+// ---------------------------------------------------------------------------
 // Step test
 // ---------------------------------------------------------------------------
 
@@ -946,10 +1010,18 @@ CellReport CellCharacteriser::Work::run() {
     prepare();
 
     stage("maximum capacitance");
-    findMaxCapacitance();
+    findMaxCapacitance(firstSearches());
     if (report_.failures.empty()) {
       stage("probes");
       probe();
+      for (int again = 0; again < 4 && report_.failures.empty(); ++again) {
+        std::vector<Search> over = overLimit();
+        if (over.empty())
+          break;
+        findMaxCapacitance(over);
+        if (report_.failures.empty())
+          probe();
+      }
 
       stage("tables");
       std::vector<Point> points;
@@ -967,6 +1039,8 @@ CellReport CellCharacteriser::Work::run() {
 
       stage("validation");
       validate();
+
+      checkMaxCapacitance();
 
       stage("step test");
       stepTest();
@@ -989,8 +1063,7 @@ CellReport CellCharacteriser::Work::run() {
                                  spice::edgeName(table.edge) + ": " + failure);
     report_.tables.push_back(table.report);
   }
-  if (max_capacitance_.size() == outputs_.size() && !outputs_.empty())
-    report_.max_capacitance = max_capacitance_.begin()->second;
+  report_.max_capacitance = max_capacitance_;
 
   if (report_.failures.empty()) {
     try {

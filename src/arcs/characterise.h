@@ -32,9 +32,10 @@ struct Settings {
   int refinement_rounds       = 3;
   std::size_t axis_limit      = 12;
   int bracket_steps           = 8;         // maximum capacitance search
-  int false_position_steps         = 6;
+  int bisection_steps         = 10;
   double settle_share         = 0.01;
   double step_test_limit      = 0.1e-12;   // s
+  double max_capacitance_floor = 0.98;     // least share of the limit at max_capacitance
   double lead                 = 20e-12;    // flat input before the edge, s
   double capacitance_slew     = 50e-12;    // input slew of the pin capacitance runs, s
   std::string options         = "noinit klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17";
@@ -89,7 +90,8 @@ struct CellReport {
   std::vector<TableReport> tables;
   std::vector<StageCount> stages;
   std::vector<std::string> failures;
-  double max_capacitance = 0;
+  std::map<std::string, double> max_capacitance;           // output and F
+  std::map<std::string, double> slew_at_max_capacitance;   // greatest table slew there, s
 };
 
 // ---------------------------------------------------------------------------

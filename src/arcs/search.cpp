@@ -186,25 +186,13 @@ double nextBracketLoad(const std::vector<double>& loads, const std::vector<doubl
 }
 
 double Bracket::next() const {
-  if (!(low < high) || !(low_excess < 0) || !(high_excess >= 0))
-    throw std::logic_error("false position needs a load under the limit and one over it");
-  return low + (high - low) * (-low_excess) / (high_excess - low_excess);
+  if (!(low < high))
+    throw std::logic_error("bisection needs a load under the limit and a greater one over it");
+  return 0.5 * (low + high);
 }
 
 void Bracket::update(double load, double excess) {
-  if (excess < 0) {
-    low = load;
-    low_excess = excess;
-    if (kept == 1)
-      high_excess *= 0.5;
-    kept = 1;
-  } else {
-    high = load;
-    high_excess = excess;
-    if (kept == -1)
-      low_excess *= 0.5;
-    kept = -1;
-  }
+  (excess < 0 ? low : high) = load;
 }
 
 // ---------------------------------------------------------------------------

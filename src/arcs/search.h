@@ -91,14 +91,10 @@ double largestStep(double ramp, double expected_slew);
 double nextBracketLoad(const std::vector<double>& loads, const std::vector<double>& slews,
                        double limit, double first);
 
-// Illinois false position on excess = slew - limit, between a load below the limit and
-// one above it. An end kept twice running has its excess halved, so both ends close in.
+// Bisection on excess = slew - limit, between a load below the limit and one at or above it.
 struct Bracket {
   double low = 0;
   double high = 0;
-  double low_excess = 0;     // below zero
-  double high_excess = 0;    // zero or above
-  int kept = 0;              // -1 low kept last, +1 high kept last
 
   double next() const;
   void update(double load, double excess);

@@ -14,6 +14,7 @@
 
 #include <fcntl.h>
 #include <poll.h>
+#include <sys/prctl.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -57,6 +58,9 @@ void WorkerPool::spawn(Worker& worker, int index) {
   if (pid < 0)
     throw std::runtime_error(std::string("fork: ") + std::strerror(errno));
   if (pid == 0) {
+    // A worker outlives no parent: a long run would otherwise go on after degray stops.
+    prctl(PR_SET_PDEATHSIG, SIGKILL);
+
     // Requests arrive on 3 and results leave on 4, so that anything ngspice prints
     // on stdout can't land inside the protocol.
     int in = fcntl(requests[0], F_DUPFD, 10);

@@ -76,7 +76,7 @@ Session::Session() {
   transcript_.clear();
   command("version -s");
   for (const std::string& line : transcript_)
-    if (line.find("ngspice") != std::string::npos || line.find("Creation") != std::string::npos) {
+    if (line.find("ngspice-") != std::string::npos || line.find("Creation Date") != std::string::npos) {
       if (!version_.empty())
         version_ += " ";
       version_ += line;

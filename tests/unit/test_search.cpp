@@ -217,26 +217,20 @@ TEST(Search, BracketLoadsFollowTheLine) {
   EXPECT_THROW(nextBracketLoad({1e-15}, {}, 1.5e-9, 0.5e-15), std::invalid_argument);
 }
 
-TEST(Search, FalsePositionClosesBothEnds) {
-  // excess = load^2 - 2 has its root at sqrt(2), and a plain false position keeps one end.
-  Bracket bracket;
-  bracket.low = 0;
-  bracket.low_excess = -2;
-  bracket.high = 4;
-  bracket.high_excess = 14;
+TEST(Search, BisectionKeepsTheLimitInside) {
+  // excess = load^2 - 2 has its root at sqrt(2).
+  Bracket bracket{0, 4};
   for (int step = 0; step < 12; ++step) {
     double load = bracket.next();
     bracket.update(load, load * load - 2);
     EXPECT_LE(bracket.low, std::sqrt(2.0));
     EXPECT_GE(bracket.high, std::sqrt(2.0));
   }
-  EXPECT_NEAR(bracket.low, std::sqrt(2.0), 1e-6);
-  EXPECT_NEAR(bracket.high, std::sqrt(2.0), 1e-6);
+  EXPECT_NEAR(bracket.high - bracket.low, 4.0 / 4096, 1e-12);
 
-  Bracket reversed;
-  reversed.low = 2;
-  reversed.low_excess = 1;
-  reversed.high = 1;
-  reversed.high_excess = -1;
-  EXPECT_THROW(reversed.next(), std::logic_error);
+  // An excess of exactly zero is at the limit, so it closes the high end.
+  Bracket exact{1, 3};
+  exact.update(2, 0);
+  EXPECT_DOUBLE_EQ(exact.high, 2);
+  EXPECT_THROW((Bracket{2, 1}).next(), std::logic_error);
 }

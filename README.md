@@ -20,7 +20,9 @@ Two commands do all the set-up on a fresh machine, from the repository's root.
 | `make check` | builds, runs the unit tests, characterises the sample, runs `signoff run signoff/cells.toml` whole, prints signoff/pending and fails when an accuracy gate stands on it |
 
 `.ci/run` installs the Debian packages below and calls `make check`. `JOBS=N` sets the number of
-worker processes (default: the core count), and `RUN=name` names the run in the reports.
+worker processes (default: the core count), and `RUN=name` names the run in the reports. After a
+`make check` whose results should be kept, `make record` copies the library and the report, with
+signoff's verdict, into runs/cells/ for the commit.
 
 ## 2 Tools and packages
 
