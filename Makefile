@@ -11,9 +11,11 @@ RUN     ?= local
 CORNER  := tt_025C_1v80
 CELLS   := inv_1 buf_1 nand2_1 nor2_1 a2bb2o_2
 DEGRAY  := $(BUILD)/cmake/degray
+PACKAGES := build-essential cmake make libboost-dev libboost-program-options-dev \
+            libeigen3-dev libgtest-dev libssl-dev
 LIBRARY := $(BUILD)/$(CORNER)/cells/degray_cells.lib
 
-.PHONY: sample check build unit extract cells signoff pending report record
+.PHONY: sample check packages build unit extract cells signoff pending report record
 
 # ---------------------------------------------------------------------------
 # Main job on the sample
@@ -21,7 +23,15 @@ LIBRARY := $(BUILD)/$(CORNER)/cells/degray_cells.lib
 
 sample: cells report
 
-build:
+# Debian packages that are missing are installed, which needs root.
+packages:
+	@missing=$$(for name in $(PACKAGES); do dpkg -s $$name >/dev/null 2>&1 || echo $$name; done); \
+	if [ -n "$$missing" ]; then \
+	  export DEBIAN_FRONTEND=noninteractive; \
+	  apt-get install -y -q $$missing || { apt-get update -q && apt-get install -y -q $$missing; }; \
+	fi
+
+build: packages
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD)/cmake -j $(JOBS)
 
@@ -38,7 +48,7 @@ report:
 # Tests
 # ---------------------------------------------------------------------------
 
-check: unit cells signoff pending
+check: unit cells report signoff pending
 
 unit: build
 	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)

@@ -1,9 +1,11 @@
 * {title}
 * ---------------------------------------------------------------------------
-* Written by degray {verb} from decks/cell.sp. Every run alters the sources
-* and loads below and runs its own tran; the run's alter list and analysis
-* line are printed with each failure and kept in the run records.
+* cell.sp     one cell with its sources and loads
 * ---------------------------------------------------------------------------
+
+* Written by degray {verb} from decks/cell.sp. Each run alters the PWL sources
+* and the load capacitors, then runs its own tran. A failed run's error gives
+* its alter list and tran line, which replay it here by hand.
 
 * ---------------------------------------------------------------------------
 * Models

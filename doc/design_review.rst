@@ -11,7 +11,7 @@ Design review
 
 The architecture's design review took three readings that had only the requirements and the
 plan, before any design work. This document carries each finding with its failing case, its severity,
-the fix in the plan and the test or run that covers it. A finding whose part is not built yet
+the fix in the architecture and the test or run that covers it. A finding whose part is not built yet
 says so, and stands in signoff/pending under the key given in its last column.
 
 2 Findings

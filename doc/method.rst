@@ -2,9 +2,9 @@
 .. method.rst     characterisation method of the cell library
 .. ---------------------------------------------------------------------------
 
-=====================
+=======================
 Characterisation method
-=====================
+=======================
 
 1 Scope
 =======

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 #include <cstdio>
+#include <memory>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
@@ -10,6 +11,8 @@
 #include <string>
 #include <thread>
 #include <vector>
+
+#include <sys/resource.h>
 
 #include <boost/program_options.hpp>
 
@@ -63,12 +66,13 @@ int cells(int argc, char** argv) {
   fs::create_directories(folder);
   std::cout << "corner " << corner.name << " from " << corner.file << "\n";
 
-  degray::spice::WorkerPool pool(values["jobs"].as<int>(), folder + "/workers",
-                                 build + "/cache", degray::spice::selfExecutable());
-  std::cout << "workers " << pool.size() << ", " << pool.version() << "\n";
+  auto pool = std::make_unique<degray::spice::WorkerPool>(
+      values["jobs"].as<int>(), folder + "/workers", build + "/cache",
+      degray::spice::selfExecutable());
+  std::cout << "workers " << pool->size() << ", " << pool->version() << "\n";
 
   degray::arcs::Settings settings;
-  degray::arcs::CellCharacteriser characteriser(pool, kit, corner, settings, folder + "/decks");
+  degray::arcs::CellCharacteriser characteriser(*pool, kit, corner, settings, folder + "/decks");
 
   std::vector<degray::arcs::CellReport> reports;
   for (const std::string& short_name : values["cells"].as<std::vector<std::string>>()) {
@@ -100,8 +104,15 @@ int cells(int argc, char** argv) {
       library.cells.push_back(report.liberty);
   degray::liberty::writeLibrary(library, folder + "/degray_cells.lib");
 
-  degray::app::writeCellReports(reports, corner, settings, pool.counts(),
-                                values["run"].as<std::string>(), folder);
+  // The workers are waited for first, so that their largest resident set is known.
+  const degray::spice::PoolCounts counts = pool->counts();
+  const int workers = pool->size();
+  pool.reset();
+  rusage usage{};
+  getrusage(RUSAGE_CHILDREN, &usage);
+  degray::app::RunFacts facts{values["run"].as<std::string>(), workers,
+                              static_cast<double>(usage.ru_maxrss) / 1024.0};
+  degray::app::writeCellReports(reports, corner, counts, facts, folder);
   std::cout << "wrote " << folder << "/degray_cells.lib with " << library.cells.size() << " of "
             << reports.size() << " cells\n";
   return 0;

@@ -46,8 +46,8 @@ std::string stageLine(const std::string& cell, const arcs::StageCount& stage) {
 }
 
 void writeCellReports(const std::vector<arcs::CellReport>& reports, const liberty::Corner& corner,
-                      const arcs::Settings& settings, const spice::PoolCounts& counts,
-                      const std::string& run, const std::string& folder) {
+                      const spice::PoolCounts& counts, const RunFacts& facts,
+                      const std::string& folder) {
   // Per table
   {
     std::ofstream csv = open(folder + "/tables.csv");
@@ -81,9 +81,9 @@ void writeCellReports(const std::vector<arcs::CellReport>& reports, const libert
   // Summary
   std::ofstream md = open(folder + "/report.md");
   md << "# Cell library characterisation\n\n";
-  md << "Written by `degray cells`" << (run.empty() ? "" : " in run " + run) << ". Corner "
-     << corner.name << " from " << corner.file << ", " << corner.voltage << " V, "
-     << corner.temperature << " C.\n\n";
+  md << "Written by `degray cells`" << (facts.run.empty() ? "" : " in run " + facts.run)
+     << " with " << facts.workers << " workers. Corner " << corner.name << " from "
+     << corner.file << ", " << corner.voltage << " V, " << corner.temperature << " C.\n\n";
 
   md << "## 1 Cells\n\nThe first table gives each cell's arcs, candidates and result.\n\n";
   md << "| cell | result | arcs | tables | candidates | tabled | step test (ps) |\n"
@@ -168,7 +168,8 @@ void writeCellReports(const std::vector<arcs::CellReport>& reports, const libert
      << format("%.3f", counts.simulated ? counts.seconds / static_cast<double>(counts.simulated)
                                         : 0)
      << " | " << counts.loads << " | " << format("%.1f", counts.load_seconds) << " |\n";
-  (void)settings;
+  md << "\nThe largest resident set of a worker was " << format("%.0f", facts.worker_megabytes)
+     << " MB, against a budget of 2 GB.\n";
 }
 
 }  // namespace degray::app

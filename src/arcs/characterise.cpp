@@ -735,8 +735,13 @@ void CellCharacteriser::Work::refine(const std::vector<std::size_t>& indexes) {
       }
       Insertions add = chooseInsertions(table.slews, table.loads, {&table.delay, &table.slew},
                                         missed, settings.axis_limit);
-      if (add.axis_1.empty() && add.axis_2.empty())
+      if (add.axis_1.empty() && add.axis_2.empty()) {
+        std::ostringstream text;
+        text << missed.size() << " grid-cell centres miss bilinear interpolation with both axes at "
+             << settings.axis_limit << " points, worst at " << worst << " times half the bound";
+        table.report.failures.push_back(text.str());
         continue;
+      }
       insertPoints(table.slews, add.axis_1);
       insertPoints(table.loads, add.axis_2);
       ++table.report.refinement_rounds;
@@ -760,9 +765,10 @@ void CellCharacteriser::Work::refine(const std::vector<std::size_t>& indexes) {
 // ---------------------------------------------------------------------------
 
 // Every survivor is simulated at the validation points. One that lies above the table by
-// more than half the bound gets a full table, and the table is refined again.
+// more than half the bound gets a full table, and the table is refined again. The loop ends
+// because each pass gives a full table to one more candidate at least.
 void CellCharacteriser::Work::validate() {
-  for (std::size_t pass = 0;; ++pass) {
+  for (;;) {
     std::vector<Point> points;
     for (std::size_t t = 0; t < tables_.size(); ++t)
       for (std::size_t c : tables_[t].survivors)
@@ -798,7 +804,7 @@ void CellCharacteriser::Work::validate() {
       table.checked.clear();
       again.push_back(t);
     }
-    if (again.empty() || pass > tables_.front().candidates.size() + 4)
+    if (again.empty())
       break;
     std::vector<Point> fill;
     for (std::size_t t : again)

@@ -13,6 +13,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "liberty/error.h"
 #include "liberty/reader.h"
 
 namespace degray::liberty {
@@ -20,13 +21,6 @@ namespace degray::liberty {
 namespace fs = std::filesystem;
 
 namespace {
-
-template <typename... Parts>
-[[noreturn]] void fail(const Parts&... parts) {
-  std::ostringstream message;
-  (message << ... << parts);
-  throw std::runtime_error(message.str());
-}
 
 // ---------------------------------------------------------------------------
 // Numbers and units

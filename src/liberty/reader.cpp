@@ -10,17 +10,11 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "liberty/error.h"
+
 namespace degray::liberty {
 
 namespace {
-
-template <typename... Parts>
-[[noreturn]] void fail(const std::string& file, int line, const Parts&... parts) {
-  std::ostringstream message;
-  message << file << ':' << line << ": ";
-  (message << ... << parts);
-  throw std::runtime_error(message.str());
-}
 
 // ---------------------------------------------------------------------------
 // Tokens
@@ -103,7 +97,7 @@ void Tokenizer::skipBlank(bool& line_break) {
     } else if (c == '/' && position_ + 1 < size && text_[position_ + 1] == '*') {
       const int start = line_;
       const std::size_t close = text_.find("*/", position_ + 2);
-      if (close == std::string::npos) fail(file_, start, "comment is not closed");
+      if (close == std::string::npos) failAt(file_, start, "comment is not closed");
       const auto newlines = std::count(text_.begin() + position_, text_.begin() + close, '\n');
       if (newlines > 0) line_break = true;
       line_ += static_cast<int>(newlines);
@@ -142,7 +136,7 @@ Token Tokenizer::next() {
     token.kind = TokenKind::String;
     ++position_;
     while (true) {
-      if (position_ >= size) fail(file_, token.line, "string is not closed");
+      if (position_ >= size) failAt(file_, token.line, "string is not closed");
       const char d = text_[position_];
       if (d == '"') {
         ++position_;
@@ -216,22 +210,22 @@ private:
 };
 
 std::unique_ptr<Group> Parser::parseTop() {
-  if (token_.kind == TokenKind::End) fail(file_, token_.line, "no group found");
+  if (token_.kind == TokenKind::End) failAt(file_, token_.line, "no group found");
   auto group = statementGroup();
   if (!stopped_ && token_.kind != TokenKind::End)
-    fail(file_, token_.line, "unexpected ", describe(token_), " after group ", group->kind);
+    failAt(file_, token_.line, "unexpected ", describe(token_), " after group ", group->kind);
   return group;
 }
 
 std::unique_ptr<Group> Parser::parseOne() {
-  if (token_.kind == TokenKind::End) fail(file_, token_.line, "no group found");
+  if (token_.kind == TokenKind::End) failAt(file_, token_.line, "no group found");
   return statementGroup();
 }
 
 // The first statement, which must open a group.
 std::unique_ptr<Group> Parser::statementGroup() {
   if (token_.kind != TokenKind::Word)
-    fail(file_, token_.line, "expected a group, found ", describe(token_));
+    failAt(file_, token_.line, "expected a group, found ", describe(token_));
 
   auto group = std::make_unique<Group>();
   group->kind = token_.text;
@@ -239,10 +233,10 @@ std::unique_ptr<Group> Parser::statementGroup() {
   advance();
 
   if (!token_.is('('))
-    fail(file_, token_.line, "expected '(' after ", group->kind, ", found ", describe(token_));
+    failAt(file_, token_.line, "expected '(' after ", group->kind, ", found ", describe(token_));
   group->names = arguments(group->kind);
   if (!token_.is('{'))
-    fail(file_, token_.line, "expected '{' after ", group->kind, " (...), found ",
+    failAt(file_, token_.line, "expected '{' after ", group->kind, " (...), found ",
          describe(token_));
   advance();
   body(*group, 1);
@@ -257,13 +251,13 @@ void Parser::body(Group& group, int depth) {
       return;
     }
     if (token_.kind == TokenKind::End)
-      fail(file_, group.line, "group ", group.kind, " is not closed");
+      failAt(file_, group.line, "group ", group.kind, " is not closed");
     if (token_.is(';')) {
       advance();
       continue;
     }
     if (token_.kind != TokenKind::Word)
-      fail(file_, token_.line, "expected a statement in ", group.kind, ", found ",
+      failAt(file_, token_.line, "expected a statement in ", group.kind, ", found ",
            describe(token_));
 
     const std::string name = token_.text;
@@ -282,7 +276,7 @@ void Parser::body(Group& group, int depth) {
     }
 
     if (!token_.is('('))
-      fail(file_, token_.line, "expected ':' or '(' after ", name, ", found ", describe(token_));
+      failAt(file_, token_.line, "expected ':' or '(' after ", name, ", found ", describe(token_));
 
     if (stop_at_cell_ && depth == 1 && name == "cell") {
       stopped_ = true;
@@ -307,7 +301,7 @@ void Parser::body(Group& group, int depth) {
     if (token_.is(';')) {
       advance();
     } else if (!token_.break_before && !token_.is('}') && token_.kind != TokenKind::End) {
-      fail(file_, token_.line, "expected ';' or '{' after ", name, " (...), found ",
+      failAt(file_, token_.line, "expected ';' or '{' after ", name, " (...), found ",
            describe(token_));
     }
     Attribute attribute;
@@ -338,8 +332,8 @@ std::vector<std::string> Parser::arguments(const std::string& name) {
       any = true;
       advance();
     }
-    if (token_.kind == TokenKind::End) fail(file_, line, "list of ", name, " is not closed");
-    if (!any) fail(file_, token_.line, "empty argument in ", name, " before ", describe(token_));
+    if (token_.kind == TokenKind::End) failAt(file_, line, "list of ", name, " is not closed");
+    if (!any) failAt(file_, token_.line, "empty argument in ", name, " before ", describe(token_));
     values.push_back(std::move(value));
 
     if (token_.is(')')) {
@@ -347,14 +341,14 @@ std::vector<std::string> Parser::arguments(const std::string& name) {
       return values;
     }
     if (!token_.is(','))
-      fail(file_, token_.line, "expected ',' or ')' in ", name, ", found ", describe(token_));
+      failAt(file_, token_.line, "expected ',' or ')' in ", name, ", found ", describe(token_));
     advance();
   }
 }
 
 // The value of a simple attribute; the current token follows the ':'.
 std::string Parser::simpleValue(const std::string& name) {
-  if (!token_.isValue()) fail(file_, token_.line, "attribute ", name, " has no value");
+  if (!token_.isValue()) failAt(file_, token_.line, "attribute ", name, " has no value");
 
   std::string value = token_.text;
   advance();
@@ -367,7 +361,7 @@ std::string Parser::simpleValue(const std::string& name) {
   if (token_.is(';')) {
     advance();
   } else if (!token_.break_before && !token_.is('}') && token_.kind != TokenKind::End) {
-    fail(file_, token_.line, "expected ';' after attribute ", name, ", found ", describe(token_));
+    failAt(file_, token_.line, "expected ';' after attribute ", name, ", found ", describe(token_));
   }
   return value;
 }
@@ -483,7 +477,7 @@ std::unique_ptr<Group> parseLibraryHeader(const std::string& text, const std::st
   parser.stopAtCell();
   auto group = parser.parseTop();
   if (group->kind != "library")
-    fail(file, group->line, "expected a library group, found ", group->kind);
+    failAt(file, group->line, "expected a library group, found ", group->kind);
   return group;
 }
 
@@ -504,13 +498,13 @@ CellFunction readCellFunction(const std::string& file, const std::string& cell) 
   result.name = cell;
   for (const auto& child : group->groups) {
     if (child->kind == "bus" || child->kind == "bundle")
-      fail(file, child->line, "cell ", cell, ": ", child->kind, " groups are not supported");
+      failAt(file, child->line, "cell ", cell, ": ", child->kind, " groups are not supported");
     if (child->kind != "pin") continue;
-    if (child->names.empty()) fail(file, child->line, "cell ", cell, ": pin group has no name");
+    if (child->names.empty()) failAt(file, child->line, "cell ", cell, ": pin group has no name");
 
     const Attribute* direction = child->attribute("direction");
     if (direction == nullptr || direction->values.size() != 1)
-      fail(file, child->line, "cell ", cell, ": pin ", child->names.front(), " has no direction");
+      failAt(file, child->line, "cell ", cell, ": pin ", child->names.front(), " has no direction");
 
     for (const std::string& name : child->names) {
       PinFunction pin;

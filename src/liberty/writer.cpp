@@ -13,18 +13,13 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "liberty/error.h"
+
 namespace degray::liberty {
 
 namespace fs = std::filesystem;
 
 namespace {
-
-template <typename... Parts>
-[[noreturn]] void fail(const Parts&... parts) {
-  std::ostringstream message;
-  (message << ... << parts);
-  throw std::runtime_error(message.str());
-}
 
 // ---------------------------------------------------------------------------
 // Fixed formats

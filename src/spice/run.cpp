@@ -52,6 +52,39 @@ std::string oneLine(std::string text) {
   return text;
 }
 
+Probe readProbe(const std::string& keyword, std::istream& fields) {
+  Probe probe;
+  if (keyword == "delay") {
+    probe.kind = Probe::Kind::Delay;
+    probe.from_node = word(fields, "delay input node");
+    probe.from_edge = edgeFromText(word(fields, "delay input edge"));
+    probe.from_share = number(fields, "delay input share");
+    probe.node = word(fields, "delay output node");
+    probe.edge = edgeFromText(word(fields, "delay output edge"));
+    probe.share = number(fields, "delay output share");
+  } else if (keyword == "slew") {
+    probe.kind = Probe::Kind::Slew;
+    probe.node = word(fields, "slew node");
+    probe.edge = edgeFromText(word(fields, "slew edge"));
+    probe.lower = number(fields, "slew lower share");
+    probe.upper = number(fields, "slew upper share");
+    probe.derate = number(fields, "slew derate");
+  } else if (keyword == "charge") {
+    probe.kind = Probe::Kind::Charge;
+    probe.node = word(fields, "charge source");
+    probe.t0 = number(fields, "charge start");
+    probe.t1 = number(fields, "charge end");
+  } else {
+    probe.kind = Probe::Kind::Settle;
+    probe.node = word(fields, "settle node");
+    probe.rail = number(fields, "settle rail");
+    probe.share = number(fields, "settle share");
+  }
+  probe.low = number(fields, "low rail");
+  probe.high = number(fields, "high rail");
+  return probe;
+}
+
 }  // namespace
 
 // ---------------------------------------------------------------------------
@@ -203,47 +236,9 @@ bool readRequest(std::istream& stream, long& id, RunRequest& request) {
     } else if (keyword == "tran") {
       request.max_step = number(fields, "tran step");
       request.stop = number(fields, "tran stop");
-    } else if (keyword == "delay") {
-      Probe probe;
-      probe.kind = Probe::Kind::Delay;
-      probe.from_node = word(fields, "delay input node");
-      probe.from_edge = edgeFromText(word(fields, "delay input edge"));
-      probe.from_share = number(fields, "delay input share");
-      probe.node = word(fields, "delay output node");
-      probe.edge = edgeFromText(word(fields, "delay output edge"));
-      probe.share = number(fields, "delay output share");
-      probe.low = number(fields, "low rail");
-      probe.high = number(fields, "high rail");
-      request.probes.push_back(probe);
-    } else if (keyword == "slew") {
-      Probe probe;
-      probe.kind = Probe::Kind::Slew;
-      probe.node = word(fields, "slew node");
-      probe.edge = edgeFromText(word(fields, "slew edge"));
-      probe.lower = number(fields, "slew lower share");
-      probe.upper = number(fields, "slew upper share");
-      probe.derate = number(fields, "slew derate");
-      probe.low = number(fields, "low rail");
-      probe.high = number(fields, "high rail");
-      request.probes.push_back(probe);
-    } else if (keyword == "charge") {
-      Probe probe;
-      probe.kind = Probe::Kind::Charge;
-      probe.node = word(fields, "charge source");
-      probe.t0 = number(fields, "charge start");
-      probe.t1 = number(fields, "charge end");
-      probe.low = number(fields, "low rail");
-      probe.high = number(fields, "high rail");
-      request.probes.push_back(probe);
-    } else if (keyword == "settle") {
-      Probe probe;
-      probe.kind = Probe::Kind::Settle;
-      probe.node = word(fields, "settle node");
-      probe.rail = number(fields, "settle rail");
-      probe.share = number(fields, "settle share");
-      probe.low = number(fields, "low rail");
-      probe.high = number(fields, "high rail");
-      request.probes.push_back(probe);
+    } else if (keyword == "delay" || keyword == "slew" || keyword == "charge" ||
+               keyword == "settle") {
+      request.probes.push_back(readProbe(keyword, fields));
     } else {
       throw std::runtime_error("run request: unknown line '" + line + "'");
     }

@@ -247,22 +247,22 @@ TEST(LibertyHeader, ConvertsOtherUnitsToSI) {
 
 TEST(LibertyHeader, MissingAttributeNamesLibraryLine) {
   const std::string file = cases + "missing_nom_voltage.lib";
-  expectFailure([&] { readHeader(file); }, {file + ":3:", "nom_voltage"});
+  expectFailure([&] { readHeader(file); }, {file + ":5:", "nom_voltage"});
 }
 
 TEST(LibertyHeader, UnparsableNumberNamesLine) {
   const std::string file = cases + "bad_number.lib";
-  expectFailure([&] { readHeader(file); }, {file + ":21:", "25.0C"});
+  expectFailure([&] { readHeader(file); }, {file + ":23:", "25.0C"});
 }
 
 TEST(LibertyHeader, UnknownUnitNamesLine) {
   const std::string file = cases + "unknown_time_unit.lib";
-  expectFailure([&] { readHeader(file); }, {file + ":4:", "1hr"});
+  expectFailure([&] { readHeader(file); }, {file + ":6:", "1hr"});
 }
 
 TEST(LibertyHeader, UnterminatedGroupNamesLine) {
   const std::string file = cases + "unterminated_group.lib";
-  expectFailure([&] { readHeader(file); }, {file + ":2:", "not closed"});
+  expectFailure([&] { readHeader(file); }, {file + ":4:", "not closed"});
 }
 
 TEST(LibertyHeader, MissingFileThrowsNamingIt) {
@@ -331,7 +331,7 @@ TEST(LibertyReader, UnquotedCellAndAbsentCell) {
   EXPECT_EQ(cell.pins[3].function, "(A) | (B)");
   EXPECT_EQ(cell.pins[3].three_state, "A'");
 
-  expectFailure([&] { readCellFunction(file, "with_bus"); }, {file + ":53:", "not supported"});
+  expectFailure([&] { readCellFunction(file, "with_bus"); }, {file + ":55:", "not supported"});
   expectFailure([&] { readCellFunction(kitLiberty(), "sky130_fd_sc_hd__nokit_1"); },
                 {kitLiberty(), "sky130_fd_sc_hd__nokit_1"});
 }

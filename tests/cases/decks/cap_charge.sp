@@ -1,8 +1,9 @@
-* cap_charge: an ideal source on 10 fF
+* cap_charge
 * ---------------------------------------------------------------------------
-* Unit-test deck of the session manager. Charge over swing during the ramp
-* is the capacitance, 10 fF, for either edge.
+* cap_charge.sp      an ideal source on 10 fF
 * ---------------------------------------------------------------------------
+
+* Charge over swing during the ramp is the capacitance, 10 fF, on either edge.
 
 v_in in 0 pwl(0 0 1 0)
 c_in in 0 10f

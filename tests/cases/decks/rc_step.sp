@@ -1,8 +1,10 @@
-* rc_step: 10 kohm into 10 fF, a time constant of 100 ps
+* rc_step
 * ---------------------------------------------------------------------------
-* Unit-test deck of the session manager. The 50 % delay of the step response
-* is ln 2 times RC, 69.31 ps; the input edge lasts 0.1 ps.
+* rc_step.sp         10 kohm into 10 fF, RC of 100 ps
 * ---------------------------------------------------------------------------
+
+* The 50 % delay of the step response is ln 2 times RC, 69.31 ps. The input
+* edge lasts 0.1 ps.
 
 v_in in 0 pwl(0 0 10p 0 10.1p 1.8)
 r1 in out 10k

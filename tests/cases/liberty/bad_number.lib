@@ -1,4 +1,6 @@
-/* nom_temperature is not a number */
+/* ---------------------------------------------------------------------------
+   bad_number.lib     nom_temperature is not a number
+   --------------------------------------------------------------------------- */
 
 library (bad_number) {
   time_unit : "1ns" ;

@@ -1,5 +1,7 @@
-/* Header in picoseconds and femtofarads, with the forms that the
-   kit's files use: comments, defines, continuations, lost semicolons. */
+/* ---------------------------------------------------------------------------
+   header_units.lib   header in picoseconds and femtofarads, in kit forms
+   --------------------------------------------------------------------------- */
+/* The forms of the kit's files: comments, defines, continuations and lost semicolons. */
 library (units_ps_ff) {
   define (sim_opt, timing, string) ;
   technology ("cmos") ;

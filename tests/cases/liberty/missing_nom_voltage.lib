@@ -1,4 +1,6 @@
-/* nom_voltage is absent */
+/* ---------------------------------------------------------------------------
+   missing_nom_voltage.lib nom_voltage is absent
+   --------------------------------------------------------------------------- */
 
 library (missing_nom_voltage) {
   time_unit : "1ns" ;

@@ -1,4 +1,6 @@
-/* time_unit is in hours */
+/* ---------------------------------------------------------------------------
+   unknown_time_unit.lib time_unit is given in hours
+   --------------------------------------------------------------------------- */
 
 library (unknown_time_unit) {
   time_unit : "1hr" ;

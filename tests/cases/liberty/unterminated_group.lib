@@ -1,4 +1,6 @@
-/* operating_conditions lacks its closing brace */
+/* ---------------------------------------------------------------------------
+   unterminated_group.lib operating_conditions lacks its closing brace
+   --------------------------------------------------------------------------- */
 library (unterminated_group) {
   time_unit : "1ns" ;
   voltage_unit : "1V" ;

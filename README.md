@@ -16,17 +16,19 @@ Two commands do all the set-up on a fresh machine, from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make sample` | builds Degray, extracts the cell netlists with signoff and characterises the sample into build/tt_025C_1v80/cells/degray_cells.lib, then prints the run report |
-| `make check` | builds, runs the unit tests, characterises the sample, runs `signoff run signoff/cells.toml` whole, prints signoff/pending and fails when an accuracy gate stands on it |
+| `make sample` | installs any missing Debian package, builds Degray, extracts the cell netlists with signoff and characterises the sample into build/tt_025C_1v80/cells/degray_cells.lib, then prints the run report |
+| `make check` | installs any missing Debian package, builds, runs the unit tests, characterises the sample, runs `signoff run signoff/cells.toml` whole, prints signoff/pending and fails when an accuracy gate stands on it |
 
-`.ci/run` installs the Debian packages below and calls `make check`. `JOBS=N` sets the number of
+`.ci/run` installs the Debian packages below and calls `make check`. Installing a package needs
+root. `JOBS=N` sets the number of
 worker processes (default: the core count), and `RUN=name` names the run in the reports. After a
 `make check` whose results should be kept, `make record` copies the library and the report, with
 signoff's verdict, into runs/cells/ for the commit.
 
 ## 2 Tools and packages
 
-Degray needs the tools below on the machine. The Debian packages are installed by `.ci/run`.
+Degray needs the tools below on the machine. `make packages` installs the Debian packages among
+them, and both commands above call it.
 
 | tool or package | used for |
 |---|---|
