@@ -79,7 +79,9 @@ operating point. Every other input is held at its side-state level for the whole
 
 A run's largest step is the least of 10 ps, a tenth of the full input ramp, and a twentieth of
 the output slew expected at that point. The expected slew is 0.7 times the slew of the scout curve
-(section 7) at the point's load. A run whose measured slew asks for a shorter step than it had is
+(section 7) at the point's load. The first run of the maximum capacitance search has no
+neighbour, so it expects 4 ps, half the fastest output slew of the five cells at 0.5 fF in run
+cells-1 (8.1 ps). A run whose measured slew asks for a shorter step than it had is
 run once more with the measured slew expected. The run ends after the ramp, three expected
 delays, four expected slews and 50 ps. The window's expected slew is 1.5 times the scout
 curve's plus a fifth of the ramp, and its expected delay is the scout curve's plus half the ramp.

@@ -67,9 +67,11 @@ struct CellCharacteriser::Scout {
   }
 };
 
-// What a run expects, for its largest step and its window.
+// What a run expects, for its largest step and its window. The defaults serve the first run of
+// the maximum capacitance search, which has no neighbour. Its slew is half the fastest output
+// slew of the sample cells at 0.5 fF, so that its step keeps the rule.
 struct Expectation {
-  double step_slew = 10e-12;
+  double step_slew = 4e-12;
   double window_slew = 50e-12;
   double window_delay = 50e-12;
 };
