@@ -94,7 +94,7 @@ The table lists the nine findings in the review's order.
      - Search.LargestStepTakesTheLeast, and the step test of `degray cells`, which halves the
        step at every table's fastest corner and fails the cell at 0.1 ps or more (figures in
        runs/cells/report.md).
-     - Built and covered for the five cells. mux4_1 itself comes in the next step.
+     - Built, and covered for every table that is written. mux4_1 itself comes in the next step.
    * - 8
      - A feedthrough with ports at x = 0 and x = 120 um, tapped at x = 30 and x = 90 um, shares
        seven nodes between its pin and port subtrees.
@@ -110,3 +110,77 @@ The table lists the nine findings in the review's order.
      - LibertyKit.SelectsTypicalAt25C for sky130hd and LibertyKit.UnknownKitThrowsNamingIt for
        nokit.
      - Built for sky130hd. The sg13g2 descriptor is pending as degray:review:9.
+
+3 Review of the refinement change
+=================================
+
+Run cells-3 showed that grid-cell centres alone miss the knee of the output slew against the input
+slew, which moves with the load (doc/method.rst, section 8). The change proposed slew-edge
+midpoints in every refinement round. One reviewer with only the architecture, the earlier review
+and the written proposal read it in three readings, ordinary operation, limits and budgets, before
+the change was committed. The table gives each finding, what was done with it and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 28 24 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - The per-round quota can leave a simulated miss neither split nor failed: a cell checked in
+       an early round whose split was deferred was never judged again.
+     - high
+     - Every simulated point joins a ledger that every round judges again against the grid of
+       the moment, worst first, and a centre miss still standing at the closing check fails the
+       table, whichever axis is full.
+     - Refine.KneesBeyondTheRoomFailInEitherOrder (three slew knees, one free slew point, both
+       mirror orders), Refine.FullAxesWithACentreMissFail.
+     - Taken.
+   * - R2
+     - The closing check simulated only the new cells' centres and ignored points already
+       simulated, so a knee on a new load line could pass at the close.
+     - medium
+     - The closing check judges the whole ledger against the final grid. Only cell centres gate,
+       because the specification defines the miss there. Edge points steer and their worst miss
+       is printed for every table.
+     - Refine.EdgeMissAloneGatesNothing, and the last_centre and last_edge columns of
+       tables.csv.
+     - Taken, with edges reported rather than gating.
+   * - R3
+     - A crease at a fixed load shows at no slew edge, and the parabola predictor had already
+       missed the slew knee.
+     - medium
+     - The load share of a centre's error is its error less the mean of its slew edges' errors,
+       from simulated points, and it splits the load interval. The parabola predictor no longer
+       steers the refinement.
+     - Refine.CreaseAtOneLoadGainsThatLoad, Refine.CurvedSlewGainsSlewPoints.
+     - Taken, by the reviewer's cheaper option. Load-edge midpoints are not simulated.
+   * - R4
+     - Promotion at the validation points let them choose the candidates that the refinement
+       fits, so the unseen-point figure was no longer unseen.
+     - medium
+     - Untabled survivors are weighed at the centres of the base grid's cells before round 1, and
+       the validation points only measure.
+     - The promotion stage of ``degray cells``, whose run count stands in the run report.
+     - Taken. A unit test with two analytic candidates is not written, pending as
+       degray:review:r4-test.
+   * - R5
+     - An edge midpoint simulated again as a grid point might miss the cache if its step and
+       window came from different neighbours.
+     - low
+     - None needed. A run's step and window come from the scout curve at the point's load, a
+       fixed source, and the characteriser keeps each candidate's figures by point, so the run
+       is made once. Cache hits print apart from runs.
+     - The cached column of every stage line.
+     - Found sound.
+   * - R6
+     - The cost was given for five cells only, not for ten cells or the CI block.
+     - medium
+     - Every stage prints its runs, cache hits and mean run time, and the CI wall time is read
+       from the run. The ten cells and the CI block are later steps.
+     - The run report of each CI run.
+     - Pending as degray:review:r6 until the ten cells and the CI block are built.

@@ -120,7 +120,9 @@ output edge of an arc, and its candidates come from either input edge.
 
 Every candidate is simulated at the four corners and the middle point of the base grid. A
 candidate more than 3 % below the slowest, in delay and in slew, at all five probes is dropped.
-A candidate that is slowest in delay or slew at one probe at least gets a full table. Every table
+A candidate that is slowest in delay or slew at one probe at least gets a full table. Every other
+survivor is then simulated at the centres of the base grid's cells, and one that lies above the
+table there by more than half the bound gets a full table too, before any refinement. Every table
 entry is the greatest over the fully tabled candidates, for delay and slew alike.
 
 The timing sense is positive_unate when every candidate gives the input's edge at the output,
@@ -133,8 +135,14 @@ For each output and output edge, the first candidate of that edge is simulated a
 of the grid (5 ps) while the load grows: 0.5 fF, then 8 fF, then 1.2 times the load at which a
 line through the last two points reaches default_max_transition. Once a load is found whose slew
 reaches 1.5 ns, ten steps of bisection close in on it. The output's max_capacitance is the lower
-end of the final bracket, the least over the two edges. These runs make the scout
-curve of delay and slew against load that sets each later run's step and window.
+end of the final bracket, the least over the two edges. These runs make the scout curve of delay
+and slew against load that sets each later run's step and window.
+
+The first candidate need not be the slowest. After the probes, the slowest candidate of each output
+edge whose slew at the first slew and the greatest load lies over 1.5 ns is searched the same way,
+the output takes the lesser load, and the probes run again on the new grid. The written tables'
+greatest slew at the first slew and max_capacitance is a second simulation of the search's end
+point, and it must lie within 2 % under default_max_transition or the cell is left out.
 
 8 Grids and refinement
 ======================
@@ -143,21 +151,51 @@ The base grid has 7 slews from 5 ps to 1.5 ns and 7 loads from 0.5 fF to the out
 capacitance, each axis in equal ratios. The load index is the output net's total capacitance.
 
 In each of at most three rounds, the tabled candidates are simulated at the centre of every grid
-cell not yet checked. A cell whose centre bilinear interpolation misses by more than half the bound
-(2.5 % or 1 ps, whichever is larger) is split. The axis whose curvature, read from the grid's own
-values, predicts the larger miss gains the interval's midpoint, and both axes gain one when the
-smaller prediction is at least half the larger. No axis grows past 12 points. After the third
-round a closing check simulates the centres of the new cells, and a table that still misses there
-leaves its cell out.
+cell not yet checked and at the midpoints of its two slew edges, and these points join the
+table's ledger of check points. The error at a point is the error of bilinear interpolation
+against the greatest tabled candidate there, for delay and slew, and the limit is half the bound
+(2.5 % or 1 ps, whichever is larger). Every round judges every ledger point against the grid of
+the moment, so a miss that an earlier round could not split is judged again. A point splits an
+interval as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point that misses
+     - Split
+   * - A slew-edge midpoint, on a load line of the grid
+     - Its slew interval gains the midpoint
+   * - A point on a slew line of the grid
+     - Its load interval gains the midpoint
+   * - A cell centre whose error, less the mean of its slew edges' errors, misses
+     - Its load interval gains the midpoint
+   * - A cell centre alone, with no edge or load share that misses
+     - Both intervals gain their midpoints
+
+The worst points take the room first. An axis gains at most its remaining room shared over the
+rounds left, and no axis grows past 12 points. A split whose axis is full goes to the other axis.
+After the third round a closing check adds the points of the new cells and judges the whole
+ledger again. A table with a cell centre that still misses, or with a centre miss that no axis has
+room to split, leaves its cell out with that error. The specification defines the miss at cell
+centres, so only centres gate. The worst edge miss is printed for every table in tables.csv, as
+the worst centre miss is.
+
+The slew-edge midpoints are there because the knee of a cell's output slew against its input
+slew moves with the load. A sweep of inv_1 A to Y rise at 1.78 fF, replayed by hand through
+``degray worker``, kept a 33.6 ps output slew up to a 40 ps input and then rose by about 0.2 ps a
+ps. With centre checks alone, run cells-3 left inv_1, nand2_1 and nor2_1 out: their base cells
+from 33.5 to 86.6 ps passed at the centre, while cells that later load splits made under them
+missed by 1.07 to 1.59 times half the bound. Section 4.3 of the architecture names centres only.
+The edge midpoints, the ledger and the early promotion came in through the design review in
+doc/design_review.rst, section 3.
 
 9 Validation
 ============
 
 Twelve validation points a table lie inside the diagonal intervals of the base grid, at a third
 and at two thirds of each interval on both axes, the last interval included. They never enter a
-table and never steer the refinement. Every candidate that survived the probes is simulated there.
-A survivor without a full table that lies above the table by more than half the bound gets a full
-table, and the table is refined again.
+table, never steer the refinement and never choose which candidates get a full table. Every
+candidate that survived the probes is simulated there.
 
 The unseen-point figure of a table is its worst error over the validation points against the
 greatest survivor there. It is held to 5 % or 2 ps, whichever is larger, for delay and slew. A

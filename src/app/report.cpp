@@ -51,7 +51,7 @@ void writeCellReports(const std::vector<arcs::CellReport>& reports, const libert
   // Per table
   {
     std::ofstream csv = open(folder + "/tables.csv");
-    csv << "cell,related_pin,pin,edge,candidates,survivors,tabled,slews,loads,rounds,"
+    csv << "cell,related_pin,pin,edge,candidates,survivors,tabled,slews,loads,rounds,last_centre,last_edge,"
            "unseen_delay_ps,unseen_delay_pct,unseen_slew_ps,unseen_slew_pct,"
            "step_delay_ps,step_slew_ps,step_reruns,passed\n";
     for (const auto& report : reports)
@@ -60,6 +60,8 @@ void writeCellReports(const std::vector<arcs::CellReport>& reports, const libert
             << spice::edgeName(table.output_edge) << "," << table.candidates << ","
             << table.survivors << "," << table.tabled << "," << table.slews.size() << ","
             << table.loads.size() << "," << table.refinement_rounds << ","
+            << format("%.3f", table.last_check_miss) << ","
+            << format("%.3f", table.last_edge_miss) << ","
             << format("%.3f", table.unseen_delay.error * 1e12) << ","
             << percent(table.unseen_delay) << ","
             << format("%.3f", table.unseen_slew.error * 1e12) << ","

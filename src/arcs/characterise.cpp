@@ -5,6 +5,7 @@
 #include "arcs/characterise.h"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
@@ -15,6 +16,7 @@
 #include <tuple>
 
 #include "arcs/function.h"
+#include "arcs/refine.h"
 #include "arcs/table.h"
 #include "liberty/reader.h"
 #include "spice/deck.h"
@@ -97,7 +99,6 @@ struct CellCharacteriser::Table {
   std::vector<double> slews;
   std::vector<double> loads;
   std::vector<std::pair<double, double>> validation;
-  std::set<std::tuple<double, double, double, double>> checked;
   Eigen::MatrixXd delay;
   Eigen::MatrixXd slew;
   TableReport report;
@@ -154,7 +155,7 @@ private:
   void fillGrid(Table& table, std::vector<Point>& points);
   void computeMaximum(Table& table);
   void refine(const std::vector<std::size_t>& tables);
-  std::vector<GridCell> uncheckedCells(const Table& table) const;
+  void promote();
   void validate();
   void checkMaxCapacitance();
   void stepTest();
@@ -660,162 +661,124 @@ void CellCharacteriser::Work::computeMaximum(Table& table) {
 // Refinement
 // ---------------------------------------------------------------------------
 
-std::vector<GridCell> CellCharacteriser::Work::uncheckedCells(const Table& table) const {
-  std::vector<GridCell> cells;
-  for (std::size_t i = 0; i + 1 < table.slews.size(); ++i)
-    for (std::size_t j = 0; j + 1 < table.loads.size(); ++j)
-      if (!table.checked.count({table.slews[i], table.slews[i + 1], table.loads[j],
-                                table.loads[j + 1]}))
-        cells.push_back({i, j});
-  return cells;
-}
 
-// Up to the round limit: simulate the centre of every cell not checked yet, split the cells
-// whose centre bilinear interpolation misses by more than half the bound, and fill the new
-// grid points. A closing check then reports any miss that remains.
+// Grid refinement of every table, round by round, with the runs of all tables in one batch.
 void CellCharacteriser::Work::refine(const std::vector<std::size_t>& indexes) {
   const Settings& settings = owner_.settings_;
-  std::set<std::size_t> open(indexes.begin(), indexes.end());
+  const RefineLimits limits{settings.refinement_rounds, settings.axis_limit,
+                            0.5 * settings.bound_share, 0.5 * settings.bound_floor};
+  std::map<std::size_t, GridRefiner> refiners;
+  for (std::size_t t : indexes)
+    if (!tables_[t].failed())
+      refiners.emplace(t, GridRefiner(tables_[t].slews, tables_[t].loads, limits));
 
-  auto check = [&](bool split) {
+  for (;;) {
     std::vector<Point> points;
-    std::map<std::size_t, std::vector<GridCell>> cells;
-    for (std::size_t t : open) {
-      Table& table = tables_[t];
-      if (table.failed())
+    bool any = false;
+    for (auto& [t, refiner] : refiners) {
+      if (!refiner.open() || tables_[t].failed())
         continue;
-      cells[t] = uncheckedCells(table);
-      for (const GridCell& cell : cells[t])
-        for (std::size_t c : table.tabled)
-          points.push_back({t, c, 0.5 * (table.slews[cell.i] + table.slews[cell.i + 1]),
-                            0.5 * (table.loads[cell.j] + table.loads[cell.j + 1]), 1});
+      any = true;
+      for (auto [slew, load] : refiner.checkPoints())
+        for (std::size_t c : tables_[t].tabled)
+          points.push_back({t, c, slew, load, 1});
     }
+    if (!any)
+      break;
     measure(points);
 
     std::vector<Point> fill;
-    std::set<std::size_t> closed;
-    for (auto& [t, list] : cells) {
+    for (auto& [t, refiner] : refiners) {
       Table& table = tables_[t];
-      if (table.failed())
+      if (!refiner.open() || table.failed())
         continue;
-      std::vector<GridCell> missed;
-      double worst = 0;
-      for (const GridCell& cell : list) {
-        const double slew = 0.5 * (table.slews[cell.i] + table.slews[cell.i + 1]);
-        const double load = 0.5 * (table.loads[cell.j] + table.loads[cell.j + 1]);
-        double delay_reference = -1e300, slew_reference = -1e300;
+      const Reference reference = [&table](double slew, double load) {
+        std::array<double, 2> greatest{-1e300, -1e300};
         for (std::size_t c : table.tabled) {
           const ProbeFigures* figures = table.at(c, slew, load);
-          delay_reference = std::max(delay_reference, figures->delay);
-          slew_reference = std::max(slew_reference, figures->slew);
+          if (!figures)
+            throw std::logic_error("refinement point without figures");
+          greatest = {std::max(greatest[0], figures->delay), std::max(greatest[1], figures->slew)};
         }
-        double miss = 0;
-        for (auto [values, reference] :
-             {std::pair<const Eigen::MatrixXd*, double>{&table.delay, delay_reference},
-              std::pair<const Eigen::MatrixXd*, double>{&table.slew, slew_reference}}) {
-          double model = interpolate(table.slews, table.loads, *values, slew, load);
-          miss = std::max(miss, std::fabs(model - reference) / (0.5 * bound(reference)));
-        }
-        worst = std::max(worst, miss);
-        if (miss > 1)
-          missed.push_back(cell);
-        table.checked.insert({table.slews[cell.i], table.slews[cell.i + 1], table.loads[cell.j],
-                              table.loads[cell.j + 1]});
-      }
-      table.report.centre_miss_ratio = worst;
-      if (missed.empty()) {
-        closed.insert(t);
-        continue;
-      }
-      if (!split) {
-        std::ostringstream text;
-        text << missed.size() << " grid-cell centres still miss bilinear interpolation after "
-             << settings.refinement_rounds << " rounds, worst at " << worst
-             << " times half the bound";
-        table.report.failures.push_back(text.str());
-        continue;
-      }
-      Insertions add = chooseInsertions(table.slews, table.loads, {&table.delay, &table.slew},
-                                        missed, settings.axis_limit);
-      if (add.axis_1.empty() && add.axis_2.empty()) {
-        std::ostringstream text;
-        text << missed.size() << " grid-cell centres miss bilinear interpolation with both axes at "
-             << settings.axis_limit << " points, worst at " << worst << " times half the bound";
-        table.report.failures.push_back(text.str());
-        continue;
-      }
-      insertPoints(table.slews, add.axis_1);
-      insertPoints(table.loads, add.axis_2);
-      ++table.report.refinement_rounds;
-      fillGrid(table, fill);
+        return greatest;
+      };
+      for (auto [slew, load] : refiner.judge(reference))
+        for (std::size_t c : table.tabled)
+          fill.push_back({t, c, slew, load, 1});
+      table.slews = refiner.slews();
+      table.loads = refiner.loads();
+      table.report.refinement_rounds = refiner.insertionRounds();
+      table.report.last_check_miss = refiner.worstCentre();
+      table.report.last_edge_miss = refiner.worstEdge();
+      if (refiner.failed())
+        table.report.failures.push_back(refiner.failure());
     }
     measure(fill);
-    for (std::size_t t : open)
+    for (const auto& [t, refiner] : refiners)
       computeMaximum(tables_[t]);
-    for (std::size_t t : closed)
-      open.erase(t);
-  };
-
-  for (int round = 0; round < settings.refinement_rounds && !open.empty(); ++round)
-    check(true);
-  if (!open.empty())
-    check(false);
+  }
 }
 
 // ---------------------------------------------------------------------------
 // Validation
 // ---------------------------------------------------------------------------
 
-// Every survivor is simulated at the validation points. One that lies above the table by
-// more than half the bound gets a full table, and the table is refined again. The loop ends
-// because each pass gives a full table to one more candidate at least.
-void CellCharacteriser::Work::validate() {
+// Before refinement, every survivor without a full table is simulated at the centres of the
+// base grid's cells. One that lies above the table there by more than half the bound gets a
+// full table. The validation points take no part, so they stay unseen. The loop ends because
+// each pass gives a full table to one more candidate at least.
+void CellCharacteriser::Work::promote() {
   for (;;) {
     std::vector<Point> points;
-    for (std::size_t t = 0; t < tables_.size(); ++t)
-      for (std::size_t c : tables_[t].survivors)
-        for (auto [slew, load] : tables_[t].validation)
-          points.push_back({t, c, slew, load, 1});
+    for (std::size_t t = 0; t < tables_.size(); ++t) {
+      const Table& table = tables_[t];
+      for (std::size_t c : table.survivors)
+        if (!std::count(table.tabled.begin(), table.tabled.end(), c))
+          for (std::size_t i = 0; i + 1 < table.slews.size(); ++i)
+            for (std::size_t j = 0; j + 1 < table.loads.size(); ++j)
+              points.push_back({t, c, 0.5 * (table.slews[i] + table.slews[i + 1]),
+                                0.5 * (table.loads[j] + table.loads[j + 1]), 1});
+    }
     measure(points);
 
+    std::vector<Point> fill;
     std::vector<std::size_t> again;
-    for (std::size_t t = 0; t < tables_.size(); ++t) {
-      Table& table = tables_[t];
-      if (table.failed())
+    for (const Point& point : points) {
+      Table& table = tables_[point.table];
+      if (table.failed() ||
+          std::count(table.tabled.begin(), table.tabled.end(), point.candidate))
         continue;
-      std::vector<std::size_t> promoted;
-      for (std::size_t c : table.survivors) {
-        if (std::count(table.tabled.begin(), table.tabled.end(), c))
-          continue;
-        for (auto [slew, load] : table.validation) {
-          const ProbeFigures* figures = table.at(c, slew, load);
-          double delay = interpolate(table.slews, table.loads, table.delay, slew, load);
-          double slew_model = interpolate(table.slews, table.loads, table.slew, slew, load);
-          if (figures->delay - delay > 0.5 * bound(figures->delay) ||
-              figures->slew - slew_model > 0.5 * bound(figures->slew)) {
-            promoted.push_back(c);
-            break;
-          }
-        }
+      const ProbeFigures* figures = table.at(point.candidate, point.slew, point.load);
+      const double delay = interpolate(table.slews, table.loads, table.delay, point.slew, point.load);
+      const double slew = interpolate(table.slews, table.loads, table.slew, point.slew, point.load);
+      if (figures->delay - delay > 0.5 * bound(figures->delay) ||
+          figures->slew - slew > 0.5 * bound(figures->slew)) {
+        table.tabled.push_back(point.candidate);
+        std::sort(table.tabled.begin(), table.tabled.end());
+        table.report.tabled = table.tabled.size();
+        if (again.empty() || again.back() != point.table)
+          again.push_back(point.table);
       }
-      if (promoted.empty())
-        continue;
-      table.tabled.insert(table.tabled.end(), promoted.begin(), promoted.end());
-      std::sort(table.tabled.begin(), table.tabled.end());
-      table.report.tabled = table.tabled.size();
-      table.checked.clear();
-      again.push_back(t);
     }
     if (again.empty())
       break;
-    std::vector<Point> fill;
     for (std::size_t t : again)
       fillGrid(tables_[t], fill);
     measure(fill);
     for (std::size_t t : again)
       computeMaximum(tables_[t]);
-    refine(again);
   }
+}
+
+// Every survivor is simulated at the validation points, and the unseen-point figure is the
+// table's worst error there against the greatest of them.
+void CellCharacteriser::Work::validate() {
+  std::vector<Point> points;
+  for (std::size_t t = 0; t < tables_.size(); ++t)
+    for (std::size_t c : tables_[t].survivors)
+      for (auto [slew, load] : tables_[t].validation)
+        points.push_back({t, c, slew, load, 1});
+  measure(points);
 
   for (Table& table : tables_) {
     if (table.failed())
@@ -1041,6 +1004,9 @@ CellReport CellCharacteriser::Work::run() {
       measure(points);
       for (Table& table : tables_)
         computeMaximum(table);
+
+      stage("promotion");
+      promote();
 
       stage("refinement");
       refine(all);

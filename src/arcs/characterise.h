@@ -74,7 +74,8 @@ struct TableReport {
   Eigen::MatrixXd delay;
   Eigen::MatrixXd slew;
   int refinement_rounds = 0;
-  double centre_miss_ratio = 0;   // last check's worst miss over half the bound
+  double last_check_miss = 0;     // worst centre miss of the last check, over half the bound
+  double last_edge_miss = 0;      // worst miss at the last check's other points
   UnseenError unseen_delay;
   UnseenError unseen_slew;
   double step_change_delay = 0;   // s, fastest corner, step halved

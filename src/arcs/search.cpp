@@ -199,69 +199,49 @@ void Bracket::update(double load, double excess) {
 // Refinement
 // ---------------------------------------------------------------------------
 
-namespace {
-
-// Miss at the interval's midpoint that a parabola through three grid points predicts
-// for the chord between points k and k + 1, relative to the chord's mean value.
-double predictedMiss(const std::vector<double>& x, const std::vector<double>& y, std::size_t k) {
-  double worst = 0;
-  const double middle = 0.5 * (x[k] + x[k + 1]);
-  const double chord = 0.5 * (y[k] + y[k + 1]);
-  const double scale = std::max(std::fabs(chord), 1e-30);
-  for (std::size_t start : {k == 0 ? k : k - 1, k + 2 < x.size() ? k : k - 1}) {
-    if (start + 2 >= x.size())
-      continue;
-    const double x0 = x[start], x1 = x[start + 1], x2 = x[start + 2];
-    const double parabola =
-        y[start] * (middle - x1) * (middle - x2) / ((x0 - x1) * (x0 - x2)) +
-        y[start + 1] * (middle - x0) * (middle - x2) / ((x1 - x0) * (x1 - x2)) +
-        y[start + 2] * (middle - x0) * (middle - x1) / ((x2 - x0) * (x2 - x1));
-    worst = std::max(worst, std::fabs(parabola - chord) / scale);
-  }
-  return worst;
+CellSplit decideSplit(const GridCell& cell, double centre_miss, double edge_miss_1,
+                      double load_miss) {
+  CellSplit split;
+  split.cell = cell;
+  split.axis_1 = edge_miss_1 > 1;
+  split.axis_2 = load_miss > 1;
+  if (centre_miss > 1 && !split.axis_1 && !split.axis_2)
+    split.axis_1 = split.axis_2 = true;
+  return split;
 }
 
-}  // namespace
-
 Insertions chooseInsertions(const std::vector<double>& axis_1, const std::vector<double>& axis_2,
-                            const std::vector<const Eigen::MatrixXd*>& surfaces,
-                            const std::vector<GridCell>& missed, std::size_t limit) {
+                            const std::vector<CellSplit>& splits, Room room) {
   std::set<double> add_1, add_2;
-  for (const GridCell& cell : missed) {
+  for (const CellSplit& split : splits) {
+    const GridCell& cell = split.cell;
     if (cell.i + 1 >= axis_1.size() || cell.j + 1 >= axis_2.size())
-      throw std::invalid_argument("a missed cell lies outside the grid");
-
-    double miss_1 = 0, miss_2 = 0;
-    for (const Eigen::MatrixXd* surface : surfaces) {
-      for (std::size_t j : {cell.j, cell.j + 1}) {
-        std::vector<double> column(axis_1.size());
-        for (std::size_t i = 0; i < axis_1.size(); ++i)
-          column[i] = (*surface)(static_cast<Eigen::Index>(i), static_cast<Eigen::Index>(j));
-        miss_1 = std::max(miss_1, predictedMiss(axis_1, column, cell.i));
-      }
-      for (std::size_t i : {cell.i, cell.i + 1}) {
-        std::vector<double> row(axis_2.size());
-        for (std::size_t j = 0; j < axis_2.size(); ++j)
-          row[j] = (*surface)(static_cast<Eigen::Index>(i), static_cast<Eigen::Index>(j));
-        miss_2 = std::max(miss_2, predictedMiss(axis_2, row, cell.j));
-      }
-    }
-
-    const bool room_1 = axis_1.size() + add_1.size() < limit;
-    const bool room_2 = axis_2.size() + add_2.size() < limit;
-    bool split_1 = miss_1 >= 0.5 * miss_2;
-    bool split_2 = miss_2 >= 0.5 * miss_1;
-    if (split_1 && !room_1)
+      throw std::invalid_argument("a split cell lies outside the grid");
+    const double middle_1 = 0.5 * (axis_1[cell.i] + axis_1[cell.i + 1]);
+    const double middle_2 = 0.5 * (axis_2[cell.j] + axis_2[cell.j + 1]);
+    const bool room_1 = add_1.count(middle_1) || add_1.size() < room.axis_1;
+    const bool room_2 = add_2.count(middle_2) || add_2.size() < room.axis_2;
+    bool split_1 = split.axis_1;
+    bool split_2 = split.axis_2;
+    if (split_1 && room.full_1)
       split_2 = true;
-    if (split_2 && !room_2)
+    if (split_2 && room.full_2)
       split_1 = true;
     if (split_1 && room_1)
-      add_1.insert(0.5 * (axis_1[cell.i] + axis_1[cell.i + 1]));
+      add_1.insert(middle_1);
     if (split_2 && room_2)
-      add_2.insert(0.5 * (axis_2[cell.j] + axis_2[cell.j + 1]));
+      add_2.insert(middle_2);
   }
   return {std::vector<double>(add_1.begin(), add_1.end()),
           std::vector<double>(add_2.begin(), add_2.end())};
+}
+
+std::size_t roundRoom(std::size_t size, std::size_t limit, int rounds_left) {
+  if (size >= limit || rounds_left < 1)
+    return 0;
+  const std::size_t left = limit - size;
+  const std::size_t rounds = static_cast<std::size_t>(rounds_left);
+  return (left + rounds - 1) / rounds;
 }
 
 void insertPoints(std::vector<double>& axis, const std::vector<double>& values) {

@@ -113,18 +113,39 @@ struct GridCell {
   }
 };
 
-// Midpoints to add to each axis so that the missed cells are split. The axis whose
-// curvature, read from the grid's own values, predicts the larger miss gains its midpoint,
-// and both gain one when the smaller prediction is at least half the larger. An axis at
-// LIMIT points gains nothing.
+// The axes along which a cell is split. Misses are over half the bound, so 1 is the limit.
+// The slew axis is split when a midpoint of the cell's slew edges misses, the load axis when the
+// load share of the centre's error misses, and both when only the centre misses.
+struct CellSplit {
+  GridCell cell;
+  bool axis_1 = false;
+  bool axis_2 = false;
+};
+
+CellSplit decideSplit(const GridCell& cell, double centre_miss, double edge_miss_1,
+                      double load_miss);
+
+// Midpoints to add to each axis for the splits, worst first. An axis takes at most its room of
+// new points in the round. A split whose axis is full, at its point limit, goes to the other
+// axis; one whose axis has only used up this round's room waits for the next round.
 struct Insertions {
   std::vector<double> axis_1;
   std::vector<double> axis_2;
 };
 
+struct Room {
+  std::size_t axis_1 = 0;
+  std::size_t axis_2 = 0;
+  bool full_1 = false;
+  bool full_2 = false;
+};
+
 Insertions chooseInsertions(const std::vector<double>& axis_1, const std::vector<double>& axis_2,
-                            const std::vector<const Eigen::MatrixXd*>& surfaces,
-                            const std::vector<GridCell>& missed, std::size_t limit);
+                            const std::vector<CellSplit>& splits, Room room);
+
+// Points that an axis may gain in one round: its remaining room shared evenly over the rounds
+// left, rounded up.
+std::size_t roundRoom(std::size_t size, std::size_t limit, int rounds_left);
 
 // Inserts VALUES into AXIS, keeping it sorted and free of duplicates.
 void insertPoints(std::vector<double>& axis, const std::vector<double>& values);

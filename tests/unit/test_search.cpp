@@ -162,36 +162,51 @@ TEST(Search, LargestStepTakesTheLeast) {
 // Refinement
 // ---------------------------------------------------------------------------
 
-TEST(Search, CurvedAxisGainsItsMidpoint) {
-  // Curved along axis 1 only: values(i, j) = x1^2 + x2.
-  std::vector<double> one{1, 2, 3, 4}, two{1, 2, 3, 4};
-  Eigen::MatrixXd values(4, 4);
-  for (int i = 0; i < 4; ++i)
-    for (int j = 0; j < 4; ++j)
-      values(i, j) = one[i] * one[i] + two[j];
-  Insertions add = chooseInsertions(one, two, {&values}, {{1, 1}}, 12);
-  EXPECT_EQ(add.axis_1, std::vector<double>{2.5});
-  EXPECT_TRUE(add.axis_2.empty());
-
-  Eigen::MatrixXd turned = values.transpose();
-  Insertions other = chooseInsertions(one, two, {&turned}, {{1, 1}}, 12);
-  EXPECT_TRUE(other.axis_1.empty());
-  EXPECT_EQ(other.axis_2, std::vector<double>{2.5});
+TEST(Search, SplitFollowsTheMissThatWasSeen) {
+  CellSplit edge = decideSplit({1, 1}, 0.5, 1.01, 0.2);
+  EXPECT_TRUE(edge.axis_1);
+  EXPECT_FALSE(edge.axis_2);
+  CellSplit load = decideSplit({1, 1}, 0.5, 0.2, 1.01);
+  EXPECT_FALSE(load.axis_1);
+  EXPECT_TRUE(load.axis_2);
+  CellSplit centre = decideSplit({1, 1}, 1.01, 0.99, 0.99);
+  EXPECT_TRUE(centre.axis_1 && centre.axis_2);
+  CellSplit none = decideSplit({1, 1}, 1.0, 1.0, 1.0);
+  EXPECT_FALSE(none.axis_1 || none.axis_2);
 }
 
 TEST(Search, FullAxisGivesWayToTheOther) {
   std::vector<double> one{1, 2, 3, 4}, two{1, 2, 3, 4};
-  Eigen::MatrixXd values(4, 4);
-  for (int i = 0; i < 4; ++i)
-    for (int j = 0; j < 4; ++j)
-      values(i, j) = one[i] * one[i] + two[j];
-  Insertions add = chooseInsertions(one, two, {&values}, {{1, 1}}, 4);
-  EXPECT_TRUE(add.axis_1.empty());
-  EXPECT_TRUE(add.axis_2.empty());
-  Eigen::MatrixXd narrow = values.leftCols(3);
-  Insertions room = chooseInsertions(one, {1, 2, 3}, {&narrow}, {{1, 1}}, 4);
-  EXPECT_TRUE(room.axis_1.empty());
-  EXPECT_EQ(room.axis_2, std::vector<double>{2.5});
+  CellSplit slew{{1, 1}, true, false};
+  Insertions none = chooseInsertions(one, two, {slew}, {0, 0, true, true});
+  EXPECT_TRUE(none.axis_1.empty() && none.axis_2.empty());
+  Insertions other = chooseInsertions(one, two, {slew}, {0, 1, true, false});
+  EXPECT_TRUE(other.axis_1.empty());
+  EXPECT_EQ(other.axis_2, std::vector<double>{2.5});
+  // An axis that has only used up its room for the round keeps the split for the next one.
+  Insertions waiting = chooseInsertions(one, two, {slew}, {0, 1, false, false});
+  EXPECT_TRUE(waiting.axis_1.empty() && waiting.axis_2.empty());
+  EXPECT_THROW(chooseInsertions(one, two, {{{3, 1}, true, false}}, {1, 1}), std::invalid_argument);
+}
+
+TEST(Search, WorstCellsTakeTheRoomFirst) {
+  std::vector<double> one{1, 2, 3, 4}, two{1, 2, 3, 4};
+  CellSplit high{{2, 0}, true, false};
+  CellSplit low{{0, 0}, true, false};
+  EXPECT_EQ(chooseInsertions(one, two, {high, low}, {1, 0}).axis_1, std::vector<double>{3.5});
+  EXPECT_EQ(chooseInsertions(one, two, {low, high}, {1, 0}).axis_1, std::vector<double>{1.5});
+  // Two cells that share a midpoint take one place.
+  CellSplit below{{1, 0}, true, false};
+  CellSplit above{{1, 2}, true, false};
+  EXPECT_EQ(chooseInsertions(one, two, {below, above}, {1, 0}).axis_1, std::vector<double>{2.5});
+}
+
+TEST(Search, RoomIsSharedOverRounds) {
+  EXPECT_EQ(roundRoom(7, 12, 3), 2u);
+  EXPECT_EQ(roundRoom(9, 12, 2), 2u);
+  EXPECT_EQ(roundRoom(11, 12, 1), 1u);
+  EXPECT_EQ(roundRoom(12, 12, 1), 0u);
+  EXPECT_EQ(roundRoom(7, 12, 0), 0u);
 }
 
 TEST(Search, InsertKeepsOrderWithoutDuplicates) {
