@@ -54,7 +54,7 @@ unit: build
 	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
 
 signoff:
-	signoff run signoff/cells.toml | tee $(BUILD)/signoff_cells.txt
+	signoff run signoff/cells.toml -v | tee $(BUILD)/signoff_cells.txt
 
 # The accuracy gates may never stand on the pending list.
 pending:

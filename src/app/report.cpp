@@ -26,6 +26,11 @@ std::string percent(const arcs::UnseenError& error) {
                               : "-";
 }
 
+// Error in ps and in %, or dashes where the table failed before validation.
+std::string unseen(const arcs::UnseenError& error) {
+  return error.measured ? format("%.3f", error.error * 1e12) + "," + percent(error) : "-,-";
+}
+
 std::ofstream open(const std::string& file) {
   std::ofstream stream(file);
   if (!stream)
@@ -62,10 +67,7 @@ void writeCellReports(const std::vector<arcs::CellReport>& reports, const libert
             << table.loads.size() << "," << table.refinement_rounds << ","
             << format("%.3f", table.last_check_miss) << ","
             << format("%.3f", table.last_edge_miss) << ","
-            << format("%.3f", table.unseen_delay.error * 1e12) << ","
-            << percent(table.unseen_delay) << ","
-            << format("%.3f", table.unseen_slew.error * 1e12) << ","
-            << percent(table.unseen_slew) << ","
+            << unseen(table.unseen_delay) << "," << unseen(table.unseen_slew) << ","
             << format("%.4f", table.step_change_delay * 1e12) << ","
             << format("%.4f", table.step_change_slew * 1e12) << "," << table.step_reruns << ","
             << (table.failures.empty() ? "yes" : "no") << "\n";
@@ -107,7 +109,8 @@ void writeCellReports(const std::vector<arcs::CellReport>& reports, const libert
   // and its slew rise_transition or fall_transition.
   md << "\nThe second table gives each cell's worst unseen-point error for each table kind, in "
         "ps and in % of ngspice, over twelve validation points a table. The bound is 5 % or "
-        "2 ps, whichever is larger.\n\n";
+        "2 ps, whichever is larger. A dash marks a kind whose tables all failed before "
+        "validation.\n\n";
   md << "| cell | cell_rise | cell_fall | rise_transition | fall_transition |\n"
         "|---|---|---|---|---|\n";
   for (const auto& report : reports) {
@@ -116,9 +119,9 @@ void writeCellReports(const std::vector<arcs::CellReport>& reports, const libert
       const bool rise = table.output_edge == spice::Edge::Rise;
       const arcs::UnseenError*& delay = worst[rise ? 0 : 1];
       const arcs::UnseenError*& slew = worst[rise ? 2 : 3];
-      if (!delay || table.unseen_delay.ratio > delay->ratio)
+      if (table.unseen_delay.measured && (!delay || table.unseen_delay.ratio > delay->ratio))
         delay = &table.unseen_delay;
-      if (!slew || table.unseen_slew.ratio > slew->ratio)
+      if (table.unseen_slew.measured && (!slew || table.unseen_slew.ratio > slew->ratio))
         slew = &table.unseen_slew;
     }
     md << "| " << report.cell;
@@ -127,6 +130,17 @@ void writeCellReports(const std::vector<arcs::CellReport>& reports, const libert
          << (error ? format("%.2f", error->error * 1e12) + ", " + percent(*error) : std::string("-"));
     md << " |\n";
   }
+
+  md << "\nThe cells left out, with the failures that left them out, are these.\n\n";
+  bool none = true;
+  for (const auto& report : reports)
+    if (!report.passed)
+      for (const std::string& failure : report.failures) {
+        md << "- " << report.cell << ": " << failure << "\n";
+        none = false;
+      }
+  if (none)
+    md << "- none\n";
 
   md << "\n## 2 Maximum capacitance\n\nThe table gives each output's max_capacitance and the "
         "greatest slew that the written tables hold there at the first slew, which must lie "

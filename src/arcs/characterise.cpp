@@ -797,8 +797,8 @@ void CellCharacteriser::Work::validate() {
                 &table.slew, slew_reference, &table.report.unseen_slew}}) {
         double model = interpolate(table.slews, table.loads, *values, slew, load);
         double ratio = std::fabs(model - reference) / bound(reference);
-        if (ratio >= worst->ratio)
-          *worst = UnseenError{model - reference, reference, ratio};
+        if (!worst->measured || ratio >= worst->ratio)
+          *worst = UnseenError{true, model - reference, reference, ratio};
       }
     }
     for (auto [name, worst] : {std::pair<const char*, const UnseenError*>{

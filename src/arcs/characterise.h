@@ -57,6 +57,7 @@ struct StageCount {
 
 // Worst error of a table over its validation points, with the reference there.
 struct UnseenError {
+  bool measured = false;
   double error = 0;         // s, signed model minus reference
   double reference = 0;     // s
   double ratio = 0;         // |error| over the bound
