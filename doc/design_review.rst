@@ -165,9 +165,9 @@ the change was committed. The table gives each finding, what was done with it an
      - medium
      - Untabled survivors are weighed at the centres of the base grid's cells before round 1, and
        the validation points only measure.
-     - The promotion stage of ``degray cells``, whose run count stands in the run report.
-     - Taken. A unit test with two analytic candidates is not written, pending as
-       degray:review:r4-test.
+     - Search.InteriorExcessIsPromotedAndValidationPointsStayOut, and the promotion stage of
+       ``degray cells``, whose run count stands in the run report.
+     - Taken.
    * - R5
      - An edge midpoint simulated again as a grid point might miss the cache if its step and
        window came from different neighbours.

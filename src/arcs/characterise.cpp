@@ -661,7 +661,6 @@ void CellCharacteriser::Work::computeMaximum(Table& table) {
 // Refinement
 // ---------------------------------------------------------------------------
 
-
 // Grid refinement of every table, round by round, with the runs of all tables in one batch.
 void CellCharacteriser::Work::refine(const std::vector<std::size_t>& indexes) {
   const Settings& settings = owner_.settings_;
@@ -730,40 +729,46 @@ void CellCharacteriser::Work::refine(const std::vector<std::size_t>& indexes) {
 void CellCharacteriser::Work::promote() {
   for (;;) {
     std::vector<Point> points;
+    std::map<std::size_t, std::vector<std::size_t>> waiting;
     for (std::size_t t = 0; t < tables_.size(); ++t) {
       const Table& table = tables_[t];
+      if (table.failed())
+        continue;
       for (std::size_t c : table.survivors)
-        if (!std::count(table.tabled.begin(), table.tabled.end(), c))
-          for (std::size_t i = 0; i + 1 < table.slews.size(); ++i)
-            for (std::size_t j = 0; j + 1 < table.loads.size(); ++j)
-              points.push_back({t, c, 0.5 * (table.slews[i] + table.slews[i + 1]),
-                                0.5 * (table.loads[j] + table.loads[j + 1]), 1});
+        if (!std::count(table.tabled.begin(), table.tabled.end(), c)) {
+          waiting[t].push_back(c);
+          for (auto [slew, load] : cellCentres(table.slews, table.loads))
+            points.push_back({t, c, slew, load, 1});
+        }
     }
     measure(points);
 
     std::vector<Point> fill;
     std::vector<std::size_t> again;
-    for (const Point& point : points) {
-      Table& table = tables_[point.table];
-      if (table.failed() ||
-          std::count(table.tabled.begin(), table.tabled.end(), point.candidate))
+    for (const auto& [t, candidates] : waiting) {
+      Table& table = tables_[t];
+      if (table.failed())
         continue;
-      const ProbeFigures* figures = table.at(point.candidate, point.slew, point.load);
-      const double delay = interpolate(table.slews, table.loads, table.delay, point.slew, point.load);
-      const double slew = interpolate(table.slews, table.loads, table.slew, point.slew, point.load);
-      if (figures->delay - delay > 0.5 * bound(figures->delay) ||
-          figures->slew - slew > 0.5 * bound(figures->slew)) {
-        table.tabled.push_back(point.candidate);
-        std::sort(table.tabled.begin(), table.tabled.end());
-        table.report.tabled = table.tabled.size();
-        if (again.empty() || again.back() != point.table)
-          again.push_back(point.table);
-      }
+      const CandidateFigures figures = [&table](std::size_t c, double slew, double load) {
+        const ProbeFigures* found = table.at(c, slew, load);
+        if (!found)
+          throw std::logic_error("promotion point without figures");
+        return *found;
+      };
+      const std::vector<std::size_t> promoted =
+          promotions(table.slews, table.loads, table.delay, table.slew,
+                     cellCentres(table.slews, table.loads), candidates, figures,
+                     0.5 * owner_.settings_.bound_share, 0.5 * owner_.settings_.bound_floor);
+      if (promoted.empty())
+        continue;
+      table.tabled.insert(table.tabled.end(), promoted.begin(), promoted.end());
+      std::sort(table.tabled.begin(), table.tabled.end());
+      table.report.tabled = table.tabled.size();
+      fillGrid(table, fill);
+      again.push_back(t);
     }
     if (again.empty())
       break;
-    for (std::size_t t : again)
-      fillGrid(tables_[t], fill);
     measure(fill);
     for (std::size_t t : again)
       computeMaximum(tables_[t]);

@@ -9,6 +9,8 @@
 #include <set>
 #include <stdexcept>
 
+#include "arcs/table.h"
+
 namespace degray::arcs {
 
 // ---------------------------------------------------------------------------
@@ -119,6 +121,37 @@ ProbeChoice chooseCandidates(const std::vector<std::vector<ProbeFigures>>& figur
     if (kept[c])
       choice.survivors.push_back(c);
   return choice;
+}
+
+std::vector<std::pair<double, double>> cellCentres(const std::vector<double>& axis_1,
+                                                   const std::vector<double>& axis_2) {
+  std::vector<std::pair<double, double>> centres;
+  for (std::size_t i = 0; i + 1 < axis_1.size(); ++i)
+    for (std::size_t j = 0; j + 1 < axis_2.size(); ++j)
+      centres.emplace_back(0.5 * (axis_1[i] + axis_1[i + 1]), 0.5 * (axis_2[j] + axis_2[j + 1]));
+  return centres;
+}
+
+std::vector<std::size_t> promotions(const std::vector<double>& axis_1,
+                                    const std::vector<double>& axis_2,
+                                    const Eigen::MatrixXd& delay, const Eigen::MatrixXd& slew,
+                                    const std::vector<std::pair<double, double>>& points,
+                                    const std::vector<std::size_t>& waiting,
+                                    const CandidateFigures& figures, double share, double floor) {
+  auto over = [&](double value, double table) {
+    return value - table > std::max(share * std::fabs(value), floor);
+  };
+  std::vector<std::size_t> promoted;
+  for (std::size_t candidate : waiting)
+    for (auto [x_1, x_2] : points) {
+      const ProbeFigures found = figures(candidate, x_1, x_2);
+      if (over(found.delay, interpolate(axis_1, axis_2, delay, x_1, x_2)) ||
+          over(found.slew, interpolate(axis_1, axis_2, slew, x_1, x_2))) {
+        promoted.push_back(candidate);
+        break;
+      }
+    }
+  return promoted;
 }
 
 // ---------------------------------------------------------------------------

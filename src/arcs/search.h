@@ -4,6 +4,7 @@
 
 #pragma once
 
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -60,6 +61,22 @@ struct ProbeChoice {
 // A candidate more than DROP (0.03) below the slowest in delay and in slew at every probe is
 // dropped. The slowest at each probe (the first of equal ones) gets a full table.
 ProbeChoice chooseCandidates(const std::vector<std::vector<ProbeFigures>>& figures, double drop);
+
+// Figures of candidate C at a point that has been simulated.
+using CandidateFigures = std::function<ProbeFigures(std::size_t candidate, double x_1, double x_2)>;
+
+// The centres of a grid's cells, where candidates without a full table are weighed.
+std::vector<std::pair<double, double>> cellCentres(const std::vector<double>& axis_1,
+                                                   const std::vector<double>& axis_2);
+
+// Candidates of WAITING that lie above the table (DELAY and SLEW on the grid) by more than the
+// bound (SHARE of the value or FLOOR, whichever is larger) at one of POINTS at least.
+std::vector<std::size_t> promotions(const std::vector<double>& axis_1,
+                                    const std::vector<double>& axis_2,
+                                    const Eigen::MatrixXd& delay, const Eigen::MatrixXd& slew,
+                                    const std::vector<std::pair<double, double>>& points,
+                                    const std::vector<std::size_t>& waiting,
+                                    const CandidateFigures& figures, double share, double floor);
 
 // ---------------------------------------------------------------------------
 // Grids

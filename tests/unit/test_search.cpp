@@ -249,3 +249,44 @@ TEST(Search, BisectionKeepsTheLimitInside) {
   EXPECT_DOUBLE_EQ(exact.high, 2);
   EXPECT_THROW((Bracket{2, 1}).next(), std::logic_error);
 }
+
+// ---------------------------------------------------------------------------
+// Promotion
+// ---------------------------------------------------------------------------
+
+namespace {
+
+// Candidate 0 is a plane, and candidates 1 and 2 add a bump of 1 near one point each.
+ProbeFigures bumped(std::size_t candidate, double x_1, double x_2) {
+  const double centres[3][2] = {{-10, -10}, {2.5, 4.5}, {1.0 / 3, 1.0 / 3}};
+  const double near = std::hypot(x_1 - centres[candidate][0], x_2 - centres[candidate][1]);
+  const double value = x_1 + x_2 + (near < 0.1 ? 1.0 : 0.0);
+  return {value, value};
+}
+
+}  // namespace
+
+TEST(Search, InteriorExcessIsPromotedAndValidationPointsStayOut) {
+  std::vector<double> axis{0, 1, 2, 3, 4, 5, 6};
+  Eigen::MatrixXd plane(7, 7);
+  for (int i = 0; i < 7; ++i)
+    for (int j = 0; j < 7; ++j)
+      plane(i, j) = axis[i] + axis[j];
+  const auto centres = cellCentres(axis, axis);
+  ASSERT_EQ(centres.size(), 36u);
+
+  // Candidate 1 lies over the table only at the centre (2.5, 4.5), away from every probe and
+  // grid point; candidate 2 only at the first validation point, which no centre meets.
+  EXPECT_EQ(promotions(axis, axis, plane, plane, centres, {1, 2}, bumped, 0, 0.5),
+            std::vector<std::size_t>{1});
+  EXPECT_EQ(promotions(axis, axis, plane, plane, centres, {2, 1}, bumped, 0, 0.5),
+            std::vector<std::size_t>{1});
+  for (auto [x_1, x_2] : validationPoints(axis, axis))
+    for (auto [c_1, c_2] : centres)
+      EXPECT_FALSE(x_1 == c_1 && x_2 == c_2);
+
+  // An excess just under the bound stays out, and one just over it is promoted.
+  EXPECT_TRUE(promotions(axis, axis, plane, plane, centres, {1}, bumped, 0, 1.01).empty());
+  EXPECT_EQ(promotions(axis, axis, plane, plane, centres, {1}, bumped, 0, 0.99),
+            std::vector<std::size_t>{1});
+}
