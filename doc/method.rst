@@ -63,7 +63,10 @@ supply pin, a PWL source on every input and a capacitor on every output. Degray 
 cell under build/tt_025C_1v80/cells/decks/. A worker process loads it once through ngSpice_Circ,
 and every run after that alters the PWL sources and the load capacitors and runs its own tran.
 Each worker holds one libngspice with one ngspice thread, and the parent merges the results in the
-order of the requests, so the library does not depend on the worker count.
+order of the requests, so the library does not depend on the worker count. A worker that is sent a
+run of another deck is restarted first, because libngspice keeps part of every circuit it has
+loaded: one worker loading three cell decks in turn took 7, 20 and 42 s, against about 8 s for
+each in a fresh process (replayed by hand through ``degray worker``).
 
 The deck's options are ``noinit klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17``.
 

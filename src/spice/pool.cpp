@@ -110,7 +110,7 @@ void WorkerPool::stop(Worker& worker) {
     int status = 0;
     waitpid(worker.pid, &status, 0);
   }
-  worker = Worker{-1, -1, -1, "", -1, worker.folder};
+  worker = Worker{-1, -1, -1, "", -1, worker.folder, ""};
 }
 
 bool WorkerPool::readLine(Worker& worker, std::string& line, bool wait) {
@@ -181,6 +181,15 @@ std::vector<RunResult> WorkerPool::run(const std::vector<RunRequest>& requests) 
         continue;
       std::size_t k = queue.front();
       queue.pop_front();
+
+      // A worker that has loaded another deck starts afresh: libngspice keeps part of every
+      // circuit it loaded, and a second and third load took 20 s and 42 s against 7 s for
+      // the first.
+      if (!worker.deck.empty() && worker.deck != requests[k].deck) {
+        stop(worker);
+        spawn(worker, static_cast<int>(w));
+      }
+      worker.deck = requests[k].deck;
       std::ostringstream text;
       writeRequest(text, static_cast<long>(k), requests[k]);
       const std::string message = text.str();

@@ -48,6 +48,7 @@ private:
     std::string buffer;
     long request = -1;             // index being run, or -1 when idle
     std::string folder;
+    std::string deck;              // the deck this worker has loaded
   };
 
   void spawn(Worker& worker, int index);
