@@ -220,5 +220,33 @@ capacitance is the mean of the two, as the kit writes it.
 12 Results
 ==========
 
-The figures of the last recorded run are in runs/cells/report.md, which names its run, with the
-committed library runs/cells/degray_cells.lib that the same run wrote.
+Run cells-6 characterised the five cells with two workers from a fresh clone, in the CI command
+``make check``, and ``signoff run signoff/cells.toml`` judged the library it wrote. The table
+gives its main figures. runs/cells/report.md holds the full report of that run, and
+runs/cells/degray_cells.lib the library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run cells-6
+   * - Cells written
+     - buf_1, nand2_1, a2bb2o_2
+   * - Cells left out
+     - inv_1 (A to Y fall) and nor2_1 (B to Y fall), a cell centre still over half the bound
+       after three rounds with both axes at 12 points (1.27 and 1.17 times half the bound)
+   * - Kit median error, signoff's reference check
+     - 6.94 % (limit 10 %)
+   * - Worst unseen-point error of the written tables
+     - 0.33 of the bound in delay (buf_1 A to X fall, -5.34 ps), 0.47 in slew (nand2_1 A to Y
+       fall, 15.37 ps)
+   * - Greatest change of the step test
+     - 0.017 ps (limit 0.1 ps)
+   * - ngspice runs and mean run time
+     - 7,260 runs, 0.224 s a run, and 10 deck loads of 9.9 s each
+   * - Wall time of .ci/run with JOBS=2 on this eight-core machine
+     - 16 min 17 s
+   * - Largest worker
+     - 89 MB
+   * - signoff's last line
+     - SIGNOFF OPEN, on the liberty items of the two cells left out

@@ -810,7 +810,8 @@ void CellCharacteriser::Work::validate() {
                                    "delay", &table.report.unseen_delay},
                                std::pair<const char*, const UnseenError*>{
                                    "slew", &table.report.unseen_slew}}) {
-      if (worst->ratio > 1) {
+      if (!withinBound(worst->reference + worst->error, worst->reference,
+                       owner_.settings_.bound_share, owner_.settings_.bound_floor)) {
         std::ostringstream text;
         text << "unseen-point " << name << " error " << picoseconds(worst->error) << " against "
              << picoseconds(worst->reference) << " misses 5 % or 2 ps";
@@ -961,9 +962,14 @@ void CellCharacteriser::Work::assemble() {
         if (!rise || !fall)
           throw std::logic_error(cell_ + ": arc " + input + " to " + source.name +
                                  " toggles its output one way only");
+        // The candidates' sense must be the function's own unateness in the input.
         liberty::Timing timing;
         timing.related_pin = input;
         timing.timing_sense = senseOf(all);
+        const std::string expected = senseName(unateness(*expressions_.at(source.name), input));
+        if (timing.timing_sense != expected)
+          throw std::logic_error(cell_ + ": arc " + input + " to " + source.name + " gives " +
+                                 timing.timing_sense + " against the function's " + expected);
         timing.timing_type = "combinational";
         timing.cell_rise = {rise->slews, rise->loads, rise->delay};
         timing.rise_transition = {rise->slews, rise->loads, rise->slew};

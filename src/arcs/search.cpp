@@ -95,14 +95,13 @@ ProbeChoice chooseCandidates(const std::vector<std::vector<ProbeFigures>>& figur
   std::set<std::size_t> tabled;
   std::vector<bool> kept(figures.size(), false);
   for (std::size_t p = 0; p < probes; ++p) {
-    std::size_t slowest_delay = 0;
-    std::size_t slowest_slew = 0;
-    for (std::size_t c = 1; c < figures.size(); ++c) {
-      if (figures[c][p].delay > figures[slowest_delay][p].delay)
-        slowest_delay = c;
-      if (figures[c][p].slew > figures[slowest_slew][p].slew)
-        slowest_slew = c;
+    std::vector<double> delays, slews;
+    for (const auto& row : figures) {
+      delays.push_back(row[p].delay);
+      slews.push_back(row[p].slew);
     }
+    const std::size_t slowest_delay = greatest(delays);
+    const std::size_t slowest_slew = greatest(slews);
     tabled.insert(slowest_delay);
     tabled.insert(slowest_slew);
 

@@ -93,12 +93,6 @@ std::size_t greatest(const std::vector<double>& values) {
                                   values.begin());
 }
 
-std::size_t least(const std::vector<double>& values) {
-  checkValues(values);
-  return static_cast<std::size_t>(std::min_element(values.begin(), values.end()) -
-                                  values.begin());
-}
-
 // ---------------------------------------------------------------------------
 // Accuracy bound
 // ---------------------------------------------------------------------------

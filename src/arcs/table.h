@@ -24,9 +24,6 @@ std::size_t interval(const std::vector<double>& axis, double x);
 // std::invalid_argument on an empty list.
 std::size_t greatest(const std::vector<double>& values);
 
-// Index of the least value; the first of equal least values wins.
-std::size_t least(const std::vector<double>& values);
-
 // Accuracy bound of the specification: share of the reference or an absolute floor,
 // whichever is larger. Returns whether |model - reference| lies within it.
 bool withinBound(double model, double reference, double share, double floor);

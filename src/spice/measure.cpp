@@ -81,18 +81,6 @@ double findLast(const Wave& wave, double level, Edge edge, const char* role) {
        wave.time.front(), " s and ", wave.time.back(), " s");
 }
 
-double findFirst(const Wave& wave, double level, Edge edge, double after, const char* role) {
-  checkWave(wave, role);
-  for (std::size_t k = 0; k + 1 < wave.time.size(); ++k) {
-    if (wave.time[k + 1] <= after) continue;
-    if (!crossesBetween(wave.value[k], wave.value[k + 1], level, edge)) continue;
-    const double t = crossingTime(wave, k, level);
-    if (t > after) return t;
-  }
-  fail(role, " has no ", edgeName(edge), " crossing of ", level, " after ",
-       std::max(after, wave.time.front()), " s");
-}
-
 }  // namespace
 
 // ---------------------------------------------------------------------------
@@ -113,10 +101,6 @@ const char* edgeName(Edge edge) {
 
 double lastCrossing(const Wave& wave, double level, Edge edge) {
   return findLast(wave, level, edge, "wave");
-}
-
-double firstCrossing(const Wave& wave, double level, Edge edge, double after) {
-  return findFirst(wave, level, edge, after, "wave");
 }
 
 // ---------------------------------------------------------------------------
@@ -174,16 +158,6 @@ void requireSettled(const Wave& wave, double rail, double swing, double share,
   if (error > share * swing)
     fail(node, " ends at ", last, " V, ", error, " V from its rail at ", rail,
          " V, more than ", 100 * share, " % of the ", swing, " V swing");
-}
-
-double valueAt(const Wave& wave, double t) {
-  checkWave(wave, "wave");
-  if (t <= wave.time.front()) return wave.value.front();
-  if (t >= wave.time.back()) return wave.value.back();
-
-  const auto above = std::upper_bound(wave.time.begin(), wave.time.end(), t);
-  const std::size_t k = static_cast<std::size_t>(above - wave.time.begin()) - 1;
-  return segmentValue(wave, k, t);
 }
 
 }  // namespace degray::spice

@@ -30,9 +30,6 @@ public:
 // interpolation between time points. Throws MeasureError when there is none.
 double lastCrossing(const Wave& wave, double level, Edge edge);
 
-// Time of the first crossing after AFTER.
-double firstCrossing(const Wave& wave, double level, Edge edge, double after = -1e300);
-
 // Delay from the input's threshold crossing to the output's, thresholds as shares of
 // the swing between low and high.
 double delay(const Wave& input, Edge input_edge, double input_share, const Wave& output,
@@ -49,8 +46,5 @@ double charge(const Wave& current, double t0, double t1);
 // Throws MeasureError unless the last value lies within SHARE of the swing of RAIL.
 void requireSettled(const Wave& wave, double rail, double swing, double share,
                     const std::string& node);
-
-// Value at time T by linear interpolation; clamped at the ends.
-double valueAt(const Wave& wave, double t);
 
 }  // namespace degray::spice

@@ -35,19 +35,15 @@ TEST(Measure, CrossingIsInterpolatedBetweenPoints) {
   const Wave coarse{{0, 300 * kPico, 700 * kPico, 1000 * kPico}, {0, 0.54, 1.26, kSupply}};
 
   EXPECT_NEAR(lastCrossing(coarse, 0.9, Edge::Rise), 500 * kPico, 1e-21);
-  EXPECT_NEAR(firstCrossing(coarse, 0.9, Edge::Rise), 500 * kPico, 1e-21);
 }
 
-TEST(Measure, GlitchGivesLastAndFirstCrossings) {
+TEST(Measure, GlitchGivesLastCrossing) {
   const Wave glitch{{0, 100 * kPico, 200 * kPico, 300 * kPico, 400 * kPico, 500 * kPico},
                     {0, 1.2, 0.3, 0.3, kSupply, kSupply}};
-  const double first = 0.9 / 1.2 * 100 * kPico;
   const double fall  = 100 * kPico + 0.3 / 0.9 * 100 * kPico;
   const double last  = 300 * kPico + 0.6 / 1.5 * 100 * kPico;
 
-  EXPECT_NEAR(firstCrossing(glitch, 0.9, Edge::Rise), first, 1e-21);
   EXPECT_NEAR(lastCrossing(glitch, 0.9, Edge::Rise), last, 1e-21);
-  EXPECT_NEAR(firstCrossing(glitch, 0.9, Edge::Rise, first), last, 1e-21);
   EXPECT_NEAR(lastCrossing(glitch, 0.9, Edge::Fall), fall, 1e-21);
 }
 
@@ -57,7 +53,6 @@ TEST(Measure, MissingCrossingFails) {
 
   EXPECT_THROW(lastCrossing(flat, 0.9, Edge::Rise), MeasureError);
   EXPECT_THROW(lastCrossing(falling, 0.9, Edge::Rise), MeasureError);
-  EXPECT_THROW(firstCrossing(falling, 0.9, Edge::Fall, 200 * kPico), MeasureError);
 
   try {
     lastCrossing(falling, 0.9, Edge::Rise);
@@ -167,13 +162,4 @@ TEST(Measure, GarbledVectorsFail) {
   EXPECT_THROW(lastCrossing(single, 0.9, Edge::Rise), MeasureError);
   EXPECT_THROW(lastCrossing(backwards, 0.9, Edge::Rise), MeasureError);
   EXPECT_THROW(charge(unequal, 0, 1 * kNano), MeasureError);
-  EXPECT_THROW(valueAt(single, 0), MeasureError);
-}
-
-TEST(Measure, ValueAtClampsAtEnds) {
-  const Wave rising = ramp(100 * kPico, 100 * kPico, 400 * kPico);
-
-  EXPECT_DOUBLE_EQ(valueAt(rising, -1 * kNano), 0);
-  EXPECT_DOUBLE_EQ(valueAt(rising, 150 * kPico), 0.9);
-  EXPECT_DOUBLE_EQ(valueAt(rising, 1 * kNano), kSupply);
 }

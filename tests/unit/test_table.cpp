@@ -83,18 +83,14 @@ TEST(Table, IntervalIsClampedToEnds) {
 // Worst of
 // ---------------------------------------------------------------------------
 
-TEST(Table, GreatestAndLeastInBothOrders) {
+TEST(Table, GreatestInBothOrders) {
   EXPECT_EQ(greatest({1, 3}), 1U);
   EXPECT_EQ(greatest({3, 1}), 0U);
-  EXPECT_EQ(least({1, 3}), 0U);
-  EXPECT_EQ(least({3, 1}), 1U);
 }
 
 TEST(Table, FirstOfTiesWins) {
   EXPECT_EQ(greatest({1, 3, 2, 3}), 1U);
-  EXPECT_EQ(least({2, 1, 3, 1}), 1U);
   EXPECT_THROW(greatest({}), std::invalid_argument);
-  EXPECT_THROW(least({}), std::invalid_argument);
 }
 
 // ---------------------------------------------------------------------------

@@ -8,7 +8,7 @@ in a written model comes from Degray's own ngspice runs through the libngspice s
 This release holds the characterisation method and the cell library it builds from five kit cells
 (inv_1, buf_1, nand2_1, nor2_1 and a2bb2o_2). A cell whose tables miss the method's accuracy rules
 is left out of the library and listed in signoff/pending with its measured error, as inv_1 and
-nor2_1 are in run cells-5 (runs/cells/report.md). doc/method.rst describes the method as a datasheet,
+nor2_1 are in run cells-6 (runs/cells/report.md). doc/method.rst describes the method as a datasheet,
 doc/design_review.rst tracks the design review, and signoff/pending lists every part of the
 specification not built yet.
 
