@@ -3,10 +3,10 @@
 // ---------------------------------------------------------------------------
 
 #include <cstdio>
-#include <memory>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <memory>
 #include <sstream>
 #include <string>
 #include <thread>

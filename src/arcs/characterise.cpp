@@ -153,8 +153,9 @@ private:
   std::vector<Search> overLimit();
   void probe();
   void fillGrid(Table& table, std::vector<Point>& points);
+  std::array<double, 2> greatestAt(const Table& table, double slew, double load) const;
   void computeMaximum(Table& table);
-  void refine(const std::vector<std::size_t>& tables);
+  void refine();
   void promote();
   void validate();
   void checkMaxCapacitance();
@@ -637,24 +638,35 @@ void CellCharacteriser::Work::fillGrid(Table& table, std::vector<Point>& points)
         points.push_back({index, c, slew, load, 1});
 }
 
+// Greatest delay and slew of the fully tabled candidates at a point they were all run at.
+std::array<double, 2> CellCharacteriser::Work::greatestAt(const Table& table, double slew,
+                                                          double load) const {
+  std::array<double, 2> greatest{-1e300, -1e300};
+  for (std::size_t c : table.tabled) {
+    const ProbeFigures* figures = table.at(c, slew, load);
+    if (!figures)
+      throw std::logic_error("no figures at a tabled point of " + table.input + " to " +
+                             table.output);
+    greatest = {std::max(greatest[0], figures->delay), std::max(greatest[1], figures->slew)};
+  }
+  return greatest;
+}
+
 void CellCharacteriser::Work::computeMaximum(Table& table) {
   if (table.failed())
     return;
   const Eigen::Index rows = static_cast<Eigen::Index>(table.slews.size());
   const Eigen::Index columns = static_cast<Eigen::Index>(table.loads.size());
-  table.delay = Eigen::MatrixXd::Constant(rows, columns, -1e300);
-  table.slew = Eigen::MatrixXd::Constant(rows, columns, -1e300);
-  for (std::size_t c : table.tabled)
-    for (Eigen::Index i = 0; i < rows; ++i)
-      for (Eigen::Index j = 0; j < columns; ++j) {
-        const ProbeFigures* figures = table.at(c, table.slews[static_cast<std::size_t>(i)],
-                                               table.loads[static_cast<std::size_t>(j)]);
-        if (!figures)
-          throw std::logic_error("grid point without figures in " + table.input + " to " +
-                                 table.output);
-        table.delay(i, j) = std::max(table.delay(i, j), figures->delay);
-        table.slew(i, j) = std::max(table.slew(i, j), figures->slew);
-      }
+  table.delay.resize(rows, columns);
+  table.slew.resize(rows, columns);
+  for (Eigen::Index i = 0; i < rows; ++i)
+    for (Eigen::Index j = 0; j < columns; ++j) {
+      const std::array<double, 2> greatest =
+          greatestAt(table, table.slews[static_cast<std::size_t>(i)],
+                     table.loads[static_cast<std::size_t>(j)]);
+      table.delay(i, j) = greatest[0];
+      table.slew(i, j) = greatest[1];
+    }
 }
 
 // ---------------------------------------------------------------------------
@@ -662,12 +674,12 @@ void CellCharacteriser::Work::computeMaximum(Table& table) {
 // ---------------------------------------------------------------------------
 
 // Grid refinement of every table, round by round, with the runs of all tables in one batch.
-void CellCharacteriser::Work::refine(const std::vector<std::size_t>& indexes) {
+void CellCharacteriser::Work::refine() {
   const Settings& settings = owner_.settings_;
   const RefineLimits limits{settings.refinement_rounds, settings.axis_limit,
                             0.5 * settings.bound_share, 0.5 * settings.bound_floor};
   std::map<std::size_t, GridRefiner> refiners;
-  for (std::size_t t : indexes)
+  for (std::size_t t = 0; t < tables_.size(); ++t)
     if (!tables_[t].failed())
       refiners.emplace(t, GridRefiner(tables_[t].slews, tables_[t].loads, limits));
 
@@ -691,15 +703,8 @@ void CellCharacteriser::Work::refine(const std::vector<std::size_t>& indexes) {
       Table& table = tables_[t];
       if (!refiner.open() || table.failed())
         continue;
-      const Reference reference = [&table](double slew, double load) {
-        std::array<double, 2> greatest{-1e300, -1e300};
-        for (std::size_t c : table.tabled) {
-          const ProbeFigures* figures = table.at(c, slew, load);
-          if (!figures)
-            throw std::logic_error("refinement point without figures");
-          greatest = {std::max(greatest[0], figures->delay), std::max(greatest[1], figures->slew)};
-        }
-        return greatest;
+      const Reference reference = [this, &table](double slew, double load) {
+        return greatestAt(table, slew, load);
       };
       for (auto [slew, load] : refiner.judge(reference))
         for (std::size_t c : table.tabled)
@@ -1007,11 +1012,8 @@ CellReport CellCharacteriser::Work::run() {
 
       stage("tables");
       std::vector<Point> points;
-      std::vector<std::size_t> all;
-      for (Table& table : tables_) {
+      for (Table& table : tables_)
         fillGrid(table, points);
-        all.push_back(static_cast<std::size_t>(&table - tables_.data()));
-      }
       measure(points);
       for (Table& table : tables_)
         computeMaximum(table);
@@ -1020,7 +1022,7 @@ CellReport CellCharacteriser::Work::run() {
       promote();
 
       stage("refinement");
-      refine(all);
+      refine();
 
       stage("validation");
       validate();

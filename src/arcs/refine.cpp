@@ -128,6 +128,8 @@ std::vector<std::pair<double, double>> GridRefiner::judge(const Reference& refer
       along_load = std::max(along_load, std::fabs(error[q] - 0.5 * (below[q] + above[q])));
     const double edges = std::max({std::fabs(below[0]), std::fabs(below[1]), std::fabs(above[0]),
                                    std::fabs(above[1])});
+    // The slew-edge points split their slew interval as ledger points of their own, so the
+    // centre asks for a slew split only when it misses itself.
     const CellSplit decision = decideSplit(cell, miss, edges, along_load);
     const bool along_slew = decision.axis_1 && miss > 1;
     if (along_slew || decision.axis_2)
