@@ -64,7 +64,8 @@ int cells(int argc, char** argv) {
   const std::string build = values["build"].as<std::string>();
   const std::string folder = build + "/" + corner.name + "/cells";
   fs::create_directories(folder);
-  std::cout << "corner " << corner.name << " from " << corner.file << "\n";
+  std::cout << "corner " << corner.name << " from " << degray::liberty::rootRelative(kit, corner.file)
+            << "\n";
 
   auto pool = std::make_unique<degray::spice::WorkerPool>(
       values["jobs"].as<int>(), folder + "/workers", build + "/cache",
@@ -112,7 +113,7 @@ int cells(int argc, char** argv) {
   getrusage(RUSAGE_CHILDREN, &usage);
   degray::app::RunFacts facts{values["run"].as<std::string>(), workers,
                               static_cast<double>(usage.ru_maxrss) / 1024.0};
-  degray::app::writeCellReports(reports, corner, counts, facts, folder);
+  degray::app::writeCellReports(reports, kit, corner, counts, facts, folder);
   std::cout << "wrote " << folder << "/degray_cells.lib with " << library.cells.size() << " of "
             << reports.size() << " cells\n";
   return 0;

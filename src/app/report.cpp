@@ -50,9 +50,9 @@ std::string stageLine(const std::string& cell, const arcs::StageCount& stage) {
   return text;
 }
 
-void writeCellReports(const std::vector<arcs::CellReport>& reports, const liberty::Corner& corner,
-                      const spice::PoolCounts& counts, const RunFacts& facts,
-                      const std::string& folder) {
+void writeCellReports(const std::vector<arcs::CellReport>& reports, const liberty::Kit& kit,
+                      const liberty::Corner& corner, const spice::PoolCounts& counts,
+                      const RunFacts& facts, const std::string& folder) {
   // Per table
   {
     std::ofstream csv = open(folder + "/tables.csv");
@@ -87,7 +87,8 @@ void writeCellReports(const std::vector<arcs::CellReport>& reports, const libert
   md << "# Cell library characterisation\n\n";
   md << "Written by `degray cells`" << (facts.run.empty() ? "" : " in run " + facts.run)
      << " with " << facts.workers << " workers. Corner " << corner.name << " from "
-     << corner.file << ", " << corner.voltage << " V, " << corner.temperature << " C.\n\n";
+     << liberty::rootRelative(kit, corner.file) << ", " << corner.voltage << " V, "
+     << corner.temperature << " C.\n\n";
 
   md << "## 1 Cells\n\nThe first table gives each cell's arcs, candidates and result.\n\n";
   md << "| cell | result | arcs | tables | candidates | tabled | step test (ps) |\n"

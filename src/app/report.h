@@ -24,8 +24,8 @@ struct RunFacts {
 std::string stageLine(const std::string& cell, const arcs::StageCount& stage);
 
 // Writes report.md, tables.csv and left_out.txt into FOLDER.
-void writeCellReports(const std::vector<arcs::CellReport>& reports, const liberty::Corner& corner,
-                      const spice::PoolCounts& counts, const RunFacts& facts,
-                      const std::string& folder);
+void writeCellReports(const std::vector<arcs::CellReport>& reports, const liberty::Kit& kit,
+                      const liberty::Corner& corner, const spice::PoolCounts& counts,
+                      const RunFacts& facts, const std::string& folder);
 
 }  // namespace degray::app

@@ -147,6 +147,7 @@ Kit findKit(const std::string& name) {
 
   Kit kit;
   kit.name           = name;
+  kit.root           = root;
   kit.library        = "sky130_fd_sc_hd";
   kit.liberty_folder = pdk + "/libs.ref/sky130_fd_sc_hd/lib";
   kit.typical_marker = "tt_";
@@ -166,6 +167,15 @@ Kit findKit(const std::string& name) {
   if (!fs::is_regular_file(kit.model_file, error))
     fail("kit ", name, ": model file ", kit.model_file, " is missing");
   return kit;
+}
+
+std::string rootRelative(const Kit& kit, const std::string& path) {
+  std::string root = kit.root;
+  while (root.size() > 1 && root.back() == '/')
+    root.pop_back();
+  if (root.empty() || path.compare(0, root.size() + 1, root + "/") != 0)
+    return path;
+  return "$PDK_ROOT" + path.substr(root.size());
 }
 
 // ---------------------------------------------------------------------------

@@ -16,6 +16,7 @@ namespace degray::liberty {
 // Every path is absolute, with $PDK_ROOT already expanded.
 struct Kit {
   std::string name;              // sky130hd, as signoff names it
+  std::string root;              // value of $PDK_ROOT
   std::string library;           // sky130_fd_sc_hd
   std::string liberty_folder;
   std::string typical_marker;    // tt_
@@ -30,6 +31,10 @@ struct Kit {
 
 // Throws std::runtime_error naming the kit when it is unknown or its files are absent.
 Kit findKit(const std::string& name);
+
+// PATH with the kit's root written as $PDK_ROOT, so that reports name no machine path. A path
+// outside the root is returned as it is.
+std::string rootRelative(const Kit& kit, const std::string& path);
 
 // ---------------------------------------------------------------------------
 // Corner read from a Liberty header

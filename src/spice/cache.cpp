@@ -15,6 +15,8 @@
 
 #include <unistd.h>
 
+#include "spice/measure_digest.h"
+
 namespace degray::spice {
 
 namespace fs = std::filesystem;
@@ -107,6 +109,10 @@ std::string deckDigest(const std::string& deck_file) {
   return sha256(text + "\n" + includedText(text, fs::path(deck_file).parent_path().string()));
 }
 
+const char* measurementDigest() {
+  return DEGRAY_MEASURE_DIGEST;
+}
+
 // ---------------------------------------------------------------------------
 // Store
 // ---------------------------------------------------------------------------
@@ -114,9 +120,9 @@ std::string deckDigest(const std::string& deck_file) {
 ResultCache::ResultCache(std::string folder) : folder_(std::move(folder)) {}
 
 std::string ResultCache::key(const std::string& deck_digest, const RunRequest& request,
-                             const std::string& version) {
+                             const std::string& version, const std::string& measurement) {
   return sha256("deck " + deck_digest + "\n" + request.body() + request.analysis() +
-                "\nngspice " + version + "\n");
+                "\nngspice " + version + "\nmeasurement " + measurement + "\n");
 }
 
 std::string ResultCache::path(const std::string& key) const {

@@ -22,15 +22,19 @@ std::string includedText(const std::string& deck_text, const std::string& deck_f
 // Digest of a deck file and of every file it includes.
 std::string deckDigest(const std::string& deck_file);
 
+// SHA-256 of the measurement source this binary was built from (cmake/measure_digest.cmake).
+const char* measurementDigest();
+
 // Measured figures only, never vectors, one file a run under FOLDER/xx/KEY.
 class ResultCache {
 public:
   explicit ResultCache(std::string folder);
 
-  // SHA-256 over the deck digest, the alter list, the analysis line, the probes and the
-  // ngspice version.
+  // SHA-256 over the deck digest, the alter list, the analysis line, the probes (nodes, edges,
+  // thresholds, derate and rails), the ngspice version and the measurement source's digest.
+  // Which crossing a probe takes is the measurement code's, so the source digest covers it.
   static std::string key(const std::string& deck_digest, const RunRequest& request,
-                         const std::string& version);
+                         const std::string& version, const std::string& measurement);
 
   bool find(const std::string& key, std::vector<double>& values) const;
   void store(const std::string& key, const std::vector<double>& values) const;

@@ -162,7 +162,8 @@ std::vector<RunResult> WorkerPool::run(const std::vector<RunRequest>& requests) 
   std::deque<std::size_t> queue;
 
   for (std::size_t k = 0; k < requests.size(); ++k) {
-    keys[k] = ResultCache::key(digest(requests[k].deck), requests[k], version_);
+    keys[k] = ResultCache::key(digest(requests[k].deck), requests[k], version_,
+                               measurementDigest());
     if (cache_.find(keys[k], results[k].values) &&
         results[k].values.size() == requests[k].probes.size()) {
       results[k].ok = true;

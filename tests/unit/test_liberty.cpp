@@ -214,6 +214,18 @@ TEST(LibertyKit, MissingKitFilesThrowNamingThePath) {
   fs::remove_all(empty);
 }
 
+TEST(LibertyKit, PathsAreNamedFromPdkRoot) {
+  Kit kit;
+  kit.root = "/opt/pdk/";
+  EXPECT_EQ(rootRelative(kit, "/opt/pdk/sky130A/libs.ref/x.lib"), "$PDK_ROOT/sky130A/libs.ref/x.lib");
+  EXPECT_EQ(rootRelative(kit, "/opt/pdk2/sky130A/x.lib"), "/opt/pdk2/sky130A/x.lib");
+  EXPECT_EQ(rootRelative(kit, "/opt/pdk"), "/opt/pdk");
+  const Kit found = findKit("sky130hd");
+  const Corner corner = selectCorner(found);
+  EXPECT_EQ(rootRelative(found, corner.file),
+            "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
+}
+
 TEST(LibertyKit, LefAreaOfInv1) {
   const Kit kit = findKit("sky130hd");
   EXPECT_NEAR(readLefArea(kit.lef_file, "sky130_fd_sc_hd__inv_1"), 1.38 * 2.72, 1e-9);

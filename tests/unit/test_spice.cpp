@@ -168,18 +168,47 @@ TEST(Spice, KeyChangesWithIncludedFile) {
   write(folder + "/models.spice", "* models\n.param width=1\n");
   write(folder + "/deck.sp", "* deck\n.include \"models.spice\"\nr1 a 0 1k\n.end\n");
   RunRequest request = rcStep();
-  const std::string before = ResultCache::key(deckDigest(folder + "/deck.sp"), request, "45");
+  const std::string before = ResultCache::key(deckDigest(folder + "/deck.sp"), request, "45", "m");
   write(folder + "/models.spice", "* models\n.param width=2\n");
-  const std::string after = ResultCache::key(deckDigest(folder + "/deck.sp"), request, "45");
+  const std::string after = ResultCache::key(deckDigest(folder + "/deck.sp"), request, "45", "m");
   EXPECT_NE(before, after);
 
-  EXPECT_NE(ResultCache::key("d", request, "45"), ResultCache::key("d", request, "44"));
+  EXPECT_NE(ResultCache::key("d", request, "45", "m"), ResultCache::key("d", request, "44", "m"));
   RunRequest altered = request;
   altered.alters.push_back("alter c_out = 2e-14");
-  EXPECT_NE(ResultCache::key("d", request, "45"), ResultCache::key("d", altered, "45"));
+  EXPECT_NE(ResultCache::key("d", request, "45", "m"), ResultCache::key("d", altered, "45", "m"));
   RunRequest longer = request;
   longer.stop *= 2;
-  EXPECT_NE(ResultCache::key("d", request, "45"), ResultCache::key("d", longer, "45"));
+  EXPECT_NE(ResultCache::key("d", request, "45", "m"), ResultCache::key("d", longer, "45", "m"));
+}
+
+// A corrected measurement must miss every figure cached before it, with deck and alters unchanged
+// (design-review section 3, case 5).
+TEST(Spice, KeyChangesWithMeasurement) {
+  const RunRequest request = rcStep();
+  const std::string reference = ResultCache::key("d", request, "45", measurementDigest());
+  EXPECT_NE(reference, ResultCache::key("d", request, "45", std::string(measurementDigest()) + "x"));
+  EXPECT_EQ(std::string(measurementDigest()).size(), 64u);
+
+  std::vector<RunRequest> changed(6, request);
+  changed[0].probes[0].share = 0.6;
+  changed[1].probes[0].from_share = 0.4;
+  changed[2].probes[0].edge = Edge::Fall;
+  changed[3].probes[0].from_node = "out";
+  changed[4].probes[1].share = 0.02;
+  changed[5].probes.push_back(Probe::slew("out", Edge::Rise, 0.1, 0.9, 1.0, 0.0, 1.8));
+  for (std::size_t k = 0; k < changed.size(); ++k)
+    EXPECT_NE(reference, ResultCache::key("d", changed[k], "45", measurementDigest())) << k;
+}
+
+TEST(Spice, CachedFigureOfAnotherMeasurementIsNotServed) {
+  const std::string cache = scratch("measurement_cache");
+  ResultCache store(cache);
+  const RunRequest request = rcStep();
+  store.store(ResultCache::key("d", request, "45", "old"), {1.0, 2.0});
+  std::vector<double> values;
+  EXPECT_TRUE(store.find(ResultCache::key("d", request, "45", "old"), values));
+  EXPECT_FALSE(store.find(ResultCache::key("d", request, "45", "new"), values));
 }
 
 TEST(Spice, MissingIncludeFails) {
