@@ -607,6 +607,7 @@ void CellCharacteriser::Work::probe() {
     table.loads =
         geometricAxis(settings.first_load, max_capacitance_.at(table.output), settings.grid_points);
     table.validation = validationPoints(table.slews, table.loads);
+    table.report.validation_points = table.validation.size();
     for (std::size_t c = 0; c < table.candidates.size(); ++c)
       for (auto [i, j] : probeIndexes(table.slews.size(), table.loads.size()))
         points.push_back({t, c, table.slews[i], table.loads[j], 1});

@@ -77,6 +77,7 @@ struct TableReport {
   int refinement_rounds = 0;
   double last_check_miss = 0;     // worst centre miss of the last check, over half the bound
   double last_edge_miss = 0;      // worst miss at the last check's other points
+  std::size_t validation_points = 0;
   UnseenError unseen_delay;
   UnseenError unseen_slew;
   double step_change_delay = 0;   // s, fastest corner, step halved
