@@ -10,6 +10,7 @@ BUILD   ?= build
 RUN     ?= local
 CORNER  := tt_025C_1v80
 CELLS   := inv_1 buf_1 nand2_1 nor2_1 a2bb2o_2
+PROJECT := $(CELLS) mux4_1 fa_1 o311ai_4 xnor3_1 ebufn_8
 DEGRAY  := $(BUILD)/cmake/degray
 PACKAGES := build-essential cmake make libboost-dev libboost-program-options-dev \
             libeigen3-dev libgtest-dev libssl-dev
@@ -39,7 +40,8 @@ extract:
 	signoff extract signoff/cells.toml
 
 cells: build extract
-	$(DEGRAY) cells --cells $(CELLS) -j $(JOBS) --build $(BUILD) --run "$(RUN)"
+	$(DEGRAY) cells --cells $(CELLS) -j $(JOBS) --build $(BUILD) --run "$(RUN)" \
+	  --project $(PROJECT)
 
 report:
 	cat $(BUILD)/$(CORNER)/cells/report.md
@@ -72,7 +74,7 @@ record:
 	mkdir -p runs/cells
 	cp $(LIBRARY) runs/cells/degray_cells.lib
 	{ cat $(BUILD)/$(CORNER)/cells/report.md; \
-	  printf '\n## 4 Sign-off\n\n`signoff run signoff/cells.toml` judged this library in the same run.\n'; \
+	  printf '\n## 5 Sign-off\n\n`signoff run signoff/cells.toml` judged this library in the same run.\n'; \
 	  printf 'Its figures line and its last line follow.\n\n'; \
 	  grep '^figures:' $(BUILD)/signoff_cells.txt | sed 's/^/    /'; \
 	  tail -n 1 $(BUILD)/signoff_cells.txt | sed 's/^/    /'; } > runs/cells/report.md

@@ -50,7 +50,9 @@ int cells(int argc, char** argv) {
       ("build", po::value<std::string>()->default_value("build"), "build folder")
       ("netlists", po::value<std::string>()->default_value("build/extracted"),
        "folder of the extracted cell netlists")
-      ("run", po::value<std::string>()->default_value(""), "name of the run, for the report");
+      ("run", po::value<std::string>()->default_value(""), "name of the run, for the report")
+      ("project", po::value<std::vector<std::string>>()->multitoken(),
+       "cells whose CPU time the report projects from this run's figures");
   po::variables_map values;
   po::store(po::parse_command_line(argc, argv, options), values);
   if (values.count("help")) {
@@ -113,7 +115,11 @@ int cells(int argc, char** argv) {
   getrusage(RUSAGE_CHILDREN, &usage);
   degray::app::RunFacts facts{values["run"].as<std::string>(), workers,
                               static_cast<double>(usage.ru_maxrss) / 1024.0};
-  degray::app::writeCellReports(reports, kit, corner, counts, facts, folder);
+  std::vector<degray::app::ProjectedCell> projected;
+  if (values.count("project"))
+    projected = degray::app::projectedCells(kit, corner,
+                                            values["project"].as<std::vector<std::string>>());
+  degray::app::writeCellReports(reports, kit, corner, counts, facts, folder, projected);
   std::cout << "wrote " << folder << "/degray_cells.lib with " << library.cells.size() << " of "
             << reports.size() << " cells\n";
   return 0;

@@ -9,7 +9,15 @@
 #include <cstdio>
 #include <fstream>
 #include <map>
+#include <set>
 #include <stdexcept>
+
+#include <Eigen/Dense>
+
+#include "arcs/function.h"
+#include "arcs/search.h"
+#include "liberty/reader.h"
+#include "spice/deck.h"
 
 namespace degray::app {
 
@@ -38,6 +46,134 @@ std::ofstream open(const std::string& file) {
   return stream;
 }
 
+// ---------------------------------------------------------------------------
+// Cell totals
+// ---------------------------------------------------------------------------
+
+long cellRuns(const arcs::CellReport& report) {
+  long runs = 0;
+  for (const auto& stage : report.stages)
+    runs += stage.simulated;
+  return runs;
+}
+
+double cellRunSeconds(const arcs::CellReport& report) {
+  double seconds = 0;
+  for (const auto& stage : report.stages)
+    seconds += stage.seconds;
+  return seconds;
+}
+
+double cellCpuSeconds(const arcs::CellReport& report) {
+  double seconds = 0;
+  for (const auto& stage : report.stages)
+    seconds += stage.seconds + stage.load_seconds;
+  return seconds;
+}
+
+long cellCandidates(const arcs::CellReport& report) {
+  long candidates = 0;
+  for (const auto& table : report.tables)
+    candidates += static_cast<long>(table.candidates);
+  return candidates;
+}
+
+bool singleCandidate(const arcs::CellReport& report) {
+  return std::all_of(report.tables.begin(), report.tables.end(),
+                     [](const arcs::TableReport& table) { return table.candidates == 1; });
+}
+
+// Candidates of each input on which EXPRESSION depends, in the library's order.
+std::vector<int> candidateCounts(const arcs::Expression& expression,
+                                 const std::vector<std::string>& inputs,
+                                 const std::string& output) {
+  std::vector<int> counts;
+  for (const std::string& input : inputs) {
+    const std::size_t count = arcs::enumerateCandidates(expression, inputs, input, output).size();
+    if (count > 0)
+      counts.push_back(static_cast<int>(count));
+  }
+  return counts;
+}
+
+std::string within(double value, double limit) {
+  return value <= limit ? "within" : "over";
+}
+
+// ---------------------------------------------------------------------------
+// Projection section
+// ---------------------------------------------------------------------------
+
+void writeProjection(std::ostream& md, const std::vector<arcs::CellReport>& reports,
+                     const std::map<std::string, int>& transistors,
+                     const Projection& projection, const liberty::Kit& kit) {
+  md << "\nThis section projects the CPU time of the next step's cells from the runs of the "
+     << reports.size() << " cells measured above, written or left out. It is a projection from "
+        "these measured cells, not a measurement.\n\n";
+  md << "A cell's tables T number two for each input that an output's function depends on, and "
+        "four more for each input that a three-state output's three_state expression depends "
+        "on, for enable and disable at rise and fall. Its candidates K are those that "
+        "enumerateCandidates finds on the function for each combinational arc and on the "
+        "three_state expression for the three-state tables, where the count is an estimate. Its "
+        "transistors N are the device lines of its subcircuit in "
+     << liberty::rootRelative(kit, kit.spice_file) << ".\n\n";
+  md << "A projected cell takes T x R_t + (K - T) x R_k runs, and never fewer than T x R_t. "
+        "R_t is the runs a table of the measured cells that have one candidate in every table. "
+        "R_k is the runs of each further candidate of the other measured cells, their runs less "
+        "T x R_t summed over the cells and divided by their summed K - T. A run takes "
+        "t(N) = a + b N seconds, the least-squares line through the measured cells' mean run "
+        "times against their transistor counts. Each projected cell and each of the "
+     << projection_workers << " workers loads a deck once, at the measured mean load time. "
+        "The CPU minutes are the runs times t(N) and the loads' seconds, summed and divided by "
+        "60, and the minutes on two cores are half of them.\n\n";
+
+  md << "The measured cells give the model these points.\n\n";
+  md << "| cell | tables T | candidates K | transistors N | runs | mean run time (s) |\n"
+        "|---|---|---|---|---|---|\n";
+  for (const auto& report : reports) {
+    const long runs = cellRuns(report);
+    md << "| " << report.cell << " | " << report.tables.size() << " | "
+       << cellCandidates(report) << " | " << transistors.at(report.cell) << " | " << runs
+       << " | " << format("%.4f", cellRunSeconds(report) / static_cast<double>(runs)) << " |\n";
+  }
+
+  md << "\nThe table gives the model's figures, fitted to these points.\n\n";
+  md << "| figure | value |\n|---|---|\n";
+  md << "| runs a table, R_t | " << format("%.1f", projection.runs_per_table) << " |\n";
+  md << "| runs a further candidate, R_k | " << format("%.1f", projection.runs_per_candidate)
+     << " |\n";
+  md << "| run time with no transistor, a (s) | " << format("%.4f", projection.intercept)
+     << " |\n";
+  md << "| run time a transistor, b (s) | " << format("%.5f", projection.slope) << " |\n";
+  md << "| deck load time (s) | " << format("%.1f", projection.load_seconds) << " |\n";
+
+  md << "\nThe table gives each projected cell's figures. The deck loads row holds "
+     << projection.loads << " loads, and the total row the whole projection.\n\n";
+  md << "| cell | tables T | candidates K | transistors N | runs | CPU minutes |\n"
+        "|---|---|---|---|---|---|\n";
+  long tables = 0, candidates = 0;
+  for (const auto& figures : projection.cells) {
+    const ProjectedCell& cell = figures.cell;
+    tables += cell.tables;
+    candidates += cell.candidates;
+    md << "| " << cell.cell << " | " << cell.tables << " | " << cell.candidates << " | "
+       << cell.transistors << " | " << format("%.0f", figures.runs) << " | "
+       << format("%.1f", figures.cpu_minutes) << " |\n";
+  }
+  md << "| deck loads | | | | | " << format("%.1f", projection.load_minutes) << " |\n";
+  md << "| total | " << tables << " | " << candidates << " | | "
+     << format("%.0f", projection.runs) << " | " << format("%.1f", projection.cpu_minutes)
+     << " |\n";
+
+  md << "\nOn two cores the projection takes " << format("%.1f", projection.two_core_minutes)
+     << " minutes, " << within(projection.two_core_minutes, ci_budget_minutes)
+     << " the CI budget of " << format("%.0f", ci_budget_minutes)
+     << " minutes on two cores. Its " << format("%.1f", projection.cpu_minutes)
+     << " CPU minutes are " << within(projection.cpu_minutes, library_cpu_minutes)
+     << " the cell library's share of that budget, the " << format("%.0f", library_cpu_minutes)
+     << " CPU minutes that architecture section 7 gives it.\n";
+}
+
 }  // namespace
 
 std::string stageLine(const std::string& cell, const arcs::StageCount& stage) {
@@ -50,9 +186,193 @@ std::string stageLine(const std::string& cell, const arcs::StageCount& stage) {
   return text;
 }
 
+double runsPerWrittenPoint(const arcs::CellReport& report) {
+  if (!report.passed)
+    throw std::invalid_argument(report.cell + " was left out, so the library holds none of its "
+                                "points");
+  std::size_t points = 0;
+  for (const auto& table : report.tables)
+    points += table.slews.size() * table.loads.size() + table.validation_points;
+  if (points == 0)
+    throw std::invalid_argument(report.cell + " was written without a table point");
+  return static_cast<double>(cellRuns(report)) / static_cast<double>(points);
+}
+
+// ---------------------------------------------------------------------------
+// Projection
+// ---------------------------------------------------------------------------
+
+std::vector<ProjectedCell> projectedCells(const liberty::Kit& kit, const liberty::Corner& corner,
+                                          const std::vector<std::string>& names) {
+  std::vector<ProjectedCell> cells;
+  for (const std::string& name : names) {
+    ProjectedCell projected;
+    projected.cell = kit.library + "__" + name;
+    const liberty::CellFunction function = liberty::readCellFunction(corner.file, projected.cell);
+
+    std::vector<std::string> inputs;
+    for (const auto& pin : function.pins)
+      if (pin.direction == "input")
+        inputs.push_back(pin.name);
+
+    for (const auto& pin : function.pins) {
+      if (pin.direction == "input")
+        continue;
+      if (pin.direction != "output")
+        throw std::runtime_error(projected.cell + ": pin " + pin.name + " is " + pin.direction +
+                                 ", which the projection does not count");
+      if (pin.function.empty())
+        throw std::runtime_error(projected.cell + ": output " + pin.name + " has no function");
+
+      // Combinational pairs
+      const arcs::ExpressionPtr logic = arcs::Expression::parse(pin.function);
+      for (int count : candidateCounts(*logic, inputs, pin.name)) {
+        projected.tables += 2;
+        projected.candidates += count;
+      }
+
+      // Enable and disable at rise and fall
+      if (pin.three_state.empty())
+        continue;
+      const arcs::ExpressionPtr enable = arcs::Expression::parse(pin.three_state);
+      for (int count : candidateCounts(*enable, inputs, pin.name)) {
+        projected.tables += 4;
+        projected.candidates += count;
+      }
+    }
+    if (projected.tables == 0)
+      throw std::runtime_error(projected.cell + " has no arc");
+
+    projected.transistors = spice::transistorCount(kit.spice_file, projected.cell);
+    cells.push_back(projected);
+  }
+  return cells;
+}
+
+Projection project(const std::vector<arcs::CellReport>& measured,
+                   const std::map<std::string, int>& measured_transistors,
+                   const std::vector<ProjectedCell>& cells) {
+  if (measured.empty())
+    throw std::invalid_argument("no cell was measured");
+  if (cells.empty())
+    throw std::invalid_argument("no cell is to be projected");
+
+  // Measured figures
+  for (const auto& report : measured) {
+    // Cached runs cost no time, so they would make the projection light.
+    for (const auto& stage : report.stages)
+      if (stage.cached > 0)
+        throw std::invalid_argument(report.cell + " has runs served by the cache");
+
+    if (report.tables.empty())
+      throw std::invalid_argument(report.cell + " has no table to share its runs over");
+    if (cellRuns(report) == 0)
+      throw std::invalid_argument(report.cell + " has no simulated run");
+    if (!measured_transistors.count(report.cell))
+      throw std::invalid_argument(report.cell + " has no transistor count");
+  }
+
+  // Runs a table
+  Projection projection;
+  double single_runs = 0, single_tables = 0;
+  for (const auto& report : measured)
+    if (singleCandidate(report)) {
+      single_runs += static_cast<double>(cellRuns(report));
+      single_tables += static_cast<double>(report.tables.size());
+    }
+  if (single_tables == 0)
+    throw std::invalid_argument("no measured cell has one candidate in every table");
+  projection.runs_per_table = single_runs / single_tables;
+
+  // Runs a further candidate
+  double extra_runs = 0, extra_candidates = 0;
+  for (const auto& report : measured)
+    if (!singleCandidate(report)) {
+      const double tables = static_cast<double>(report.tables.size());
+      extra_runs += static_cast<double>(cellRuns(report)) - tables * projection.runs_per_table;
+      extra_candidates += static_cast<double>(cellCandidates(report)) - tables;
+    }
+  if (extra_candidates == 0)
+    throw std::invalid_argument("no measured cell has a table with more than one candidate");
+  projection.runs_per_candidate = extra_runs / extra_candidates;
+
+  // Seconds a run
+  Eigen::MatrixXd design(measured.size(), 2);
+  Eigen::VectorXd seconds(measured.size());
+  std::set<int> counts;
+  for (std::size_t k = 0; k < measured.size(); ++k) {
+    const int transistors = measured_transistors.at(measured[k].cell);
+    counts.insert(transistors);
+    design(k, 0) = 1;
+    design(k, 1) = transistors;
+    seconds(k) = cellRunSeconds(measured[k]) / static_cast<double>(cellRuns(measured[k]));
+  }
+  if (counts.size() < 2)
+    throw std::invalid_argument("the measured cells have fewer than two transistor counts");
+  const Eigen::VectorXd line = design.colPivHouseholderQr().solve(seconds);
+  projection.intercept = line(0);
+  projection.slope = line(1);
+
+  // Deck loads
+  long loads = 0;
+  double load_seconds = 0;
+  for (const auto& report : measured)
+    for (const auto& stage : report.stages) {
+      loads += stage.loads;
+      load_seconds += stage.load_seconds;
+    }
+  if (loads == 0)
+    throw std::invalid_argument("no deck load was measured");
+  projection.load_seconds = load_seconds / static_cast<double>(loads);
+  projection.loads = static_cast<long>(cells.size()) + projection_workers;
+  projection.load_minutes = projection.load_seconds * static_cast<double>(projection.loads) / 60;
+
+  // Projected cells
+  projection.cpu_minutes = projection.load_minutes;
+  for (const ProjectedCell& cell : cells) {
+    if (cell.tables <= 0 || cell.transistors <= 0)
+      throw std::invalid_argument(cell.cell + " has no table or no transistor");
+    ProjectedFigures figures;
+    figures.cell = cell;
+    // A cell with fewer candidates than tables has no further candidate, so a negative R_k
+    // can't raise its runs through a negative K - T.
+    const double base = cell.tables * projection.runs_per_table;
+    const int further = std::max(cell.candidates - cell.tables, 0);
+    figures.runs = std::max(base, base + further * projection.runs_per_candidate);
+    figures.run_seconds = projection.intercept + projection.slope * cell.transistors;
+    if (!(figures.run_seconds > 0))
+      throw std::invalid_argument("the fitted run time of " + cell.cell + " is not positive");
+    figures.cpu_minutes = figures.runs * figures.run_seconds / 60;
+    projection.runs += figures.runs;
+    projection.cpu_minutes += figures.cpu_minutes;
+    projection.cells.push_back(figures);
+  }
+  projection.two_core_minutes = projection.cpu_minutes / projection_workers;
+  return projection;
+}
+
+// ---------------------------------------------------------------------------
+// Reports
+// ---------------------------------------------------------------------------
+
 void writeCellReports(const std::vector<arcs::CellReport>& reports, const liberty::Kit& kit,
                       const liberty::Corner& corner, const spice::PoolCounts& counts,
-                      const RunFacts& facts, const std::string& folder) {
+                      const RunFacts& facts, const std::string& folder,
+                      const std::vector<ProjectedCell>& projected) {
+  // Projection, before any file is written
+  std::map<std::string, int> transistors;
+  Projection projection;
+  std::string no_projection;
+  if (!projected.empty()) {
+    for (const auto& report : reports)
+      transistors[report.cell] = spice::transistorCount(kit.spice_file, report.cell);
+    try {
+      projection = project(reports, transistors, projected);
+    } catch (const std::invalid_argument& error) {
+      no_projection = error.what();
+    }
+  }
+
   // Per table
   {
     std::ofstream csv = open(folder + "/tables.csv");
@@ -90,9 +410,13 @@ void writeCellReports(const std::vector<arcs::CellReport>& reports, const libert
      << liberty::rootRelative(kit, corner.file) << ", " << corner.voltage << " V, "
      << corner.temperature << " C.\n\n";
 
-  md << "## 1 Cells\n\nThe first table gives each cell's arcs, candidates and result.\n\n";
-  md << "| cell | result | arcs | tables | candidates | tabled | step test (ps) |\n"
-        "|---|---|---|---|---|---|---|\n";
+  md << "## 1 Cells\n\nThe first table gives each cell's arcs, candidates and result, its "
+        "ngspice runs and CPU time, and its runs a written table point. A cell's points are the "
+        "entries and validation points of its tables. A cell left out shows a dash there, since "
+        "the library holds none of its points.\n\n";
+  md << "| cell | result | arcs | tables | candidates | tabled | step test (ps) | ngspice runs "
+        "| CPU (s) | runs a written point |\n"
+        "|---|---|---|---|---|---|---|---|---|---|\n";
   for (const auto& report : reports) {
     std::size_t candidates = 0, tabled = 0;
     double step = 0;
@@ -103,7 +427,10 @@ void writeCellReports(const std::vector<arcs::CellReport>& reports, const libert
     }
     md << "| " << report.cell << " | " << (report.passed ? "written" : "left out") << " | "
        << report.tables.size() / 2 << " | " << report.tables.size() << " | " << candidates
-       << " | " << tabled << " | " << format("%.3f", step * 1e12) << " |\n";
+       << " | " << tabled << " | " << format("%.3f", step * 1e12) << " | " << cellRuns(report)
+       << " | " << format("%.1f", cellCpuSeconds(report)) << " | "
+       << (report.passed ? format("%.2f", runsPerWrittenPoint(report)) : std::string("-"))
+       << " |\n";
   }
 
   // Each table of the report holds one output edge, so its delay is cell_rise or cell_fall
@@ -187,6 +514,15 @@ void writeCellReports(const std::vector<arcs::CellReport>& reports, const libert
      << " | " << counts.loads << " | " << format("%.1f", counts.load_seconds) << " |\n";
   md << "\nThe largest resident set of a worker was " << format("%.0f", facts.worker_megabytes)
      << " MB, against a budget of 2 GB.\n";
+
+  if (projected.empty())
+    return;
+  md << "\n## 4 Projection\n";
+  if (no_projection.empty())
+    writeProjection(md, reports, transistors, projection, kit);
+  else
+    md << "\nThis run gives no projection of the next step's cells, because " << no_projection
+       << ".\n";
 }
 
 }  // namespace degray::app

@@ -4,6 +4,7 @@
 
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -23,9 +24,69 @@ struct RunFacts {
 // One line for a stage: runs simulated, served by the cache, failed, mean run time.
 std::string stageLine(const std::string& cell, const arcs::StageCount& stage);
 
-// Writes report.md, tables.csv and left_out.txt into FOLDER.
+// The cell's ngspice runs over the entries and validation points of its tables. Throws
+// std::invalid_argument for a cell left out, whose points the library does not hold.
+double runsPerWrittenPoint(const arcs::CellReport& report);
+
+// ---------------------------------------------------------------------------
+// Projection
+// ---------------------------------------------------------------------------
+
+// The CI runs on two cores for at most an hour, and architecture section 7 gives the cell
+// library 25 CPU minutes of it.
+constexpr int projection_workers     = 2;    // one a core
+constexpr double ci_budget_minutes   = 60;   // on two cores
+constexpr double library_cpu_minutes = 25;
+
+// CELL is the full name.
+struct ProjectedCell {
+  std::string cell;
+  int tables = 0;
+  int candidates = 0;
+  int transistors = 0;
+};
+
+struct ProjectedFigures {
+  ProjectedCell cell;
+  double runs = 0;
+  double run_seconds = 0;      // t(N)
+  double cpu_minutes = 0;      // loads excluded
+};
+
+struct Projection {
+  double runs_per_table = 0;         // R_t
+  double runs_per_candidate = 0;     // R_k, each candidate past the tables' first ones
+  double intercept = 0;              // a, s a run
+  double slope = 0;                  // b, s a run and transistor
+  double load_seconds = 0;           // measured mean of a deck load
+  long loads = 0;                    // one a projected cell and one a worker
+  double load_minutes = 0;
+  std::vector<ProjectedFigures> cells;
+  double runs = 0;
+  double cpu_minutes = 0;            // loads included
+  double two_core_minutes = 0;
+};
+
+// Tables, candidates and transistors of kit cells NAMES, given without the library prefix.
+// Throws naming the cell when the kit Liberty or the kit netlist lacks it.
+std::vector<ProjectedCell> projectedCells(const liberty::Kit& kit, const liberty::Corner& corner,
+                                          const std::vector<std::string>& names);
+
+// Projects CELLS from the runs of MEASURED, whose transistor counts MEASURED_TRANSISTORS holds
+// by full name. Throws std::invalid_argument naming what the measured figures lack.
+Projection project(const std::vector<arcs::CellReport>& measured,
+                   const std::map<std::string, int>& measured_transistors,
+                   const std::vector<ProjectedCell>& cells);
+
+// ---------------------------------------------------------------------------
+// Reports
+// ---------------------------------------------------------------------------
+
+// Writes report.md, tables.csv and left_out.txt into FOLDER. An empty PROJECTED writes no
+// projection section.
 void writeCellReports(const std::vector<arcs::CellReport>& reports, const liberty::Kit& kit,
                       const liberty::Corner& corner, const spice::PoolCounts& counts,
-                      const RunFacts& facts, const std::string& folder);
+                      const RunFacts& facts, const std::string& folder,
+                      const std::vector<ProjectedCell>& projected = {});
 
 }  // namespace degray::app

@@ -158,6 +158,7 @@ Kit findKit(const std::string& name) {
   kit.ground_pin     = "VGND";
   kit.nwell_pin      = "VPB";
   kit.pwell_pin      = "VNB";
+  kit.spice_file     = pdk + "/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
 
   std::error_code error;
   if (!fs::is_directory(kit.liberty_folder, error))
@@ -166,6 +167,8 @@ Kit findKit(const std::string& name) {
     fail("kit ", name, ": LEF file ", kit.lef_file, " is missing");
   if (!fs::is_regular_file(kit.model_file, error))
     fail("kit ", name, ": model file ", kit.model_file, " is missing");
+  if (!fs::is_regular_file(kit.spice_file, error))
+    fail("kit ", name, ": SPICE file ", kit.spice_file, " is missing");
   return kit;
 }
 

@@ -27,6 +27,7 @@ struct Kit {
   std::string ground_pin;        // VGND
   std::string nwell_pin;         // VPB
   std::string pwell_pin;         // VNB
+  std::string spice_file;        // the kit's cell netlists, for transistor counts
 };
 
 // Throws std::runtime_error naming the kit when it is unknown or its files are absent.

@@ -151,6 +151,40 @@ std::vector<std::string> subcircuitPorts(const std::string& netlist, const std::
   throw std::runtime_error(netlist + ": no subcircuit " + cell);
 }
 
+int transistorCount(const std::string& netlist, const std::string& cell) {
+  std::ifstream stream(netlist);
+  if (!stream)
+    throw std::runtime_error("can't read netlist " + netlist);
+  std::string line;
+  int number = 0;
+  int header = 0;
+  int devices = 0;
+  while (std::getline(stream, line)) {
+    ++number;
+    std::istringstream words(line);
+    std::string keyword, name;
+    words >> keyword >> name;
+    keyword = lower(keyword);
+    if (header == 0) {
+      if (keyword == ".subckt" && lower(name) == lower(cell))
+        header = number;
+      continue;
+    }
+    if (keyword == ".ends") {
+      if (devices == 0)
+        throw std::runtime_error(netlist + ":" + std::to_string(header) + ": subcircuit " +
+                                 cell + " holds no device");
+      return devices;
+    }
+    if (!keyword.empty() && (keyword[0] == 'x' || keyword[0] == 'm'))
+      ++devices;
+  }
+  if (header != 0)
+    throw std::runtime_error(netlist + ":" + std::to_string(header) + ": subcircuit " + cell +
+                             " has no .ends");
+  throw std::runtime_error(netlist + ": no subcircuit " + cell);
+}
+
 std::string pwlAlter(const std::string& pin, const std::vector<std::pair<double, double>>& points) {
   std::string text = "alter @" + sourceName(pin) + "[pwl] = [";
   for (const auto& [time, volts] : points)

@@ -43,6 +43,10 @@ std::string cellDeck(const CellBench& bench);
 // Ports of the subcircuit CELL in a netlist file, in order. Throws naming the file.
 std::vector<std::string> subcircuitPorts(const std::string& netlist, const std::string& cell);
 
+// Device lines (X or M) of the subcircuit CELL in a netlist file. Throws naming the file and
+// the cell when the subcircuit is absent, unterminated or holds no device.
+int transistorCount(const std::string& netlist, const std::string& cell);
+
 // Names in the deck, lower case as ngspice keeps them.
 std::string nodeName(const std::string& pin);
 std::string sourceName(const std::string& pin);

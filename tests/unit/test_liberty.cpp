@@ -119,8 +119,14 @@ Library smallLibrary() {
   corner.thresholds = {0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8};
   corner.default_max_transition = 1.5e-9;
 
-  library.kit = Kit{"sky130hd", "sky130_fd_sc_hd", "", "tt_", "", "", "tt",
-                    "VPWR", "VGND", "VPB", "VNB"};
+  library.kit.name           = "sky130hd";
+  library.kit.library        = "sky130_fd_sc_hd";
+  library.kit.typical_marker = "tt_";
+  library.kit.model_section  = "tt";
+  library.kit.power_pin      = "VPWR";
+  library.kit.ground_pin     = "VGND";
+  library.kit.nwell_pin      = "VPB";
+  library.kit.pwell_pin      = "VNB";
 
   const std::vector<double> slews = {10e-12, 50e-12, 200e-12};
   const std::vector<double> loads = {1e-15, 5e-15};
@@ -373,6 +379,10 @@ TEST(LibertyWriter, ReadsBackInLibraryUnits) {
   EXPECT_EQ(parsed->groups.back()->names.front(), "zeta");
   EXPECT_NEAR(std::stod(alpha.value("area")), 3.7536, 1e-6);
   EXPECT_EQ(child(alpha, "pg_pin", "VNB").value("physical_connection"), "device_layer");
+  EXPECT_EQ(child(alpha, "pg_pin", "VPWR").value("pg_type"), "primary_power");
+  EXPECT_EQ(child(alpha, "pg_pin", "VGND").value("pg_type"), "primary_ground");
+  EXPECT_EQ(child(alpha, "pg_pin", "VPB").value("pg_type"), "nwell");
+  EXPECT_EQ(child(alpha, "pg_pin", "VNB").value("pg_type"), "pwell");
   EXPECT_NEAR(std::stod(child(alpha, "pin", "B").value("fall_capacitance")), 0.0021, 1e-7);
 
   const Group& y = child(alpha, "pin", "Y");
