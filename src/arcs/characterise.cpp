@@ -143,7 +143,11 @@ private:
   double ramp(double slew, Edge edge) const;
   Expectation expectFromScout(const std::string& output, Edge edge, double slew,
                               double load) const;
+  double measuredFloor(const Table& table, std::size_t candidate, double slew,
+                       double load) const;
+  std::vector<RunResult> simulate(const std::vector<RunRequest>& requests);
   void measure(const std::vector<Point>& points);
+  void measureBySlew(const std::vector<Point>& points);
   void stage(const std::string& name);
 
   // steps of the method
@@ -154,6 +158,7 @@ private:
   void probe();
   void fillGrid(Table& table, std::vector<Point>& points);
   std::array<double, 2> greatestAt(const Table& table, double slew, double load) const;
+  Reference reference(const Table& table) const;
   void computeMaximum(Table& table);
   void refine();
   void promote();
@@ -181,6 +186,7 @@ private:
   std::vector<Table> tables_;
   std::map<std::string, std::pair<double, double>> capacitance_;  // rise, fall
   CellReport report_;
+  spice::PoolCounts counts_;
   spice::PoolCounts last_counts_;
   std::string last_stage_;
 };
@@ -299,6 +305,23 @@ Expectation CellCharacteriser::Work::expectFromScout(const std::string& output, 
   return expect;
 }
 
+// The floor of a run's output slew from what CANDIDATE has measured so far (slewFloor). Step-test
+// runs and validation points never count, so that the validation points steer nothing.
+double CellCharacteriser::Work::measuredFloor(const Table& table, std::size_t candidate,
+                                              double slew, double load) const {
+  std::vector<MeasuredSlew> points;
+  for (const auto& [key, figures] : table.figures) {
+    const auto& [which, at_slew, at_load, scale] = key;
+    if (which != candidate || scale != 1)
+      continue;
+    if (std::count(table.validation.begin(), table.validation.end(),
+                   std::pair<double, double>{at_slew, at_load}))
+      continue;
+    points.push_back({at_slew, at_load, figures.slew});
+  }
+  return slewFloor(points, slew, load);
+}
+
 RunRequest CellCharacteriser::Work::request(const Plan& plan) const {
   const liberty::Corner& corner = owner_.corner_;
   const liberty::Thresholds& t = corner.thresholds;
@@ -352,8 +375,27 @@ RunRequest CellCharacteriser::Work::request(const Plan& plan) const {
   return run;
 }
 
+// Runs through the pool, counted for this cell alone, since other cells share the pool.
+std::vector<RunResult> CellCharacteriser::Work::simulate(const std::vector<RunRequest>& requests) {
+  std::vector<RunResult> results = owner_.pool_.run(requests);
+  for (const RunResult& result : results) {
+    if (result.cached) {
+      ++counts_.cached;
+      continue;
+    }
+    ++counts_.simulated;
+    counts_.failed += result.ok ? 0 : 1;
+    counts_.seconds += result.seconds;
+    if (result.load_seconds > 0) {
+      ++counts_.loads;
+      counts_.load_seconds += result.load_seconds;
+    }
+  }
+  return results;
+}
+
 void CellCharacteriser::Work::stage(const std::string& name) {
-  const spice::PoolCounts& now = owner_.pool_.counts();
+  const spice::PoolCounts& now = counts_;
   if (!last_stage_.empty()) {
     StageCount count;
     count.stage = last_stage_;
@@ -394,10 +436,13 @@ void CellCharacteriser::Work::measure(const std::vector<Point>& points) {
     plan.load = point.load;
     plan.scale = point.scale;
     plan.expect = expectFromScout(table.output, table.edge, point.slew, point.load);
+    plan.expect.step_slew = std::max(
+        plan.expect.step_slew,
+        0.7 * measuredFloor(table, point.candidate, point.slew, point.load));
     plans.push_back(plan);
     requests.push_back(request(plan));
   }
-  std::vector<RunResult> results = owner_.pool_.run(requests);
+  std::vector<RunResult> results = simulate(requests);
 
   std::vector<std::size_t> again;
   for (std::size_t k = 0; k < wanted.size(); ++k) {
@@ -415,7 +460,7 @@ void CellCharacteriser::Work::measure(const std::vector<Point>& points) {
     std::vector<RunRequest> repeated;
     for (std::size_t k : again)
       repeated.push_back(requests[k]);
-    std::vector<RunResult> second = owner_.pool_.run(repeated);
+    std::vector<RunResult> second = simulate(repeated);
     for (std::size_t r = 0; r < again.size(); ++r) {
       results[again[r]] = second[r];
       ++tables_[wanted[again[r]].table].report.step_reruns;
@@ -435,6 +480,16 @@ void CellCharacteriser::Work::measure(const std::vector<Point>& points) {
     table.figures[{wanted[k].candidate, wanted[k].slew, wanted[k].load, wanted[k].scale}] =
         ProbeFigures{results[k].values[0], results[k].values[1]};
   }
+}
+
+// Runs the points one input slew at a time, lowest first, so that every point but those of
+// the first slew has a measured floor for its step. Used where whole grids are filled.
+void CellCharacteriser::Work::measureBySlew(const std::vector<Point>& points) {
+  std::map<double, std::vector<Point>> waves;
+  for (const Point& point : points)
+    waves[point.slew].push_back(point);
+  for (const auto& [slew, wave] : waves)
+    measure(wave);
 }
 
 // ---------------------------------------------------------------------------
@@ -545,7 +600,7 @@ void CellCharacteriser::Work::findMaxCapacitance(std::vector<Search> searches) {
     if (active.empty())
       break;
 
-    std::vector<RunResult> results = owner_.pool_.run(requests);
+    std::vector<RunResult> results = simulate(requests);
     for (std::size_t a = 0; a < active.size(); ++a) {
       Search& search = searches[active[a]];
       const std::string name = search.output + " " + spice::edgeName(search.edge);
@@ -612,7 +667,7 @@ void CellCharacteriser::Work::probe() {
       for (auto [i, j] : probeIndexes(table.slews.size(), table.loads.size()))
         points.push_back({t, c, table.slews[i], table.loads[j], 1});
   }
-  measure(points);
+  measureBySlew(points);
 
   for (Table& table : tables_) {
     if (table.failed())
@@ -674,6 +729,10 @@ void CellCharacteriser::Work::computeMaximum(Table& table) {
 // Refinement
 // ---------------------------------------------------------------------------
 
+Reference CellCharacteriser::Work::reference(const Table& table) const {
+  return [this, &table](double slew, double load) { return greatestAt(table, slew, load); };
+}
+
 // Grid refinement of every table, round by round, with the runs of all tables in one batch.
 void CellCharacteriser::Work::refine() {
   const Settings& settings = owner_.settings_;
@@ -699,15 +758,23 @@ void CellCharacteriser::Work::refine() {
       break;
     measure(points);
 
+    std::vector<Point> edges;
+    for (auto& [t, refiner] : refiners) {
+      Table& table = tables_[t];
+      if (!refiner.open() || table.failed())
+        continue;
+      for (auto [slew, load] : refiner.edgePoints(reference(table)))
+        for (std::size_t c : table.tabled)
+          edges.push_back({t, c, slew, load, 1});
+    }
+    measure(edges);
+
     std::vector<Point> fill;
     for (auto& [t, refiner] : refiners) {
       Table& table = tables_[t];
       if (!refiner.open() || table.failed())
         continue;
-      const Reference reference = [this, &table](double slew, double load) {
-        return greatestAt(table, slew, load);
-      };
-      for (auto [slew, load] : refiner.judge(reference))
+      for (auto [slew, load] : refiner.judge(reference(table)))
         for (std::size_t c : table.tabled)
           fill.push_back({t, c, slew, load, 1});
       table.slews = refiner.slews();
@@ -747,7 +814,7 @@ void CellCharacteriser::Work::promote() {
             points.push_back({t, c, slew, load, 1});
         }
     }
-    measure(points);
+    measureBySlew(points);
 
     std::vector<Point> fill;
     std::vector<std::size_t> again;
@@ -775,7 +842,7 @@ void CellCharacteriser::Work::promote() {
     }
     if (again.empty())
       break;
-    measure(fill);
+    measureBySlew(fill);
     for (std::size_t t : again)
       computeMaximum(tables_[t]);
   }
@@ -789,7 +856,7 @@ void CellCharacteriser::Work::validate() {
     for (std::size_t c : tables_[t].survivors)
       for (auto [slew, load] : tables_[t].validation)
         points.push_back({t, c, slew, load, 1});
-  measure(points);
+  measureBySlew(points);
 
   for (Table& table : tables_) {
     if (table.failed())
@@ -918,7 +985,7 @@ void CellCharacteriser::Work::pinCapacitance() {
   std::vector<RunRequest> requests;
   for (const Plan& plan : plans)
     requests.push_back(request(plan));
-  std::vector<RunResult> results = owner_.pool_.run(requests);
+  std::vector<RunResult> results = simulate(requests);
 
   for (std::size_t k = 0; k < plans.size(); ++k) {
     if (!results[k].ok) {
@@ -1015,7 +1082,7 @@ CellReport CellCharacteriser::Work::run() {
       std::vector<Point> points;
       for (Table& table : tables_)
         fillGrid(table, points);
-      measure(points);
+      measureBySlew(points);
       for (Table& table : tables_)
         computeMaximum(table);
 

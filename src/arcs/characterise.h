@@ -29,8 +29,8 @@ struct Settings {
   double probe_drop           = 0.03;
   double bound_share          = 0.05;      // unseen-point bound
   double bound_floor          = 2e-12;     // s
-  int refinement_rounds       = 3;
-  std::size_t axis_limit      = 12;
+  int refinement_rounds       = 6;
+  std::size_t axis_limit      = 20;
   int bracket_steps           = 8;         // maximum capacitance search
   int bisection_steps         = 10;
   double settle_share         = 0.01;

@@ -48,23 +48,18 @@ std::vector<std::pair<double, double>> GridRefiner::checkPoints() {
     for (std::size_t j = 0; j + 1 < loads_.size(); ++j) {
       if (!checked_.insert({slews_[i], slews_[i + 1], loads_[j], loads_[j + 1]}).second)
         continue;
-      const double slew = 0.5 * (slews_[i] + slews_[i + 1]);
-      for (double load : {0.5 * (loads_[j] + loads_[j + 1]), loads_[j], loads_[j + 1]})
-        if (ledger_.insert({slew, load}).second)
-          points.emplace_back(slew, load);
+      const std::pair<double, double> centre{0.5 * (slews_[i] + slews_[i + 1]),
+                                             0.5 * (loads_[j] + loads_[j + 1])};
+      if (ledger_.insert(centre).second)
+        points.push_back(centre);
     }
   return points;
 }
 
-std::vector<std::pair<double, double>> GridRefiner::judge(const Reference& reference) {
-  if (!open_)
-    return {};
-
-  // Grid values
+GridRefiner::Values GridRefiner::gridValues(const Reference& reference) const {
   const Eigen::Index rows = static_cast<Eigen::Index>(slews_.size());
   const Eigen::Index columns = static_cast<Eigen::Index>(loads_.size());
-  std::array<Eigen::MatrixXd, 2> values{Eigen::MatrixXd(rows, columns),
-                                        Eigen::MatrixXd(rows, columns)};
+  Values values{Eigen::MatrixXd(rows, columns), Eigen::MatrixXd(rows, columns)};
   for (Eigen::Index i = 0; i < rows; ++i)
     for (Eigen::Index j = 0; j < columns; ++j) {
       const std::array<double, 2> figures = reference(slews_[static_cast<std::size_t>(i)],
@@ -72,25 +67,50 @@ std::vector<std::pair<double, double>> GridRefiner::judge(const Reference& refer
       values[0](i, j) = figures[0];
       values[1](i, j) = figures[1];
     }
+  return values;
+}
 
-  // Signed errors over half the bound, delay and slew
-  std::string where;
-  auto errors = [&](double slew, double load, std::string* text) {
-    const std::array<double, 2> figures = reference(slew, load);
-    std::array<double, 2> out{};
-    int worse = 0;
-    std::array<double, 2> models{};
-    for (int q = 0; q < 2; ++q) {
-      models[q] = interpolate(slews_, loads_, values[q], slew, load);
-      const double bound = std::max(limits_.share * std::fabs(figures[q]), limits_.floor);
-      out[q] = (models[q] - figures[q]) / bound;
-      if (std::fabs(out[q]) > std::fabs(out[worse]))
-        worse = q;
-    }
-    if (text)
-      *text = describe(worse, slew, load, models[worse], figures[worse]);
-    return out;
-  };
+// Signed errors over half the bound, delay and slew.
+std::array<double, 2> GridRefiner::errors(const Values& values, const Reference& reference,
+                                          double slew, double load) const {
+  const std::array<double, 2> figures = reference(slew, load);
+  std::array<double, 2> out{};
+  for (int q = 0; q < 2; ++q) {
+    const double model = interpolate(slews_, loads_, values[q], slew, load);
+    out[q] = (model - figures[q]) / std::max(limits_.share * std::fabs(figures[q]), limits_.floor);
+  }
+  return out;
+}
+
+std::vector<std::pair<double, double>> GridRefiner::edgePoints(const Reference& reference) {
+  std::vector<std::pair<double, double>> points;
+  const bool full = slews_.size() >= limits_.axis_limit && loads_.size() >= limits_.axis_limit;
+  if (!open_ || !roundsLeft() || full)
+    return points;
+
+  const Values values = gridValues(reference);
+  std::vector<std::pair<double, double>> centres;
+  for (const auto& [slew, load] : ledger_) {
+    if (onLine(slews_, slew) || onLine(loads_, load))
+      continue;
+    const std::array<double, 2> error = errors(values, reference, slew, load);
+    if (std::max(std::fabs(error[0]), std::fabs(error[1])) > 1)
+      centres.emplace_back(slew, load);
+  }
+  for (const auto& [slew, load] : centres) {
+    const std::size_t j = interval(loads_, load);
+    for (double edge : {loads_[j], loads_[j + 1]})
+      if (ledger_.insert({slew, edge}).second)
+        points.emplace_back(slew, edge);
+  }
+  return points;
+}
+
+std::vector<std::pair<double, double>> GridRefiner::judge(const Reference& reference) {
+  if (!open_)
+    return {};
+  const Values values = gridValues(reference);
+  const bool splitting = roundsLeft();
 
   // Ledger
   std::map<GridCell, std::pair<double, CellSplit>> wanted;
@@ -100,6 +120,7 @@ std::vector<std::pair<double, double>> GridRefiner::judge(const Reference& refer
     entry->second.second.axis_1 |= along_slew;
     entry->second.second.axis_2 |= along_load;
   };
+  std::string where;
   worst_centre_ = 0;
   worst_edge_ = 0;
   for (const auto& [slew, load] : ledger_) {
@@ -107,9 +128,9 @@ std::vector<std::pair<double, double>> GridRefiner::judge(const Reference& refer
     const bool on_load = onLine(loads_, load);
     if (on_slew && on_load)
       continue;
-    std::string here;
-    const std::array<double, 2> error = errors(slew, load, &here);
-    const double miss = std::max(std::fabs(error[0]), std::fabs(error[1]));
+    const std::array<double, 2> error = errors(values, reference, slew, load);
+    const int worse = std::fabs(error[1]) > std::fabs(error[0]) ? 1 : 0;
+    const double miss = std::fabs(error[worse]);
     const GridCell cell{interval(slews_, slew), interval(loads_, load)};
     if (on_slew || on_load) {
       worst_edge_ = std::max(worst_edge_, miss);
@@ -119,21 +140,25 @@ std::vector<std::pair<double, double>> GridRefiner::judge(const Reference& refer
     }
     if (miss > worst_centre_) {
       worst_centre_ = miss;
-      where = here;
+      const std::array<double, 2> figures = reference(slew, load);
+      const double model = interpolate(slews_, loads_, values[worse], slew, load);
+      where = describe(worse, slew, load, model, figures[worse]);
     }
-    const std::array<double, 2> below = errors(slew, loads_[cell.j], nullptr);
-    const std::array<double, 2> above = errors(slew, loads_[cell.j + 1], nullptr);
+    if (miss <= 1 || !splitting)
+      continue;
+
+    // The slew edges of a centre that misses were simulated by edgePoints().
+    const std::array<double, 2> below = errors(values, reference, slew, loads_[cell.j]);
+    const std::array<double, 2> above = errors(values, reference, slew, loads_[cell.j + 1]);
     double along_load = 0;
     for (int q = 0; q < 2; ++q)
       along_load = std::max(along_load, std::fabs(error[q] - 0.5 * (below[q] + above[q])));
     const double edges = std::max({std::fabs(below[0]), std::fabs(below[1]), std::fabs(above[0]),
                                    std::fabs(above[1])});
-    // The slew-edge points split their slew interval as ledger points of their own, so the
-    // centre asks for a slew split only when it misses itself.
+
     const CellSplit decision = decideSplit(cell, miss, edges, along_load);
-    const bool along_slew = decision.axis_1 && miss > 1;
-    if (along_slew || decision.axis_2)
-      want(cell, std::max(miss, along_load), along_slew, decision.axis_2);
+    if (decision.axis_1 || decision.axis_2)
+      want(cell, std::max(miss, along_load), decision.axis_1, decision.axis_2);
   }
 
   // Insertions, worst first

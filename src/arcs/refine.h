@@ -12,6 +12,8 @@
 #include <utility>
 #include <vector>
 
+#include <Eigen/Dense>
+
 #include "arcs/search.h"
 
 namespace degray::arcs {
@@ -20,19 +22,21 @@ namespace degray::arcs {
 using Reference = std::function<std::array<double, 2>(double slew, double load)>;
 
 struct RefineLimits {
-  int rounds = 3;
-  std::size_t axis_limit = 12;
+  int rounds = 6;
+  std::size_t axis_limit = 20;
   double share = 0.025;        // half the bound: share of the value or floor, whichever is larger
   double floor = 1e-12;
 };
 
-// Each round checks the centre and the two slew-edge midpoints of every cell not checked yet,
-// and these points join the ledger. judge() weighs every ledger point against the grid of the
-// moment, so a miss that a round could not split stays outstanding. A point on a load line
-// that misses splits its slew interval. A centre splits the load interval when its error, less
-// the mean of its slew edges' errors, misses, and splits both when only the centre misses.
-// After the last round a closing check adds the new cells' points, and a centre that still
-// misses fails the table. Edge points steer and are reported, but gate nothing.
+// Each round checks the centre of every cell not checked yet, and these points join the
+// ledger. A centre that misses has the midpoints of its two slew edges checked in the same
+// round, before judge(), and they join the ledger too. judge() weighs every ledger point
+// against the grid of the moment, so a miss that a round could not split stays outstanding.
+// A point on a load line that misses splits its slew interval. A centre that misses splits the
+// load interval when its error, less the mean of its slew edges' errors, misses, and splits
+// both when only the centre misses. After the last round a closing check adds the new cells'
+// centres, and a centre that still misses fails the table. Edge points steer and are reported,
+// but gate nothing.
 class GridRefiner {
 public:
   GridRefiner(std::vector<double> slews, std::vector<double> loads, RefineLimits limits);
@@ -46,14 +50,25 @@ public:
   double worstCentre() const { return worst_centre_; }   // over half the bound
   double worstEdge() const { return worst_edge_; }
 
-  // Points to simulate before judge(): the centres and slew-edge midpoints of new cells.
+  // Centres of the cells not checked yet, to simulate first.
   std::vector<std::pair<double, double>> checkPoints();
+
+  // Slew-edge midpoints of the centres that miss on the grid values that REFERENCE gives, to
+  // simulate before judge(). None once no round is left or both axes are full.
+  std::vector<std::pair<double, double>> edgePoints(const Reference& reference);
 
   // Judges the ledger on the grid values that REFERENCE gives at the grid points. Returns the
   // grid points that the insertions create, to be simulated before the next round.
   std::vector<std::pair<double, double>> judge(const Reference& reference);
 
 private:
+  using Values = std::array<Eigen::MatrixXd, 2>;
+
+  Values gridValues(const Reference& reference) const;
+  std::array<double, 2> errors(const Values& values, const Reference& reference, double slew,
+                               double load) const;
+  bool roundsLeft() const { return rounds_done_ < limits_.rounds; }
+
   std::vector<double> slews_;
   std::vector<double> loads_;
   RefineLimits limits_;

@@ -196,6 +196,20 @@ double largestStep(double ramp, double expected_slew) {
   return std::min({10e-12, ramp / 10.0, expected_slew / 20.0});
 }
 
+double slewFloor(const std::vector<MeasuredSlew>& points, double slew, double load) {
+  if (!std::isfinite(slew) || !std::isfinite(load))
+    throw std::invalid_argument("the slew floor needs a finite slew and load");
+  double floor = 0;
+  for (const MeasuredSlew& point : points) {
+    if (!std::isfinite(point.value))
+      throw std::invalid_argument("a measured slew is not finite");
+    if (point.slew > slew || point.load > load || (point.slew == slew && point.load == load))
+      continue;
+    floor = std::max(floor, point.value);
+  }
+  return floor;
+}
+
 // ---------------------------------------------------------------------------
 // Maximum capacitance
 // ---------------------------------------------------------------------------

@@ -98,6 +98,18 @@ std::vector<std::pair<double, double>> validationPoints(const std::vector<double
 // expected output slew.
 double largestStep(double ramp, double expected_slew);
 
+// Output slew measured at an input slew and load.
+struct MeasuredSlew {
+  double slew = 0;
+  double load = 0;
+  double value = 0;
+};
+
+// The greatest output slew of POINTS at no greater input slew and no greater load than the
+// point (SLEW, LOAD), the point itself left out; 0 when none is there. Output slew grows with
+// input slew and load, so this is a floor for the point's own slew.
+double slewFloor(const std::vector<MeasuredSlew>& points, double slew, double load);
+
 // ---------------------------------------------------------------------------
 // Maximum capacitance
 // ---------------------------------------------------------------------------

@@ -20,20 +20,29 @@ std::vector<double> steps(double first, double last, int count) {
   return axis;
 }
 
-// Rounds as the characteriser runs them; the surface needs no simulation.
-void run(GridRefiner& refiner, const Reference& reference) {
-  for (int guard = 0; refiner.open() && guard < 10; ++guard) {
-    refiner.checkPoints();
-    refiner.judge(reference);
+// Rounds as the characteriser runs them; the surface needs no simulation. Returns the count
+// of points simulated: centres, slew edges and new grid points.
+std::size_t run(GridRefiner& refiner, const Reference& reference) {
+  std::size_t points = 0;
+  for (int guard = 0; refiner.open() && guard < 20; ++guard) {
+    points += refiner.checkPoints().size();
+    points += refiner.edgePoints(reference).size();
+    points += refiner.judge(reference).size();
   }
+  return points;
 }
 
-RefineLimits absolute(double floor, std::size_t limit) {
-  return RefineLimits{3, limit, 0.0, floor};
+RefineLimits absolute(double floor, std::size_t limit, int rounds = 3) {
+  return RefineLimits{rounds, limit, 0.0, floor};
 }
 
 double knee(double x, double at) {
   return 10 * std::max(0.0, x - at);
+}
+
+// A knee rounded over about one unit, as output slew bends against input slew.
+double roundKnee(double x, double at) {
+  return 2 * (std::sqrt((x - at) * (x - at) + 1) + (x - at));
 }
 
 }  // namespace
@@ -88,14 +97,83 @@ TEST(Refine, FullAxesWithACentreMissFail) {
   EXPECT_EQ(refiner.insertionRounds(), 0);
 }
 
-TEST(Refine, EdgeMissAloneGatesNothing) {
-  // On the grid's load lines the slew curvature misses, but at the centres it cancels against
-  // a load curvature of the other sense, and no axis has room.
+TEST(Refine, CentreThatPassesSimulatesNoEdge) {
+  // On the grid's load lines the slew curvature misses, but at the centres it cancels against a
+  // load curvature of the other sense. Only centres gate, so no edge is simulated.
   GridRefiner refiner(steps(0, 10, 3), steps(0, 10, 3), absolute(2, 3));
-  run(refiner, [](double s, double l) { return std::array<double, 2>{s * s - l * l, 1}; });
+  const Reference surface = [](double s, double l) { return std::array<double, 2>{s * s - l * l, 1}; };
+  EXPECT_EQ(refiner.checkPoints().size(), 4u);
+  EXPECT_TRUE(refiner.edgePoints(surface).empty());
+  EXPECT_TRUE(refiner.judge(surface).empty());
+  EXPECT_FALSE(refiner.open());
   EXPECT_FALSE(refiner.failed());
-  EXPECT_GT(refiner.worstEdge(), 1);
   EXPECT_LT(refiner.worstCentre(), 1e-9);
+}
+
+TEST(Refine, EdgesOnlyForCentresThatMiss) {
+  // A plane but for a bump in the cell from slew 4 to 6 and load 2 to 4.
+  GridRefiner refiner(steps(0, 10, 6), steps(0, 10, 6), absolute(0.5, 12));
+  const Reference surface = [](double s, double l) {
+    const double bump = std::max(0.0, 1 - std::fabs(s - 5)) * std::max(0.0, 1 - std::fabs(l - 3));
+    return std::array<double, 2>{s + l + 4 * bump, 1};
+  };
+  EXPECT_EQ(refiner.checkPoints().size(), 25u);
+  const auto edges = refiner.edgePoints(surface);
+  ASSERT_EQ(edges.size(), 2u);
+  EXPECT_EQ(edges[0], (std::pair<double, double>{5, 2}));
+  EXPECT_EQ(edges[1], (std::pair<double, double>{5, 4}));
+  EXPECT_TRUE(refiner.edgePoints(surface).empty());
+}
+
+TEST(Refine, MovingKneeGainsValuesUntilTheCentrePasses) {
+  // The knee of the slew axis moves from slew 3 to slew 7 across the loads, so it crosses the
+  // cells of two slew intervals. The axes gain values where the centres miss until every
+  // centre passes, and the cells away from the knee keep theirs.
+  const Reference surface = [](double s, double l) {
+    return std::array<double, 2>{roundKnee(s, 3 + 0.4 * l) + l, 1};
+  };
+  GridRefiner base(steps(0, 10, 6), steps(0, 10, 6), absolute(0.5, 20, 0));
+  run(base, surface);
+  EXPECT_TRUE(base.failed());
+
+  GridRefiner refiner(steps(0, 10, 6), steps(0, 10, 6), absolute(0.5, 20, 6));
+  run(refiner, surface);
+  EXPECT_FALSE(refiner.failed()) << refiner.failure();
+  EXPECT_LE(refiner.worstCentre(), 1.0);
+  EXPECT_GT(refiner.slews().size(), 6u);
+  for (double s : refiner.slews())
+    EXPECT_TRUE(s == 0 || s >= 2) << "a value below the knee's band at slew " << s;
+}
+
+TEST(Refine, MissOnAFullAxisFails) {
+  // The slew axis is at its limit, so the slew knee's split goes to the load axis, where it
+  // does not help; the centre still misses after the last round.
+  GridRefiner refiner(steps(0, 10, 6), steps(0, 10, 3), absolute(0.5, 6, 2));
+  run(refiner, [](double s, double l) { return std::array<double, 2>{knee(s, 5) + l, 1}; });
+  EXPECT_TRUE(refiner.failed());
+  EXPECT_NE(refiner.failure().find("after 2 rounds"), std::string::npos) << refiner.failure();
+  EXPECT_NE(refiner.failure().find("at slew 5"), std::string::npos) << refiner.failure();
+  EXPECT_EQ(refiner.slews().size(), 6u);
+  EXPECT_GT(refiner.loads().size(), 3u);
+}
+
+TEST(Refine, UnequalMissesTakeTheRoomWorstFirstInBothOrders) {
+  // Two slew knees of unequal size and room for one slew point: the greater knee's interval
+  // gains it, whichever end of the axis it lies at.
+  for (bool mirrored : {false, true}) {
+    GridRefiner refiner(steps(0, 10, 11), steps(0, 10, 3), absolute(0.5, 12, 1));
+    const Reference surface = [mirrored](double s, double l) {
+      const double x = mirrored ? 10 - s : s;
+      return std::array<double, 2>{knee(x, 2.5) + 3 * knee(x, 7.5) + l, 1};
+    };
+    refiner.checkPoints();
+    refiner.edgePoints(surface);
+    refiner.judge(surface);
+    const double wanted = mirrored ? 2.5 : 7.5;
+    EXPECT_EQ(refiner.slews().size(), 12u) << "mirrored " << mirrored;
+    EXPECT_TRUE(std::count(refiner.slews().begin(), refiner.slews().end(), wanted))
+        << "mirrored " << mirrored;
+  }
 }
 
 TEST(Refine, TooSmallGridIsRefused) {

@@ -151,6 +151,28 @@ TEST(Search, ProbesAreCornersAndMiddle) {
   EXPECT_EQ(probes[4], (std::pair<std::size_t, std::size_t>{3, 3}));
 }
 
+TEST(Search, SlewFloorTakesTheGreatestBelowAndLeft) {
+  const std::vector<MeasuredSlew> points{{10, 1, 20}, {20, 1, 35}, {10, 2, 30}, {40, 1, 90},
+                                         {20, 4, 70}, {20, 2, 50}};
+  EXPECT_EQ(slewFloor(points, 20, 2), 35);
+  EXPECT_EQ(slewFloor(points, 25, 3), 50);
+  EXPECT_EQ(slewFloor(points, 30, 1.5), 35);
+  EXPECT_EQ(slewFloor(points, 5, 10), 0);
+  EXPECT_EQ(slewFloor({}, 20, 2), 0);
+
+  // Unequal values in both orders
+  EXPECT_EQ(slewFloor({{1, 1, 3}, {1, 1, 5}}, 2, 2), 5);
+  EXPECT_EQ(slewFloor({{1, 1, 5}, {1, 1, 3}}, 2, 2), 5);
+
+  // Just past the point on either axis, or the point itself, gives nothing
+  EXPECT_EQ(slewFloor({{2.000001, 1, 9}}, 2, 2), 0);
+  EXPECT_EQ(slewFloor({{1, 2.000001, 9}}, 2, 2), 0);
+  EXPECT_EQ(slewFloor({{2, 2, 9}}, 2, 2), 0);
+
+  EXPECT_THROW(slewFloor(points, std::nan(""), 2), std::invalid_argument);
+  EXPECT_THROW(slewFloor({{1, 1, std::nan("")}}, 2, 2), std::invalid_argument);
+}
+
 TEST(Search, LargestStepTakesTheLeast) {
   EXPECT_DOUBLE_EQ(largestStep(1e-9, 1e-9), 10e-12);
   EXPECT_DOUBLE_EQ(largestStep(50e-12, 1e-9), 5e-12);
