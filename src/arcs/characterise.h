@@ -30,7 +30,7 @@ struct Settings {
   double bound_share          = 0.05;      // unseen-point bound
   double bound_floor          = 2e-12;     // s
   int refinement_rounds       = 6;
-  std::size_t axis_limit      = 20;
+  std::size_t axis_limit      = 16;
   int bracket_steps           = 8;         // maximum capacitance search
   int bisection_steps         = 10;
   double settle_share         = 0.01;

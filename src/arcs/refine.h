@@ -23,7 +23,7 @@ using Reference = std::function<std::array<double, 2>(double slew, double load)>
 
 struct RefineLimits {
   int rounds = 6;
-  std::size_t axis_limit = 20;
+  std::size_t axis_limit = 16;
   double share = 0.025;        // half the bound: share of the value or floor, whichever is larger
   double floor = 1e-12;
 };
