@@ -2,7 +2,9 @@
 // main.cpp     the degray command and its verbs
 // ---------------------------------------------------------------------------
 
+#include <algorithm>
 #include <cstdio>
+#include <exception>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
@@ -77,7 +79,9 @@ int cells(int argc, char** argv) {
   degray::arcs::Settings settings;
   degray::arcs::CellCharacteriser characteriser(*pool, kit, corner, settings, folder + "/decks");
 
-  std::vector<degray::arcs::CellReport> reports;
+  // Netlists
+  std::vector<std::string> names;
+  std::vector<std::string> netlists;
   for (const std::string& short_name : values["cells"].as<std::vector<std::string>>()) {
     const std::string cell = kit.library + "__" + short_name;
     const std::string netlist = values["netlists"].as<std::string>() + "/" + cell + ".spice";
@@ -86,15 +90,44 @@ int cells(int argc, char** argv) {
                 << " is missing; run signoff extract signoff/cells.toml first\n";
       return 2;
     }
-    degray::arcs::CellReport report = characteriser.characterise(cell, netlist);
+    // Each cell writes a deck of its own name, so a cell named twice would have two threads
+    // writing one file.
+    if (std::find(names.begin(), names.end(), cell) != names.end()) {
+      std::cerr << "degray cells: " << short_name << " is named twice\n";
+      return 2;
+    }
+    names.push_back(cell);
+    netlists.push_back(netlist);
+  }
+
+  // Cells, one thread each
+  pool->plan(names.size());
+  std::vector<degray::arcs::CellReport> reports(names.size());
+  std::vector<std::exception_ptr> errors(names.size());
+  std::vector<std::thread> threads;
+  for (std::size_t k = 0; k < names.size(); ++k)
+    threads.emplace_back([&, k] {
+      try {
+        reports[k] = characteriser.characterise(names[k], netlists[k]);
+      } catch (...) {
+        errors[k] = std::current_exception();
+      }
+    });
+  for (std::thread& thread : threads)
+    thread.join();
+  for (const std::exception_ptr& error : errors)
+    if (error)
+      std::rethrow_exception(error);
+
+  for (std::size_t k = 0; k < names.size(); ++k) {
+    const degray::arcs::CellReport& report = reports[k];
     for (const auto& stage : report.stages)
-      std::cout << degray::app::stageLine(cell, stage) << "\n";
-    std::cout << cell << (report.passed ? " passed" : " left out") << "\n";
+      std::cout << degray::app::stageLine(names[k], stage) << "\n";
+    std::cout << names[k] << (report.passed ? " passed" : " left out") << "\n";
     for (const std::string& failure : report.failures)
       std::cout << "  " << failure << "\n";
-    std::cout.flush();
-    reports.push_back(std::move(report));
   }
+  std::cout.flush();
 
   degray::liberty::Library library;
   library.name = "degray_cells_" + corner.name;

@@ -1061,8 +1061,13 @@ void CellCharacteriser::Work::assemble() {
 
 CellReport CellCharacteriser::Work::run() {
   report_.cell = cell_;
+
+  // The pool keeps workers on this cell's deck until the lease ends with the last stage,
+  // in every path.
+  spice::WorkerPool::Lease lease;
   try {
     prepare();
+    lease = owner_.pool_.lease(deck_);
 
     stage("maximum capacitance");
     findMaxCapacitance(firstSearches());
@@ -1107,6 +1112,7 @@ CellReport CellCharacteriser::Work::run() {
   } catch (const std::exception& error) {
     report_.failures.push_back(error.what());
   }
+  lease.release();
 
   for (Table& table : tables_) {
     table.report.slews = table.slews;
