@@ -183,4 +183,168 @@ the change was committed. The table gives each finding, what was done with it an
      - Every stage prints its runs, cache hits and mean run time, and the CI wall time is read
        from the run. The ten cells and the CI block are later steps.
      - The run report of each CI run.
-     - Pending as degray:review:r6 until the ten cells and the CI block are built.
+     - Pending as degray:review:r6 until the ten cells and the CI block are built. Section 4,
+       finding C1, adds the projection of the ten cells.
+
+4 Review of the convergence change
+==================================
+
+Run cells-6 left inv_1 and nor2_1 out and took 7,260 runs. The change proposed five things. Only
+the centres of new cells are checked, and slew-edge midpoints only where a centre misses. The
+limits become 6 rounds and a larger axis. The step expects the slew that the same candidate
+measured at a point below and to the left. All cells share one pool whose workers keep to a deck.
+The cache key holds a digest of the measurement source. A fourth lever, skipping check points of
+candidates far below the table, was also proposed. One reviewer with only the architecture, its
+earlier review, the issue and the written proposal read it three times, for ordinary operation,
+for limits and errors, and for budgets. The proposal rested on dense sweeps of three cells and on
+a prototype of the refinement over surrogates of them. The table gives each finding, what was done
+with it and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 28 24 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - C1
+     - The ten cells of the next step do not fit two cores. Cost follows tabled candidates, so
+       82 of them at the sample's rate come to 55 to 64 CPU minutes against the 25 that
+       architecture section 7 plans.
+     - high
+     - The report projects the ten cells from the measured figures, by tables and by
+       candidates beyond one a table, with a run time that grows with the transistor count.
+       Probes and whole-grid fills run one slew at a time, so that more runs have a measured
+       floor for their step. A window from the measured neighbour was not taken, because a short
+       window fails the run and leaves the cell out.
+     - ReportProjection.HandCalculation, and section 4 of the run report.
+     - Taken. The projection is over the budget, and the cells that go to the main job are
+       chosen with the ten cells, pending as degray:review:r6.
+   * - C2
+     - A worker that dies on the only deck of a cell, after the other worker has joined another
+       deck, leaves that cell waiting for ever. A cell thread that throws ends the process or
+       keeps its deck open.
+     - high
+     - A lease on each deck ends with the cell's last stage in every path. A run whose worker
+       dies is queued again once on a worker started afresh on the same deck. Restarts are
+       counted apart from loads, and a second death fails the run naming the deck's hash and
+       alters.
+     - Pool.KilledWorkerIsRespawnedAndItsRunRetried, Pool.RunWhoseWorkerEndsTwiceFailsNamingTheDeck,
+       Pool.ReleaseWithRunsQueuedThrowsInTheirCall, Pool.RunAfterDispatcherFailureThrows.
+     - Taken.
+   * - C3
+     - At 20 points an axis a table can cost about 1,480 runs for each tabled candidate. If the
+       real knee is sharper than the surrogate, the two cells fail again above 7,260 runs.
+     - medium
+     - At most 16 points an axis. doc/method.rst, section 8, gives the cost at the limit.
+     - Refine.MissOnAFullAxisFails, Refine.FullAxesWithACentreMissFail, and the points an axis in
+       tables.csv of the recorded run.
+     - Taken.
+   * - C4
+     - A candidate skipped at a check point that later becomes a grid point leaves that entry
+       from the other candidates alone.
+     - medium
+     - The lever was dropped. Every grid point is filled for every tabled candidate.
+     - Not applicable.
+     - Not built.
+   * - C5
+     - A floor read while results come back makes a run's step depend on the order of results,
+       and so the figure on the worker count and the cache.
+     - medium
+     - The floor comes only from runs finished before the batch is sent, never from the point
+       itself, a validation point or a step-test run.
+     - Search.SlewFloorTakesTheGreatestBelowAndLeft, and a warm rerun of run dev1, which made
+       no ngspice run and wrote the same library byte for byte.
+     - Taken.
+   * - C6
+     - A digest taken when cmake configures, or one that leaves out a file of the measurement,
+       keeps serving old figures after the measurement changes.
+     - medium
+     - The build writes the digest with a custom command that depends on every listed source,
+       and the list holds the probe parser as well as the measurement, the vector reading and
+       the worker's probe evaluation.
+     - MeasureDigest.FollowsEverySource, Spice.KeyChangesWithMeasurement.
+     - Taken.
+   * - C7
+     - A worker that may join only once is stranded when the deck it joined ends.
+     - low
+     - One pool-wide budget of the cells plus the workers replaces the per-worker limit, and a
+       worker never leaves a deck whose cell is still running.
+     - PoolScheduler.LoadsStayWithinDecksAndWorkers, PoolScheduler.BoundWorkerWaitsOnItsOpenDeck
+       and the deck loads of the recorded run.
+     - Taken.
+   * - C8
+     - A written cell with no table point divides by zero, and a resolved path under a linked
+       $PDK_ROOT leaks the machine path.
+     - low
+     - A written cell without points raises an error. Kit paths are built from the text of
+       $PDK_ROOT and never resolved.
+     - ReportRunsPerPoint.LeftOutCellHasNoFigure, LibertyKit.PathsAreNamedFromPdkRoot.
+     - Taken.
+
+The reviewer found the step floor safe, the loads of a healthy run within the cells plus the
+workers, putting both edges in one run of little use, since a run's time follows its steps, and
+the memory of the threads small.
+
+5 Cases of the second review of the plan
+========================================
+
+Six cases came from a reading of the plan and the specification, and the architecture's design
+review carries them in its section 3. Each held for the plan, and the architecture took its fix.
+The table gives each case in brief with the test or run that covers it in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 28 24 14
+
+   * - No.
+     - Case
+     - Fix in the architecture
+     - Covered by
+     - State
+   * - S1
+     - An output that also feeds inner cells puts its load into the inner paths, which no table
+       axis holds (about 0.2 ns for 100 fF on a fa_1 COUT).
+     - The net is cut at the driver, and the inner receivers get a gray-box pin with the suffix
+       _fb (section 4.2).
+     - A test block with such a net, compared with the output loaded and unloaded.
+     - Not built, pending as degray:review:s1.
+   * - S2
+     - Reconvergent paths make an output pulse and return, so an arc with no toggling
+       assignment is dropped.
+     - A ternary evaluation keeps such assignments, and every candidate is measured to the last
+       50 % crossing (section 4.3).
+     - A unit test of the ternary evaluation and a test block with the reconvergence. The cell
+       library already measures to the last crossing (doc/method.rst, section 5).
+     - Not built for blocks, pending as degray:review:s2.
+   * - S3
+     - A coupling capacitor between a promoted wire and an inner net is lost from the inner net.
+     - The separated capacitor goes to ground at full value on both sides, and the charge check
+       covers inner nets (section 4.2).
+     - The charge check on a test block with such a route, and the comparator on it.
+     - Not built, pending as degray:review:s3.
+   * - S4
+     - Validation points that choose which candidates get tables are no longer unseen.
+     - Survivors are weighed at the base grid's cell centres, and validation points give the
+       final figure only (section 4.3).
+     - Search.InteriorExcessIsPromotedAndValidationPointsStayOut. The step floor of section 4
+       takes nothing from validation points either (Search.SlewFloorTakesTheGreatestBelowAndLeft
+       and the filter in the characteriser).
+     - Already handled for cells. Blocks reuse the same selection when they are built.
+   * - S5
+     - The result cache serves old figures after the measurement code changes.
+     - The key holds the measurement's definition and a digest of its source (section 4.1).
+     - Spice.KeyChangesWithMeasurement, Spice.CachedFigureOfAnotherMeasurementIsNotServed,
+       MeasureDigest.FollowsEverySource. Adding the probe parser to the digest made the next run
+       simulate all 5,693 runs again, with no cache hit.
+     - Fixed.
+   * - S6
+     - Rebuilding the block for the double-counted wire fault misses every cached run and takes
+       CI past 60 minutes.
+     - The fault's build ends at the ledger and charge checks, and fault builds have a budget line
+       (sections 6 and 7).
+     - The [[fault]] entry and the printed run counts of its build.
+     - Not built, pending as degray:review:s6.

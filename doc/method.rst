@@ -68,28 +68,66 @@ run of another deck is restarted first, because libngspice keeps part of every c
 loaded: one worker loading three cell decks in turn took 7, 20 and 42 s, against about 8 s for
 each in a fresh process (replayed by hand through ``degray worker``).
 
+4.2 Cells and workers
+---------------------
+
+All cells of a ``degray cells`` run are characterised at once, each in a thread of the parent,
+and their runs share one pool of workers. A cell holds a lease on its deck from the writing of
+the deck to the end of its last stage. The pool hands out runs by the rules below, which hold the
+deck loads of a run to the cells plus the workers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Worker
+     - Takes
+   * - Bound to a leased deck
+     - Only that deck's runs. It waits between the cell's stages and never leaves the deck.
+   * - Free, before its first deck or after its cell ended
+     - First, the deck with the most queued runs that no worker holds. Otherwise, the leased deck
+       with the most queued runs a worker, when it has more queued runs than workers and the
+       loads made so far, with one for every cell not started, stay under the cells plus the
+       workers.
+
+A worker that ends during a run is started again on the same deck and the run is queued once
+more. Such restarts are counted apart from the loads. A run whose second worker also ends fails,
+naming the deck's hash and the run's alter list. Each cell counts its own runs, cache hits, run
+time and loads from its results, so its stage lines hold its own runs only.
+
 The deck's options are ``noinit klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17``.
 
-4.2 Input waveform
+4.3 Input waveform
 ------------------
 
 The measured input is a straight ramp. Its 20-80 % time equals the table's slew, so the full ramp
 lasts the slew times the derate divided by 0.6. The ramp starts 20 ps into the run, after the
 operating point. Every other input is held at its side-state level for the whole run.
 
-4.3 Step and window
+4.4 Step and window
 -------------------
 
 A run's largest step is the least of 10 ps, a tenth of the full input ramp, and a twentieth of
-the output slew expected at that point. The expected slew is 0.7 times the slew of the scout curve
-(section 7) at the point's load. The first run of the maximum capacitance search has no
+the output slew expected at that point. The expected slew is 0.7 times the greater of two floors.
+The first is the slew of the scout curve (section 7) at the point's load. The second is the
+greatest slew that the same candidate of the same table has measured at a point of no greater
+input slew and no greater load. The point itself, the validation points and the step test's runs
+never give that floor, and it is taken from runs finished before the batch is sent, so a figure
+depends neither on the worker count nor on the order in which results come back. Output slew
+grows with input slew and load in these cells, so the measured floor lies under the point's own
+slew. The scout curve alone asked for far shorter steps than a slow input needs. At 1.3 ns and
+0.5 fF the output slew of inv_1 A to Y fall is 129 ps, against 8 ps on the scout curve, in the
+sweep of section 8. Probes, base-grid fills,
+promotion and validation run one input slew at a time, lowest first, so that every point above the
+first slew has a measured floor.
+
+The first run of the maximum capacitance search has no
 neighbour, so it expects 4 ps, half the fastest output slew of the five cells at 0.5 fF in run
 cells-1 (8.1 ps). A run whose measured slew asks for a shorter step than it had is
 run once more with the measured slew expected. The run ends after the ramp, three expected
 delays, four expected slews and 50 ps. The window's expected slew is 1.5 times the scout
 curve's plus a fifth of the ramp, and its expected delay is the scout curve's plus half the ramp.
 
-4.4 Failed runs
+4.5 Failed runs
 ---------------
 
 A run gives no value when ngspice prints an error or "timestep too small", when the transient
@@ -98,12 +136,17 @@ when the output ends more than 1 % of the swing from its final rail. The error n
 hash, the run's alter list and its tran line. The cell it belonged to is left out of the library
 and listed in build/tt_025C_1v80/cells/left_out.txt with the error.
 
-4.5 Result cache
+4.6 Result cache
 ----------------
 
 Measured figures are cached in build/cache/, never vectors. The key is a SHA-256 over the deck's
 text and the text of every file it reaches through .lib, .include and .inc, the alter list, the
-tran line, the probes and the ngspice version string.
+tran line, the probes (nodes, edges, thresholds, derate and rails), the ngspice version string and
+a digest of the measurement source. The digest is a SHA-256 over the files that read the vectors,
+parse the probes and measure crossings, listed as MEASURE_SOURCES in CMakeLists.txt, and the build
+writes it into a generated header whenever one of them changes. Which crossing a probe takes is
+the measurement code's, so the digest covers it, and a binary whose measurement changed misses every
+figure cached before it.
 
 5 Measurement
 =============
@@ -153,13 +196,14 @@ point, and it must lie within 2 % under default_max_transition or the cell is le
 The base grid has 7 slews from 5 ps to 1.5 ns and 7 loads from 0.5 fF to the output's maximum
 capacitance, each axis in equal ratios. The load index is the output net's total capacitance.
 
-In each of at most three rounds, the tabled candidates are simulated at the centre of every grid
-cell not yet checked and at the midpoints of its two slew edges, and these points join the
-table's ledger of check points. The error at a point is the error of bilinear interpolation
-against the greatest tabled candidate there, for delay and slew, and the limit is half the bound
-(2.5 % or 1 ps, whichever is larger). Every round judges every ledger point against the grid of
-the moment, so a miss that an earlier round could not split is judged again. A point splits an
-interval as the table below gives.
+Refinement runs in rounds. In each round the tabled candidates are simulated at the centre of
+every grid cell not yet checked. A centre that misses has the midpoints of its cell's two slew
+edges simulated next, in the same round. Every simulated point joins the table's ledger of check
+points. The error at a point is the error of bilinear interpolation against the greatest tabled
+candidate there, for delay and slew, and the limit is half the bound (2.5 % or 1 ps, whichever
+is larger). Every round judges every ledger point against the grid of the moment, so a miss that
+an earlier round could not split is judged again. A point splits an interval at its midpoint,
+which is where the miss was measured, as the table below gives.
 
 .. list-table::
    :header-rows: 1
@@ -175,22 +219,45 @@ interval as the table below gives.
    * - A cell centre alone, with no edge or load share that misses
      - Both intervals gain their midpoints
 
-The worst points take the room first. An axis gains at most its remaining room shared over the
-rounds left, and no axis grows past 12 points. A split whose axis is full goes to the other axis.
-After the third round a closing check adds the points of the new cells and judges the whole
-ledger again. A table with a cell centre that still misses, or with a centre miss that no axis has
-room to split, leaves its cell out with that error. The specification defines the miss at cell
-centres, so only centres gate. The worst edge miss is printed for every table in tables.csv, as
-the worst centre miss is.
+The refinement's limits are counts. The table gives them with what they cost.
 
-The slew-edge midpoints are there because the knee of a cell's output slew against its input
-slew moves with the load. A sweep of inv_1 A to Y rise at 1.78 fF, replayed by hand through
-``degray worker``, kept a 33.6 ps output slew up to a 40 ps input and then rose by about 0.2 ps a
-ps. With centre checks alone, run cells-3 left inv_1, nand2_1 and nor2_1 out: their base cells
-from 33.5 to 86.6 ps passed at the centre, while cells that later load splits made under them
-missed by 1.07 to 1.59 times half the bound. Section 4.3 of the architecture names centres only.
-The edge midpoints, the ledger and the early promotion came in through the design review in
-doc/design_review.rst, section 3.
+.. list-table::
+   :header-rows: 1
+
+   * - Limit
+     - Value
+     - Cost
+   * - Rounds that insert points
+     - 6
+     - Each round is a batch of centres, then one of slew edges, then one of new grid points. A
+       closing check after the last round simulates the centres of the new cells.
+   * - Points an axis
+     - 16
+     - A table at the limit on both axes holds 256 grid points, and its final cells add 225
+       centres and at most 240 slew-edge points, all for each tabled candidate.
+
+The worst points take the room first. In a round an axis gains at most its remaining room shared
+over the rounds left. A split whose axis is full goes to the other axis. A table with a cell
+centre that still misses after the closing check, or with a centre miss that no axis has room to
+split, leaves its cell out with that error. The specification defines the miss at cell centres,
+so only centres gate. The worst edge miss is printed for every table in tables.csv, as the worst
+centre miss is.
+
+The knee of a cell's output slew against its input slew moves with the load, and every slew of
+a shared axis is the knee of some load. In a sweep of inv_1 A to Y fall over 41 slews and 31 loads,
+replayed by hand through ``degray worker``, the output slew stays flat until the input slew is
+one to two times as long, then rises by about 0.25 ps a ps. The bend lies near 40 ps at
+3.3 fF, 100 ps at 21.6 fF and 235 ps at 55 fF. With at most 12 points an axis and three rounds, run
+cells-6 left inv_1 and nor2_1 out, a centre still at 1.27 and 1.17 times half the bound. Section 12
+gives the points an axis that each cell needed under the limits above.
+
+Slew-edge midpoints are simulated only where a centre misses. Checked in every new cell, as in run
+cells-6, they made 4,729 of its 7,260 runs. A slew edge whose two neighbouring centres pass is not
+simulated, and the specification does not gate it. Run cells-3, with centre checks alone and three
+rounds, left cells out whose base cells passed at the centre while cells that later load splits
+made under them missed. Such misses are now split in the later rounds. The ledger and the early
+promotion came in through the design review in doc/design_review.rst, section 3, and the present
+rules through its section 4.
 
 9 Validation
 ============

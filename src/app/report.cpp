@@ -57,6 +57,14 @@ long cellRuns(const arcs::CellReport& report) {
   return runs;
 }
 
+// Runs that the method asked for, whether ngspice made them or the cache served them.
+long cellRequests(const arcs::CellReport& report) {
+  long runs = 0;
+  for (const auto& stage : report.stages)
+    runs += stage.simulated + stage.cached;
+  return runs;
+}
+
 double cellRunSeconds(const arcs::CellReport& report) {
   double seconds = 0;
   for (const auto& stage : report.stages)
@@ -195,7 +203,7 @@ double runsPerWrittenPoint(const arcs::CellReport& report) {
     points += table.slews.size() * table.loads.size() + table.validation_points;
   if (points == 0)
     throw std::invalid_argument(report.cell + " was written without a table point");
-  return static_cast<double>(cellRuns(report)) / static_cast<double>(points);
+  return static_cast<double>(cellRequests(report)) / static_cast<double>(points);
 }
 
 // ---------------------------------------------------------------------------
@@ -412,8 +420,9 @@ void writeCellReports(const std::vector<arcs::CellReport>& reports, const libert
 
   md << "## 1 Cells\n\nThe first table gives each cell's arcs, candidates and result, its "
         "ngspice runs and CPU time, and its runs a written table point. A cell's points are the "
-        "entries and validation points of its tables. A cell left out shows a dash there, since "
-        "the library holds none of its points.\n\n";
+        "entries and validation points of its tables, and its runs there count those that the "
+        "cache served too. A cell left out shows a dash there, since the library holds none of "
+        "its points.\n\n";
   md << "| cell | result | arcs | tables | candidates | tabled | step test (ps) | ngspice runs "
         "| CPU (s) | runs a written point |\n"
         "|---|---|---|---|---|---|---|---|---|---|\n";

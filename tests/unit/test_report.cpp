@@ -108,6 +108,11 @@ TEST(ReportRunsPerPoint, HandCase) {
   report.tables[0].validation_points = 12;
   report.tables[1].validation_points = 12;
   EXPECT_DOUBLE_EQ(app::runsPerWrittenPoint(report), 1000.0 / (168 + 56 + 24));
+
+  // Runs that the cache served count as runs of the method.
+  report.stages[1].simulated = 100;
+  report.stages[1].cached = 200;
+  EXPECT_DOUBLE_EQ(app::runsPerWrittenPoint(report), 1000.0 / (168 + 56 + 24));
 }
 
 TEST(ReportRunsPerPoint, LeftOutCellHasNoFigure) {

@@ -7,10 +7,10 @@ in a written model comes from Degray's own ngspice runs through the libngspice s
 
 This release holds the characterisation method and the cell library it builds from five kit cells
 (inv_1, buf_1, nand2_1, nor2_1 and a2bb2o_2). A cell whose tables miss the method's accuracy rules
-is left out of the library and listed in signoff/pending with its measured error, as inv_1 and
-nor2_1 are in run cells-6 (runs/cells/report.md). doc/method.rst describes the method as a datasheet,
-doc/design_review.rst tracks the design review, and signoff/pending lists every part of the
-specification not built yet.
+is left out of the library and listed in signoff/pending with its measured error. All five cells
+are written in run cells-9 (runs/cells/report.md). doc/method.rst describes the method as a
+datasheet, doc/design_review.rst tracks the design review, and signoff/pending lists every part of
+the specification not built yet.
 
 ## 1 Commands
 
@@ -18,14 +18,15 @@ Two commands do all the set-up on a fresh machine, from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make sample` | installs any missing Debian package, builds Degray, extracts the cell netlists with signoff and characterises the sample into build/tt_025C_1v80/cells/degray_cells.lib, then prints the run report |
+| `make sample` | installs any missing Debian package, builds Degray, extracts the cell netlists with signoff and characterises the sample into build/tt_025C_1v80/cells/degray_cells.lib, then prints the run report with its projection of the ten cells of the next step |
 | `make check` | installs any missing Debian package, builds, runs the unit tests, characterises the sample, runs `signoff run signoff/cells.toml` whole, prints signoff/pending and fails when an accuracy gate stands on it |
 
 `.ci/run` installs the Debian packages below and calls `make check`. Installing a package needs
-root. `JOBS=N` sets the number of
-worker processes (default: the core count), and `RUN=name` names the run in the reports. After a
-`make check` whose results should be kept, `make record` copies the library and the report, with
-signoff's verdict, into runs/cells/ for the commit.
+root. `JOBS=N` sets the number of worker processes (default: the core count), and `RUN=name` names
+the run in the reports. The cells are characterised at once on one pool of workers, and a run
+loads a deck at most once for each cell and each worker. After a `make check` whose results should
+be kept, `make record` copies the library and the report, with signoff's verdict, into runs/cells/
+for the commit.
 
 ## 2 Tools and packages
 
