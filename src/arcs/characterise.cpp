@@ -485,11 +485,15 @@ void CellCharacteriser::Work::measure(const std::vector<Point>& points) {
 // Runs the points one input slew at a time, lowest first, so that every point but those of
 // the first slew has a measured floor for its step. Used where whole grids are filled.
 void CellCharacteriser::Work::measureBySlew(const std::vector<Point>& points) {
-  std::map<double, std::vector<Point>> waves;
+  std::vector<double> slews;
   for (const Point& point : points)
-    waves[point.slew].push_back(point);
-  for (const auto& [slew, wave] : waves)
+    slews.push_back(point.slew);
+  for (const std::vector<std::size_t>& members : slewWaves(slews)) {
+    std::vector<Point> wave;
+    for (std::size_t k : members)
+      wave.push_back(points[k]);
     measure(wave);
+  }
 }
 
 // ---------------------------------------------------------------------------

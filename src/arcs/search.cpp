@@ -6,6 +6,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <map>
 #include <set>
 #include <stdexcept>
 
@@ -194,6 +195,19 @@ double largestStep(double ramp, double expected_slew) {
   if (!(ramp > 0) || !(expected_slew > 0))
     throw std::invalid_argument("the step needs a ramp and an expected slew above zero");
   return std::min({10e-12, ramp / 10.0, expected_slew / 20.0});
+}
+
+std::vector<std::vector<std::size_t>> slewWaves(const std::vector<double>& slews) {
+  std::map<double, std::vector<std::size_t>> groups;
+  for (std::size_t k = 0; k < slews.size(); ++k) {
+    if (!std::isfinite(slews[k]))
+      throw std::invalid_argument("slew " + std::to_string(k) + " of a wave is not finite");
+    groups[slews[k]].push_back(k);
+  }
+  std::vector<std::vector<std::size_t>> waves;
+  for (auto& [slew, members] : groups)
+    waves.push_back(std::move(members));
+  return waves;
 }
 
 double slewFloor(const std::vector<MeasuredSlew>& points, double slew, double load) {

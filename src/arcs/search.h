@@ -98,6 +98,10 @@ std::vector<std::pair<double, double>> validationPoints(const std::vector<double
 // expected output slew.
 double largestStep(double ramp, double expected_slew);
 
+// Indexes of SLEWS grouped by value, lowest slew first, each group in its given order. Whole
+// grids run one group after another, so that a point has its lower slews measured before it.
+std::vector<std::vector<std::size_t>> slewWaves(const std::vector<double>& slews);
+
 // Output slew measured at an input slew and load.
 struct MeasuredSlew {
   double slew = 0;

@@ -151,6 +151,16 @@ TEST(Search, ProbesAreCornersAndMiddle) {
   EXPECT_EQ(probes[4], (std::pair<std::size_t, std::size_t>{3, 3}));
 }
 
+TEST(Search, WavesRunLowestSlewFirst) {
+  const auto waves = slewWaves({30, 10, 20, 10, 30});
+  ASSERT_EQ(waves.size(), 3u);
+  EXPECT_EQ(waves[0], (std::vector<std::size_t>{1, 3}));
+  EXPECT_EQ(waves[1], (std::vector<std::size_t>{2}));
+  EXPECT_EQ(waves[2], (std::vector<std::size_t>{0, 4}));
+  EXPECT_TRUE(slewWaves({}).empty());
+  EXPECT_THROW(slewWaves({1, std::nan("")}), std::invalid_argument);
+}
+
 TEST(Search, SlewFloorTakesTheGreatestBelowAndLeft) {
   const std::vector<MeasuredSlew> points{{10, 1, 20}, {20, 1, 35}, {10, 2, 30}, {40, 1, 90},
                                          {20, 4, 70}, {20, 2, 50}};
