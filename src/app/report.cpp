@@ -50,33 +50,32 @@ std::ofstream open(const std::string& file) {
 // Cell totals
 // ---------------------------------------------------------------------------
 
-long cellRuns(const arcs::CellReport& report) {
-  long runs = 0;
+// A figure of each stage, summed over the cell's stages.
+template <typename Figure>
+auto overStages(const arcs::CellReport& report, Figure figure) {
+  decltype(figure(arcs::StageCount{})) sum{};
   for (const auto& stage : report.stages)
-    runs += stage.simulated;
-  return runs;
+    sum += figure(stage);
+  return sum;
+}
+
+long cellRuns(const arcs::CellReport& report) {
+  return overStages(report, [](const arcs::StageCount& stage) { return stage.simulated; });
 }
 
 // Runs that the method asked for, whether ngspice made them or the cache served them.
 long cellRequests(const arcs::CellReport& report) {
-  long runs = 0;
-  for (const auto& stage : report.stages)
-    runs += stage.simulated + stage.cached;
-  return runs;
+  return overStages(report,
+                    [](const arcs::StageCount& stage) { return stage.simulated + stage.cached; });
 }
 
 double cellRunSeconds(const arcs::CellReport& report) {
-  double seconds = 0;
-  for (const auto& stage : report.stages)
-    seconds += stage.seconds;
-  return seconds;
+  return overStages(report, [](const arcs::StageCount& stage) { return stage.seconds; });
 }
 
 double cellCpuSeconds(const arcs::CellReport& report) {
-  double seconds = 0;
-  for (const auto& stage : report.stages)
-    seconds += stage.seconds + stage.load_seconds;
-  return seconds;
+  return overStages(report,
+                    [](const arcs::StageCount& stage) { return stage.seconds + stage.load_seconds; });
 }
 
 long cellCandidates(const arcs::CellReport& report) {
