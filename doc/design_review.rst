@@ -220,7 +220,7 @@ with it and what covers it.
        Probes and whole-grid fills run one slew at a time, so that more runs have a measured
        floor for their step. A window from the measured neighbour was not taken, because a short
        window fails the run and leaves the cell out.
-     - ReportProjection.HandCalculation, and section 4 of the run report.
+     - ReportProjection.HandCalculation, and section 4 of the report of run cells-9.
      - Taken. The projection is over the budget, and the cells that go to the main job are
        chosen with the ten cells, pending as degray:review:r6.
    * - C2
@@ -240,8 +240,8 @@ with it and what covers it.
        real knee is sharper than the surrogate, the two cells fail again above 7,260 runs.
      - medium
      - At most 16 points an axis. doc/method.rst, section 8, gives the cost at the limit.
-     - Refine.MissOnAFullAxisFails, Refine.FullAxesWithACentreMissFail, and the points an axis in
-       tables.csv of the recorded run.
+     - Refine.MissOnAFullAxisFails, Refine.FullAxesWithACentreMissFail, and the points an axis of
+       run cells-9 (at most 14, doc/method.rst, section 12).
      - Taken.
    * - C4
      - A candidate skipped at a check point that later becomes a grid point leaves that entry
@@ -256,8 +256,8 @@ with it and what covers it.
      - medium
      - The floor comes only from runs finished before the batch is sent, never from the point
        itself, a validation point or a step-test run.
-     - Search.SlewFloorTakesTheGreatestBelowAndLeft, and a warm rerun of run dev1, which made
-       no ngspice run and wrote the same library byte for byte.
+     - Search.SlewFloorTakesTheGreatestBelowAndLeft, and run cells-9-warm, a rerun of run cells-9
+       in its clone, which made no ngspice run and wrote the same library byte for byte.
      - Taken.
    * - C6
      - A digest taken when cmake configures, or one that leaves out a file of the measurement,
@@ -274,7 +274,7 @@ with it and what covers it.
      - One pool-wide budget of the cells plus the workers replaces the per-worker limit, and a
        worker never leaves a deck whose cell is still running.
      - PoolScheduler.LoadsStayWithinDecksAndWorkers, PoolScheduler.BoundWorkerWaitsOnItsOpenDeck
-       and the deck loads of the recorded run.
+       and the deck loads of run cells-9 (6 against 7).
      - Taken.
    * - C8
      - A written cell with no table point divides by zero, and a resolved path under a linked
@@ -338,8 +338,8 @@ The table gives each case in brief with the test or run that covers it in the pr
      - The result cache serves old figures after the measurement code changes.
      - The key holds the measurement's definition and a digest of its source (section 4.1).
      - Spice.KeyChangesWithMeasurement, Spice.CachedFigureOfAnotherMeasurementIsNotServed,
-       MeasureDigest.FollowsEverySource. Adding the probe parser to the digest made the next run
-       simulate all 5,693 runs again, with no cache hit.
+       MeasureDigest.FollowsEverySource. The first rerun of run dev1 after the probe parser joined
+       the digest simulated all 5,693 runs of dev1 again, with no cache hit.
      - Fixed.
    * - S6
      - Rebuilding the block for the double-counted wire fault misses every cached run and takes

@@ -287,33 +287,89 @@ capacitance is the mean of the two, as the kit writes it.
 12 Results
 ==========
 
-Run cells-6 characterised the five cells with two workers from a fresh clone, in the CI command
-``make check``, and ``signoff run signoff/cells.toml`` judged the library it wrote. The table
-gives its main figures. runs/cells/report.md holds the full report of that run, and
-runs/cells/degray_cells.lib the library.
+Run cells-9 characterised the five cells with two workers from a fresh clone, in the CI command
+``make check``. runs/cells/report.md holds its full report, with its projection of the ten cells
+of the next step, and runs/cells/degray_cells.lib its library. The table gives its main figures
+against those of run cells-6, which used the method as it stood before sections 4.2, 4.4 and 8
+took their present form.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Run cells-6
+     - Run cells-9
    * - Cells written
      - buf_1, nand2_1, a2bb2o_2
+     - all five
    * - Cells left out
-     - inv_1 (A to Y fall) and nor2_1 (B to Y fall), a cell centre still over half the bound
-       after three rounds with both axes at 12 points (1.27 and 1.17 times half the bound)
-   * - Kit median error, signoff's reference check
-     - 6.94 % (limit 10 %)
-   * - Worst unseen-point error of the written tables
-     - 0.33 of the bound in delay (buf_1 A to X fall, -5.34 ps), 0.47 in slew (nand2_1 A to Y
-       fall, 15.37 ps)
-   * - Greatest change of the step test
-     - 0.017 ps (limit 0.1 ps)
-   * - ngspice runs and mean run time
-     - 7,260 runs, 0.224 s a run, and 10 deck loads of 9.9 s each
+     - inv_1 and nor2_1, a centre at 1.27 and 1.17 times half the bound
+     - none
+   * - Kit median error, signoff's reference check (limit 10 %)
+     - 6.94 %
+     - 6.51 %
+   * - Worst unseen-point error, as a share of the bound
+     - 0.33 in delay, 0.47 in slew
+     - 0.33 in delay (buf_1 A to X fall, -5.34 ps), 0.38 in slew (inv_1 A to Y rise,
+       17.34 ps)
+   * - Most points on an axis, and most rounds of a table
+     - 12 and 3, at the limits
+     - 14 and 4 (limits 16 and 6)
+   * - Greatest change of the step test (limit 0.1 ps)
+     - 0.017 ps
+     - 0.017 ps
+   * - ngspice runs, of them refinement
+     - 7,260, of them 4,729
+     - 5,845, of them 3,288
+   * - Mean run time
+     - 0.224 s
+     - 0.192 s
+   * - Deck loads (cells plus workers: 7)
+     - 10
+     - 6
    * - Wall time of .ci/run with JOBS=2 on this eight-core machine
      - 16 min 17 s
+     - 11 min 52 s
    * - Largest worker
      - 89 MB
-   * - signoff's last line
-     - SIGNOFF OPEN, on the liberty items of the two cells left out
+     - 89 MB
+
+The runs a written table point are all the runs of a cell over the entries and validation points
+of its tables. The table gives them for run cells-9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Runs
+     - CPU (s)
+     - Runs a written point
+   * - inv_1
+     - 751
+     - 50.3
+     - 2.20
+   * - buf_1
+     - 282
+     - 53.3
+     - 1.97
+   * - nand2_1
+     - 1,287
+     - 121.2
+     - 2.18
+   * - nor2_1
+     - 1,134
+     - 100.6
+     - 2.13
+   * - a2bb2o_2
+     - 2,391
+     - 856.0
+     - 4.49
+
+signoff judged the library twice. In the CI run every item passed but rebuilt, whose committed copy
+was still the library of run cells-6. After ``make record`` copied the new library into
+runs/cells/, ``signoff run signoff/cells.toml`` in the same clone ended in SIGNOFF PASS.
+
+From these figures the report projects 200 CPU minutes for the ten cells of the next step, or
+100 minutes on two cores, against a CI budget of 60 minutes. mux4_1, fa_1 and o311ai_4 take 44, 42
+and 50 CPU minutes of it, from their candidates and transistor counts. That step must cut runs or
+time further, or move cells to the main job as architecture section 7 allows.
