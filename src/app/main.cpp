@@ -9,6 +9,7 @@
 #include <fstream>
 #include <iostream>
 #include <memory>
+#include <mutex>
 #include <sstream>
 #include <string>
 #include <thread>
@@ -105,6 +106,7 @@ int cells(int argc, char** argv) {
   std::vector<degray::arcs::CellReport> reports(names.size());
   std::vector<std::exception_ptr> errors(names.size());
   std::vector<std::thread> threads;
+  std::mutex printing;
   for (std::size_t k = 0; k < names.size(); ++k)
     threads.emplace_back([&, k] {
       try {
@@ -112,6 +114,8 @@ int cells(int argc, char** argv) {
       } catch (...) {
         errors[k] = std::current_exception();
       }
+      const std::lock_guard<std::mutex> lock(printing);
+      std::cout << names[k] << " finished\n" << std::flush;
     });
   for (std::thread& thread : threads)
     thread.join();
