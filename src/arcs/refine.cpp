@@ -84,8 +84,7 @@ std::array<double, 2> GridRefiner::errors(const Values& values, const Reference&
 
 std::vector<std::pair<double, double>> GridRefiner::edgePoints(const Reference& reference) {
   std::vector<std::pair<double, double>> points;
-  const bool full = slews_.size() >= limits_.axis_limit && loads_.size() >= limits_.axis_limit;
-  if (!open_ || !roundsLeft() || full)
+  if (!open_ || !canSplit())
     return points;
 
   const Values values = gridValues(reference);
@@ -110,7 +109,7 @@ std::vector<std::pair<double, double>> GridRefiner::judge(const Reference& refer
   if (!open_)
     return {};
   const Values values = gridValues(reference);
-  const bool splitting = roundsLeft();
+  const bool splitting = canSplit();
 
   // Ledger
   std::map<GridCell, std::pair<double, CellSplit>> wanted;
@@ -147,7 +146,8 @@ std::vector<std::pair<double, double>> GridRefiner::judge(const Reference& refer
     if (miss <= 1 || !splitting)
       continue;
 
-    // The slew edges of a centre that misses were simulated by edgePoints().
+    // The slew edges of a centre that misses were simulated by edgePoints(), under the same
+    // condition.
     const std::array<double, 2> below = errors(values, reference, slew, loads_[cell.j]);
     const std::array<double, 2> above = errors(values, reference, slew, loads_[cell.j + 1]);
     double along_load = 0;

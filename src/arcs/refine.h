@@ -69,6 +69,12 @@ private:
                                double load) const;
   bool roundsLeft() const { return rounds_done_ < limits_.rounds; }
 
+  // A round is left and an axis has room, so that a miss can still be split.
+  bool canSplit() const {
+    return roundsLeft() &&
+           (slews_.size() < limits_.axis_limit || loads_.size() < limits_.axis_limit);
+  }
+
   std::vector<double> slews_;
   std::vector<double> loads_;
   RefineLimits limits_;

@@ -6,6 +6,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <set>
+#include <stdexcept>
 
 #include <gtest/gtest.h>
 
@@ -20,14 +22,29 @@ std::vector<double> steps(double first, double last, int count) {
   return axis;
 }
 
-// Rounds as the characteriser runs them; the surface needs no simulation. Returns the count
-// of points simulated: centres, slew edges and new grid points.
-std::size_t run(GridRefiner& refiner, const Reference& reference) {
+// Rounds as the characteriser runs them. The surface answers only at the grid points and at the
+// points the refiner asked for, as the characteriser's figures do, so a refiner that reads a point
+// it never had simulated throws. Returns the count of points simulated.
+std::size_t run(GridRefiner& refiner, const Reference& surface) {
+  std::set<std::pair<double, double>> simulated;
+  for (double s : refiner.slews())
+    for (double l : refiner.loads())
+      simulated.insert({s, l});
+  const Reference reference = [&](double s, double l) {
+    if (!simulated.count({s, l}))
+      throw std::logic_error("no figures at a point that was not simulated");
+    return surface(s, l);
+  };
+  auto add = [&](const std::vector<std::pair<double, double>>& points) {
+    simulated.insert(points.begin(), points.end());
+    return points.size();
+  };
+
   std::size_t points = 0;
   for (int guard = 0; refiner.open() && guard < 20; ++guard) {
-    points += refiner.checkPoints().size();
-    points += refiner.edgePoints(reference).size();
-    points += refiner.judge(reference).size();
+    points += add(refiner.checkPoints());
+    points += add(refiner.edgePoints(reference));
+    points += add(refiner.judge(reference));
   }
   return points;
 }
