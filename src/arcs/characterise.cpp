@@ -747,40 +747,34 @@ void CellCharacteriser::Work::refine() {
     if (!tables_[t].failed())
       refiners.emplace(t, GridRefiner(tables_[t].slews, tables_[t].loads, limits));
 
-  for (;;) {
+  // Points that STEP gives for each open table, for every tabled candidate of the table.
+  auto gather = [&](auto step) {
     std::vector<Point> points;
-    bool any = false;
     for (auto& [t, refiner] : refiners) {
-      if (!refiner.open() || tables_[t].failed())
+      Table& table = tables_[t];
+      if (!refiner.open() || table.failed())
         continue;
-      any = true;
-      for (auto [slew, load] : refiner.checkPoints())
-        for (std::size_t c : tables_[t].tabled)
+      for (auto [slew, load] : step(refiner, table))
+        for (std::size_t c : table.tabled)
           points.push_back({t, c, slew, load, 1});
     }
-    if (!any)
-      break;
-    measure(points);
+    return points;
+  };
+  auto open = [&] {
+    return std::any_of(refiners.begin(), refiners.end(), [&](const auto& entry) {
+      return entry.second.open() && !tables_[entry.first].failed();
+    });
+  };
 
-    std::vector<Point> edges;
-    for (auto& [t, refiner] : refiners) {
-      Table& table = tables_[t];
-      if (!refiner.open() || table.failed())
-        continue;
-      for (auto [slew, load] : refiner.edgePoints(reference(table)))
-        for (std::size_t c : table.tabled)
-          edges.push_back({t, c, slew, load, 1});
-    }
-    measure(edges);
+  while (open()) {
+    measure(gather([](GridRefiner& refiner, const Table&) { return refiner.checkPoints(); }));
 
-    std::vector<Point> fill;
-    for (auto& [t, refiner] : refiners) {
-      Table& table = tables_[t];
-      if (!refiner.open() || table.failed())
-        continue;
-      for (auto [slew, load] : refiner.judge(reference(table)))
-        for (std::size_t c : table.tabled)
-          fill.push_back({t, c, slew, load, 1});
+    measure(gather([this](GridRefiner& refiner, const Table& table) {
+      return refiner.edgePoints(reference(table));
+    }));
+
+    const std::vector<Point> fill = gather([this](GridRefiner& refiner, Table& table) {
+      const auto points = refiner.judge(reference(table));
       table.slews = refiner.slews();
       table.loads = refiner.loads();
       table.report.refinement_rounds = refiner.insertionRounds();
@@ -788,7 +782,8 @@ void CellCharacteriser::Work::refine() {
       table.report.last_edge_miss = refiner.worstEdge();
       if (refiner.failed())
         table.report.failures.push_back(refiner.failure());
-    }
+      return points;
+    });
     measure(fill);
     for (const auto& [t, refiner] : refiners)
       computeMaximum(tables_[t]);
