@@ -101,6 +101,12 @@ int cells(int argc, char** argv) {
     netlists.push_back(netlist);
   }
 
+  // Projected cells, read from the kit before any run so that a fault there stops nothing late
+  std::vector<degray::app::ProjectedCell> projected;
+  if (values.count("project"))
+    projected = degray::app::projectedCells(kit, corner,
+                                            values["project"].as<std::vector<std::string>>());
+
   // Cells, one thread each
   pool->plan(names.size());
   std::vector<degray::arcs::CellReport> reports(names.size());
@@ -152,10 +158,6 @@ int cells(int argc, char** argv) {
   getrusage(RUSAGE_CHILDREN, &usage);
   degray::app::RunFacts facts{values["run"].as<std::string>(), workers,
                               static_cast<double>(usage.ru_maxrss) / 1024.0};
-  std::vector<degray::app::ProjectedCell> projected;
-  if (values.count("project"))
-    projected = degray::app::projectedCells(kit, corner,
-                                            values["project"].as<std::vector<std::string>>());
   degray::app::writeCellReports(reports, kit, corner, counts, facts, folder, projected);
   std::cout << "wrote " << folder << "/degray_cells.lib with " << library.cells.size() << " of "
             << reports.size() << " cells\n";
