@@ -35,4 +35,9 @@ xdut {ports} {cell}
 * ---------------------------------------------------------------------------
 {loads}
 
+* ---------------------------------------------------------------------------
+* Pulls
+* ---------------------------------------------------------------------------
+{pulls}
+
 .end

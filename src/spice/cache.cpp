@@ -72,7 +72,7 @@ void follow(const std::string& text, const fs::path& folder, std::set<std::strin
     if (!seen.insert(canonical).second)
       continue;
     std::string body = readWhole(canonical);
-    gathered += "\n* file " + canonical + "\n" + body;
+    gathered += "\n* file " + sha256(body) + "\n" + body;
     follow(body, fs::path(canonical).parent_path(), seen, gathered);
   }
 }
@@ -104,9 +104,22 @@ std::string includedText(const std::string& deck_text, const std::string& deck_f
   return gathered;
 }
 
+// Files are named by their content, not their path, so that a copy of the project in another
+// folder, as signoff makes for a fault, keys its runs as the original does.
 std::string deckDigest(const std::string& deck_file) {
-  std::string text = readWhole(deck_file);
-  return sha256(text + "\n" + includedText(text, fs::path(deck_file).parent_path().string()));
+  const std::string text = readWhole(deck_file);
+  const fs::path folder = fs::path(deck_file).parent_path();
+  std::istringstream lines(text);
+  std::string located;
+  for (std::string line, keyword, name; std::getline(lines, line);) {
+    if (includePath(line, keyword, name)) {
+      const fs::path file = fs::path(name).is_absolute() ? fs::path(name) : folder / name;
+      if (fs::exists(file))
+        line.replace(line.find(name), name.size(), sha256(readWhole(file.string())));
+    }
+    located += line + "\n";
+  }
+  return sha256(located + "\n" + includedText(text, folder.string()));
 }
 
 const char* measurementDigest() {

@@ -19,7 +19,7 @@ std::string sha256(const std::string& text);
 // is a superset of what ngspice reads. Throws naming a file that can't be read.
 std::string includedText(const std::string& deck_text, const std::string& deck_folder);
 
-// Digest of a deck file and of every file it includes.
+// Digest of a deck file and of every file it includes, each file named by its content.
 std::string deckDigest(const std::string& deck_file);
 
 // SHA-256 of the measurement source this binary was built from (cmake/measure_digest.cmake).

@@ -4,6 +4,7 @@
 
 #include "spice/deck.h"
 
+#include <algorithm>
 #include <cctype>
 #include <cstdlib>
 #include <fstream>
@@ -85,8 +86,16 @@ std::string loadName(const std::string& pin) {
   return "c_" + lower(pin);
 }
 
+std::string pullName(const std::string& pin) {
+  return "r_pull_" + lower(pin);
+}
+
+std::string pullSourceName(const std::string& pin) {
+  return "v_pull_" + lower(pin);
+}
+
 std::string cellDeck(const CellBench& bench) {
-  std::ostringstream supplies, sources, loads, ports;
+  std::ostringstream supplies, sources, loads, pulls, ports;
   for (std::size_t k = 0; k < bench.ports.size(); ++k)
     ports << (k ? " " : "") << nodeName(bench.ports[k]);
   for (const auto& [pin, volts] : bench.supplies)
@@ -95,6 +104,15 @@ std::string cellDeck(const CellBench& bench) {
     sources << sourceName(pin) << " " << nodeName(pin) << " 0 pwl(0 0 1 0)\n";
   for (const std::string& pin : bench.outputs)
     loads << loadName(pin) << " " << nodeName(pin) << " 0 1e-15\n";
+  for (const std::string& pin : bench.pulls) {
+    if (std::find(bench.outputs.begin(), bench.outputs.end(), pin) == bench.outputs.end())
+      throw std::runtime_error("a pull on " + pin + ", which is no output of " + bench.cell);
+    pulls << pullName(pin) << " " << nodeName(pin) << " pull_" << lower(pin) << " "
+          << exact(open_pull) << "\n"
+          << pullSourceName(pin) << " pull_" << lower(pin) << " 0 pwl(0 0 1 0)\n";
+  }
+  if (bench.pulls.empty())
+    pulls << "* none\n";
 
   auto trim = [](std::string text) {
     while (!text.empty() && text.back() == '\n')
@@ -113,7 +131,8 @@ std::string cellDeck(const CellBench& bench) {
                        {"cell", bench.cell},
                        {"supplies", trim(supplies.str())},
                        {"sources", trim(sources.str())},
-                       {"loads", trim(loads.str())}},
+                       {"loads", trim(loads.str())},
+                       {"pulls", trim(pulls.str())}},
                       "decks/cell.sp");
 }
 
@@ -185,15 +204,32 @@ int transistorCount(const std::string& netlist, const std::string& cell) {
   throw std::runtime_error(netlist + ": no subcircuit " + cell);
 }
 
-std::string pwlAlter(const std::string& pin, const std::vector<std::pair<double, double>>& points) {
-  std::string text = "alter @" + sourceName(pin) + "[pwl] = [";
+namespace {
+
+std::string pwlText(const std::string& source, const std::vector<std::pair<double, double>>& points) {
+  std::string text = "alter @" + source + "[pwl] = [";
   for (const auto& [time, volts] : points)
     text += " " + exact(time) + " " + exact(volts);
   return text + " ]";
 }
 
+}  // namespace
+
+std::string pwlAlter(const std::string& pin, const std::vector<std::pair<double, double>>& points) {
+  return pwlText(sourceName(pin), points);
+}
+
+std::string pullSourceAlter(const std::string& pin,
+                            const std::vector<std::pair<double, double>>& points) {
+  return pwlText(pullSourceName(pin), points);
+}
+
 std::string loadAlter(const std::string& pin, double farads) {
   return "alter " + loadName(pin) + " = " + exact(farads);
+}
+
+std::string pullAlter(const std::string& pin, double ohms) {
+  return "alter " + pullName(pin) + " = " + exact(ohms);
 }
 
 }  // namespace degray::spice

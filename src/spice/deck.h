@@ -22,7 +22,8 @@ std::string fillTemplate(const std::string& text, const std::map<std::string, st
 // Cell bench
 // ---------------------------------------------------------------------------
 
-// One cell with a PWL source on every input and a capacitor on every output.
+// One cell with a PWL source on every input and a capacitor on every output. A three-state
+// output also gets a pull: a resistor to its own PWL source, open until a run alters it.
 struct CellBench {
   std::string title;
   std::string verb;
@@ -36,6 +37,7 @@ struct CellBench {
   std::map<std::string, double> supplies;        // port and volts
   std::vector<std::string> inputs;
   std::vector<std::string> outputs;
+  std::vector<std::string> pulls;                // outputs with a pull
 };
 
 std::string cellDeck(const CellBench& bench);
@@ -51,9 +53,18 @@ int transistorCount(const std::string& netlist, const std::string& cell);
 std::string nodeName(const std::string& pin);
 std::string sourceName(const std::string& pin);
 std::string loadName(const std::string& pin);
+std::string pullName(const std::string& pin);
+std::string pullSourceName(const std::string& pin);
 
-// Alter commands: a PWL source through (time, volts) points, and a load capacitor.
+// Resistance of a pull that a run leaves open, in ohm.
+constexpr double open_pull = 1e15;
+
+// Alter commands: a PWL source through (time, volts) points, a load capacitor, a pull's
+// resistance and its source.
 std::string pwlAlter(const std::string& pin, const std::vector<std::pair<double, double>>& points);
 std::string loadAlter(const std::string& pin, double farads);
+std::string pullAlter(const std::string& pin, double ohms);
+std::string pullSourceAlter(const std::string& pin,
+                            const std::vector<std::pair<double, double>>& points);
 
 }  // namespace degray::spice

@@ -160,4 +160,39 @@ void requireSettled(const Wave& wave, double rail, double swing, double share,
          " V, more than ", 100 * share, " % of the ", swing, " V swing");
 }
 
+double valueAt(const Wave& wave, double time) {
+  checkWave(wave, "wave");
+  if (!(time >= wave.time.front() && time <= wave.time.back()))
+    fail("time ", time, " s lies outside the wave's span from ", wave.time.front(), " s to ",
+         wave.time.back(), " s");
+  const auto after = std::upper_bound(wave.time.begin(), wave.time.end(), time);
+  std::size_t k = static_cast<std::size_t>(after - wave.time.begin());
+  k = k == 0 ? 0 : std::min(k - 1, wave.time.size() - 2);
+  return segmentValue(wave, k, time);
+}
+
+double requireHeld(const Wave& wave, double time, double rail, double low, double high,
+                   double share, const std::string& node) {
+  checkSwing(low, high);
+  const double value = valueAt(wave, time);
+  const bool low_rail = std::fabs(rail - low) <= std::fabs(rail - high);
+  const double inside = low_rail ? value - rail : rail - value;
+  const double swing = high - low;
+  if (inside > share * swing)
+    fail(node, " is at ", value, " V at ", time, " s, ", inside, " V inside the rail at ", rail,
+         " V that it should hold, more than ", 100 * share, " % of the ", swing, " V swing");
+  return value;
+}
+
+double releaseDelay(const Wave& input, Edge input_edge, double input_share, const Wave& output,
+                    Edge output_edge, double share, double held_at, double low, double high) {
+  checkSwing(low, high);
+  const double held = valueAt(output, held_at);
+  const double moved = share * (high - low);
+  const double level = output_edge == Edge::Rise ? held + moved : held - moved;
+  const double start = findLast(input, levelOf(input_share, low, high), input_edge, "input");
+  const double end = findLast(output, level, output_edge, "output");
+  return end - start;
+}
+
 }  // namespace degray::spice

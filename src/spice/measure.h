@@ -47,4 +47,18 @@ double charge(const Wave& current, double t0, double t1);
 void requireSettled(const Wave& wave, double rail, double swing, double share,
                     const std::string& node);
 
+// Value at TIME, interpolated linearly. Throws MeasureError when TIME lies outside the wave.
+double valueAt(const Wave& wave, double time);
+
+// The value at TIME, which must lie no further than SHARE of the swing from RAIL toward the
+// other rail; throws MeasureError otherwise. A value beyond RAIL, outside the swing, passes, as
+// a released output kicked past its rail by the driver's gate coupling still holds that rail.
+double requireHeld(const Wave& wave, double time, double rail, double low, double high,
+                   double share, const std::string& node);
+
+// Delay from the input's threshold crossing to the time at which the output has moved SHARE of
+// the swing from its value at HELD_AT, in the direction of OUTPUT_EDGE.
+double releaseDelay(const Wave& input, Edge input_edge, double input_share, const Wave& output,
+                    Edge output_edge, double share, double held_at, double low, double high);
+
 }  // namespace degray::spice

@@ -74,6 +74,21 @@ Probe readProbe(const std::string& keyword, std::istream& fields) {
     probe.node = word(fields, "charge source");
     probe.t0 = number(fields, "charge start");
     probe.t1 = number(fields, "charge end");
+  } else if (keyword == "release") {
+    probe.kind = Probe::Kind::Release;
+    probe.from_node = word(fields, "release input node");
+    probe.from_edge = edgeFromText(word(fields, "release input edge"));
+    probe.from_share = number(fields, "release input share");
+    probe.node = word(fields, "release output node");
+    probe.edge = edgeFromText(word(fields, "release output edge"));
+    probe.share = number(fields, "release share moved");
+    probe.t0 = number(fields, "release hold time");
+  } else if (keyword == "hold") {
+    probe.kind = Probe::Kind::Hold;
+    probe.node = word(fields, "hold node");
+    probe.t0 = number(fields, "hold time");
+    probe.rail = number(fields, "hold rail");
+    probe.share = number(fields, "hold share");
   } else {
     probe.kind = Probe::Kind::Settle;
     probe.node = word(fields, "settle node");
@@ -143,14 +158,33 @@ Probe Probe::settle(const std::string& node, double rail, double share, double l
   return probe;
 }
 
+Probe Probe::hold(const std::string& node, double time, double rail, double share, double low,
+                  double high) {
+  Probe probe = settle(node, rail, share, low, high);
+  probe.kind = Kind::Hold;
+  probe.t0 = time;
+  return probe;
+}
+
+Probe Probe::release(const std::string& from_node, Edge from_edge, double from_share,
+                     const std::string& node, Edge edge, double share, double held_at,
+                     double low, double high) {
+  Probe probe = delay(from_node, from_edge, from_share, node, edge, share, low, high);
+  probe.kind = Kind::Release;
+  probe.t0 = held_at;
+  return probe;
+}
+
 std::vector<std::string> Probe::vectors() const {
   switch (kind) {
     case Kind::Delay:
+    case Kind::Release:
       return {from_node, node};
     case Kind::Charge:
       return {node + "#branch"};
     case Kind::Slew:
     case Kind::Settle:
+    case Kind::Hold:
       break;
   }
   return {node};
@@ -195,6 +229,15 @@ std::string RunRequest::body() const {
       case Probe::Kind::Settle:
         text << "settle " << probe.node << " " << exact(probe.rail) << " " << exact(probe.share);
         break;
+      case Probe::Kind::Release:
+        text << "release " << probe.from_node << " " << edgeName(probe.from_edge) << " "
+             << exact(probe.from_share) << " " << probe.node << " " << edgeName(probe.edge) << " "
+             << exact(probe.share) << " " << exact(probe.t0);
+        break;
+      case Probe::Kind::Hold:
+        text << "hold " << probe.node << " " << exact(probe.t0) << " " << exact(probe.rail) << " "
+             << exact(probe.share);
+        break;
     }
     text << " " << exact(probe.low) << " " << exact(probe.high) << "\n";
   }
@@ -237,7 +280,7 @@ bool readRequest(std::istream& stream, long& id, RunRequest& request) {
       request.max_step = number(fields, "tran step");
       request.stop = number(fields, "tran stop");
     } else if (keyword == "delay" || keyword == "slew" || keyword == "charge" ||
-               keyword == "settle") {
+               keyword == "settle" || keyword == "hold" || keyword == "release") {
       request.probes.push_back(readProbe(keyword, fields));
     } else {
       throw std::runtime_error("run request: unknown line '" + line + "'");

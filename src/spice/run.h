@@ -19,23 +19,23 @@ namespace degray::spice {
 // One figure measured from the vectors of a run, in SI units. Node names are the
 // deck's, in lower case as ngspice keeps them.
 struct Probe {
-  enum class Kind { Delay, Slew, Charge, Settle };
+  enum class Kind { Delay, Slew, Charge, Settle, Hold, Release };
 
   Kind kind = Kind::Delay;
   std::string node;             // output node; for Charge the voltage source
-  std::string from_node;        // Delay: input node
+  std::string from_node;        // Delay, Release: input node
   Edge edge = Edge::Rise;       // output edge
-  Edge from_edge = Edge::Rise;  // Delay: input edge
-  double share = 0.5;           // Delay: output threshold
-  double from_share = 0.5;      // Delay: input threshold
+  Edge from_edge = Edge::Rise;  // Delay, Release: input edge
+  double share = 0.5;           // Delay: output threshold; Release: share moved
+  double from_share = 0.5;      // Delay, Release: input threshold
   double lower = 0.2;           // Slew thresholds
   double upper = 0.8;
   double derate = 1.0;
   double low = 0.0;             // rails of the swing
   double high = 0.0;
-  double t0 = 0.0;              // Charge window
+  double t0 = 0.0;              // Charge window; Hold: the time; Release: when held
   double t1 = 0.0;
-  double rail = 0.0;            // Settle: final rail, within share of the swing
+  double rail = 0.0;            // Settle, Hold: the rail, within share of the swing
 
   static Probe delay(const std::string& from_node, Edge from_edge, double from_share,
                      const std::string& node, Edge edge, double share, double low, double high);
@@ -43,6 +43,11 @@ struct Probe {
                     double derate, double low, double high);
   static Probe charge(const std::string& source, double t0, double t1, double low, double high);
   static Probe settle(const std::string& node, double rail, double share, double low, double high);
+  static Probe hold(const std::string& node, double time, double rail, double share, double low,
+                    double high);
+  static Probe release(const std::string& from_node, Edge from_edge, double from_share,
+                       const std::string& node, Edge edge, double share, double held_at,
+                       double low, double high);
 
   // The vectors that the probe reads.
   std::vector<std::string> vectors() const;
@@ -72,7 +77,7 @@ struct RunResult {
   bool cached = false;
   double seconds = 0;                 // simulation time in the worker, load excluded
   double load_seconds = 0;            // time to load the deck, when this run loaded it
-  std::vector<double> values;         // one per probe; a Settle probe gives its last value
+  std::vector<double> values;         // one per probe; Settle and Hold give the node's value
   std::string error;
 };
 

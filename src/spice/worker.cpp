@@ -47,6 +47,15 @@ std::vector<double> measureProbes(const std::vector<Probe>& probes,
         values.push_back(settled.value.back());
         break;
       }
+      case Probe::Kind::Hold:
+        values.push_back(requireHeld(wave(probe.node), probe.t0, probe.rail, probe.low,
+                                     probe.high, probe.share, probe.node));
+        break;
+      case Probe::Kind::Release:
+        values.push_back(releaseDelay(wave(probe.from_node), probe.from_edge, probe.from_share,
+                                      wave(probe.node), probe.edge, probe.share, probe.t0,
+                                      probe.low, probe.high));
+        break;
     }
   }
   return values;

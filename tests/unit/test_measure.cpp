@@ -125,6 +125,49 @@ TEST(Measure, SettlingJustPastShareFails) {
   }
 }
 
+TEST(Measure, HoldJustPastShareFails) {
+  // 0 V until 100 ps, then up by 1.8 V over 1 ns: 9 % at 190 ps, 11 % at 210 ps
+  const Wave rising{{0, 100 * kPico, 1100 * kPico}, {0, 0, kSupply}};
+
+  EXPECT_NEAR(valueAt(rising, 190 * kPico), 0.09 * kSupply, 1e-12);
+  EXPECT_NO_THROW(requireHeld(rising, 190 * kPico, 0, 0, kSupply, 0.1, "Z"));
+  EXPECT_THROW(requireHeld(rising, 210 * kPico, 0, 0, kSupply, 0.1, "Z"), MeasureError);
+  EXPECT_NEAR(requireHeld(rising, 1100 * kPico, kSupply, 0, kSupply, 0.1, "Z"), kSupply, 1e-12);
+
+  // the high rail, 9 % and 11 % inside it
+  EXPECT_NO_THROW(requireHeld(rising, 1010 * kPico, kSupply, 0, kSupply, 0.1, "Z"));
+  EXPECT_THROW(requireHeld(rising, 990 * kPico, kSupply, 0, kSupply, 0.1, "Z"), MeasureError);
+}
+
+TEST(Measure, HoldBeyondItsRailPasses) {
+  const Wave kicked{{0, 1 * kNano}, {-0.26, -0.26}};
+  const Wave over{{0, 1 * kNano}, {kSupply + 0.5, kSupply + 0.5}};
+  EXPECT_NO_THROW(requireHeld(kicked, 0.5 * kNano, 0, 0, kSupply, 0.1, "Z"));
+  EXPECT_NO_THROW(requireHeld(over, 0.5 * kNano, kSupply, 0, kSupply, 0.1, "Z"));
+  EXPECT_THROW(requireHeld(over, 0.5 * kNano, 0, 0, kSupply, 0.1, "Z"), MeasureError);
+}
+
+TEST(Measure, ReleaseMovesFromTheHeldLevel) {
+  // input rises through 0.9 V at 50 ps; output held at 0.36 V, then up 1.8 V a ns from 100 ps
+  const Wave input{{0, 40 * kPico, 60 * kPico, 1 * kNano}, {0, 0, kSupply, kSupply}};
+  const Wave output{{0, 100 * kPico, 1100 * kPico}, {0.36, 0.36, 0.36 + kSupply}};
+
+  // 10 % of the swing is 0.18 V, reached 100 ps after 100 ps
+  EXPECT_NEAR(releaseDelay(input, Edge::Rise, 0.5, output, Edge::Rise, 0.1, 20 * kPico, 0,
+                           kSupply),
+              150 * kPico, 1e-18);
+  EXPECT_THROW(releaseDelay(input, Edge::Rise, 0.5, output, Edge::Fall, 0.1, 20 * kPico, 0,
+                            kSupply),
+               MeasureError);
+}
+
+TEST(Measure, HoldOutsideTheWaveFails) {
+  const Wave flat{{0, 1 * kNano}, {0, 0}};
+  EXPECT_THROW(valueAt(flat, 2 * kNano), MeasureError);
+  EXPECT_THROW(valueAt(flat, -1 * kPico), MeasureError);
+  EXPECT_THROW(valueAt(Wave{{0}, {0}}, 0), MeasureError);
+}
+
 // ---------------------------------------------------------------------------
 // Charge
 // ---------------------------------------------------------------------------

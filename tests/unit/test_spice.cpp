@@ -211,6 +211,17 @@ TEST(Spice, CachedFigureOfAnotherMeasurementIsNotServed) {
   EXPECT_FALSE(store.find(ResultCache::key("d", request, "45", "new"), values));
 }
 
+TEST(Spice, KeyDoesNotDependOnTheProjectFolder) {
+  std::string digests[2];
+  for (int copy = 0; copy < 2; ++copy) {
+    const std::string folder = scratch("moved_" + std::to_string(copy));
+    write(folder + "/cell.spice", "* cell\n.subckt cell a y\nr1 a y 1k\n.ends\n");
+    write(folder + "/deck.sp", "* deck\n.include \"" + folder + "/cell.spice\"\nx1 a y cell\n.end\n");
+    digests[copy] = deckDigest(folder + "/deck.sp");
+  }
+  EXPECT_EQ(digests[0], digests[1]);
+}
+
 TEST(Spice, MissingIncludeFails) {
   const std::string folder = scratch("missing");
   write(folder + "/deck.sp", "* deck\n.include \"absent.spice\"\n.end\n");
@@ -254,6 +265,42 @@ TEST(Spice, TemplateFieldsMustMatch) {
   EXPECT_THROW(fillTemplate("r1 {a} {b} 1k", {{"a", "in"}}, "t"), std::runtime_error);
   EXPECT_THROW(fillTemplate("r1 {a} 1k", {{"a", "in"}, {"c", "x"}}, "t"), std::runtime_error);
   EXPECT_THROW(fillTemplate("r1 {a 1k", {{"a", "in"}}, "t"), std::runtime_error);
+}
+
+TEST(Spice, PullOnAThreeStateOutputOnly) {
+  CellBench bench;
+  bench.title = "pull test";
+  bench.verb = "cells";
+  bench.cell = "nokit_ebuf";
+  bench.netlist = "nokit_ebuf.spice";
+  bench.ports = {"A", "TE_B", "Z"};
+  bench.inputs = {"A", "TE_B"};
+  bench.outputs = {"Z"};
+  EXPECT_NE(cellDeck(bench).find("* none"), std::string::npos);
+
+  bench.pulls = {"Z"};
+  const std::string deck = cellDeck(bench);
+  EXPECT_NE(deck.find("r_pull_z z pull_z 1000000000000000\n"), std::string::npos) << deck;
+  EXPECT_NE(deck.find("v_pull_z pull_z 0 pwl(0 0 1 0)"), std::string::npos);
+  EXPECT_EQ(pullAlter("Z", 10e3), "alter r_pull_z = 10000");
+  EXPECT_EQ(pullSourceAlter("Z", {{0, 1.8}, {0.5, 1.8}}),
+            "alter @v_pull_z[pwl] = [ 0 1.8 0.5 1.8 ]");
+
+  bench.pulls = {"A"};
+  EXPECT_THROW(cellDeck(bench), std::runtime_error);
+}
+
+TEST(Spice, HoldProbeRoundTrips) {
+  RunRequest request = rcStep();
+  request.probes.push_back(Probe::hold("out", 5e-12, 0.0, 0.1, 0.0, 1.8));
+  std::stringstream text;
+  writeRequest(text, 7, request);
+  long id = 0;
+  RunRequest read;
+  ASSERT_TRUE(readRequest(text, id, read));
+  EXPECT_EQ(read.body(), request.body());
+  EXPECT_EQ(read.probes.back().kind, Probe::Kind::Hold);
+  EXPECT_EQ(read.probes.back().t0, 5e-12);
 }
 
 TEST(Spice, SubcircuitPortsInOrder) {
