@@ -19,9 +19,11 @@
 
 #include <boost/program_options.hpp>
 
+#include "app/playback.h"
 #include "app/report.h"
 #include "arcs/characterise.h"
 #include "liberty/kit.h"
+#include "liberty/sample.h"
 #include "liberty/writer.h"
 #include "spice/pool.h"
 #include "spice/worker.h"
@@ -34,6 +36,7 @@ namespace {
 const char* usage =
     "usage: degray VERB [options]\n"
     "  cells     characterise kit cells into build/CORNER/cells/degray_cells.lib\n"
+    "  playback  simulate the three-state tables of a written library again\n"
     "  worker    run requests from the parent (started by degray itself)\n";
 
 // ---------------------------------------------------------------------------
@@ -55,7 +58,11 @@ int cells(int argc, char** argv) {
        "folder of the extracted cell netlists")
       ("run", po::value<std::string>()->default_value(""), "name of the run, for the report")
       ("project", po::value<std::vector<std::string>>()->multitoken(),
-       "cells whose CPU time the report projects from this run's figures");
+       "cells whose CPU time the report projects from this run's figures")
+      ("sample", po::value<std::string>(),
+       "a library that degray cells wrote in the main job, with the same corner")
+      ("sample-cells", po::value<std::vector<std::string>>()->multitoken(),
+       "cells taken from the sample into the library without a run");
   po::variables_map values;
   po::store(po::parse_command_line(argc, argv, options), values);
   if (values.count("help")) {
@@ -99,6 +106,35 @@ int cells(int argc, char** argv) {
     }
     names.push_back(cell);
     netlists.push_back(netlist);
+  }
+
+  // Sample cells, read before any run so that a fault there stops nothing late
+  std::vector<degray::liberty::Cell> sampled;
+  std::string sample;
+  if (values.count("sample-cells")) {
+    if (!values.count("sample")) {
+      std::cerr << "degray cells: --sample-cells needs --sample\n";
+      return 2;
+    }
+    sample = values["sample"].as<std::string>();
+    const degray::liberty::Corner at = degray::liberty::readHeader(sample);
+    if (at.name != corner.name || at.voltage != corner.voltage ||
+        at.temperature != corner.temperature) {
+      std::cerr << "degray cells: the sample " << sample << " is at " << at.name
+                << ", not at " << corner.name << "\n";
+      return 2;
+    }
+    std::vector<std::string> wanted;
+    for (const std::string& short_name : values["sample-cells"].as<std::vector<std::string>>()) {
+      const std::string cell = kit.library + "__" + short_name;
+      if (std::find(names.begin(), names.end(), cell) != names.end() ||
+          std::find(wanted.begin(), wanted.end(), cell) != wanted.end()) {
+        std::cerr << "degray cells: " << short_name << " is named twice\n";
+        return 2;
+      }
+      wanted.push_back(cell);
+    }
+    sampled = degray::liberty::readWrittenCells(sample, wanted);
   }
 
   // Projected cells, read from the kit before any run so that a fault there stops nothing late
@@ -148,6 +184,7 @@ int cells(int argc, char** argv) {
   for (const auto& report : reports)
     if (report.passed)
       library.cells.push_back(report.liberty);
+  library.cells.insert(library.cells.end(), sampled.begin(), sampled.end());
   degray::liberty::writeLibrary(library, folder + "/degray_cells.lib");
 
   // The workers are waited for first, so that their largest resident set is known.
@@ -157,10 +194,13 @@ int cells(int argc, char** argv) {
   rusage usage{};
   getrusage(RUSAGE_CHILDREN, &usage);
   degray::app::RunFacts facts{values["run"].as<std::string>(), workers,
-                              static_cast<double>(usage.ru_maxrss) / 1024.0};
+                              static_cast<double>(usage.ru_maxrss) / 1024.0, sample, {}};
+  for (const auto& cell : sampled)
+    facts.sample_cells.push_back(cell.name);
   degray::app::writeCellReports(reports, kit, corner, counts, facts, folder, projected);
   std::cout << "wrote " << folder << "/degray_cells.lib with " << library.cells.size() << " of "
-            << reports.size() << " cells\n";
+            << reports.size() + sampled.size() << " cells, " << sampled.size()
+            << " of them from the sample\n";
   return 0;
 }
 
@@ -177,6 +217,8 @@ int main(int argc, char** argv) {
       return degray::spice::runWorker(3, 4);
     if (verb == "cells")
       return cells(argc - 1, argv + 1);
+    if (verb == "playback")
+      return degray::app::playback(argc - 1, argv + 1);
   } catch (const std::exception& error) {
     std::cerr << "degray " << verb << ": " << error.what() << "\n";
     return 1;

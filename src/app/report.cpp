@@ -385,7 +385,7 @@ void writeCellReports(const std::vector<arcs::CellReport>& reports, const libert
     std::ofstream csv = open(folder + "/tables.csv");
     csv << "cell,related_pin,pin,edge,candidates,survivors,tabled,slews,loads,rounds,last_centre,last_edge,"
            "unseen_delay_ps,unseen_delay_pct,unseen_slew_ps,unseen_slew_pct,"
-           "step_delay_ps,step_slew_ps,step_reruns,passed\n";
+           "step_delay_ps,step_slew_ps,step_reruns,window_reruns,timing_type,passed\n";
     for (const auto& report : reports)
       for (const auto& table : report.tables)
         csv << report.cell << "," << table.input << "," << table.output << ","
@@ -397,6 +397,7 @@ void writeCellReports(const std::vector<arcs::CellReport>& reports, const libert
             << unseen(table.unseen_delay) << "," << unseen(table.unseen_slew) << ","
             << format("%.4f", table.step_change_delay * 1e12) << ","
             << format("%.4f", table.step_change_slew * 1e12) << "," << table.step_reruns << ","
+            << table.window_reruns << "," << arcs::timingTypeName(table.type) << ","
             << (table.failures.empty() ? "yes" : "no") << "\n";
   }
 
@@ -465,6 +466,16 @@ void writeCellReports(const std::vector<arcs::CellReport>& reports, const libert
       md << " | "
          << (error ? format("%.2f", error->error * 1e12) + ", " + percent(*error) : std::string("-"));
     md << " |\n";
+  }
+
+  if (!facts.sample_cells.empty()) {
+    md << "\nThe library also holds " << facts.sample_cells.size()
+       << " cells that this run did not characterise. They are read from " << facts.sample
+       << ", the library of the main job, whose report gives their figures: ";
+    for (std::size_t k = 0; k < facts.sample_cells.size(); ++k)
+      md << (k == 0 ? "" : k + 1 == facts.sample_cells.size() ? " and " : ", ")
+         << facts.sample_cells[k];
+    md << ".\n";
   }
 
   md << "\nThe cells left out, with the failures that left them out, are these.\n\n";

@@ -19,6 +19,8 @@ struct RunFacts {
   std::string run;
   int workers = 0;
   double worker_megabytes = 0;
+  std::string sample;                       // library of the main job, when cells came from it
+  std::vector<std::string> sample_cells;
 };
 
 // One line for a stage: runs simulated, served by the cache, failed, mean run time.

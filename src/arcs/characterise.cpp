@@ -79,10 +79,11 @@ struct Expectation {
 };
 
 struct CellCharacteriser::Plan {
-  enum class Kind { Transition, Capacitance };
+  enum class Kind { Transition, Capacitance, OutputCapacitance };
 
   Kind kind = Kind::Transition;
-  Candidate candidate;               // Capacitance: input, input_edge and side only
+  Candidate candidate;               // Capacitance: input, input_edge and side only;
+                                     // OutputCapacitance: output, input_edge and side
   double slew = 0;
   double load = 0;
   double scale = 1;                  // share of the step rule; 0.5 for the step test
@@ -92,6 +93,7 @@ struct CellCharacteriser::Plan {
 struct CellCharacteriser::Table {
   std::string input;
   std::string output;
+  ArcType type = ArcType::Combinational;
   Edge edge = Edge::Rise;
   std::vector<Candidate> candidates;
   std::vector<std::size_t> tabled;
@@ -136,6 +138,8 @@ private:
 
   // setup
   void prepare();
+  void addTables(const std::string& input, const std::string& output, ArcType type,
+                 const std::vector<Candidate>& candidates);
   std::string writeDeck();
 
   // runs
@@ -166,7 +170,15 @@ private:
   void checkMaxCapacitance();
   void stepTest();
   void pinCapacitance();
+  void outputCapacitance();
   void assemble();
+  double edgeStart(const Candidate& candidate) const;
+
+  void widen(Expectation& expect, int times) const {
+    const double factor = std::pow(owner_.settings_.window_widening, times);
+    expect.window_delay *= factor;
+    expect.window_slew *= factor;
+  }
 
   double bound(double reference) const {
     return std::max(owner_.settings_.bound_share * std::fabs(reference),
@@ -181,6 +193,8 @@ private:
   std::vector<std::string> inputs_;
   std::vector<std::string> outputs_;
   std::map<std::string, ExpressionPtr> expressions_;
+  std::map<std::string, ExpressionPtr> three_states_;
+  std::map<std::string, double> output_capacitance_;              // three-state outputs
   std::map<std::pair<std::string, Edge>, Scout> scouts_;
   std::map<std::string, double> max_capacitance_;
   std::vector<Table> tables_;
@@ -196,51 +210,64 @@ private:
 // ---------------------------------------------------------------------------
 
 void CellCharacteriser::Work::prepare() {
-  const liberty::Kit& kit = owner_.kit_;
   function_ = liberty::readCellFunction(owner_.corner_.file, cell_);
   for (const liberty::PinFunction& pin : function_.pins) {
     if (pin.direction == "input") {
       inputs_.push_back(pin.name);
     } else if (pin.direction == "output") {
-      if (!pin.three_state.empty())
-        throw std::runtime_error(cell_ + ": output " + pin.name +
-                                 " is three-state, which this release does not characterise");
       if (pin.function.empty())
         throw std::runtime_error(cell_ + ": output " + pin.name + " has no function");
       outputs_.push_back(pin.name);
       expressions_[pin.name] = Expression::parse(pin.function);
+      if (!pin.three_state.empty())
+        three_states_[pin.name] = Expression::parse(pin.three_state);
     } else {
       throw std::runtime_error(cell_ + ": pin " + pin.name + " is " + pin.direction +
                                ", which this release does not characterise");
     }
   }
-  (void)kit;
 
   for (const std::string& output : outputs_) {
+    const auto three_state = three_states_.find(output);
+    const Expression* released =
+        three_state == three_states_.end() ? nullptr : three_state->second.get();
     for (const std::string& input : inputs_) {
-      std::vector<Candidate> all =
-          enumerateCandidates(*expressions_[output], inputs_, input, output);
-      if (all.empty())
+      addTables(input, output, ArcType::Combinational,
+                enumerateCandidates(*expressions_[output], inputs_, input, output, released));
+      if (!released || !released->variables().count(input))
         continue;
-      for (Edge edge : {Edge::Rise, Edge::Fall}) {
-        Table table;
-        table.input = input;
-        table.output = output;
-        table.edge = edge;
-        for (const Candidate& candidate : all)
-          if (candidate.output_edge == edge)
-            table.candidates.push_back(candidate);
-        table.report.input = input;
-        table.report.output = output;
-        table.report.output_edge = edge;
-        table.report.candidates = table.candidates.size();
-        tables_.push_back(std::move(table));
-      }
+      for (ArcType type : {ArcType::Enable, ArcType::Disable})
+        addTables(input, output, type,
+                  enumerateThreeState(*expressions_[output], *released, inputs_, input, output,
+                                      type));
     }
   }
   if (tables_.empty())
     throw std::runtime_error(cell_ + " has no arc");
   deck_ = writeDeck();
+}
+
+// One table for each output edge that the candidates reach.
+void CellCharacteriser::Work::addTables(const std::string& input, const std::string& output,
+                                        ArcType type, const std::vector<Candidate>& candidates) {
+  for (Edge edge : {Edge::Rise, Edge::Fall}) {
+    Table table;
+    table.input = input;
+    table.output = output;
+    table.type = type;
+    table.edge = edge;
+    for (const Candidate& candidate : candidates)
+      if (candidate.output_edge == edge)
+        table.candidates.push_back(candidate);
+    if (table.candidates.empty())
+      continue;
+    table.report.input = input;
+    table.report.output = output;
+    table.report.type = type;
+    table.report.output_edge = edge;
+    table.report.candidates = table.candidates.size();
+    tables_.push_back(std::move(table));
+  }
 }
 
 std::string CellCharacteriser::Work::writeDeck() {
@@ -261,6 +288,8 @@ std::string CellCharacteriser::Work::writeDeck() {
                     {kit.pwell_pin, 0.0}};
   bench.inputs = inputs_;
   bench.outputs = outputs_;
+  for (const auto& [output, expression] : three_states_)
+    bench.pulls.push_back(output);
   for (const std::string& port : bench.ports) {
     bool known = bench.supplies.count(port) ||
                  std::count(inputs_.begin(), inputs_.end(), port) ||
@@ -322,6 +351,15 @@ double CellCharacteriser::Work::measuredFloor(const Table& table, std::size_t ca
   return slewFloor(points, slew, load);
 }
 
+// An enable's measured edge follows its driven phase: the input releases the output, the side
+// inputs move from the driven assignment to the candidate's, and the input enables it again.
+double CellCharacteriser::Work::edgeStart(const Candidate& candidate) const {
+  const Settings& settings = owner_.settings_;
+  if (candidate.type != ArcType::Enable)
+    return settings.lead;
+  return settings.lead + 2 * (settings.phase_edge + settings.phase_hold);
+}
+
 RunRequest CellCharacteriser::Work::request(const Plan& plan) const {
   const liberty::Corner& corner = owner_.corner_;
   const liberty::Thresholds& t = corner.thresholds;
@@ -330,26 +368,65 @@ RunRequest CellCharacteriser::Work::request(const Plan& plan) const {
   const Candidate& candidate = plan.candidate;
   const double full = ramp(plan.slew, candidate.input_edge);
   const double lead = settings.lead;
+  const double start = plan.kind == Plan::Kind::Transition ? edgeStart(candidate) : lead;
+  auto level = [vdd](bool high) { return high ? vdd : 0.0; };
 
   RunRequest run;
   run.deck = deck_;
   run.max_step = largestStep(full, plan.expect.step_slew) * plan.scale;
 
+  // sources
+  const bool driven = plan.kind == Plan::Kind::Transition && candidate.type == ArcType::Enable;
+  const double release = lead + settings.phase_edge;
+  const double side_move = release + settings.phase_hold;
   for (const std::string& pin : inputs_) {
-    if (pin == candidate.input) {
-      double from = candidate.input_edge == Edge::Rise ? 0.0 : vdd;
-      double to = vdd - from;
-      run.alters.push_back(spice::pwlAlter(pin, {{0, from}, {lead, from}, {lead + full, to}}));
+    const bool moving = plan.kind != Plan::Kind::OutputCapacitance && pin == candidate.input;
+    if (moving) {
+      const double from = level(candidate.input_edge == Edge::Fall);
+      const double to = vdd - from;
+      if (driven)
+        run.alters.push_back(spice::pwlAlter(
+            pin, {{0, to}, {lead, to}, {release, from}, {start, from}, {start + full, to}}));
+      else
+        run.alters.push_back(
+            spice::pwlAlter(pin, {{0, from}, {start, from}, {start + full, to}}));
+    } else if (driven && candidate.driven.at(pin) != candidate.side.at(pin)) {
+      const double before = level(candidate.driven.at(pin));
+      const double after = level(candidate.side.at(pin));
+      run.alters.push_back(spice::pwlAlter(
+          pin, {{0, before}, {side_move, before}, {side_move + settings.phase_edge, after}}));
     } else {
-      double level = candidate.side.at(pin) ? vdd : 0.0;
-      run.alters.push_back(spice::pwlAlter(pin, {{0, level}, {lead, level}}));
+      const double flat = level(candidate.side.at(pin));
+      run.alters.push_back(spice::pwlAlter(pin, {{0, flat}, {lead, flat}}));
     }
   }
+
+  // loads and pulls
+  const bool disable = plan.kind == Plan::Kind::Transition && candidate.type == ArcType::Disable;
   for (const std::string& pin : outputs_) {
-    double load = plan.kind == Plan::Kind::Transition && pin == candidate.output
-                      ? plan.load
-                      : settings.first_load;
+    double load = settings.first_load;
+    if (plan.kind == Plan::Kind::Transition && pin == candidate.output)
+      load = plan.load;
+    if (plan.kind == Plan::Kind::OutputCapacitance && pin == candidate.output)
+      load = 0;
     run.alters.push_back(spice::loadAlter(pin, load));
+    if (!three_states_.count(pin))
+      continue;
+
+    // A pull holds its last alter in a loaded deck, so every run sets it.
+    double ohms = spice::open_pull;
+    std::vector<std::pair<double, double>> pull{{0, 0.0}, {lead, 0.0}};
+    if (disable && pin == candidate.output) {
+      const double rail = level(candidate.output_edge == Edge::Rise);
+      ohms = settings.pull_resistance;
+      pull = {{0, rail}, {lead, rail}};
+    } else if (plan.kind == Plan::Kind::OutputCapacitance && pin == candidate.output) {
+      const double from = level(candidate.input_edge == Edge::Fall);
+      ohms = settings.drive_resistance;
+      pull = {{0, from}, {lead, from}, {lead + full, vdd - from}};
+    }
+    run.alters.push_back(spice::pullAlter(pin, ohms));
+    run.alters.push_back(spice::pullSourceAlter(pin, pull));
   }
 
   if (plan.kind == Plan::Kind::Capacitance) {
@@ -358,20 +435,39 @@ RunRequest CellCharacteriser::Work::request(const Plan& plan) const {
         Probe::charge(spice::sourceName(candidate.input), lead, lead + full, 0.0, vdd));
     return run;
   }
+  if (plan.kind == Plan::Kind::OutputCapacitance) {
+    run.stop = lead + full + std::max(10e-12, 0.1 * full);
+    run.probes.push_back(
+        Probe::charge(spice::pullSourceName(candidate.output), lead, lead + full, 0.0, vdd));
+    return run;
+  }
 
   const Edge in = candidate.input_edge;
   const Edge out = candidate.output_edge;
   const double in_share = in == Edge::Rise ? t.input_rise : t.input_fall;
+  const std::string node_in = spice::nodeName(candidate.input);
+  const std::string node_out = spice::nodeName(candidate.output);
+
+  // A disable ends when the pull has moved the released output by its share of the swing.
+  if (disable) {
+    const double rc = settings.pull_resistance * (plan.load + output_capacitance_.at(
+                                                                  candidate.output));
+    run.stop = lead + full + 3 * plan.expect.window_delay + 0.5 * rc + 50e-12;
+    run.probes = disableProbes(node_in, in, node_out, out, lead, corner, settings);
+    return run;
+  }
+
   const double out_share = out == Edge::Rise ? t.output_rise : t.output_fall;
   const double lower = out == Edge::Rise ? t.lower_rise : t.lower_fall;
   const double upper = out == Edge::Rise ? t.upper_rise : t.upper_fall;
-  run.stop = lead + full + 3 * plan.expect.window_delay + 4 * plan.expect.window_slew + 50e-12;
-  const std::string node_in = spice::nodeName(candidate.input);
-  const std::string node_out = spice::nodeName(candidate.output);
+  run.stop = start + full + 3 * plan.expect.window_delay + 4 * plan.expect.window_slew + 50e-12;
   run.probes.push_back(Probe::delay(node_in, in, in_share, node_out, out, out_share, 0.0, vdd));
   run.probes.push_back(Probe::slew(node_out, out, lower, upper, corner.slew_derate, 0.0, vdd));
-  run.probes.push_back(Probe::settle(node_out, out == Edge::Rise ? vdd : 0.0,
-                                     settings.settle_share, 0.0, vdd));
+  run.probes.push_back(Probe::settle(node_out, level(out == Edge::Rise), settings.settle_share,
+                                     0.0, vdd));
+  if (driven)
+    run.probes.push_back(Probe::hold(node_out, start, level(out == Edge::Fall),
+                                     settings.hold_share, 0.0, vdd));
   return run;
 }
 
@@ -446,7 +542,7 @@ void CellCharacteriser::Work::measure(const std::vector<Point>& points) {
 
   std::vector<std::size_t> again;
   for (std::size_t k = 0; k < wanted.size(); ++k) {
-    if (!results[k].ok)
+    if (!results[k].ok || plans[k].candidate.type == ArcType::Disable)
       continue;
     const double full = ramp(plans[k].slew, plans[k].candidate.input_edge);
     const double rule = largestStep(full, results[k].values[1]) * plans[k].scale;
@@ -467,6 +563,27 @@ void CellCharacteriser::Work::measure(const std::vector<Point>& points) {
     }
   }
 
+  // A run whose window proved too short, or that failed for another reason, is run again with
+  // a wider window a fixed number of times before its failure stands.
+  for (int widening = 1; widening <= owner_.settings_.window_widenings; ++widening) {
+    std::vector<std::size_t> failed;
+    std::vector<RunRequest> repeated;
+    for (std::size_t k = 0; k < wanted.size(); ++k)
+      if (!results[k].ok) {
+        Plan wider = plans[k];
+        widen(wider.expect, widening);
+        failed.push_back(k);
+        repeated.push_back(request(wider));
+      }
+    if (failed.empty())
+      break;
+    std::vector<RunResult> retried = simulate(repeated);
+    for (std::size_t r = 0; r < failed.size(); ++r) {
+      results[failed[r]] = retried[r];
+      ++tables_[wanted[failed[r]].table].report.window_reruns;
+    }
+  }
+
   for (std::size_t k = 0; k < wanted.size(); ++k) {
     Table& table = tables_[wanted[k].table];
     if (!results[k].ok) {
@@ -477,8 +594,10 @@ void CellCharacteriser::Work::measure(const std::vector<Point>& points) {
                                         " fF: " + results[k].error);
       continue;
     }
+    // A disable has no output edge of its own, so its slew figure stays 0.
+    const bool disable = table.type == ArcType::Disable;
     table.figures[{wanted[k].candidate, wanted[k].slew, wanted[k].load, wanted[k].scale}] =
-        ProbeFigures{results[k].values[0], results[k].values[1]};
+        ProbeFigures{results[k].values[0], disable ? 0.0 : results[k].values[1]};
   }
 }
 
@@ -510,6 +629,7 @@ struct CellCharacteriser::Work::Search {
   Bracket bracket;
   bool bracketed = false;
   int steps = 0;
+  int widenings = 0;                 // of the window of a run without a neighbour
   bool done = false;
   std::string failure;
 };
@@ -520,7 +640,8 @@ std::vector<CellCharacteriser::Work::Search> CellCharacteriser::Work::firstSearc
   for (const std::string& output : outputs_)
     for (Edge edge : {Edge::Rise, Edge::Fall})
       for (const Table& table : tables_)
-        if (table.output == output && table.edge == edge && !table.candidates.empty()) {
+        if (table.output == output && table.edge == edge &&
+            table.type == ArcType::Combinational) {
           Search search;
           search.output = output;
           search.edge = edge;
@@ -537,7 +658,7 @@ std::vector<CellCharacteriser::Work::Search> CellCharacteriser::Work::overLimit(
   const double limit = owner_.corner_.default_max_transition;
   std::map<std::pair<std::string, Edge>, std::pair<double, Candidate>> worst;
   for (const Table& table : tables_) {
-    if (table.failed())
+    if (table.failed() || table.type == ArcType::Disable)
       continue;
     for (std::size_t c = 0; c < table.candidates.size(); ++c) {
       const ProbeFigures* figures = table.at(c, table.slews.front(), table.loads.back());
@@ -581,6 +702,7 @@ void CellCharacteriser::Work::findMaxCapacitance(std::vector<Search> searches) {
                                                 settings.first_load);
 
       // The nearest measured load, scaled by the load ratio, is the neighbour's expectation.
+      // A run without one takes the default window. A failed run is run again wider.
       Scout& scout = scouts_[{search.output, search.edge}];
       Plan plan;
       plan.candidate = search.candidate;
@@ -597,6 +719,7 @@ void CellCharacteriser::Work::findMaxCapacitance(std::vector<Search> searches) {
         plan.expect.window_slew = scout.slews[nearest] * std::max(1.0, ratio);
         plan.expect.window_delay = scout.delays[nearest] * std::max(1.0, ratio);
       }
+      widen(plan.expect, search.widenings);
       active.push_back(s);
       loads.push_back(load);
       requests.push_back(request(plan));
@@ -610,10 +733,16 @@ void CellCharacteriser::Work::findMaxCapacitance(std::vector<Search> searches) {
       const std::string name = search.output + " " + spice::edgeName(search.edge);
       ++search.steps;
       if (!results[a].ok) {
+        if (search.widenings < settings.window_widenings) {
+          ++search.widenings;
+          --search.steps;
+          continue;
+        }
         search.failure = "maximum capacitance of " + name + ": " + results[a].error;
         search.done = true;
         continue;
       }
+      search.widenings = 0;
       const double load = loads[a];
       const double slew = results[a].values[1];
       scouts_[{search.output, search.edge}].add(load, results[a].values[0], slew);
@@ -905,7 +1034,7 @@ void CellCharacteriser::Work::checkMaxCapacitance() {
     double greatest = 0;
     bool complete = true;
     for (const Table& table : tables_)
-      if (table.output == output) {
+      if (table.output == output && table.type != ArcType::Disable) {
         complete &= !table.failed();
         if (!table.failed())
           greatest = std::max(greatest, table.slew(0, table.slew.cols() - 1));
@@ -998,6 +1127,56 @@ void CellCharacteriser::Work::pinCapacitance() {
   }
 }
 
+// A three-state output's capacitance with its driver disabled: its pull, closed through a small
+// resistance, ramps the output while the inputs hold a state that releases it. The output keeps
+// the mean of rise and fall, the greatest over such states, which is also its index offset.
+void CellCharacteriser::Work::outputCapacitance() {
+  const Settings& settings = owner_.settings_;
+  std::vector<Plan> plans;
+  for (const auto& [output, released] : three_states_) {
+    const std::size_t states = std::size_t{1} << inputs_.size();
+    for (std::size_t state = 0; state < states; ++state) {
+      std::map<std::string, bool> values;
+      for (std::size_t k = 0; k < inputs_.size(); ++k)
+        values[inputs_[k]] = (state >> (inputs_.size() - 1 - k)) & 1;
+      if (!released->evaluate(values))
+        continue;
+      for (Edge edge : {Edge::Rise, Edge::Fall}) {
+        Plan plan;
+        plan.kind = Plan::Kind::OutputCapacitance;
+        plan.candidate.output = output;
+        plan.candidate.input_edge = edge;
+        plan.candidate.side = values;
+        plan.slew = settings.capacitance_slew;
+        plan.expect.step_slew = ramp(plan.slew, edge);
+        plans.push_back(plan);
+      }
+    }
+  }
+  if (plans.empty())
+    return;
+  std::vector<RunRequest> requests;
+  for (const Plan& plan : plans)
+    requests.push_back(request(plan));
+  std::vector<RunResult> results = simulate(requests);
+
+  std::map<std::string, std::map<std::map<std::string, bool>, std::pair<double, double>>> kept;
+  for (std::size_t k = 0; k < plans.size(); ++k) {
+    const Candidate& candidate = plans[k].candidate;
+    if (!results[k].ok)
+      throw std::runtime_error("output capacitance of " + candidate.output + ": " +
+                               results[k].error);
+    auto& pair = kept[candidate.output][candidate.side];
+    (candidate.input_edge == Edge::Rise ? pair.first : pair.second) = results[k].values[0];
+  }
+  for (const auto& [output, states] : kept) {
+    double greatest = 0;
+    for (const auto& [state, pair] : states)
+      greatest = std::max(greatest, 0.5 * (pair.first + pair.second));
+    output_capacitance_[output] = greatest;
+  }
+}
+
 // ---------------------------------------------------------------------------
 // Liberty cell
 // ---------------------------------------------------------------------------
@@ -1012,44 +1191,70 @@ void CellCharacteriser::Work::assemble() {
     pin.name = source.name;
     pin.direction = source.direction;
     pin.function = source.function;
+    pin.three_state = source.three_state;
     if (source.direction == "input") {
       auto [rise, fall] = capacitance_.at(source.name);
       pin.rise_capacitance = rise;
       pin.fall_capacitance = fall;
       pin.capacitance = 0.5 * (rise + fall);
-    } else {
-      pin.max_capacitance = max_capacitance_.at(source.name);
-      pin.max_transition = owner_.corner_.default_max_transition;
+      cell.pins.push_back(pin);
+      continue;
+    }
+
+    // A three-state output carries its capacitance, and its tables are indexed by total load.
+    const auto carried = output_capacitance_.find(source.name);
+    const double offset = carried == output_capacitance_.end() ? 0.0 : carried->second;
+    pin.capacitance = offset;
+    pin.max_capacitance = max_capacitance_.at(source.name) + offset;
+    pin.max_transition = owner_.corner_.default_max_transition;
+    auto shifted = [offset](const Table& table, const Eigen::MatrixXd& values) {
+      return liberty::Table{table.slews, totalLoadIndex(table.loads, offset), values};
+    };
+
+    for (ArcType type : {ArcType::Combinational, ArcType::Enable, ArcType::Disable})
       for (const std::string& input : inputs_) {
         const Table* rise = nullptr;
         const Table* fall = nullptr;
         std::vector<Candidate> all;
         for (const Table& table : tables_)
-          if (table.output == source.name && table.input == input) {
+          if (table.output == source.name && table.input == input && table.type == type) {
             (table.edge == Edge::Rise ? rise : fall) = &table;
             all.insert(all.end(), table.candidates.begin(), table.candidates.end());
           }
         if (!rise && !fall)
           continue;
         if (!rise || !fall)
-          throw std::logic_error(cell_ + ": arc " + input + " to " + source.name +
-                                 " toggles its output one way only");
-        // The candidates' sense must be the function's own unateness in the input.
+          throw std::logic_error(cell_ + ": " + timingTypeName(type) + " arc " + input + " to " +
+                                 source.name + " reaches one output edge only");
+
         liberty::Timing timing;
         timing.related_pin = input;
-        timing.timing_sense = senseOf(all);
-        const std::string expected = senseName(unateness(*expressions_.at(source.name), input));
-        if (timing.timing_sense != expected)
-          throw std::logic_error(cell_ + ": arc " + input + " to " + source.name + " gives " +
-                                 timing.timing_sense + " against the function's " + expected);
-        timing.timing_type = "combinational";
-        timing.cell_rise = {rise->slews, rise->loads, rise->delay};
-        timing.rise_transition = {rise->slews, rise->loads, rise->slew};
-        timing.cell_fall = {fall->slews, fall->loads, fall->delay};
-        timing.fall_transition = {fall->slews, fall->loads, fall->slew};
+        timing.timing_type = timingTypeName(type);
+        if (type == ArcType::Combinational) {
+          // The candidates' sense must be the function's own unateness in the input.
+          timing.timing_sense = senseOf(all);
+          const std::string expected =
+              senseName(unateness(*expressions_.at(source.name), input));
+          if (timing.timing_sense != expected)
+            throw std::logic_error(cell_ + ": arc " + input + " to " + source.name + " gives " +
+                                   timing.timing_sense + " against the function's " + expected);
+        } else {
+          timing.timing_sense = threeStateSense(three_states_.at(source.name), input, type);
+        }
+        timing.cell_rise = shifted(*rise, rise->delay);
+        timing.cell_fall = shifted(*fall, fall->delay);
+
+        // A released output makes no edge of its own, so a disable's transitions are the
+        // scalar 0, which adds nothing to the slew that OpenSTA takes at the output.
+        if (type == ArcType::Disable) {
+          timing.rise_transition = liberty::Table{{}, {}, Eigen::MatrixXd::Zero(1, 1)};
+          timing.fall_transition = timing.rise_transition;
+        } else {
+          timing.rise_transition = shifted(*rise, rise->slew);
+          timing.fall_transition = shifted(*fall, fall->slew);
+        }
         pin.timings.push_back(timing);
       }
-    }
     cell.pins.push_back(pin);
   }
 }
@@ -1067,6 +1272,9 @@ CellReport CellCharacteriser::Work::run() {
   try {
     prepare();
     lease = owner_.pool_.lease(deck_);
+
+    stage("output capacitance");
+    outputCapacitance();
 
     stage("maximum capacitance");
     findMaxCapacitance(firstSearches());
@@ -1124,6 +1332,10 @@ CellReport CellCharacteriser::Work::run() {
     report_.tables.push_back(table.report);
   }
   report_.max_capacitance = max_capacitance_;
+  for (const auto& [output, capacitance] : output_capacitance_)
+    if (report_.max_capacitance.count(output))
+      report_.max_capacitance[output] += capacitance;
+  report_.output_capacitance = output_capacitance_;
 
   if (report_.failures.empty()) {
     try {
@@ -1134,6 +1346,22 @@ CellReport CellCharacteriser::Work::run() {
   }
   report_.passed = report_.failures.empty();
   return report_;
+}
+
+// ---------------------------------------------------------------------------
+// Disable measurement
+// ---------------------------------------------------------------------------
+
+std::vector<Probe> disableProbes(const std::string& input, Edge input_edge,
+                                 const std::string& output, Edge output_edge, double held_at,
+                                 const liberty::Corner& corner, const Settings& settings) {
+  const liberty::Thresholds& t = corner.thresholds;
+  const double vdd = corner.voltage;
+  const double in_share = input_edge == Edge::Rise ? t.input_rise : t.input_fall;
+  const bool rises = output_edge == Edge::Rise;
+  return {Probe::release(input, input_edge, in_share, output, output_edge,
+                         settings.disable_share, held_at, 0.0, vdd),
+          Probe::hold(output, held_at, rises ? 0.0 : vdd, settings.driven_share, 0.0, vdd)};
 }
 
 // ---------------------------------------------------------------------------

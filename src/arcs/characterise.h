@@ -33,11 +33,20 @@ struct Settings {
   std::size_t axis_limit      = 16;
   int bracket_steps           = 8;         // maximum capacitance search
   int bisection_steps         = 10;
+  double window_widening      = 4;         // window of a failed run, each time it runs again
+  int window_widenings        = 3;
   double settle_share         = 0.01;
   double step_test_limit      = 0.1e-12;   // s
   double max_capacitance_floor = 0.98;     // least share of the limit at max_capacitance
   double lead                 = 20e-12;    // flat input before the edge, s
   double capacitance_slew     = 50e-12;    // input slew of the pin capacitance runs, s
+  double pull_resistance      = 10e3;      // ohm, three-state disable
+  double disable_share        = 0.1;       // share of the swing a disabled output moves
+  double drive_resistance     = 1;         // ohm, output capacitance runs
+  double phase_edge           = 20e-12;    // full ramp of an enable's driven phase, s
+  double phase_hold           = 100e-12;   // time between its edges, s
+  double hold_share           = 0.1;       // a held output stays this near its rail
+  double driven_share         = 0.25;      // a disable's output against its pull, at most
   std::string options         = "noinit klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17";
 };
 
@@ -66,6 +75,7 @@ struct UnseenError {
 struct TableReport {
   std::string input;
   std::string output;
+  ArcType type = ArcType::Combinational;
   Edge output_edge = Edge::Rise;
   std::size_t candidates = 0;
   std::size_t survivors = 0;
@@ -83,6 +93,7 @@ struct TableReport {
   double step_change_delay = 0;   // s, fastest corner, step halved
   double step_change_slew = 0;
   long step_reruns = 0;
+  long window_reruns = 0;
   std::vector<std::string> failures;
 };
 
@@ -95,7 +106,21 @@ struct CellReport {
   std::vector<std::string> failures;
   std::map<std::string, double> max_capacitance;           // output and F
   std::map<std::string, double> slew_at_max_capacitance;   // greatest table slew there, s
+  std::map<std::string, double> output_capacitance;        // three-state outputs, F
 };
+
+// ---------------------------------------------------------------------------
+// Disable measurement
+// ---------------------------------------------------------------------------
+
+// Probes of a disable run on nodes INPUT and OUTPUT: the delay from the input's threshold
+// crossing to the output's move by the disable share of the swing from its level at HELD_AT,
+// before the input moves, away from the rail it was driven to (0Z rises, 1Z falls), and a
+// check that the driver held that level within the driven share of its rail against the pull.
+std::vector<spice::Probe> disableProbes(const std::string& input, Edge input_edge,
+                                        const std::string& output, Edge output_edge,
+                                        double held_at, const liberty::Corner& corner,
+                                        const Settings& settings);
 
 // ---------------------------------------------------------------------------
 // Characteriser

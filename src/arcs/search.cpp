@@ -18,9 +18,23 @@ namespace degray::arcs {
 // Candidates
 // ---------------------------------------------------------------------------
 
+const char* timingTypeName(ArcType type) {
+  switch (type) {
+    case ArcType::Enable:
+      return "three_state_enable";
+    case ArcType::Disable:
+      return "three_state_disable";
+    case ArcType::Combinational:
+      break;
+  }
+  return "combinational";
+}
+
 std::string Candidate::label() const {
   std::string text = input + " " + spice::edgeName(input_edge) + " to " + output + " " +
                      spice::edgeName(output_edge);
+  if (type != ArcType::Combinational)
+    text += std::string(" (") + timingTypeName(type) + ")";
   if (!side.empty()) {
     text += " with";
     for (const auto& [name, level] : side)
@@ -29,32 +43,61 @@ std::string Candidate::label() const {
   return text;
 }
 
-std::vector<Candidate> enumerateCandidates(const Expression& function,
-                                           const std::vector<std::string>& inputs,
-                                           const std::string& input, const std::string& output) {
+namespace {
+
+// Assignments of NAMES in binary order, first name most significant.
+std::vector<std::map<std::string, bool>> assignments(const std::vector<std::string>& names) {
+  if (names.size() > 20)
+    throw std::invalid_argument("too many side inputs to enumerate");
+  std::vector<std::map<std::string, bool>> all;
+  for (std::size_t state = 0; state < (std::size_t{1} << names.size()); ++state) {
+    std::map<std::string, bool> values;
+    for (std::size_t k = 0; k < names.size(); ++k)
+      values[names[k]] = (state >> (names.size() - 1 - k)) & 1;
+    all.push_back(values);
+  }
+  return all;
+}
+
+std::size_t differences(const std::map<std::string, bool>& a, const std::map<std::string, bool>& b) {
+  std::size_t count = 0;
+  for (const auto& [name, level] : a)
+    count += b.at(name) != level;
+  return count;
+}
+
+// The inputs other than INPUT, which must be one of them.
+std::vector<std::string> sideInputs(const std::vector<std::string>& inputs,
+                                    const std::string& input) {
   if (std::find(inputs.begin(), inputs.end(), input) == inputs.end())
     throw std::invalid_argument("input " + input + " is not an input of the cell");
   std::vector<std::string> others;
   for (const std::string& name : inputs)
     if (name != input)
       others.push_back(name);
-  if (others.size() > 20)
-    throw std::invalid_argument("too many side inputs to enumerate");
+  return others;
+}
+
+}  // namespace
+
+std::vector<Candidate> enumerateCandidates(const Expression& function,
+                                           const std::vector<std::string>& inputs,
+                                           const std::string& input, const std::string& output,
+                                           const Expression* three_state) {
+  const std::vector<std::map<std::string, bool>> states = assignments(sideInputs(inputs, input));
 
   std::vector<Candidate> found;
   for (Edge edge : {Edge::Rise, Edge::Fall}) {
-    const std::size_t states = std::size_t{1} << others.size();
-    for (std::size_t state = 0; state < states; ++state) {
-      std::map<std::string, bool> values;
-      for (std::size_t k = 0; k < others.size(); ++k)
-        values[others[k]] = (state >> (others.size() - 1 - k)) & 1;
-      std::map<std::string, bool> side = values;
+    for (const std::map<std::string, bool>& side : states) {
+      std::map<std::string, bool> values = side;
 
       values[input] = edge == Edge::Fall;
       bool before = function.evaluate(values);
+      bool released = three_state && three_state->evaluate(values);
       values[input] = edge == Edge::Rise;
       bool after = function.evaluate(values);
-      if (before == after)
+      released = released || (three_state && three_state->evaluate(values));
+      if (before == after || released)
         continue;
 
       Candidate candidate;
@@ -67,6 +110,78 @@ std::vector<Candidate> enumerateCandidates(const Expression& function,
     }
   }
   return found;
+}
+
+
+std::vector<Candidate> enumerateThreeState(const Expression& function,
+                                           const Expression& three_state,
+                                           const std::vector<std::string>& inputs,
+                                           const std::string& input, const std::string& output,
+                                           ArcType type) {
+  if (type == ArcType::Combinational)
+    throw std::invalid_argument("a combinational arc is no three-state arc");
+  const std::vector<std::map<std::string, bool>> states = assignments(sideInputs(inputs, input));
+
+  auto with = [&input](std::map<std::string, bool> values, bool level) {
+    values[input] = level;
+    return values;
+  };
+
+  std::vector<Candidate> found;
+  for (Edge edge : {Edge::Rise, Edge::Fall}) {
+    const bool from = edge == Edge::Fall;
+    const bool to = !from;
+    for (const std::map<std::string, bool>& side : states) {
+      const bool released_before = three_state.evaluate(with(side, from));
+      const bool released_after = three_state.evaluate(with(side, to));
+      const bool enables = released_before && !released_after;
+      const bool disables = !released_before && released_after;
+      if ((type == ArcType::Enable && !enables) || (type == ArcType::Disable && !disables))
+        continue;
+
+      Candidate candidate;
+      candidate.input = input;
+      candidate.output = output;
+      candidate.type = type;
+      candidate.input_edge = edge;
+      candidate.side = side;
+      if (type == ArcType::Disable) {
+        candidate.output_edge = function.evaluate(with(side, from)) ? Edge::Fall : Edge::Rise;
+        found.push_back(candidate);
+        continue;
+      }
+
+      const bool level = function.evaluate(with(side, to));
+      candidate.output_edge = level ? Edge::Rise : Edge::Fall;
+      const std::map<std::string, bool>* nearest = nullptr;
+      for (const std::map<std::string, bool>& start : states) {
+        const bool drives = !three_state.evaluate(with(start, to)) &&
+                            function.evaluate(with(start, to)) != level &&
+                            three_state.evaluate(with(start, from));
+        if (drives && (!nearest || differences(start, side) < differences(*nearest, side)))
+          nearest = &start;
+      }
+      if (!nearest)
+        throw std::runtime_error(candidate.label() +
+                                 ": no driven phase holds the output at the other rail");
+      candidate.driven = with(*nearest, to);
+      found.push_back(candidate);
+    }
+  }
+  return found;
+}
+
+std::string threeStateSense(const ExpressionPtr& three_state, const std::string& input,
+                            ArcType type) {
+  switch (type) {
+    case ArcType::Enable:
+      return senseName(unateness(*Expression::negation(three_state), input));
+    case ArcType::Disable:
+      return senseName(unateness(*three_state, input));
+    case ArcType::Combinational:
+      break;
+  }
+  throw std::invalid_argument("a combinational arc takes its sense from its candidates");
 }
 
 std::string senseOf(const std::vector<Candidate>& candidates) {
@@ -157,6 +272,15 @@ std::vector<std::size_t> promotions(const std::vector<double>& axis_1,
 // ---------------------------------------------------------------------------
 // Grids
 // ---------------------------------------------------------------------------
+
+std::vector<double> totalLoadIndex(const std::vector<double>& loads, double pin) {
+  if (!(pin >= 0))
+    throw std::invalid_argument("a pin capacitance below 0 F");
+  std::vector<double> index;
+  for (double load : loads)
+    index.push_back(load + pin);
+  return index;
+}
 
 std::vector<double> geometricAxis(double first, double last, int count) {
   if (count < 2 || !(first > 0) || !(last > first))

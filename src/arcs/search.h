@@ -22,26 +22,57 @@ using spice::Edge;
 // Candidates
 // ---------------------------------------------------------------------------
 
-// One input edge under one assignment of the other inputs that toggles the output.
+// A combinational arc moves a driven output. A three-state enable takes the output from high
+// impedance to a rail, and a disable lets it go.
+enum class ArcType { Combinational, Enable, Disable };
+
+// Liberty's timing_type: combinational, three_state_enable, three_state_disable.
+const char* timingTypeName(ArcType type);
+
+// One input edge under one assignment of the other inputs that toggles the output. The output
+// edge of an enable is the rail it goes to (Z1 rise, Z0 fall), and that of a disable the rail
+// it leaves (0Z rise, 1Z fall), as Liberty's cell_rise and cell_fall hold them.
 struct Candidate {
   std::string input;
   std::string output;
+  ArcType type = ArcType::Combinational;
   Edge input_edge = Edge::Rise;
   Edge output_edge = Edge::Rise;
   std::map<std::string, bool> side;
+  std::map<std::string, bool> driven;   // Enable: every input in the driven phase before it
 
   std::string label() const;
 };
 
 // Every candidate of the arc INPUT to OUTPUT, input rise first, side states in binary order
 // of INPUTS (first input most significant). An input that can't toggle the output gives none.
+// With THREE_STATE, only side states that keep the output enabled on both sides of the edge.
 std::vector<Candidate> enumerateCandidates(const Expression& function,
                                            const std::vector<std::string>& inputs,
-                                           const std::string& input, const std::string& output);
+                                           const std::string& input, const std::string& output,
+                                           const Expression* three_state = nullptr);
+
+// Every enable or disable candidate of INPUT on OUTPUT, whose three_state expression is
+// THREE_STATE: edges of INPUT that enable (or disable) the output under a side state. An
+// enable's driven phase is the assignment nearest its side state, INPUT at its enabling level,
+// that drives the output to the other rail and that INPUT alone disables. Throws naming the
+// candidate when no such assignment exists.
+std::vector<Candidate> enumerateThreeState(const Expression& function,
+                                           const Expression& three_state,
+                                           const std::vector<std::string>& inputs,
+                                           const std::string& input, const std::string& output,
+                                           ArcType type);
 
 // positive_unate when every candidate gives the input's edge at the output, negative_unate
 // when every one gives the other edge, non_unate otherwise. Throws on an empty list.
 std::string senseOf(const std::vector<Candidate>& candidates);
+
+// Sense of a three-state arc, from what INPUT does to the enable: the three_state_enable arc
+// takes the enable function's unateness in INPUT (the negation of THREE_STATE), and the
+// three_state_disable arc takes THREE_STATE's own. Throws when THREE_STATE is independent of
+// INPUT or TYPE is combinational.
+std::string threeStateSense(const ExpressionPtr& three_state, const std::string& input,
+                            ArcType type);
 
 // ---------------------------------------------------------------------------
 // Probes
@@ -81,6 +112,10 @@ std::vector<std::size_t> promotions(const std::vector<double>& axis_1,
 // ---------------------------------------------------------------------------
 // Grids
 // ---------------------------------------------------------------------------
+
+// The load index of an output that carries a capacitance is the total net capacitance, as
+// OpenSTA adds the pin's own to its net: each simulated external LOADS value plus PIN.
+std::vector<double> totalLoadIndex(const std::vector<double>& loads, double pin);
 
 // COUNT points from FIRST to LAST in equal ratios.
 std::vector<double> geometricAxis(double first, double last, int count);

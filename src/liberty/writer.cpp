@@ -68,7 +68,18 @@ void checkIndex(const std::vector<double>& index, const char* axis, const std::s
   }
 }
 
+bool scalar(const Table& table) {
+  return table.index_1.empty() && table.index_2.empty();
+}
+
 void checkTable(const Table& table, const std::string& where) {
+  if (scalar(table)) {
+    if (table.values.rows() != 1 || table.values.cols() != 1)
+      fail(where, ": a scalar table holds ", table.values.rows(), "x", table.values.cols(),
+           " values");
+    if (!std::isfinite(table.values(0, 0))) fail(where, ": its scalar value is not finite");
+    return;
+  }
   checkIndex(table.index_1, "index_1", where);
   checkIndex(table.index_2, "index_2", where);
 
@@ -161,7 +172,7 @@ void LibertyWriter::collect(const Library& library) {
         };
         for (const auto& [kind, table] : tables) {
           checkTable(*table, at_timing + " table " + kind);
-          grids.emplace(table->index_1, table->index_2);
+          if (!scalar(*table)) grids.emplace(table->index_1, table->index_2);
         }
       }
     }
@@ -170,6 +181,7 @@ void LibertyWriter::collect(const Library& library) {
 }
 
 std::string LibertyWriter::templateName(const Table& table) const {
+  if (scalar(table)) return "scalar";
   const auto grid = std::make_pair(table.index_1, table.index_2);
   const auto found = std::find(grids_.begin(), grids_.end(), grid);
   if (found == grids_.end()) fail("table grid was not collected");
@@ -308,12 +320,14 @@ void LibertyWriter::pin(const Library& library, const Pin& pin) {
   stream_ << "    pin (" << quoted(pin.name) << ") {\n"
           << "      direction          : " << pin.direction << " ;\n";
 
-  const bool loaded = pin.capacitance != 0 || pin.rise_capacitance != 0 ||
-                      pin.fall_capacitance != 0;
-  if (!output || loaded) {
+  // An output that carries a capacitance gives one value, which OpenSTA adds to its net for
+  // both edges, so that it equals the offset of the output's load index.
+  if (!output) {
     stream_ << "      capacitance        : " << farads(pin.capacitance) << " ;\n"
             << "      rise_capacitance   : " << farads(pin.rise_capacitance) << " ;\n"
             << "      fall_capacitance   : " << farads(pin.fall_capacitance) << " ;\n";
+  } else if (pin.capacitance != 0) {
+    stream_ << "      capacitance        : " << farads(pin.capacitance) << " ;\n";
   }
 
   if (!pin.function.empty())

@@ -17,6 +17,7 @@
 
 #include "liberty/kit.h"
 #include "liberty/reader.h"
+#include "liberty/sample.h"
 #include "liberty/writer.h"
 
 namespace fs = std::filesystem;
@@ -415,6 +416,74 @@ TEST(LibertyWriter, OneTemplatePerGrid) {
   const Group& shape = child(*parsed, "lu_table_template", "delay_template_3x2_1");
   EXPECT_EQ(shape.value("index_1"), "0.010000, 0.050000, 0.200000");
   EXPECT_EQ(shape.value("index_2"), "0.0010000, 0.0050000");
+}
+
+TEST(LibertyWriter, ThreeStateOutputAndScalarDisableTransitions) {
+  Library library = smallLibrary();
+  Pin& z = library.cells[0].pins[0];
+  z.capacitance = 9.75e-15;
+  Timing disable = timingFrom("B", {20e-12, 100e-12}, {1e-15, 5e-15});
+  disable.timing_type = "three_state_disable";
+  disable.timing_sense = "positive_unate";
+  disable.rise_transition = Table{{}, {}, Eigen::MatrixXd::Zero(1, 1)};
+  disable.fall_transition = disable.rise_transition;
+  z.timings.push_back(disable);
+
+  const auto parsed = parseLiberty(written(library), "written.lib");
+  const Group& pin = child(child(*parsed, "cell", "zeta"), "pin", "Z");
+  EXPECT_EQ(pin.value("three_state"), "B");
+  EXPECT_NEAR(std::stod(pin.value("capacitance")), 0.00975, 1e-9);
+  EXPECT_EQ(pin.attribute("rise_capacitance"), nullptr);
+
+  const Group& timing = *pin.groups.back();
+  EXPECT_EQ(timing.value("timing_type"), "three_state_disable");
+  const Group& scalar = child(timing, "rise_transition", "scalar");
+  EXPECT_EQ(scalar.value("values"), "0.000000");
+  for (const auto& group : parsed->groups)
+    if (group->kind == "lu_table_template") EXPECT_NE(group->names.front(), "scalar");
+
+  disable.rise_transition = Table{{}, {}, Eigen::MatrixXd::Zero(2, 1)};
+  z.timings.back() = disable;
+  EXPECT_THROW(written(library), std::runtime_error);
+}
+
+TEST(LibertySample, WrittenCellsReadBackToTheSameBytes) {
+  Library library = smallLibrary();
+  Pin& z = library.cells[0].pins[0];
+  z.capacitance = 9.75e-15;
+  Timing disable = timingFrom("B", {20e-12, 100e-12}, {1e-15, 5e-15});
+  disable.timing_type = "three_state_disable";
+  disable.rise_transition = Table{{}, {}, Eigen::MatrixXd::Zero(1, 1)};
+  disable.fall_transition = disable.rise_transition;
+  z.timings.push_back(disable);
+
+  const fs::path folder = fs::temp_directory_path() / "degray_test_sample";
+  fs::remove_all(folder);
+  writeLibrary(library, (folder / "first.lib").string());
+
+  Library again = library;
+  again.cells = readWrittenCells((folder / "first.lib").string(), {"zeta", "alpha"});
+  ASSERT_EQ(again.cells.size(), 2u);
+  EXPECT_EQ(again.cells[0].name, "zeta");
+  EXPECT_EQ(written(again), written(library));
+}
+
+TEST(LibertySample, AbsentCellOrGarbledTableFails) {
+  const fs::path folder = fs::temp_directory_path() / "degray_test_sample_bad";
+  fs::remove_all(folder);
+  const std::string file = (folder / "first.lib").string();
+  writeLibrary(smallLibrary(), file);
+  EXPECT_THROW(readWrittenCells(file, {"nokit_inv"}), std::runtime_error);
+  EXPECT_THROW(readWrittenCells((folder / "absent.lib").string(), {"zeta"}), std::runtime_error);
+
+  std::ifstream in(file);
+  std::stringstream text;
+  text << in.rdbuf();
+  std::string garbled = text.str();
+  const std::size_t values = garbled.find("values (\"");
+  garbled.replace(values, 10, "values (\"0.1x, ");
+  std::ofstream(file) << garbled;
+  EXPECT_THROW(readWrittenCells(file, {"zeta", "alpha"}), std::runtime_error);
 }
 
 TEST(LibertyWriter, WrongShapeThrowsNamingTable) {

@@ -1,0 +1,167 @@
+// ---------------------------------------------------------------------------
+// playback.cpp     the playback verb and its report
+// ---------------------------------------------------------------------------
+
+#include "app/playback.h"
+
+#include <algorithm>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <stdexcept>
+#include <thread>
+#include <vector>
+
+#include <boost/program_options.hpp>
+
+#include "liberty/kit.h"
+#include "spice/pool.h"
+
+namespace degray::app {
+
+namespace fs = std::filesystem;
+namespace po = boost::program_options;
+
+namespace {
+
+std::string format(const char* pattern, double value) {
+  char text[64];
+  std::snprintf(text, sizeof text, pattern, value);
+  return text;
+}
+
+std::string picoseconds(double seconds) {
+  return format("%.3f", seconds * 1e12);
+}
+
+std::string femtofarads(double farads) {
+  return format("%.3f", farads * 1e15);
+}
+
+std::string verdict(const arcs::PlaybackRow& row) {
+  if (!row.measured)
+    return "not measured";
+  return row.within ? "within" : "missed";
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Lines and report
+// ---------------------------------------------------------------------------
+
+std::string playbackLine(const arcs::PlaybackRow& row) {
+  std::string line = row.cell + " " + row.pin + " " + row.related_pin + " " + row.timing_type +
+                     " " + row.table + " " + row.where +
+                     ": slew " + picoseconds(row.slew) + " ps" +
+                     ", total " + femtofarads(row.total) + " fF" +
+                     ", external " + femtofarads(row.external) + " fF" +
+                     ", table " + picoseconds(row.table_value) + " ps";
+  if (row.measured)
+    line += ", ngspice " + picoseconds(row.ngspice) + " ps" +
+            ", error " + picoseconds(row.error) + " ps";
+  return line + ", " + verdict(row);
+}
+
+void writePlaybackReport(const arcs::PlaybackResult& result, const std::string& library,
+                         const std::string& file, const arcs::PlaybackSettings& settings) {
+  std::ofstream md(file);
+  if (!md)
+    throw std::runtime_error("can't write " + file);
+
+  md << "# Three-state playback\n\n"
+     << "## 1 Points\n\n"
+     << "The table compares each played-back point of `" << library
+     << "` with ngspice, simulated at the total index less the pin's capacitance, against a "
+     << "bound of " << format("%g", 100 * settings.bound_share) << " % or "
+     << format("%g", 1e12 * settings.bound_floor) << " ps, whichever is larger.\n\n"
+     << "| cell | pin | related_pin | timing_type | table | point | slew (ps) | total (fF) "
+        "| external (fF) | table (ps) | ngspice (ps) | error (ps) | result |\n"
+     << "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+  for (const arcs::PlaybackRow& row : result.rows)
+    md << "| " << row.cell
+       << " | " << row.pin
+       << " | " << row.related_pin
+       << " | " << row.timing_type
+       << " | " << row.table
+       << " | " << row.where
+       << " | " << picoseconds(row.slew)
+       << " | " << femtofarads(row.total)
+       << " | " << femtofarads(row.external)
+       << " | " << picoseconds(row.table_value)
+       << " | " << (row.measured ? picoseconds(row.ngspice) : "-")
+       << " | " << (row.measured ? picoseconds(row.error) : "-")
+       << " | " << verdict(row) << " |\n";
+
+  md << "\nThe " << result.rows.size() << " points asked for " << result.runs
+     << " runs, of which " << result.reruns
+     << " ran again at the step of their measured slew. A disable's transitions are the scalar "
+        "0 and have no row. What could not be played back is listed below.\n\n";
+  if (result.failures.empty())
+    md << "- none\n";
+  for (const std::string& failure : result.failures)
+    md << "- " << failure << "\n";
+  if (!md)
+    throw std::runtime_error("can't write " + file);
+}
+
+// ---------------------------------------------------------------------------
+// Verb
+// ---------------------------------------------------------------------------
+
+int playback(int argc, char** argv) {
+  po::options_description options("degray playback");
+  options.add_options()
+      ("help", "this text")
+      ("kit", po::value<std::string>()->default_value("sky130hd"), "process kit")
+      ("library", po::value<std::string>()->required(), "written Liberty file")
+      ("cells", po::value<std::vector<std::string>>()->multitoken()->required(),
+       "cell names without the library prefix")
+      ("jobs,j", po::value<int>()->default_value(
+           static_cast<int>(std::max(1u, std::thread::hardware_concurrency()))),
+       "worker processes")
+      ("build", po::value<std::string>()->default_value("build"), "build folder")
+      ("netlists", po::value<std::string>()->default_value("build/extracted"),
+       "folder of the extracted cell netlists");
+  po::variables_map values;
+  po::store(po::parse_command_line(argc, argv, options), values);
+  if (values.count("help")) {
+    std::cout << options;
+    return 0;
+  }
+  po::notify(values);
+
+  const liberty::Kit kit = liberty::findKit(values["kit"].as<std::string>());
+  const liberty::Corner corner = liberty::selectCorner(kit);
+  const std::string build = values["build"].as<std::string>();
+  const std::string library = values["library"].as<std::string>();
+  const std::string folder = build + "/" + corner.name + "/cells";
+  fs::create_directories(folder);
+
+  std::vector<std::string> cells;
+  for (const std::string& name : values["cells"].as<std::vector<std::string>>())
+    cells.push_back(kit.library + "__" + name);
+
+  arcs::PlaybackResult result;
+  {
+    spice::WorkerPool pool(values["jobs"].as<int>(), folder + "/playback/workers",
+                           build + "/cache", spice::selfExecutable());
+    result = arcs::playBack(pool, kit, corner, library, cells,
+                            values["netlists"].as<std::string>(), folder + "/playback/decks");
+  }
+
+  for (const arcs::PlaybackRow& row : result.rows)
+    std::cout << playbackLine(row) << "\n";
+  for (const std::string& failure : result.failures)
+    std::cout << "failed: " << failure << "\n";
+  const std::string report = folder + "/playback.md";
+  writePlaybackReport(result, library, report);
+  std::cout << "wrote " << report << "\n";
+
+  const std::size_t missed = result.missed();
+  std::cout << "playback: " << result.rows.size() << " points, " << missed << " missed\n";
+  return missed == 0 && result.failures.empty() ? 0 : 1;
+}
+
+}  // namespace degray::app

@@ -1,0 +1,202 @@
+// ---------------------------------------------------------------------------
+// playback.h     second simulation of three-state tables
+// ---------------------------------------------------------------------------
+
+#pragma once
+
+#include <memory>
+#include <string>
+#include <vector>
+
+#include <Eigen/Dense>
+
+#include "arcs/search.h"
+#include "liberty/kit.h"
+#include "liberty/reader.h"
+#include "spice/pool.h"
+#include "spice/run.h"
+
+namespace degray::arcs {
+
+// ---------------------------------------------------------------------------
+// Settings
+// ---------------------------------------------------------------------------
+
+// The playback's own copy of the measurement conventions, so that a change to the
+// characterisation's settings does not move the check with it.
+struct PlaybackSettings {
+  double bound_share     = 0.05;
+  double bound_floor     = 2e-12;     // s
+  double step_scale      = 0.5;       // share of the characterisation's step rule
+  double lead            = 20e-12;    // s, flat inputs before the first edge
+  double phase_edge      = 20e-12;    // s, full ramp of an enable's driven phase
+  double phase_hold      = 100e-12;   // s, between the phase's edges
+  double hold_share      = 0.1;       // an enable's output before its edge
+  double settle_share    = 0.01;
+  double pull_resistance = 10e3;      // ohm, disable
+  double disable_share   = 0.1;       // share of the swing a disabled output moves
+  double driven_share    = 0.25;      // a disable's output against its pull, at most
+  double other_load      = 0.5e-15;   // F, outputs not measured
+  double window_tail     = 50e-12;    // s, after the expected output edge
+  std::string options    = "noinit klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17";
+};
+
+// ---------------------------------------------------------------------------
+// Library model, SI units
+// ---------------------------------------------------------------------------
+
+// values(i, j) belongs to index_1[i] (input slew) and index_2[j] (total output net capacitance).
+struct PlaybackTable {
+  std::string kind;                     // cell_rise, cell_fall, rise_transition, fall_transition
+  std::vector<double> index_1;          // s
+  std::vector<double> index_2;          // F
+  Eigen::MatrixXd values;               // s
+};
+
+struct PlaybackTiming {
+  std::string related_pin;
+  ArcType type = ArcType::Combinational;
+  std::vector<PlaybackTable> tables;    // the played kinds only
+
+  const PlaybackTable* table(const std::string& kind) const;
+};
+
+struct ThreeStateOutput {
+  std::string pin;
+  std::string function;
+  std::string three_state;
+  double capacitance = 0;               // F, off-state, the index offset
+  std::vector<PlaybackTiming> timings;
+};
+
+struct PlaybackCell {
+  std::string name;
+  std::vector<std::string> inputs;      // in the library's order
+  std::vector<std::string> outputs;
+  std::vector<ThreeStateOutput> three_state_outputs;
+};
+
+// Written library and its header
+struct PlaybackLibrary {
+  std::string file;
+  liberty::Corner corner;
+  std::unique_ptr<liberty::Group> group;
+};
+
+// Throws naming the file when it is missing, garbled or lacks a header attribute.
+PlaybackLibrary readPlaybackLibrary(const std::string& file);
+
+// Three-state outputs of CELL with the tables played back. A disable's transitions are the
+// scalar 0 and are left unread. Throws "file:line: message" when the cell is absent or has no
+// three-state output, or when such an output lacks its capacitance or a played table.
+PlaybackCell readPlaybackCell(const PlaybackLibrary& library, const std::string& cell);
+
+// ---------------------------------------------------------------------------
+// Points and comparison
+// ---------------------------------------------------------------------------
+
+// Simulated load of an output whose table is indexed by TOTAL net capacitance and which carries
+// PIN itself. Throws when PIN is negative or exceeds TOTAL.
+double externalLoad(double total, double pin);
+
+struct PlaybackPoint {
+  std::string where;                    // grid, between
+  double slew = 0;                      // s
+  double total = 0;                     // F, index_2
+  double external = 0;                  // F, simulated
+  double value = 0;                     // s, read from the table
+};
+
+// The grid point at index size/2 of both axes, and the centre of the grid cell whose lower
+// corner it is, read by bilinear interpolation. Throws when an axis has fewer than three points,
+// since a two-point axis has no cell above its middle index.
+std::vector<PlaybackPoint> choosePoints(const PlaybackTable& table, double pin_capacitance);
+
+struct Comparison {
+  double ngspice = 0;                   // s, greatest over the candidates
+  double error = 0;                     // s, table minus ngspice
+  bool within = false;
+};
+
+// The table entry is the slowest candidate's, so TABLE is compared with the greatest of
+// CANDIDATES. Throws on an empty list.
+Comparison compare(double table, const std::vector<double>& candidates,
+                   const PlaybackSettings& settings);
+
+// ---------------------------------------------------------------------------
+// Stimuli and requests
+// ---------------------------------------------------------------------------
+
+// Deck, pins and the library's thresholds
+struct PlaybackBench {
+  std::string deck;
+  std::vector<std::string> inputs;
+  std::vector<std::string> outputs;
+  std::vector<std::string> pulled;      // three-state outputs, each with a pull
+  liberty::Corner corner;
+};
+
+// One candidate at one point
+struct PlaybackRun {
+  Candidate candidate;
+  double slew = 0;                      // s, input slew
+  double total = 0;                     // F
+  double external = 0;                  // F
+  double expected_delay = 0;            // s
+  double expected_slew = 0;             // s
+};
+
+// Full 0-100 % input ramp
+double fullRamp(const liberty::Corner& corner, double slew, spice::Edge edge);
+
+// Start of the measured input edge
+double edgeStart(const Candidate& candidate, const PlaybackSettings& settings);
+
+// Output slew that sets the step
+double stepSlew(const PlaybackRun& run, const PlaybackSettings& settings);
+
+// A disable's probes give its release delay and its driven level. Other runs give delay, slew
+// and the settled level, and an enable adds the level held before its edge.
+spice::RunRequest playbackRequest(const PlaybackBench& bench, const PlaybackRun& run,
+                                  const PlaybackSettings& settings);
+
+// ---------------------------------------------------------------------------
+// Whole playback
+// ---------------------------------------------------------------------------
+
+struct PlaybackRow {
+  std::string cell;
+  std::string pin;
+  std::string related_pin;
+  std::string timing_type;
+  std::string table;                    // cell_rise ...
+  std::string where;                    // grid, between
+  double slew = 0;                      // s
+  double total = 0;                     // F
+  double external = 0;                  // F
+  double table_value = 0;               // s
+  bool measured = false;                // every candidate's run gave its figures
+  double ngspice = 0;                   // s
+  double error = 0;                     // s
+  bool within = false;
+};
+
+struct PlaybackResult {
+  std::vector<PlaybackRow> rows;
+  std::vector<std::string> failures;
+  long runs = 0;
+  long reruns = 0;                      // runs made again at the measured slew's step
+
+  std::size_t missed() const;
+};
+
+// Plays back the three-state outputs of CELLS, given by full name, from the written LIBRARY,
+// with decks written to DECKS from NETLISTS/<cell>.spice. A cell that can't be read or run is a
+// failure. A point whose runs fail is a failure and a missed row as well.
+PlaybackResult playBack(spice::WorkerPool& pool, const liberty::Kit& kit,
+                        const liberty::Corner& corner, const std::string& library,
+                        const std::vector<std::string>& cells, const std::string& netlists,
+                        const std::string& decks,
+                        const PlaybackSettings& settings = PlaybackSettings());
+
+}  // namespace degray::arcs

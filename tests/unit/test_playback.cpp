@@ -1,0 +1,321 @@
+// ---------------------------------------------------------------------------
+// test_playback.cpp     points, reading and runs of the three-state playback
+// ---------------------------------------------------------------------------
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <stdexcept>
+#include <string>
+
+#include <gtest/gtest.h>
+
+#include "arcs/playback.h"
+#include "spice/deck.h"
+#include "spice/pool.h"
+
+using namespace degray;
+using namespace degray::arcs;
+using spice::Edge;
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string cases = "tests/cases/playback/";
+
+std::string scratch(const std::string& name) {
+  fs::path folder = fs::temp_directory_path() / ("degray_test_" + name);
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  return folder.string();
+}
+
+// The cell around grid point (2, 1) has corners 50, 70, 90 and 130 ps.
+PlaybackTable cornersDiffer() {
+  PlaybackTable table;
+  table.kind = "cell_rise";
+  table.index_1 = {10e-12, 40e-12, 100e-12, 300e-12};
+  table.index_2 = {3e-15, 6e-15, 12e-15};
+  table.values.resize(4, 3);
+  table.values << 11, 21, 31,
+                  22, 32, 42,
+                  33, 50, 70,
+                  44, 90, 130;
+  table.values *= 1e-12;
+  return table;
+}
+
+// Message of what CALL throws, or empty when it throws nothing.
+template <typename Call>
+std::string thrown(Call call) {
+  try {
+    call();
+  } catch (const std::exception& error) {
+    return error.what();
+  }
+  return "";
+}
+
+bool contains(const std::string& text, const std::string& part) {
+  return text.find(part) != std::string::npos;
+}
+
+liberty::Corner corner() {
+  liberty::Corner corner;
+  corner.voltage = 1.8;
+  corner.thresholds = {0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8};
+  corner.slew_derate = 1.0;
+  return corner;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Points
+// ---------------------------------------------------------------------------
+
+TEST(PlaybackPoints, GridPointAndCellCentreOffTheGrid) {
+  const PlaybackTable table = cornersDiffer();
+  const std::vector<PlaybackPoint> points = choosePoints(table, 2e-15);
+  ASSERT_EQ(points.size(), 2u);
+
+  const PlaybackPoint& grid = points[0];
+  EXPECT_EQ(grid.where, "grid");
+  EXPECT_DOUBLE_EQ(grid.slew, 100e-12);
+  EXPECT_DOUBLE_EQ(grid.total, 6e-15);
+  EXPECT_DOUBLE_EQ(grid.value, 50e-12);
+
+  // The centre lies on neither axis, and the bilinear lookup gives the mean of the corners.
+  const PlaybackPoint& between = points[1];
+  EXPECT_EQ(between.where, "between");
+  EXPECT_DOUBLE_EQ(between.slew, 200e-12);
+  EXPECT_DOUBLE_EQ(between.total, 9e-15);
+  EXPECT_EQ(std::count(table.index_1.begin(), table.index_1.end(), between.slew), 0);
+  EXPECT_EQ(std::count(table.index_2.begin(), table.index_2.end(), between.total), 0);
+  EXPECT_NEAR(between.value, 85e-12, 1e-18);
+}
+
+TEST(PlaybackPoints, TwoPointAxisHasNoCellAboveItsMiddle) {
+  PlaybackTable table = cornersDiffer();
+  table.index_2 = {3e-15, 6e-15};
+  table.values = table.values.leftCols(2).eval();
+  EXPECT_THROW(choosePoints(table, 2e-15), std::invalid_argument);
+}
+
+// ---------------------------------------------------------------------------
+// External load
+// ---------------------------------------------------------------------------
+
+TEST(PlaybackLoad, IndexLessPinCapacitance) {
+  const std::vector<PlaybackPoint> points = choosePoints(cornersDiffer(), 2e-15);
+  EXPECT_DOUBLE_EQ(points[0].external, 4e-15);
+  EXPECT_DOUBLE_EQ(points[1].external, 7e-15);
+
+  EXPECT_DOUBLE_EQ(externalLoad(6e-15, 2e-15), 4e-15);
+  EXPECT_DOUBLE_EQ(externalLoad(2e-15, 2e-15), 0.0);
+  EXPECT_THROW(externalLoad(1e-15, 2e-15), std::invalid_argument);
+  EXPECT_THROW(externalLoad(6e-15, -1e-15), std::invalid_argument);
+  EXPECT_THROW(choosePoints(cornersDiffer(), 7e-15), std::invalid_argument);
+}
+
+TEST(PlaybackLoad, PinWithoutCapacitanceFails) {
+  const PlaybackLibrary library = readPlaybackLibrary(cases + "no_capacitance.lib");
+  const std::string message = thrown([&] { readPlaybackCell(library, "nokit_ebuf"); });
+  EXPECT_TRUE(contains(message, "no_capacitance.lib:")) << message;
+  EXPECT_TRUE(contains(message, "pin Z is three-state and has no capacitance")) << message;
+}
+
+// ---------------------------------------------------------------------------
+// Comparison
+// ---------------------------------------------------------------------------
+
+// 5 % of 100 ps is 5 ps, above the 2 ps floor.
+TEST(PlaybackCompare, FivePercentOfTheGreatestCandidate) {
+  const PlaybackSettings settings;
+  for (const std::vector<double>& candidates :
+       {std::vector<double>{100e-12, 90e-12}, std::vector<double>{90e-12, 100e-12}}) {
+    EXPECT_DOUBLE_EQ(compare(105e-12, candidates, settings).ngspice, 100e-12);
+    EXPECT_FALSE(compare(105.01e-12, candidates, settings).within);
+    EXPECT_TRUE(compare(104.99e-12, candidates, settings).within);
+    EXPECT_FALSE(compare(94.99e-12, candidates, settings).within);
+    EXPECT_TRUE(compare(95.01e-12, candidates, settings).within);
+    EXPECT_NEAR(compare(94.99e-12, candidates, settings).error, -5.01e-12, 1e-18);
+  }
+}
+
+// 5 % of 20 ps is 1 ps, under the 2 ps floor.
+TEST(PlaybackCompare, TwoPicosecondFloor) {
+  const PlaybackSettings settings;
+  for (const std::vector<double>& candidates :
+       {std::vector<double>{20e-12, 15e-12}, std::vector<double>{15e-12, 20e-12}}) {
+    EXPECT_FALSE(compare(22.01e-12, candidates, settings).within);
+    EXPECT_TRUE(compare(21.99e-12, candidates, settings).within);
+    EXPECT_FALSE(compare(17.99e-12, candidates, settings).within);
+    EXPECT_TRUE(compare(18.01e-12, candidates, settings).within);
+  }
+  EXPECT_THROW(compare(20e-12, {}, settings), std::invalid_argument);
+}
+
+// ---------------------------------------------------------------------------
+// Reading
+// ---------------------------------------------------------------------------
+
+TEST(PlaybackRead, HandWrittenThreeStateCellInItsOwnUnits) {
+  const PlaybackLibrary library = readPlaybackLibrary(cases + "nokit_ebuf.lib");
+  EXPECT_DOUBLE_EQ(library.corner.time_unit, 1e-12);
+  EXPECT_DOUBLE_EQ(library.corner.capacitance_unit, 1e-15);
+
+  const PlaybackCell cell = readPlaybackCell(library, "nokit_ebuf");
+  EXPECT_EQ(cell.inputs, (std::vector<std::string>{"A", "TE_B"}));
+  EXPECT_EQ(cell.outputs, (std::vector<std::string>{"Z"}));
+  ASSERT_EQ(cell.three_state_outputs.size(), 1u);
+
+  const ThreeStateOutput& output = cell.three_state_outputs.front();
+  EXPECT_EQ(output.pin, "Z");
+  EXPECT_EQ(output.function, "(A)");
+  EXPECT_EQ(output.three_state, "(TE_B)");
+  EXPECT_DOUBLE_EQ(output.capacitance, 2e-15);
+
+  // The disable has no transitions to play back.
+  ASSERT_EQ(output.timings.size(), 3u);
+  const ArcType types[] = {ArcType::Combinational, ArcType::Enable, ArcType::Disable};
+  const char* related[] = {"A", "TE_B", "TE_B"};
+  const std::size_t tables[] = {4, 4, 2};
+  for (std::size_t k = 0; k < 3; ++k) {
+    EXPECT_EQ(output.timings[k].type, types[k]);
+    EXPECT_EQ(output.timings[k].related_pin, related[k]);
+    EXPECT_EQ(output.timings[k].tables.size(), tables[k]);
+  }
+  EXPECT_EQ(output.timings[2].table("rise_transition"), nullptr);
+
+  // The reader's table matches the one built by hand in SI units.
+  const PlaybackTable* rise = output.timings[0].table("cell_rise");
+  ASSERT_NE(rise, nullptr);
+  const PlaybackTable expected = cornersDiffer();
+  for (std::size_t k = 0; k < expected.index_1.size(); ++k)
+    EXPECT_NEAR(rise->index_1[k], expected.index_1[k], 1e-24);
+  for (std::size_t k = 0; k < expected.index_2.size(); ++k)
+    EXPECT_NEAR(rise->index_2[k], expected.index_2[k], 1e-27);
+  EXPECT_TRUE(rise->values.isApprox(expected.values, 1e-12));
+}
+
+TEST(PlaybackRead, GarbledInputFailsNamingWhatIsWrong) {
+  const std::string missing = thrown([] { readPlaybackLibrary(cases + "absent.lib"); });
+  EXPECT_TRUE(contains(missing, "absent.lib: cannot be opened")) << missing;
+
+  const PlaybackLibrary library = readPlaybackLibrary(cases + "nokit_ebuf.lib");
+  const std::string absent = thrown([&] { readPlaybackCell(library, "nokit_mux"); });
+  EXPECT_TRUE(contains(absent, "cell nokit_mux not found")) << absent;
+
+  const std::string plain = thrown([&] { readPlaybackCell(library, "nokit_buf"); });
+  EXPECT_TRUE(contains(plain, "nokit_buf has no three-state output")) << plain;
+
+  const PlaybackLibrary uncapped = readPlaybackLibrary(cases + "no_capacitance.lib");
+  EXPECT_FALSE(thrown([&] { readPlaybackCell(uncapped, "nokit_ebuf"); }).empty());
+}
+
+// ---------------------------------------------------------------------------
+// Requests
+// ---------------------------------------------------------------------------
+
+// A 0Z disable pulls the output toward the supply through 10 kohm from the start, and its
+// step follows the pull's RC on the total load, not the table's zero transition.
+TEST(PlaybackRequest, DisablePullsTowardTheRailItIsNotDrivenTo) {
+  PlaybackBench bench{"/tmp/ebuf.sp", {"A", "TE_B"}, {"Z"}, {"Z"}, corner()};
+  PlaybackRun run;
+  run.candidate = enumerateThreeState(*Expression::parse("A"), *Expression::parse("TE_B"),
+                                      bench.inputs, "TE_B", "Z", ArcType::Disable)
+                      .front();
+  ASSERT_EQ(run.candidate.output_edge, Edge::Rise);
+  run.slew = 60e-12;
+  run.total = 12e-15;
+  run.external = 10e-15;
+  run.expected_delay = 40e-12;
+
+  const PlaybackSettings settings;
+  const spice::RunRequest request = playbackRequest(bench, run, settings);
+  const auto& alters = request.alters;
+  EXPECT_EQ(std::count(alters.begin(), alters.end(), spice::loadAlter("Z", 10e-15)), 1);
+  EXPECT_EQ(std::count(alters.begin(), alters.end(), spice::pullAlter("Z", 10e3)), 1);
+  EXPECT_EQ(std::count(alters.begin(), alters.end(),
+                       spice::pullSourceAlter("Z", {{0, 1.8}, {20e-12, 1.8}})),
+            1);
+  EXPECT_EQ(std::count(alters.begin(), alters.end(),
+                       spice::pwlAlter("TE_B", {{0, 0.0}, {20e-12, 0.0}, {120e-12, 1.8}})),
+            1);
+  EXPECT_DOUBLE_EQ(request.max_step, 0.5 * std::min(10e-12, 120e-12 * std::log(4.0) / 20));
+  ASSERT_EQ(request.probes.size(), 2u);
+  EXPECT_EQ(request.probes[0].kind, spice::Probe::Kind::Release);
+  EXPECT_DOUBLE_EQ(request.probes[0].share, 0.1);
+}
+
+// An enable starts enabled at the other rail, releases, moves A to its side level and then
+// makes the measured edge; the pull stays open.
+TEST(PlaybackRequest, EnableRunsItsDrivenPhaseFirst) {
+  PlaybackBench bench{"/tmp/ebuf.sp", {"A", "TE_B"}, {"Z"}, {"Z"}, corner()};
+  PlaybackRun run;
+  for (const Candidate& candidate :
+       enumerateThreeState(*Expression::parse("A"), *Expression::parse("TE_B"), bench.inputs,
+                           "TE_B", "Z", ArcType::Enable))
+    if (candidate.output_edge == Edge::Rise)
+      run.candidate = candidate;
+  run.slew = 60e-12;
+  run.total = 12e-15;
+  run.external = 10e-15;
+  run.expected_delay = 40e-12;
+  run.expected_slew = 30e-12;
+
+  const PlaybackSettings settings;
+  const spice::RunRequest request = playbackRequest(bench, run, settings);
+  const auto& alters = request.alters;
+  const double side_move = settings.lead + settings.phase_edge + settings.phase_hold;
+  EXPECT_EQ(std::count(alters.begin(), alters.end(),
+                       spice::pwlAlter("TE_B", {{0, 0.0},
+                                                {20e-12, 0.0},
+                                                {40e-12, 1.8},
+                                                {260e-12, 1.8},
+                                                {360e-12, 0.0}})),
+            1);
+  EXPECT_EQ(std::count(alters.begin(), alters.end(),
+                       spice::pwlAlter("A", {{0, 0.0},
+                                             {side_move, 0.0},
+                                             {side_move + settings.phase_edge, 1.8}})),
+            1);
+  EXPECT_EQ(std::count(alters.begin(), alters.end(), spice::pullAlter("Z", spice::open_pull)),
+            1);
+  EXPECT_DOUBLE_EQ(request.max_step, 0.5 * 1.5e-12);
+  ASSERT_EQ(request.probes.size(), 4u);
+  EXPECT_EQ(request.probes[3].kind, spice::Probe::Kind::Hold);
+  EXPECT_DOUBLE_EQ(request.probes[3].t0, 260e-12);
+}
+
+// ---------------------------------------------------------------------------
+// Simulation
+// ---------------------------------------------------------------------------
+
+// Every table value of ebufn_8 Z is 1 ns, far above the cell, so every point must miss. The
+// real extracted netlist runs on two workers. A slow TE_B lets the pull win before its 50 %
+// crossing, so a 1Z disable may end near or below zero delay, as the kit's own table does.
+TEST(PlaybackSimulation, WrongTablesOfEbufn8MissEveryPoint) {
+  const liberty::Kit kit = liberty::findKit("sky130hd");
+  const liberty::Corner corner = liberty::selectCorner(kit);
+  spice::WorkerPool pool(2, scratch("playback_workers"), scratch("playback_cache"),
+                         DEGRAY_BINARY);
+  const PlaybackResult result =
+      playBack(pool, kit, corner, cases + "ebufn_8_wrong.lib", {"sky130_fd_sc_hd__ebufn_8"},
+               "build/extracted", scratch("playback_decks"));
+
+  for (const std::string& failure : result.failures)
+    ADD_FAILURE() << failure;
+
+  // Combinational and enable groups play four tables, the disable two, each at two points.
+  ASSERT_EQ(result.rows.size(), 20u);
+  EXPECT_EQ(result.missed(), 20u);
+  for (const PlaybackRow& row : result.rows) {
+    EXPECT_TRUE(row.measured) << row.timing_type << " " << row.table << " " << row.where;
+    EXPECT_FALSE(row.within);
+    EXPECT_NEAR(row.external, row.total - 9.7e-15, 1e-21);
+    EXPECT_LT(std::fabs(row.ngspice), 0.5e-9)
+        << row.timing_type << " " << row.table << " " << row.where;
+  }
+}
