@@ -9,20 +9,22 @@ JOBS    ?= $(shell nproc)
 BUILD   ?= build
 RUN     ?= local
 CORNER  := tt_025C_1v80
-CELLS   := inv_1 buf_1 nand2_1 nor2_1 a2bb2o_2
-PROJECT := $(CELLS) mux4_1 fa_1 o311ai_4 xnor3_1 ebufn_8
+CELLS   := inv_1 buf_1 nand2_1 nor2_1 ebufn_8
+SAMPLED := a2bb2o_2 mux4_1 fa_1 o311ai_4 xnor3_1
+SAMPLE  := runs/cells/degray_cells.lib
 DEGRAY  := $(BUILD)/cmake/degray
 PACKAGES := build-essential cmake make libboost-dev libboost-program-options-dev \
-            libeigen3-dev libgtest-dev libssl-dev
+            libeigen3-dev libgtest-dev libssl-dev tcllib
 LIBRARY := $(BUILD)/$(CORNER)/cells/degray_cells.lib
 
-.PHONY: sample check packages build unit extract cells signoff pending report record
+.PHONY: sample check packages build unit extract cells cells-all fault-cells playback signoff \
+        pending report record
 
 # ---------------------------------------------------------------------------
 # Main job on the sample
 # ---------------------------------------------------------------------------
 
-sample: cells report
+sample: cells-all report playback
 
 # Debian packages that are missing are installed, which needs root.
 packages:
@@ -39,9 +41,9 @@ build: packages
 extract:
 	signoff extract signoff/cells.toml
 
-cells: build extract
-	$(DEGRAY) cells --cells $(CELLS) -j $(JOBS) --build $(BUILD) --run "$(RUN)" \
-	  --project $(PROJECT)
+# The main job characterises all ten cells.
+cells-all: build extract
+	$(DEGRAY) cells --cells $(CELLS) $(SAMPLED) -j $(JOBS) --build $(BUILD) --run "$(RUN)"
 
 report:
 	cat $(BUILD)/$(CORNER)/cells/report.md
@@ -50,7 +52,22 @@ report:
 # Tests
 # ---------------------------------------------------------------------------
 
-check: unit cells report signoff pending
+check: unit cells report playback mapping signoff pending
+
+# CI characterises CELLS and takes SAMPLED, too costly for its budget, from the main job's
+# committed library, which signoff then judges whole.
+cells: build extract
+	$(DEGRAY) cells --cells $(CELLS) -j $(JOBS) --build $(BUILD) --run "$(RUN)" \
+	  --sample $(SAMPLE) --sample-cells $(SAMPLED)
+
+# The build of the ebufn_8 fault in signoff/cells.toml, in signoff's patched copy. The copied
+# CMake cache names the original source folder, so the command is built in a folder of its
+# own. The result cache keys files by content, so it serves every run of the copy.
+fault-cells:
+	cmake -S . -B $(BUILD)/fault -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD)/fault -j $(JOBS) --target degray
+	$(BUILD)/fault/degray cells --cells $(CELLS) -j $(JOBS) --build $(BUILD) --run fault \
+	  --sample $(SAMPLE) --sample-cells $(SAMPLED)
 
 unit: build
 	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
@@ -69,7 +86,8 @@ pending:
 # Committed sample
 # ---------------------------------------------------------------------------
 
-# After make check, copies the library and the report into runs/cells with signoff's verdict.
+# After make sample and make signoff, copies the main job's library and report into
+# runs/cells with signoff's verdict.
 record:
 	mkdir -p runs/cells
 	cp $(LIBRARY) runs/cells/degray_cells.lib
@@ -78,3 +96,14 @@ record:
 	  printf 'Its figures line and its last line follow.\n\n'; \
 	  grep '^figures:' $(BUILD)/signoff_cells.txt | sed 's/^/    /'; \
 	  tail -n 1 $(BUILD)/signoff_cells.txt | sed 's/^/    /'; } > runs/cells/report.md
+
+# ---------------------------------------------------------------------------
+# Own checks
+# ---------------------------------------------------------------------------
+
+# Degray's own second simulation of the three-state tables, which signoff does not play back.
+playback:
+	$(DEGRAY) playback --library $(LIBRARY) --cells ebufn_8 -j $(JOBS) --build $(BUILD) \
+	  --netlists build/extracted
+
+include tcl/mapping.mk
