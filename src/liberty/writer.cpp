@@ -132,7 +132,7 @@ LibertyWriter::LibertyWriter(std::ostream& stream) : stream_(stream) {}
 void LibertyWriter::write(const Library& library) {
   collect(library);
   header(library);
-  templates(library);
+  templates();
   for (const Cell* cell : sortedByName(library.cells, "library " + library.name))
     this->cell(library, *cell);
   stream_ << "}\n";
@@ -145,7 +145,9 @@ void LibertyWriter::collect(const Library& library) {
   if (!(corner.time_unit > 0) || !(corner.capacitance_unit > 0) || !(corner.voltage_unit > 0))
     fail("library ", library.name, ": corner ", corner.name, " lacks its units");
 
-  std::set<std::pair<std::vector<double>, std::vector<double>>> grids;
+  time_unit_ = corner.time_unit;
+  capacitance_unit_ = corner.capacitance_unit;
+  std::set<Grid> grids;
   for (const Cell& cell : library.cells) {
     const std::string at_cell = "cell " + cell.name;
     checkNumber(cell.area, "area", at_cell);
@@ -172,7 +174,7 @@ void LibertyWriter::collect(const Library& library) {
         };
         for (const auto& [kind, table] : tables) {
           checkTable(*table, at_timing + " table " + kind);
-          if (!scalar(*table)) grids.emplace(table->index_1, table->index_2);
+          if (!scalar(*table)) grids.insert(gridOf(*table));
         }
       }
     }
@@ -180,10 +182,17 @@ void LibertyWriter::collect(const Library& library) {
   grids_.assign(grids.begin(), grids.end());
 }
 
+// Grids are told apart as they are printed, so that a grid read back from a written library
+// shares its template with the same grid at full precision, and the file does not depend on
+// bits that it does not show.
+LibertyWriter::Grid LibertyWriter::gridOf(const Table& table) const {
+  return {list(table.index_1, time_unit_, time_decimals),
+          list(table.index_2, capacitance_unit_, capacitance_decimals)};
+}
+
 std::string LibertyWriter::templateName(const Table& table) const {
   if (scalar(table)) return "scalar";
-  const auto grid = std::make_pair(table.index_1, table.index_2);
-  const auto found = std::find(grids_.begin(), grids_.end(), grid);
+  const auto found = std::find(grids_.begin(), grids_.end(), gridOf(table));
   if (found == grids_.end()) fail("table grid was not collected");
   const auto number = found - grids_.begin() + 1;
   return "delay_template_" + std::to_string(table.index_1.size()) + "x" +
@@ -260,18 +269,18 @@ void LibertyWriter::header(const Library& library) {
   stream_ << "\n";
 }
 
-void LibertyWriter::templates(const Library& library) {
-  const Corner& corner = library.corner;
-  for (const auto& [index_1, index_2] : grids_) {
-    Table shape;
-    shape.index_1 = index_1;
-    shape.index_2 = index_2;
-    stream_ << "  lu_table_template (" << quoted(templateName(shape)) << ") {\n"
+void LibertyWriter::templates() {
+  for (std::size_t k = 0; k < grids_.size(); ++k) {
+    const auto& [index_1, index_2] = grids_[k];
+    const auto count = [](const std::string& list) {
+      return std::to_string(std::count(list.begin(), list.end(), ',') + 1);
+    };
+    stream_ << "  lu_table_template (\"delay_template_" << count(index_1) << "x" << count(index_2)
+            << "_" << k + 1 << "\") {\n"
             << "    variable_1 : input_net_transition ;\n"
             << "    variable_2 : total_output_net_capacitance ;\n"
-            << "    index_1 (\"" << list(index_1, corner.time_unit, time_decimals) << "\") ;\n"
-            << "    index_2 (\""
-            << list(index_2, corner.capacitance_unit, capacitance_decimals) << "\") ;\n"
+            << "    index_1 (\"" << index_1 << "\") ;\n"
+            << "    index_2 (\"" << index_2 << "\") ;\n"
             << "  }\n";
   }
   if (!grids_.empty()) stream_ << "\n";

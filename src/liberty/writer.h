@@ -76,10 +76,13 @@ public:
   void write(const Library& library);
 
 private:
+  using Grid = std::pair<std::string, std::string>;   // index_1 and index_2 as printed
+
   void collect(const Library& library);
+  Grid gridOf(const Table& table) const;
   std::string templateName(const Table& table) const;
   void header(const Library& library);
-  void templates(const Library& library);
+  void templates();
   void cell(const Library& library, const Cell& cell);
   void pgPins(const Kit& kit);
   void pin(const Library& library, const Pin& pin);
@@ -87,7 +90,9 @@ private:
   void table(const Library& library, const std::string& kind, const Table& table);
 
   std::ostream& stream_;
-  std::vector<std::pair<std::vector<double>, std::vector<double>>> grids_;
+  std::vector<Grid> grids_;
+  double time_unit_ = 0;
+  double capacitance_unit_ = 0;
 };
 
 // Writes to a file; throws naming the file when it can't be written.

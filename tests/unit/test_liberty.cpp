@@ -486,6 +486,18 @@ TEST(LibertySample, AbsentCellOrGarbledTableFails) {
   EXPECT_THROW(readWrittenCells(file, {"zeta", "alpha"}), std::runtime_error);
 }
 
+TEST(LibertyWriter, GridsEqualAsPrintedShareATemplate) {
+  Library library = smallLibrary();
+  Timing& timing = library.cells[1].pins[0].timings[0];
+  timing.cell_rise.index_1[1] += 1e-20;
+  timing.cell_fall.index_2[0] -= 1e-24;
+  const auto parsed = parseLiberty(written(library), "written.lib");
+  std::size_t templates = 0;
+  for (const auto& group : parsed->groups) templates += group->kind == "lu_table_template";
+  EXPECT_EQ(templates, 2u);
+  EXPECT_EQ(written(library), written(smallLibrary()));
+}
+
 TEST(LibertyWriter, WrongShapeThrowsNamingTable) {
   Library library = smallLibrary();
   library.cells[1].pins[0].timings[0].cell_fall.values.resize(2, 2);
