@@ -94,7 +94,19 @@ void writePlaybackReport(const arcs::PlaybackResult& result, const std::string& 
        << " | " << (row.measured ? picoseconds(row.error) : "-")
        << " | " << verdict(row) << " |\n";
 
-  md << "\nThe " << result.rows.size() << " points asked for " << result.runs
+  md << "\n## 2 Output capacitance\n\n"
+     << "The table compares each three-state output's written capacitance with a second "
+        "simulation. A 10 kohm step through the output's pull moves the released output, and "
+        "its 50 % delay is R C ln 2. The mean of the rise and fall figures is taken in every "
+        "state that releases the output, and the greatest of them must lie within "
+     << format("%g", 100 * settings.capacitance_share) << " % of the written value.\n\n"
+     << "| cell | pin | written (fF) | ngspice (fF) | result |\n|---|---|---|---|---|\n";
+  for (const arcs::CapacitanceRow& row : result.capacitances)
+    md << "| " << row.cell << " | " << row.pin << " | " << femtofarads(row.written) << " | "
+       << (row.measured ? femtofarads(row.ngspice) : "-") << " | "
+       << (row.within ? "within" : "missed") << " |\n";
+
+  md << "\n## 3 Runs\n\nThe points and capacitances asked for " << result.runs
      << " runs, of which " << result.reruns
      << " ran again at the step of their measured slew. A disable's transitions are the scalar "
         "0 and have no row. What could not be played back is listed below.\n\n";
@@ -153,6 +165,11 @@ int playback(int argc, char** argv) {
 
   for (const arcs::PlaybackRow& row : result.rows)
     std::cout << playbackLine(row) << "\n";
+  for (const arcs::CapacitanceRow& row : result.capacitances)
+    std::cout << row.cell << " " << row.pin << " capacitance: written " << femtofarads(row.written)
+              << " fF, ngspice "
+              << (row.measured ? femtofarads(row.ngspice) + " fF" : std::string("not measured"))
+              << ", " << (row.within ? "within" : "missed") << "\n";
   for (const std::string& failure : result.failures)
     std::cout << "failed: " << failure << "\n";
   const std::string report = folder + "/playback.md";
@@ -160,7 +177,8 @@ int playback(int argc, char** argv) {
   std::cout << "wrote " << report << "\n";
 
   const std::size_t missed = result.missed();
-  std::cout << "playback: " << result.rows.size() << " points, " << missed << " missed\n";
+  std::cout << "playback: " << result.rows.size() + result.capacitances.size() << " points, "
+            << missed << " missed\n";
   return missed == 0 && result.failures.empty() ? 0 : 1;
 }
 

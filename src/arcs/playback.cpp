@@ -645,12 +645,70 @@ RunRequest playbackRequest(const PlaybackBench& bench, const PlaybackRun& run,
 }
 
 // ---------------------------------------------------------------------------
+// Output capacitance
+// ---------------------------------------------------------------------------
+
+RunRequest capacitanceRequest(const PlaybackBench& bench, const std::string& output,
+                              const std::map<std::string, bool>& state, Edge edge,
+                              double written, const PlaybackSettings& settings) {
+  const double vdd = bench.corner.voltage;
+  const double from = edge == Edge::Rise ? 0.0 : vdd;
+  const double lead = settings.lead;
+  const double rc = settings.pull_resistance * written;
+
+  RunRequest request;
+  request.deck = bench.deck;
+  request.max_step = std::min(10e-12, 0.02 * rc);
+  request.stop = lead + settings.step_ramp + 10 * rc;
+  for (const std::string& pin : bench.inputs) {
+    const double level = state.at(pin) ? vdd : 0.0;
+    request.alters.push_back(spice::pwlAlter(pin, {{0, level}, {lead, level}}));
+  }
+  for (const std::string& pin : bench.outputs)
+    request.alters.push_back(spice::loadAlter(pin, pin == output ? 0.0 : settings.other_load));
+  for (const std::string& pin : bench.pulled) {
+    if (pin == output) {
+      request.alters.push_back(spice::pullAlter(pin, settings.pull_resistance));
+      request.alters.push_back(spice::pullSourceAlter(
+          pin, {{0, from}, {lead, from}, {lead + settings.step_ramp, vdd - from}}));
+    } else {
+      request.alters.push_back(spice::pullAlter(pin, spice::open_pull));
+      request.alters.push_back(spice::pullSourceAlter(pin, {{0, 0.0}, {lead, 0.0}}));
+    }
+  }
+  request.probes = {Probe::delay(spice::pullNodeName(output), edge, 0.5,
+                                 spice::nodeName(output), edge, 0.5, 0.0, vdd)};
+  return request;
+}
+
+double stepCapacitance(double delay, const PlaybackSettings& settings) {
+  return delay / (settings.pull_resistance * std::log(2.0));
+}
+
+CapacitanceRow compareCapacitance(double written,
+                                  const std::vector<std::pair<double, double>>& states,
+                                  const PlaybackSettings& settings) {
+  if (states.empty())
+    throw std::invalid_argument("no releasing state to compare the capacitance in");
+  CapacitanceRow row;
+  row.written = written;
+  row.measured = true;
+  row.ngspice = -1;
+  for (const auto& [rise, fall] : states)
+    row.ngspice = std::max(row.ngspice, 0.5 * (rise + fall));
+  row.within = std::fabs(written - row.ngspice) <= settings.capacitance_share * row.ngspice;
+  return row;
+}
+
+// ---------------------------------------------------------------------------
 // Whole playback
 // ---------------------------------------------------------------------------
 
 std::size_t PlaybackResult::missed() const {
   return static_cast<std::size_t>(
-      std::count_if(rows.begin(), rows.end(), [](const PlaybackRow& row) { return !row.within; }));
+      std::count_if(rows.begin(), rows.end(), [](const PlaybackRow& row) { return !row.within; }) +
+      std::count_if(capacitances.begin(), capacitances.end(),
+                    [](const CapacitanceRow& row) { return !row.within; }));
 }
 
 PlaybackResult playBack(spice::WorkerPool& pool, const liberty::Kit& kit,
@@ -727,9 +785,70 @@ PlaybackResult playBack(spice::WorkerPool& pool, const liberty::Kit& kit,
     for (std::size_t r = 0; r < again.size(); ++r)
       results[again[r]] = second[r];
   }
+  // output capacitance, in every state that releases the output, both edges
+  struct Step {
+    std::size_t cell;
+    std::size_t output;
+    std::size_t state;
+    Edge edge;
+  };
+  std::vector<Step> steps;
+  std::vector<RunRequest> step_requests;
+  std::vector<std::vector<std::map<std::string, bool>>> releasing;
+  for (std::size_t c = 0; c < prepared.size(); ++c) {
+    const PlaybackCell& cell = prepared[c].cell;
+    for (std::size_t o = 0; o < cell.three_state_outputs.size(); ++o) {
+      const ThreeStateOutput& output = cell.three_state_outputs[o];
+      const ExpressionPtr released = Expression::parse(output.three_state);
+      releasing.emplace_back();
+      const std::size_t states = std::size_t{1} << cell.inputs.size();
+      for (std::size_t state = 0; state < states; ++state) {
+        std::map<std::string, bool> levels;
+        for (std::size_t k = 0; k < cell.inputs.size(); ++k)
+          levels[cell.inputs[k]] = (state >> (cell.inputs.size() - 1 - k)) & 1;
+        if (!released->evaluate(levels))
+          continue;
+        for (Edge edge : {Edge::Rise, Edge::Fall}) {
+          steps.push_back({c, releasing.size() - 1, releasing.back().size(), edge});
+          step_requests.push_back(capacitanceRequest(prepared[c].bench, output.pin, levels, edge,
+                                                     output.capacitance, settings));
+        }
+        releasing.back().push_back(levels);
+      }
+    }
+  }
+  const std::vector<RunResult> step_results = pool.run(step_requests);
   leases.clear();
-  result.runs = static_cast<long>(requests.size() + again.size());
+  result.runs = static_cast<long>(requests.size() + again.size() + step_requests.size());
   result.reruns = static_cast<long>(again.size());
+
+  std::size_t group = 0;
+  for (std::size_t c = 0; c < prepared.size(); ++c)
+    for (const ThreeStateOutput& output : prepared[c].cell.three_state_outputs) {
+      std::vector<std::pair<double, double>> states(releasing[group].size());
+      bool complete = !states.empty();
+      for (std::size_t k = 0; k < steps.size(); ++k) {
+        if (steps[k].output != group)
+          continue;
+        if (!step_results[k].ok) {
+          result.failures.push_back(prepared[c].cell.name + " " + output.pin +
+                                    " capacitance step: " + step_results[k].error);
+          complete = false;
+          continue;
+        }
+        const double farads = stepCapacitance(step_results[k].values[0], settings);
+        auto& pair = states[steps[k].state];
+        (steps[k].edge == Edge::Rise ? pair.first : pair.second) = farads;
+      }
+      CapacitanceRow row;
+      row.written = output.capacitance;
+      if (complete)
+        row = compareCapacitance(output.capacitance, states, settings);
+      row.cell = prepared[c].cell.name;
+      row.pin = output.pin;
+      result.capacitances.push_back(row);
+      ++group;
+    }
 
   // comparison
   std::set<std::size_t> reported;

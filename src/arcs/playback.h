@@ -4,6 +4,7 @@
 
 #pragma once
 
+#include <map>
 #include <memory>
 #include <string>
 #include <vector>
@@ -38,6 +39,8 @@ struct PlaybackSettings {
   double driven_share    = 0.25;      // a disable's output against its pull, at most
   double other_load      = 0.5e-15;   // F, outputs not measured
   double window_tail     = 50e-12;    // s, after the expected output edge
+  double capacitance_share = 0.25;    // output capacitance, two definitions apart
+  double step_ramp       = 1e-12;     // s, the pull's step into a released output
   std::string options    = "noinit klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17";
 };
 
@@ -160,6 +163,32 @@ double stepSlew(const PlaybackRun& run, const PlaybackSettings& settings);
 spice::RunRequest playbackRequest(const PlaybackBench& bench, const PlaybackRun& run,
                                   const PlaybackSettings& settings);
 
+// A three-state output's capacitance, written and simulated again
+struct CapacitanceRow {
+  std::string cell;
+  std::string pin;
+  double written = 0;                   // F
+  bool measured = false;
+  double ngspice = 0;                   // F
+  bool within = false;
+};
+
+// A step of the output's pull, PULL_RESISTANCE from the other rail, into OUTPUT released by
+// STATE, with no load capacitor. Its delay from the pull's node to the output, both at 50 %,
+// is R C ln 2 for a linear capacitance C. WRITTEN sets the step and the window.
+spice::RunRequest capacitanceRequest(const PlaybackBench& bench, const std::string& output,
+                                     const std::map<std::string, bool>& state, spice::Edge edge,
+                                     double written, const PlaybackSettings& settings);
+
+// The capacitance that a step's 50 % DELAY through the pull implies.
+double stepCapacitance(double delay, const PlaybackSettings& settings);
+
+// Greatest over the releasing states of the mean of a state's rise and fall capacitance, the
+// characterisation's own rule, against WRITTEN, within the capacitance share of it.
+CapacitanceRow compareCapacitance(double written,
+                                  const std::vector<std::pair<double, double>>& states,
+                                  const PlaybackSettings& settings);
+
 // ---------------------------------------------------------------------------
 // Whole playback
 // ---------------------------------------------------------------------------
@@ -183,6 +212,7 @@ struct PlaybackRow {
 
 struct PlaybackResult {
   std::vector<PlaybackRow> rows;
+  std::vector<CapacitanceRow> capacitances;
   std::vector<std::string> failures;
   long runs = 0;
   long reruns = 0;                      // runs made again at the measured slew's step

@@ -94,6 +94,10 @@ std::string pullSourceName(const std::string& pin) {
   return "v_pull_" + lower(pin);
 }
 
+std::string pullNodeName(const std::string& pin) {
+  return "pull_" + lower(pin);
+}
+
 std::string cellDeck(const CellBench& bench) {
   std::ostringstream supplies, sources, loads, pulls, ports;
   for (std::size_t k = 0; k < bench.ports.size(); ++k)
@@ -107,9 +111,9 @@ std::string cellDeck(const CellBench& bench) {
   for (const std::string& pin : bench.pulls) {
     if (std::find(bench.outputs.begin(), bench.outputs.end(), pin) == bench.outputs.end())
       throw std::runtime_error("a pull on " + pin + ", which is no output of " + bench.cell);
-    pulls << pullName(pin) << " " << nodeName(pin) << " pull_" << lower(pin) << " "
+    pulls << pullName(pin) << " " << nodeName(pin) << " " << pullNodeName(pin) << " "
           << exact(open_pull) << "\n"
-          << pullSourceName(pin) << " pull_" << lower(pin) << " 0 pwl(0 0 1 0)\n";
+          << pullSourceName(pin) << " " << pullNodeName(pin) << " 0 pwl(0 0 1 0)\n";
   }
   if (bench.pulls.empty())
     pulls << "* none\n";

@@ -55,6 +55,7 @@ std::string sourceName(const std::string& pin);
 std::string loadName(const std::string& pin);
 std::string pullName(const std::string& pin);
 std::string pullSourceName(const std::string& pin);
+std::string pullNodeName(const std::string& pin);
 
 // Resistance of a pull that a run leaves open, in ohm.
 constexpr double open_pull = 1e15;

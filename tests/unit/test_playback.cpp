@@ -290,6 +290,53 @@ TEST(PlaybackRequest, EnableRunsItsDrivenPhaseFirst) {
 }
 
 // ---------------------------------------------------------------------------
+// Output capacitance
+// ---------------------------------------------------------------------------
+
+// 10 kohm into 15 fF: the 50 % delay is ln 2 times 150 ps, 103.97 ps.
+TEST(PlaybackCapacitance, StepDelayGivesRcLn2) {
+  const PlaybackSettings settings;
+  EXPECT_NEAR(stepCapacitance(std::log(2.0) * 150e-12, settings), 15e-15, 1e-21);
+}
+
+TEST(PlaybackCapacitance, GreatestStateMeanWithinAQuarter) {
+  PlaybackSettings settings;
+
+  // means of 14 and 10 fF in either order; 14 fF is the figure
+  for (const auto& states : {std::vector<std::pair<double, double>>{{20e-15, 8e-15}, {10e-15, 10e-15}},
+                             std::vector<std::pair<double, double>>{{10e-15, 10e-15}, {20e-15, 8e-15}}}) {
+    const CapacitanceRow inside = compareCapacitance(17.4e-15, states, settings);
+    EXPECT_NEAR(inside.ngspice, 14e-15, 1e-21);
+    EXPECT_TRUE(inside.within);
+    EXPECT_FALSE(compareCapacitance(17.6e-15, states, settings).within);
+    EXPECT_TRUE(compareCapacitance(10.6e-15, states, settings).within);
+    EXPECT_FALSE(compareCapacitance(10.4e-15, states, settings).within);
+  }
+  EXPECT_THROW(compareCapacitance(10e-15, {}, settings), std::invalid_argument);
+}
+
+TEST(PlaybackCapacitance, StepComesThroughThePullWithNoLoad) {
+  PlaybackBench bench{"/tmp/ebuf.sp", {"A", "TE_B"}, {"Z"}, {"Z"}, corner()};
+  const PlaybackSettings settings;
+  const spice::RunRequest request =
+      capacitanceRequest(bench, "Z", {{"A", false}, {"TE_B", true}}, Edge::Fall, 15e-15, settings);
+  const auto& alters = request.alters;
+  EXPECT_EQ(std::count(alters.begin(), alters.end(), spice::loadAlter("Z", 0.0)), 1);
+  EXPECT_EQ(std::count(alters.begin(), alters.end(), spice::pullAlter("Z", 10e3)), 1);
+  EXPECT_EQ(std::count(alters.begin(), alters.end(),
+                       spice::pullSourceAlter("Z", {{0, 1.8}, {20e-12, 1.8}, {21e-12, 0.0}})),
+            1);
+  EXPECT_EQ(std::count(alters.begin(), alters.end(),
+                       spice::pwlAlter("TE_B", {{0, 1.8}, {20e-12, 1.8}})),
+            1);
+  ASSERT_EQ(request.probes.size(), 1u);
+  EXPECT_EQ(request.probes[0].from_node, "pull_z");
+  EXPECT_EQ(request.probes[0].node, "z");
+  EXPECT_EQ(request.probes[0].edge, Edge::Fall);
+  EXPECT_DOUBLE_EQ(request.max_step, 3e-12);
+}
+
+// ---------------------------------------------------------------------------
 // Simulation
 // ---------------------------------------------------------------------------
 
@@ -308,9 +355,15 @@ TEST(PlaybackSimulation, WrongTablesOfEbufn8MissEveryPoint) {
   for (const std::string& failure : result.failures)
     ADD_FAILURE() << failure;
 
-  // Combinational and enable groups play four tables, the disable two, each at two points.
+  // Combinational and enable groups play four tables, the disable two, each at two points. The
+  // written 9.7 fF lies more than a quarter under the cell's off-state capacitance.
   ASSERT_EQ(result.rows.size(), 20u);
-  EXPECT_EQ(result.missed(), 20u);
+  ASSERT_EQ(result.capacitances.size(), 1u);
+  EXPECT_TRUE(result.capacitances[0].measured);
+  EXPECT_FALSE(result.capacitances[0].within);
+  EXPECT_GT(result.capacitances[0].ngspice, 12e-15);
+  EXPECT_LT(result.capacitances[0].ngspice, 20e-15);
+  EXPECT_EQ(result.missed(), 21u);
   for (const PlaybackRow& row : result.rows) {
     EXPECT_TRUE(row.measured) << row.timing_type << " " << row.table << " " << row.where;
     EXPECT_FALSE(row.within);
