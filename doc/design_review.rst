@@ -38,8 +38,10 @@ The table lists the nine findings in the review's order.
        simulated at the index less the pin capacitance. signoff's items on those tables stand as
        'tool:' rows, and Degray's playback stands in.
      - A unit test of the index offset and the three-state playback run, both with ebufn_8.
-     - Not built. Three-state outputs come with ebufn_8 in the next step, pending as
-       degray:review:1.
+     - Built. ThreeState.IndexIsExternalLoadPlusPinCapacitance tests the offset, and
+       ``degray playback`` in ``make check`` simulates ebufn_8's tables again at the external
+       load that the index implies. signoff's arcs items on those tables stand as 'tool:' rows
+       in signoff/pending with the offset that signoff measured.
    * - 2
      - With TE_B falling, Z rises for A = 1 and falls for A = 0, so a sense rule on output edges
        writes both three-state arcs non_unate, and the planted sense fault changes nothing.
@@ -48,9 +50,11 @@ The table lists the nine findings in the review's order.
        three_state expression in the input.
      - A unit test that ebufn_8 gives negative_unate enable and positive_unate disable, and the
        ebufn_8 [[fault]] in signoff/cells.toml.
-     - Not built, with finding 1. Pending as degray:review:2. The sense rule of combinational
-       arcs is built and covered by Search.A2bb2oCandidatesOfA1N, Search.A2bb2oCandidatesOfB1 and
-       Search.XorGivesNonUnate.
+     - Built. ThreeState.Ebufn8SensesMatchTheKit, ThreeState.ActiveHighEnableGivesTheOtherSenses
+       and ThreeState.EnableThroughXnorIsNonUnate test the rule, and the [[fault]] of
+       tests/faults/ebufn_enable_sense.patch in signoff/cells.toml must fail signoff's liberty
+       senses item of ebufn_8. The sense rule of combinational arcs is covered by
+       Search.A2bb2oCandidatesOfA1N, Search.A2bb2oCandidatesOfB1 and Search.XorGivesNonUnate.
    * - 3
      - Shorting Y_W and Y_E moves Y_E by about 2.6 ps in a 470 ps path with a 23 ps bound, and a
        duplicated 20 um input wire moves OpenSTA by 0.3 ps, so neither promotion fault can fail
@@ -115,7 +119,7 @@ The table lists the nine findings in the review's order.
 =================================
 
 Run cells-3 showed that grid-cell centres alone miss the knee of the output slew against the input
-slew, which moves with the load (doc/method.rst, section 8). The change proposed slew-edge
+slew, which moves with the load (Characterisation method, section 8). The change proposed slew-edge
 midpoints in every refinement round. One reviewer with only the architecture, the earlier review
 and the written proposal read it in three readings, ordinary operation, limits and budgets, before
 the change was committed. The table gives each finding, what was done with it and what covers it.
@@ -183,8 +187,10 @@ the change was committed. The table gives each finding, what was done with it an
      - Every stage prints its runs, cache hits and mean run time, and the CI wall time is read
        from the run. The ten cells and the CI block are later steps.
      - The run report of each CI run.
-     - Pending as degray:review:r6 until the ten cells and the CI block are built. Section 4,
-       finding C1, adds the projection of the ten cells.
+     - Covered for the cell library by run cells-12, whose stage lines give every count. The ten
+       cells took 32,813 runs and 221 CPU minutes, over the CI budget, so CI characterises five of
+       them and reads five from the main job's sample (Characterisation method, section 14). The
+       CI block is not built, pending as degray:review:r6.
 
 4 Review of the convergence change
 ==================================
@@ -221,8 +227,8 @@ with it and what covers it.
        floor for their step. A window from the measured neighbour was not taken, because a short
        window fails the run and leaves the cell out.
      - ReportProjection.HandCalculation, and section 4 of the report of run cells-9.
-     - Taken. The projection is over the budget, and the cells that go to the main job are
-       chosen with the ten cells, pending as degray:review:r6.
+     - Taken. Run cells-12 measured the ten cells at 221 CPU minutes, against 200 projected.
+       a2bb2o_2, mux4_1, fa_1, o311ai_4 and xnor3_1 went to the main job.
    * - C2
      - A worker that dies on the only deck of a cell, after the other worker has joined another
        deck, leaves that cell waiting for ever. A cell thread that throws ends the process or
@@ -239,9 +245,10 @@ with it and what covers it.
      - At 20 points an axis a table can cost about 1,480 runs for each tabled candidate. If the
        real knee is sharper than the surrogate, the two cells fail again above 7,260 runs.
      - medium
-     - At most 16 points an axis. doc/method.rst, section 8, gives the cost at the limit.
+     - At most 16 points an axis. The Characterisation method, section 8, gives the cost at the
+       limit.
      - Refine.MissOnAFullAxisFails, Refine.FullAxesWithACentreMissFail, and the points an axis of
-       run cells-9 (at most 14, doc/method.rst, section 12).
+       run cells-9 (at most 14, Characterisation method, section 13).
      - Taken.
    * - C4
      - A candidate skipped at a check point that later becomes a grid point leaves that entry
@@ -318,7 +325,7 @@ The table gives each case in brief with the test or run that covers it in the pr
      - A ternary evaluation keeps such assignments, and every candidate is measured to the last
        50 % crossing (section 4.3).
      - A unit test of the ternary evaluation and a test block with the reconvergence. The cell
-       library already measures to the last crossing (doc/method.rst, section 5).
+       library already measures to the last crossing (Characterisation method, section 5).
      - Not built for blocks, pending as degray:review:s2.
    * - S3
      - A coupling capacitor between a promoted wire and an inner net is lost from the inner net.

@@ -10,8 +10,9 @@ Characterisation method
 =======
 
 This datasheet describes how Degray characterises a kit cell into the Liberty cell library
-build/tt_025C_1v80/cells/degray_cells.lib. The figures of section 12 name the run that made them.
-Blocks, three-state arcs and the promoted wiring are not built yet, and signoff/pending lists them.
+build/tt_025C_1v80/cells/degray_cells.lib, three-state arcs included. The figures of section 13
+name the run that made them. Blocks and the promoted wiring are not built yet, and signoff/pending
+lists them.
 
 2 Corner and units
 ==================
@@ -59,7 +60,9 @@ tt, at the header's temperature. VPWR and VPB are held at the corner voltage, VG
 --------------------
 
 decks/cell.sp is the deck template. It holds the models, the cell, a supply source on every
-supply pin, a PWL source on every input and a capacitor on every output. Degray writes one deck a
+supply pin, a PWL source on every input and a capacitor on every output. A three-state output
+also has a pull, a resistor to a PWL source of its own, which every run sets, open at 1e15 ohm
+unless the run measures a disable or the output's capacitance. Degray writes one deck a
 cell under build/tt_025C_1v80/cells/decks/. A worker process loads it once through ngSpice_Circ,
 and every run after that alters the PWL sources and the load capacitors and runs its own tran.
 Each worker holds one libngspice with one ngspice thread, and the parent merges the results in the
@@ -159,10 +162,15 @@ integral of the driving source's current over the input ramp divided by the supp
 6 Arcs and candidates
 =====================
 
+6.1 Candidates and probes
+-------------------------
+
 An arc joins an input to an output whose function depends on it. For every input edge, Degray
 enumerates the levels of the other inputs and keeps each assignment under which the output
 toggles. Each kept assignment is a candidate, tagged with its output edge. A table holds one
-output edge of an arc, and its candidates come from either input edge.
+output edge of an arc, and its candidates come from either input edge, so a non_unate table holds
+the slowest of both input edges. A cell with two outputs, such as fa_1, has the arcs of each
+output, and a run loads the other output with 0.5 fF.
 
 Every candidate is simulated at the four corners and the middle point of the base grid. A
 candidate more than 3 % below the slowest, in delay and in slew, at all five probes is dropped.
@@ -171,8 +179,76 @@ survivor is then simulated at the centres of the base grid's cells, and one that
 table there by more than half the bound gets a full table too, before any refinement. Every table
 entry is the greatest over the fully tabled candidates, for delay and slew alike.
 
-The timing sense is positive_unate when every candidate gives the input's edge at the output,
-negative_unate when every one gives the other edge, and non_unate otherwise.
+6.2 Timing senses
+-----------------
+
+The timing sense of a combinational arc is positive_unate when every candidate gives the input's
+edge at the output, negative_unate when every one gives the other edge, and non_unate otherwise.
+It must equal the function's own unateness in the input, or the cell is left out.
+
+A three-state arc is named by what its input does to the enable. The enable function is the
+negation of the output's three_state expression. The three_state_enable arc takes the enable
+function's unateness in the input, and the three_state_disable arc takes the three_state
+expression's own. ebufn_8, whose three_state is TE_B, gets a negative_unate enable and a
+positive_unate disable, as the kit has them. An enable reached through an xnor gets non_unate.
+
+6.3 Three-state arcs
+--------------------
+
+A three-state output has three kinds of arc. Its data arcs are combinational and keep only side
+states that enable the output before and after the edge. Its enable and disable arcs come from
+every input of the three_state expression. The table gives how each kind is measured and which
+Liberty tables hold it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Stimulus
+     - End of the delay
+     - cell_rise, cell_fall
+   * - three_state_enable
+     - The inputs start in a driven phase, an assignment that enables the output at the other
+       rail. The enabling input releases the output in 20 ps, the other inputs move to the
+       candidate's levels 100 ps later, and 120 ps after that the enabling input makes the
+       measured edge.
+     - The output's last 50 % crossing. The output must lie no more than 10 % of the swing inside
+       its starting rail as the edge begins, and must settle within 1 % of its final rail.
+     - Z to 1, Z to 0
+   * - three_state_disable
+     - The output is driven, and a pull of 10 kohm to the other rail is connected for the whole
+       run. The input makes its disabling edge.
+     - The output has moved 10 % of the swing from its level as the edge began. The driver must
+       hold that level within 25 % of its rail against the pull.
+     - 0 to Z, 1 to Z
+
+The driven phase is the assignment nearest the candidate's side state, the enabling input at its
+enabling level, from which that input alone releases the output. A released output is kicked past
+its rail by the driver's gate coupling. On ebufn_8 at 0.5 fF the held low rail lies at -0.26 V and
+the held high rail at 2.35 V before the enable. So the hold check passes a level beyond the rail
+and fails one inside it. The disable is measured from the driven level and not from the rail,
+because the 10 kohm pull moves the driver's level. ebufn_8 drives Z high at 1.608 V against the
+pull to 0 V, 10.7 % inside its rail, which the 10 % point would miss.
+
+A released output makes no edge of its own, so the rise_transition and fall_transition of a
+disable are the scalar 0, as in the kit. The disable runs keep a slew figure of 0, and their step
+follows the scout curve of the driven edge.
+
+6.4 Output capacitance and load index
+-------------------------------------
+
+A three-state output carries its own capacitance, which OpenSTA adds to the output's net. Its
+tables are therefore indexed by the total net capacitance, and each point is simulated with an
+external load of the index less that capacitance. The maximum capacitance is found in external
+load and written with the capacitance added. Other outputs carry none and are simulated at the
+index.
+
+The capacitance is charge over swing, measured with the driver disabled. The output's pull is
+closed through 1 ohm and ramps the output in 83 ps (a 50 ps slew), with no load capacitor, under
+every input state that releases the output. Each state gives the mean of its rise and fall
+figures, and the output keeps the greatest. It is written as ``capacitance`` alone, without
+rise_capacitance and fall_capacitance, so that OpenSTA adds the very value that offsets the index
+at both edges.
 
 7 Maximum capacitance
 =====================
@@ -183,6 +259,11 @@ line through the last two points reaches default_max_transition. Once a load is 
 reaches 1.5 ns, ten steps of bisection close in on it. The output's max_capacitance is the lower
 end of the final bracket, the least over the two edges. These runs make the scout curve of delay
 and slew against load that sets each later run's step and window.
+
+The first run of each output edge has no neighbour and expects a delay and a slew of 50 ps
+(section 4.4). A cell of two or three stages, such as mux4_1, fa_1 or o311ai_4, is still moving at
+the end of that window. Such a run is run again with the window's expected delay and slew four
+times as long, at most three times, before the search fails.
 
 The first candidate need not be the slowest. After the probes, the slowest candidate of each output
 edge whose slew at the first slew and the greatest load lies over 1.5 ns is searched the same way,
@@ -256,8 +337,8 @@ cells-6, they made 4,729 of its 7,260 runs. A slew edge whose two neighbouring c
 simulated, and the specification does not gate it. Run cells-3, with centre checks alone and three
 rounds, left cells out whose base cells passed at the centre while cells that later load splits
 made under them missed. Such misses are now split in the later rounds. The ledger and the early
-promotion came in through the design review in doc/design_review.rst, section 3, and the present
-rules through its section 4.
+promotion came in through the Design review, section 3, and the present rules through its
+section 4.
 
 9 Validation
 ============
@@ -282,94 +363,183 @@ largest step. The change in delay and in slew must stay under 0.1 ps, or the cel
 
 Each input is ramped at 50 ps, with the outputs at 0.5 fF, under every level of the other inputs.
 rise_capacitance and fall_capacitance keep the greatest charge over swing of their edge, and
-capacitance is the mean of the two, as the kit writes it.
+capacitance is the mean of the two, as the kit writes it. A three-state output's capacitance is
+measured first, as section 6.4 gives, because its tables need it.
 
-12 Results
+12 Three-state playback
+=======================
+
+signoff does not simulate three_state_disable, and it applies a table's index as external load,
+so its items on a three-state output's tables cannot judge them. ``degray playback`` reads the
+written library back and simulates those tables again, at half the step rule, in decks of its own
+whose runs the characterisation's cache cannot serve. The table gives what it plays and the bound
+of each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Points
+     - Bound
+   * - Every table of a three-state output: combinational, three_state_enable and
+       three_state_disable, delay and transition
+     - The grid point at the middle index of both axes, and the centre of the grid cell above
+       it, each at an external load of the index less the pin's capacitance
+     - 5 % or 2 ps, whichever is larger, against the slowest candidate of the output edge
+   * - The output's capacitance
+     - A step of 1 ps through the output's 10 kohm pull into the released output with no load
+       capacitor, both edges, in every state that releases it. A 50 % delay t gives
+       C = t / (R ln 2).
+     - 25 % of the simulated figure, which catches a factor of 2. The two definitions differ for
+       the output's nonlinear capacitance.
+
+A point whose run fails counts as missed, and ``make check`` fails on any miss.
+
+13 Results
 ==========
 
-Run cells-9 characterised the five cells with two workers from a fresh clone, in the CI command
-``make check``. runs/cells/report.md holds its full report, with its projection of the ten cells
-of the next step, and runs/cells/degray_cells.lib its library. The table gives its main figures
-against those of run cells-6, which used the method as it stood before sections 4.2, 4.4 and 8
-took their present form.
+Run cells-12 is the main job, ``make sample`` with eight workers, from a fresh clone. It
+characterised all ten cells, and runs/cells/ holds its library and report, with the verdict of
+``signoff run signoff/cells.toml`` on that library in the same clone. The table gives its main
+figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Run cells-6
-     - Run cells-9
-   * - Cells written
-     - buf_1, nand2_1, a2bb2o_2
-     - all five
-   * - Cells left out
-     - inv_1 and nor2_1, a centre at 1.27 and 1.17 times half the bound
-     - none
+     - Run cells-12
+   * - Cells written, of ten
+     - 10, none left out
+   * - Tables, of them three-state
+     - 66, of them 4 (ebufn_8 TE_B to Z, enable and disable)
    * - Kit median error, signoff's reference check (limit 10 %)
-     - 6.94 %
-     - 6.51 %
+     - 8.06 %
    * - Worst unseen-point error, as a share of the bound
-     - 0.33 in delay, 0.47 in slew
-     - 0.33 in delay (buf_1 A to X fall, -5.34 ps), 0.38 in slew (inv_1 A to Y rise,
-       17.34 ps)
+     - 0.47 in delay (o311ai_4 B1 to Y fall, -11.62 ps), 0.43 in slew (the same table, 1.82 ps)
    * - Most points on an axis, and most rounds of a table
-     - 12 and 3, at the limits
      - 14 and 4 (limits 16 and 6)
    * - Greatest change of the step test (limit 0.1 ps)
-     - 0.017 ps
-     - 0.017 ps
+     - 0.021 ps (xnor3_1)
    * - ngspice runs, of them refinement
-     - 7,260, of them 4,729
-     - 5,845, of them 3,288
+     - 32,813, of them 14,808
+   * - Runs made again with a wider window, and at a shorter step
+     - 19 and 2,414
    * - Mean run time
-     - 0.224 s
-     - 0.192 s
-   * - Deck loads (cells plus workers: 7)
-     - 10
-     - 6
-   * - Wall time of .ci/run with JOBS=2 on this eight-core machine
-     - 16 min 17 s
-     - 11 min 52 s
+     - 0.397 s
+   * - Deck loads (cells plus workers: 18)
+     - 18
+   * - CPU time of the cells' runs
+     - 13,267 s
+   * - Wall time of ``make sample`` with JOBS=8 on this eight-core machine
+     - 50 min 11 s
    * - Largest worker
-     - 89 MB
-     - 89 MB
+     - 117 MB
+   * - Three-state playback
+     - 20 table points, none missed
+   * - signoff's verdict
+     - SIGNOFF OPEN, with 14 arcs items of ebufn_8 on 'tool:' rows and the ebufn_8 sense fault
+       caught by the liberty senses item
 
-The runs a written table point are all the runs of a cell over the entries and validation points
-of its tables. The table gives them for run cells-9.
+The table gives each cell's runs, CPU time and runs a written table point in run cells-12. The
+first five are the cells that CI characterises.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
+     - Tables
+     - Candidates, tabled
      - Runs
      - CPU (s)
      - Runs a written point
    * - inv_1
+     - 2
+     - 2, 2
      - 751
-     - 50.3
+     - 54.6
      - 2.20
    * - buf_1
+     - 2
+     - 2, 2
      - 282
-     - 53.3
+     - 67.1
      - 1.97
    * - nand2_1
+     - 4
+     - 4, 4
      - 1,287
-     - 121.2
+     - 143.1
      - 2.18
    * - nor2_1
+     - 4
+     - 4, 4
      - 1,134
-     - 100.6
+     - 116.4
      - 2.13
+   * - ebufn_8
+     - 6
+     - 6, 6
+     - 1,024
+     - 762.7
+     - 1.95
    * - a2bb2o_2
+     - 8
+     - 24, 15
      - 2,391
-     - 856.0
+     - 792.7
      - 4.49
+   * - mux4_1
+     - 12
+     - 128, 70
+     - 13,198
+     - 5,271.9
+     - 15.75
+   * - fa_1
+     - 12
+     - 36, 22
+     - 3,237
+     - 2,153.1
+     - 4.04
+   * - o311ai_4
+     - 10
+     - 34, 22
+     - 7,216
+     - 2,933.8
+     - 7.70
+   * - xnor3_1
+     - 6
+     - 24, 11
+     - 2,293
+     - 971.2
+     - 5.30
 
-signoff judged the library twice. In the CI run every item passed but rebuilt, whose committed copy
-was still the library of run cells-6. After ``make record`` copied the new library into
-runs/cells/, ``signoff run signoff/cells.toml`` in the same clone ended in SIGNOFF PASS.
+The ten cells take 221 CPU minutes, about 110 minutes on two cores, against a CI budget of 60
+minutes that the CI block of the next step shares. mux4_1 alone takes 88 CPU minutes, because 70
+of its 128 candidates lie within 3 % of the slowest at some probe and get full tables. The five
+cells of CI take 4,478 runs and 1,144 CPU seconds, about 10 minutes on two cores, and section 14
+gives how the other five reach the library in CI.
 
-From these figures the report projects 200 CPU minutes for the ten cells of the next step, or
-100 minutes on two cores, against a CI budget of 60 minutes. mux4_1, fa_1 and o311ai_4 take 44, 42
-and 50 CPU minutes of it, from their candidates and transistor counts. That step must cut runs or
-time further, or move cells to the main job as architecture section 7 allows.
+signoff applies a table's index as external load, so its items on ebufn_8's A to Z and TE_B to Z
+enable tables simulate 15.10 fF more load than the index means. 14 of them miss the bound, by
+12.6 to 41.0 ps. For the A to Z items, the table read at the index plus 15.10 fF gives signoff's
+figure within 2 ps. For the enable items it is within 6 ps, as signoff starts Z at its rail and
+the driven phase leaves it kicked past the rail. Each stands in signoff/pending as a 'tool:' row
+with its figures, and the playback stands in for them.
+
+14 Main job and CI
+==================
+
+The main job, ``make sample``, characterises all ten cells. CI, through ``make check``,
+characterises inv_1, buf_1, nand2_1, nor2_1 and ebufn_8, and reads a2bb2o_2, mux4_1, fa_1,
+o311ai_4 and xnor3_1 from runs/cells/degray_cells.lib, the library that the main job wrote in the
+run recorded there, as architecture section 7 allows for cells that the CI budget cannot hold.
+signoff then judges the whole library, and its rebuilt item holds the five cells of CI to the
+recorded library. ebufn_8 stays in CI because the build of its planted fault must find its runs
+in the result cache. Cells read from the sample are written through the same writer, and a
+template is told apart by its printed indexes, so the merged library equals the main job's byte for
+byte.
+
+The result cache keys every included file by its content, not its path. signoff's fault build runs
+in a copy of the project in another folder, builds the command afresh there, and finds every run
+of the five CI cells in the copied cache.
+

@@ -5,12 +5,13 @@ block as one Liberty cell of worst-case port-to-port arcs and a SPEF of the bloc
 wiring, for timing closure at the kit's lowest-voltage typical corner, tt_025C_1v80. Every number
 in a written model comes from Degray's own ngspice runs through the libngspice shared API.
 
-This release holds the characterisation method and the cell library it builds from five kit cells
-(inv_1, buf_1, nand2_1, nor2_1 and a2bb2o_2). A cell whose tables miss the method's accuracy rules
-is left out of the library and listed in signoff/pending with its measured error. All five cells
-are written in run cells-9 (runs/cells/report.md). doc/method.rst describes the method as a
-datasheet, doc/design_review.rst tracks the design review, and signoff/pending lists every part of
-the specification not built yet.
+This release holds the characterisation method and the cell library it builds from ten kit cells:
+inv_1, buf_1, nand2_1, nor2_1, a2bb2o_2, mux4_1, fa_1, o311ai_4, xnor3_1 and ebufn_8, whose
+three-state output brings three_state_enable and three_state_disable arcs. A cell whose tables
+miss the method's accuracy rules is left out of the library and listed in signoff/pending with its
+measured error. runs/cells/report.md gives the figures of the recorded run. doc/method.rst
+describes the method as a datasheet, doc/design_review.rst tracks the design review, and
+signoff/pending lists every part of the specification not built yet.
 
 ## 1 Commands
 
@@ -18,15 +19,18 @@ Two commands do all the set-up on a fresh machine, from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make sample` | installs any missing Debian package, builds Degray, extracts the cell netlists with signoff and characterises the sample into build/tt_025C_1v80/cells/degray_cells.lib, then prints the run report with its projection of the ten cells of the next step |
-| `make check` | installs any missing Debian package, builds, runs the unit tests, characterises the sample, runs `signoff run signoff/cells.toml` whole, prints signoff/pending and fails when an accuracy gate stands on it |
+| `make sample` | the main job: installs any missing Debian package, builds Degray, extracts the cell netlists with signoff, characterises all ten cells into build/tt_025C_1v80/cells/degray_cells.lib, prints the run report and plays the three-state tables back |
+| `make check` | the tests, which .ci/run calls: installs any missing Debian package, builds, runs the unit tests, characterises the CI cells, plays the three-state tables back, maps a small design with yosys, runs `signoff run signoff/cells.toml` whole, prints signoff/pending and fails when an accuracy gate stands on it |
 
-`.ci/run` installs the Debian packages below and calls `make check`. Installing a package needs
-root. `JOBS=N` sets the number of worker processes (default: the core count), and `RUN=name` names
-the run in the reports. The cells are characterised at once on one pool of workers, and a run
-loads a deck at most once for each cell and each worker. After a `make check` whose results should
-be kept, `make record` copies the library and the report, with signoff's verdict, into runs/cells/
-for the commit.
+CI characterises inv_1, buf_1, nand2_1, nor2_1 and ebufn_8. The other five cells cost too much for
+the CI budget of 60 minutes on two cores, so `make check` reads them from the main job's committed
+library, runs/cells/degray_cells.lib, and signoff judges the whole library. `.ci/run` installs the
+Debian packages below and calls `make check`. Installing a package needs root. `JOBS=N` sets the
+number of worker processes (default: the core count), and `RUN=name` names the run in the
+reports. The cells are characterised at once on one pool of workers, and a run loads a deck at
+most once for each cell and each worker. After `make sample` and `make signoff`, `make record`
+copies the main job's library and report, with signoff's verdict, into runs/cells/ for the
+commit.
 
 ## 2 Tools and packages
 
@@ -43,6 +47,8 @@ them, and both commands above call it.
 | libeigen3-dev | tables |
 | libgtest-dev | unit tests, run by ctest |
 | libssl-dev | SHA-256 of the result cache, from OpenSSL's libcrypto, since neither Boost nor Eigen has one |
+| yosys 0.69 with yosys-abc | the mapping check of tcl/map_design.tcl |
+| tcllib | the json package that tcl/map_design.tcl reads yosys's output with |
 
 signoff's verdict is its last line. SIGNOFF PASS is the only signed-off state. SIGNOFF OPEN means
 that everything that failed stands on signoff/pending with its reason, and SIGNOFF FAIL or SIGNOFF
@@ -55,10 +61,12 @@ The source follows the parts of the architecture, one folder each.
 | folder | holds |
 |---|---|
 | src/spice | session manager: libngspice session, worker processes, deck templates, measurement, result cache |
-| src/arcs | worst-arc search: cell functions, candidates, probes, grids, refinement, validation |
-| src/liberty | kit descriptor, corner selection, Liberty reader and writer |
+| src/arcs | worst-arc search: cell functions, candidates, probes, grids, refinement, validation, the three-state playback |
+| src/liberty | kit descriptor, corner selection, Liberty reader and writer, written cells read back |
 | src/app | the `degray` command and its reports |
 | decks | SPICE deck templates with named fields |
+| tcl | the yosys script of the mapping check and its make rule |
 | tests/unit, tests/cases | GoogleTest unit tests and the inputs they read |
+| tests/faults | the planted faults that signoff applies to a copy |
 | signoff | sign-off configurations, locked limits and the pending list |
 | runs/cells | the committed report and Liberty sample of the last recorded run |
