@@ -69,7 +69,8 @@ fault-cells:
 	$(BUILD)/fault/degray cells --cells $(CELLS) -j $(JOBS) --build $(BUILD) --run fault \
 	  --sample $(SAMPLE) --sample-cells $(SAMPLED)
 
-unit: build
+# The playback's simulation test runs on the extracted ebufn_8.
+unit: build extract
 	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
 
 signoff:
