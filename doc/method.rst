@@ -136,8 +136,12 @@ curve's plus a fifth of the ramp, and its expected delay is the scout curve's pl
 A run gives no value when ngspice prints an error or "timestep too small", when the transient
 stops before its end, when a vector is missing, when the output does not cross a threshold, or
 when the output ends more than 1 % of the swing from its final rail. The error names the deck's
-hash, the run's alter list and its tran line. The cell it belonged to is left out of the library
-and listed in build/tt_025C_1v80/cells/left_out.txt with the error.
+hash, the run's alter list and its tran line. Before its failure stands, a failed run is run
+again with the window's expected delay and slew four times as long, at most three times. A run
+that then passes keeps its wider window when the step rule runs it once more. fa_1's SUM rises
+needed this, since their slowest candidates pass through COUT and take more than three times the
+scout curve's delay. A failure that stands leaves the cell out of the library, listed in
+build/tt_025C_1v80/cells/left_out.txt with the error.
 
 4.6 Result cache
 ----------------
@@ -262,8 +266,7 @@ and slew against load that sets each later run's step and window.
 
 The first run of each output edge has no neighbour and expects a delay and a slew of 50 ps
 (section 4.4). A cell of two or three stages, such as mux4_1, fa_1 or o311ai_4, is still moving at
-the end of that window. Such a run is run again with the window's expected delay and slew four
-times as long, at most three times, before the search fails.
+the end of that window, and the run is run again wider as section 4.5 gives.
 
 The first candidate need not be the slowest. After the probes, the slowest candidate of each output
 edge whose slew at the first slew and the greatest load lies over 1.5 ns is searched the same way,

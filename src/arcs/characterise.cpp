@@ -540,6 +540,30 @@ void CellCharacteriser::Work::measure(const std::vector<Point>& points) {
   }
   std::vector<RunResult> results = simulate(requests);
 
+  // A run whose window proved too short, or that failed for another reason, is run again with
+  // a wider window a fixed number of times before its failure stands. The wider plan is kept,
+  // so that the step rule below reruns it with its own window.
+  for (int widening = 1; widening <= owner_.settings_.window_widenings; ++widening) {
+    std::vector<std::size_t> failed;
+    std::vector<RunRequest> repeated;
+    for (std::size_t k = 0; k < wanted.size(); ++k)
+      if (!results[k].ok) {
+        Plan wider = plans[k];
+        widen(wider.expect, 1);
+        plans[k] = wider;
+        requests[k] = request(wider);
+        failed.push_back(k);
+        repeated.push_back(requests[k]);
+      }
+    if (failed.empty())
+      break;
+    std::vector<RunResult> retried = simulate(repeated);
+    for (std::size_t r = 0; r < failed.size(); ++r) {
+      results[failed[r]] = retried[r];
+      ++tables_[wanted[failed[r]].table].report.window_reruns;
+    }
+  }
+
   std::vector<std::size_t> again;
   for (std::size_t k = 0; k < wanted.size(); ++k) {
     if (!results[k].ok || plans[k].candidate.type == ArcType::Disable)
@@ -560,27 +584,6 @@ void CellCharacteriser::Work::measure(const std::vector<Point>& points) {
     for (std::size_t r = 0; r < again.size(); ++r) {
       results[again[r]] = second[r];
       ++tables_[wanted[again[r]].table].report.step_reruns;
-    }
-  }
-
-  // A run whose window proved too short, or that failed for another reason, is run again with
-  // a wider window a fixed number of times before its failure stands.
-  for (int widening = 1; widening <= owner_.settings_.window_widenings; ++widening) {
-    std::vector<std::size_t> failed;
-    std::vector<RunRequest> repeated;
-    for (std::size_t k = 0; k < wanted.size(); ++k)
-      if (!results[k].ok) {
-        Plan wider = plans[k];
-        widen(wider.expect, widening);
-        failed.push_back(k);
-        repeated.push_back(request(wider));
-      }
-    if (failed.empty())
-      break;
-    std::vector<RunResult> retried = simulate(repeated);
-    for (std::size_t r = 0; r < failed.size(); ++r) {
-      results[failed[r]] = retried[r];
-      ++tables_[wanted[failed[r]].table].report.window_reruns;
     }
   }
 
@@ -629,7 +632,7 @@ struct CellCharacteriser::Work::Search {
   Bracket bracket;
   bool bracketed = false;
   int steps = 0;
-  int widenings = 0;                 // of the window of a run without a neighbour
+  int widenings = 0;                 // of the window of the run after a failed one
   bool done = false;
   std::string failure;
 };
