@@ -138,9 +138,9 @@ stops before its end, when a vector is missing, when the output does not cross a
 when the output ends more than 1 % of the swing from its final rail. The error names the deck's
 hash, the run's alter list and its tran line. Before its failure stands, a failed run is run
 again with the window's expected delay and slew four times as long, at most three times. A run
-that then passes keeps its wider window when the step rule runs it once more. fa_1's SUM rises
-needed this, since their slowest candidates pass through COUT and take more than three times the
-scout curve's delay. A failure that stands leaves the cell out of the library, listed in
+that then passes keeps its wider window when the step rule runs it once more. In run cells-12,
+19 runs of fa_1's SUM rises needed this. Their candidates that pass through COUT were still moving
+at the end of the window that the scout curve had set. A failure that stands leaves the cell out of the library, listed in
 build/tt_025C_1v80/cells/left_out.txt with the error.
 
 4.6 Result cache
