@@ -522,6 +522,13 @@ of its 128 candidates lie within 3 % of the slowest at some probe and get full t
 cells of CI take 4,478 runs and 1,144 CPU seconds, about 10 minutes on two cores, and section 14
 gives how the other five reach the library in CI.
 
+signoff's reference check names ebufn_8 as the cell furthest from the kit, at a median of 26.7 %
+over its 448 entries of A to Z and the TE_B to Z enable in run cells-12. Its cell_fall entries lie
+6.1 % from the kit, and its cell_rise and transition entries 19 to 37 %. Both libraries index Z by
+total load, but Degray writes 15.10 fF for Z against the kit's 9.75 fF, so at one index Degray
+simulates 5.35 fF less external load than the kit did. That weighs most at small loads, where the
+transitions are short. No further cause was sought.
+
 signoff applies a table's index as external load, so its items on ebufn_8's A to Z and TE_B to Z
 enable tables simulate 15.10 fF more load than the index means. 14 of them miss the bound, by
 12.6 to 41.0 ps. For the A to Z items, the table read at the index plus 15.10 fF gives signoff's
