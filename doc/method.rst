@@ -228,11 +228,13 @@ Liberty tables hold it.
 
 The driven phase is the assignment nearest the candidate's side state, the enabling input at its
 enabling level, from which that input alone releases the output. A released output is kicked past
-its rail by the driver's gate coupling. On ebufn_8 at 0.5 fF the held low rail lies at -0.26 V and
-the held high rail at 2.35 V before the enable. So the hold check passes a level beyond the rail
+its rail by the driver's gate coupling. In run dev-ebufn, the first characterisation of ebufn_8,
+the held low rail lay at -0.26 V and the held high rail at 2.35 V before an enable at 5 ps and
+0.5 fF. So the hold check passes a level beyond the rail
 and fails one inside it. The disable is measured from the driven level and not from the rail,
-because the 10 kohm pull moves the driver's level. ebufn_8 drives Z high at 1.608 V against the
-pull to 0 V, 10.7 % inside its rail, which the 10 % point would miss.
+because the 10 kohm pull moves the driver's level. In the same run, and in an operating point
+of its deck replayed by hand in ngspice, ebufn_8 drove Z high at 1.608 V against the pull to 0 V,
+10.7 % inside its rail, which the 10 % point would miss.
 
 A released output makes no edge of its own, so the rise_transition and fall_transition of a
 disable are the scalar 0, as in the kit. The disable runs keep a slew figure of 0, and their step
