@@ -16,15 +16,18 @@ DEGRAY  := $(BUILD)/cmake/degray
 PACKAGES := build-essential cmake make libboost-dev libboost-program-options-dev \
             libeigen3-dev libgtest-dev libssl-dev tcllib
 LIBRARY := $(BUILD)/$(CORNER)/cells/degray_cells.lib
+BLOCK_DIR := $(BUILD)/$(CORNER)/blocks
+CI_BLOCKS := ci_block
+BLOCKS    := ci_block large_block
 
 .PHONY: sample check packages build unit extract cells cells-all fault-cells playback signoff \
-        pending report record
+        pending report record blocks blocks-all record-blocks
 
 # ---------------------------------------------------------------------------
 # Main job on the sample
 # ---------------------------------------------------------------------------
 
-sample: cells-all report playback
+sample: cells-all report playback blocks-all
 
 # Debian packages that are missing are installed, which needs root.
 packages:
@@ -52,7 +55,7 @@ report:
 # Tests
 # ---------------------------------------------------------------------------
 
-check: unit cells report playback mapping signoff pending
+check: unit cells report playback mapping blocks signoff pending
 
 # CI characterises CELLS and takes SAMPLED, too costly for its budget, from the main job's
 # committed library, which signoff then judges whole.
@@ -82,6 +85,35 @@ pending:
 	@cat signoff/pending
 	@if grep -E '^[^#[:space:]]*(:reference|degray:unseen|degray:interface|degray:timed-paths|degray:step-test)' signoff/pending; then \
 	  echo "an accuracy gate stands on signoff/pending"; exit 1; fi
+
+# ---------------------------------------------------------------------------
+# Blocks
+# ---------------------------------------------------------------------------
+
+# Each block's core netlist, flat netlist and promoted SPEF, the read-back checks, and OpenSTA
+# reading the SPEF on its harness with no warning. CI writes the CI block, the main job every
+# block.
+define write_blocks
+	for block in $(1); do \
+	  $(DEGRAY) block --block tests/cases/blocks/$$block --build $(BUILD) --run "$(RUN)" || exit 1; \
+	  cmake -DSTA="$$(command -v sta)" -DSCRIPT=tcl/read_spef.tcl \
+	    -DSTUB=$(BLOCK_DIR)/$${block}_stub.lib -DHARNESS=$(BLOCK_DIR)/$${block}_harness.v \
+	    -DTOP=$${block}_harness -DSPEF=$(BLOCK_DIR)/$$block.spef \
+	    -DLOG=$(BLOCK_DIR)/$$block.read_spef.txt -P cmake/read_spef.cmake || exit 1; \
+	  cat $(BLOCK_DIR)/$$block.promotion.md; \
+	done
+endef
+
+blocks: build extract
+	$(call write_blocks,$(CI_BLOCKS))
+
+blocks-all: build extract
+	$(call write_blocks,$(BLOCKS))
+
+# After make sample, copies each block's promotion report into runs/blocks.
+record-blocks:
+	mkdir -p runs/blocks
+	for block in $(BLOCKS); do cp $(BLOCK_DIR)/$$block.promotion.md runs/blocks/; done
 
 # ---------------------------------------------------------------------------
 # Committed sample

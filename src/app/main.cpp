@@ -19,6 +19,7 @@
 
 #include <boost/program_options.hpp>
 
+#include "app/block.h"
 #include "app/playback.h"
 #include "app/report.h"
 #include "arcs/characterise.h"
@@ -36,6 +37,7 @@ namespace {
 const char* usage =
     "usage: degray VERB [options]\n"
     "  cells     characterise kit cells into build/CORNER/cells/degray_cells.lib\n"
+    "  block     write a block's core netlist, flat netlist and promoted SPEF\n"
     "  playback  simulate the three-state tables of a written library again\n"
     "  worker    run requests from the parent (started by degray itself)\n";
 
@@ -217,6 +219,8 @@ int main(int argc, char** argv) {
       return degray::spice::runWorker(3, 4);
     if (verb == "cells")
       return cells(argc - 1, argv + 1);
+    if (verb == "block")
+      return degray::app::block(argc - 1, argv + 1);
     if (verb == "playback")
       return degray::app::playback(argc - 1, argv + 1);
   } catch (const std::exception& error) {

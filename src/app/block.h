@@ -1,0 +1,13 @@
+// ---------------------------------------------------------------------------
+// block.h     the block verb
+// ---------------------------------------------------------------------------
+
+#pragma once
+
+namespace degray::app {
+
+// degray block: reads a block's Verilog, wiring and contexts, writes its core netlist, flat
+// netlist and promoted SPEF, and runs the read-back checks. Returns 1 when a check fails.
+int block(int argc, char** argv);
+
+}  // namespace degray::app
