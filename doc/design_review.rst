@@ -63,7 +63,11 @@ The table lists the nine findings in the review's order.
      - Ledger, charge and path read-back checks, a wire-part comparison at every physical port,
        and faults planted on an output with an asymmetric trunk.
      - The two promotion [[fault]] entries.
-     - Not built. Part 2 and the comparator are later steps, pending as degray:review:3.
+     - Partly built. The ledger, charge and path checks read the written files back, each with a
+       broken case just past its limit (Readback tests), and the CI block's Z sits on a met2
+       trunk 15.1 um and 344.9 um long (Foliation and promotion, section 8). The two promotion
+       [[fault]] entries and the wire-part comparison come with the comparator, pending as
+       degray:review:3.
    * - 4
      - A context that names inv_1 as driving cell adds 41 to 70 ps of driver delay in OpenSTA
        that the flat run's ideal ramp never sees.
@@ -71,7 +75,9 @@ The table lists the nine findings in the review's order.
      - Contexts hold only set_input_transition, set_input_delay, set_load and set_output_delay,
        and any other command is refused with its line.
      - A garbled-context test with a set_driving_cell line.
-     - Not built. Contexts come with the input formats, pending as degray:review:4.
+     - Built. readContext refuses any command outside the four with its line, and
+       Context.DrivingCellIsRefusedWithItsLine tests a set_driving_cell line (Input formats,
+       section 4.3).
    * - 5
      - On a disable the flat run's outputs keep their level, so no threshold is crossed, and on
        an enable the output floats at a leakage-set level.
@@ -105,7 +111,9 @@ The table lists the nine findings in the review's order.
      - medium
      - The block is refused with an error naming the net, and multi-port nets are T-shaped.
      - A refused case in tests/cases and a row in signoff/pending.
-     - Not built. Part 2 is a later step, pending as degray:review:8.
+     - Built. tests/cases/blocks/feedthrough is refused naming net IN, which
+       Cut.FeedthroughTappedTwiceIsRefusedNamingItsNet asserts, and the limitation stands in
+       signoff/pending as degray:limit:feedthrough.
    * - 9
      - sg13g2's files, model sections and supply pins differ from sky130's, so a kit hard-wired
        to sky130 can't serve the second release.
@@ -318,7 +326,9 @@ The table gives each case in brief with the test or run that covers it in the pr
      - The net is cut at the driver, and the inner receivers get a gray-box pin with the suffix
        _fb (section 4.2).
      - A test block with such a net, compared with the output loaded and unloaded.
-     - Not built, pending as degray:review:s1.
+     - The cut is built. Cut.OutputThatFeedsAnInnerCellGetsAFeedbackPin tests it, and
+       large_block's CO gets the pin CO_fb in run blocks-1. The comparison with CO loaded and
+       unloaded needs the gray box and the comparator, pending as degray:review:s1.
    * - S2
      - Reconvergent paths make an output pulse and return, so an arc with no toggling
        assignment is dropped.
@@ -332,7 +342,10 @@ The table gives each case in brief with the test or run that covers it in the pr
      - The separated capacitor goes to ground at full value on both sides, and the charge check
        covers inner nets (section 4.2).
      - The charge check on a test block with such a route, and the comparator on it.
-     - Not built, pending as degray:review:s3.
+     - The charge check is built and covers inner nets. In run blocks-1 the inner net selected
+       runs beside A's trunk in ci_block, its 3.29 fF to the trunk is written to ground on both
+       sides, and the charge check passes. The comparator on it is pending as
+       degray:review:s3.
    * - S4
      - Validation points that choose which candidates get tables are no longer unseen.
      - Survivors are weighed at the base grid's cell centres, and validation points give the
@@ -355,3 +368,126 @@ The table gives each case in brief with the test or run that covers it in the pr
        (sections 6 and 7).
      - The [[fault]] entry and the printed run counts of its build.
      - Not built, pending as degray:review:s6.
+
+6 Review of the part 2 plan
+===========================
+
+Part 2 refines architecture section 4.2 in a written plan: a wire's shape, section length, where a
+coupling capacitor sits, the rule for an output's _fb pin, the element names that the ledger reads
+and the harness for OpenSTA. One reviewer with only the architecture and that plan read it before
+the part was committed, hunting wrong outputs, wrong cuts and checks that pass when they should
+fail. The reviewer ran Magic, OpenSTA 3.1.0 and ngspice on small cases of its own. The table gives
+each finding, what was done with it and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 28 24 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - P1
+     - A context that drives A_W alone leaves A_E open, but the SPEF still writes ``*P A_E``.
+       OpenSTA warns 1656 and drops A_E's branch, reading 5 fF where the net holds 15 fF.
+     - high
+     - Write the SPEF for the harness ports of one context, with each open port an inner node
+       NET:N.
+     - A test with one open physical input.
+     - Not built. Only the interface comparator uses contexts, pending as degray:review:p1.
+   * - P2
+     - Two met2 wires 0.5 um apart carry 7.81 fF each to the substrate in the plan, where Magic
+       extracts 4.45 fF, because a close neighbour shields the fringe.
+     - high
+     - Each side edge keeps (2 / pi) atan(m d) of its perimeter capacitance where a shape faces
+       it at distance d, with m = 0.02 x the area capacitance in aF/um2, and the comparison with
+       Magic has a bound.
+     - Network.TwoWiresAgreeWithMagic, at 2 % on ground and coupling in three geometries
+       (Foliation and promotion, section 9).
+     - Taken.
+   * - P3
+     - A harness that joins two physical outputs to each other leaves no net named Z, so
+       OpenSTA warns 1650 and times Z with no wire.
+     - medium
+     - One wire for each logical port, joined to each physical port by ``assign``, with the
+       core's pins and _fb pins on it.
+     - The ReadSpef tests and the OpenSTA reading of every written SPEF in ``make blocks``.
+     - Taken. A physical port named like its logical port is that wire, rather than refused.
+   * - P4
+     - Three parallel met2 wires at 1 um pitch: the plan couples the outer two by 2.31 fF
+       through the middle one, where Magic gives nothing.
+     - medium
+     - The facing length leaves out every part where a third shape lies between the two.
+     - Network.MiddleWireShieldsTheOuterPair.
+     - Taken.
+   * - P5
+     - A boundary node on a physical port's own node leaves no resistor between ``*P`` and
+       ``*I``, and OpenSTA reads the net as partly unannotated.
+     - medium
+     - A link resistor was proposed. It was not taken, because the path check would then hold a
+       token resistance against zero. The cut refuses such a block naming the net.
+     - Cut.BoundaryOnAPhysicalPortIsRefused.
+     - Taken as a refusal, listed in signoff/pending as degray:limit:boundary-on-port.
+   * - P6
+     - Receivers that leave an output's tree at the driver's own pin, or at two nodes of it, are
+       refused, though both are common.
+     - medium
+     - One _fb pin for each branch that leaves the tree, and a link for a branch at the driver's
+       pin.
+     - Cut.InnerReceiversBranchingTwiceAreRefused asserts the refusal.
+     - Not built. The refusals stand, pending as degray:review:p6.
+   * - P7
+     - The tech file gives mohm, so a reader that takes ohm is 1000 times high. A reader where
+       later lines win takes a variant's values.
+     - medium
+     - Convert once in the reader and pin the values in tests.
+     - The Tech tests (each layer's values typed from the file, variants in both orders) and
+       Network.SegmentOnEachLayerMatchesHandCalculation.
+     - Found sound in the reader as built.
+   * - P8
+     - ``set_output_delay`` without a clock gives an unconstrained path, so OpenSTA has no
+       required time at an input.
+     - medium
+     - Accept one virtual clock and require ``-clock`` on the delays.
+     - A context test with the clock.
+     - Not built. The context subset stays the architecture's four commands until the
+       comparator needs required times, pending as degray:review:p8.
+   * - P9
+     - A wire that foliation drops is missing from all three files and the ledger passes, and a
+       record split by the boundary node breaks the rule of one file for each line.
+     - medium
+     - The wiring file's wire and via lines are the ledger's reference, and the ledger works by
+       section.
+     - Readback.WireMissingFromEveryFileFailsTheLedger, Readback.WireInBothFilesFailsTheLedger.
+     - Taken (Foliation and promotion, sections 4.1 and 6).
+   * - P10
+     - A met1 crossing of a met2 wire, both 0.14 um wide, couples 2.6 aF by overlap in the plan,
+       where Magic extracts 33.9 aF with the fringe. Layers on planes that are not adjacent do not
+       couple at all.
+     - low
+     - Model the fringe to other layers and all layer pairs, or bound what is left out.
+     - A comparison with Magic of a crossing.
+     - Not built, pending as degray:review:p10.
+   * - P11
+     - An output with two drivers, an input with no pin, and a coupling capacitor whose end is
+       the boundary node have no rule in the plan.
+     - low
+     - Refuse the first two naming the net, and give a capacitor the side of its section.
+     - Cut.OutputWithTwoDriversIsRefused, and the cut's refusals (Foliation and promotion,
+       section 4.4).
+     - Taken. An input with no pin can't reach the cut, because the network refuses a wired
+       net that no instance uses.
+   * - P12
+     - A net named with a ``$`` after white space starts a comment in ngspice, and capacitance
+       printed to three decimals of fF can round past the charge limit over 31 nodes.
+     - low
+     - Map or refuse such names, and print six significant digits.
+     - The writers print fF to six decimals.
+     - Precision taken. Net names with ``$`` are not refused, pending as degray:review:p12.
+
+The reviewer found sound the isolated wire's ground capacitance and the sidewall formula (both
+equal to Magic's), the 8 um sidehalo, coupling listed in both D_NETs, NET:N names with coordinates,
+the cut's rules on a T trunk, a single sink and a shared node, the feedthrough's refusal, and the
+grounding of couplings across the cut in the charge check.

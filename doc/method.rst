@@ -11,8 +11,8 @@ Characterisation method
 
 This datasheet describes how Degray characterises a kit cell into the Liberty cell library
 build/tt_025C_1v80/cells/degray_cells.lib, three-state arcs included. The figures of section 13
-name the run that made them. Blocks and the promoted wiring are not built yet, and signoff/pending
-lists them.
+name the run that made them. The promoted wiring of a block is described in the Foliation and
+promotion datasheet. Gray boxes of blocks are not built yet, and signoff/pending lists them.
 
 2 Corner and units
 ==================

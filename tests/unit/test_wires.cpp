@@ -408,6 +408,21 @@ TEST(Cut, OutputThatFeedsAnInnerCellGetsAFeedbackPin) {
   }
 }
 
+TEST(Cut, OutputWithTwoDriversIsRefused) {
+  Segment made = feedback(false);
+  made.block.instances[1] = instance("u2", "sky130_fd_sc_hd__inv_1", {{"A", "a"}, {"Y", "Y"}});
+  made.wiring.pins[2] = pin("u2", "Y", "met2", 20, 2, 6);
+  made.wiring.pins.push_back(pin("u2", "A", "met2", 3, 8, 10));
+  const Network network = buildNetwork(made.block, made.wiring, kitTech());
+  try {
+    cutPorts(made.block, made.wiring, network, cell_pins);
+    FAIL() << "an output with two drivers was accepted";
+  } catch (const std::runtime_error& error) {
+    EXPECT_NE(std::string(error.what()).find("output port Y has 2 drivers"), std::string::npos)
+        << error.what();
+  }
+}
+
 // The input a's pin lies on its port's own point, so the gray box's pin would be the port.
 TEST(Cut, BoundaryOnAPhysicalPortIsRefused) {
   Segment made = feedback(false);

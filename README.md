@@ -9,9 +9,18 @@ This release holds the characterisation method and the cell library it builds fr
 inv_1, buf_1, nand2_1, nor2_1, a2bb2o_2, mux4_1, fa_1, o311ai_4, xnor3_1 and ebufn_8, whose
 three-state output brings three_state_enable and three_state_disable arcs. A cell whose tables
 miss the method's accuracy rules is left out of the library and listed in signoff/pending with its
-measured error. runs/cells/report.md gives the figures of the recorded run. doc/method.rst
-describes the method as a datasheet, doc/design_review.rst tracks the design review, and
-signoff/pending lists every part of the specification not built yet.
+measured error. runs/cells/report.md gives the figures of the recorded run.
+
+It also holds the foliation and promotion of a block's wiring. `degray block` reads a block's
+structural Verilog, its wiring file and its contexts, builds the RC networks from the kit's Magic
+tech file, cuts every port net at one boundary node, and writes the core netlist, the flat
+netlist and the promoted SPEF, which three read-back checks and OpenSTA then read. The gray box's
+Liberty cell is not built yet. runs/blocks holds the promotion reports of the recorded run.
+
+doc/method.rst describes the cell characterisation as a datasheet, doc/formats.rst the input
+formats of a block, and doc/promotion.rst the foliation and promotion. doc/design_review.rst
+tracks the design reviews, and signoff/pending lists every part of the specification not built
+yet.
 
 ## 1 Commands
 
@@ -19,8 +28,8 @@ Two commands do all the set-up on a fresh machine, from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make sample` | the main job: installs any missing Debian package, builds Degray, extracts the cell netlists with signoff, characterises all ten cells into build/tt_025C_1v80/cells/degray_cells.lib, prints the run report and plays the three-state tables back |
-| `make check` | the tests, which .ci/run calls: installs any missing Debian package, builds, runs the unit tests, characterises the CI cells, plays the three-state tables back, maps a small design with yosys, runs `signoff run signoff/cells.toml` whole, prints signoff/pending and fails when an accuracy gate stands on it |
+| `make sample` | the main job: installs any missing Debian package, builds Degray, extracts the cell netlists with signoff, characterises all ten cells into build/tt_025C_1v80/cells/degray_cells.lib, prints the run report, plays the three-state tables back, and writes and checks the files of ci_block and large_block |
+| `make check` | the tests, which .ci/run calls: installs any missing Debian package, builds, runs the unit tests, characterises the CI cells, plays the three-state tables back, maps a small design with yosys, writes and checks the files of ci_block, runs `signoff run signoff/cells.toml` whole, prints signoff/pending and fails when an accuracy gate stands on it |
 
 CI characterises inv_1, buf_1, nand2_1, nor2_1 and ebufn_8. The other five cells cost too much for
 the CI budget of 60 minutes on two cores, so `make check` reads them from the main job's committed
@@ -30,7 +39,7 @@ number of worker processes (default: the core count), and `RUN=name` names the r
 reports. The cells are characterised at once on one pool of workers, and a run loads a deck at
 most once for each cell and each worker. After `make sample` and `make signoff`, `make record`
 copies the main job's library and report, with signoff's verdict, into runs/cells/ for the
-commit.
+commit, and `make record-blocks` copies the blocks' promotion reports into runs/blocks/.
 
 ## 2 Tools and packages
 
@@ -43,11 +52,13 @@ them, and both commands above call it.
 | ngspice 45 with libngspice and sharedspice.h | every simulation, through the shared API |
 | the sky130A kit under $PDK_ROOT | sky130_fd_sc_hd Liberty headers, functions and LEF sizes, and the device models |
 | cmake, g++ | the build, at -O2 |
-| libboost-dev, libboost-program-options-dev | the command line |
+| libboost-dev, libboost-program-options-dev | the command line, and Boost.JSON, header-only, for the netlist that yosys writes |
 | libeigen3-dev | tables |
 | libgtest-dev | unit tests, run by ctest |
 | libssl-dev | SHA-256 of the result cache, from OpenSSL's libcrypto, since neither Boost nor Eigen has one |
-| yosys 0.69 with yosys-abc | the mapping check of tcl/map_design.tcl |
+| yosys 0.69 with yosys-abc | reading a block's Verilog, and the mapping check of tcl/map_design.tcl |
+| OpenSTA 3.1.0 (`sta`) | reading every written SPEF, through tcl/read_spef.tcl |
+| Magic 8.3 | the unit test that compares Degray's wire capacitance with Magic's extraction |
 | tcllib | the json package that tcl/map_design.tcl reads yosys's output with |
 
 signoff's verdict is its last line. SIGNOFF PASS is the only signed-off state. SIGNOFF OPEN means
@@ -63,10 +74,12 @@ The source follows the parts of the architecture, one folder each.
 | src/spice | session manager: libngspice session, worker processes, deck templates, measurement, result cache |
 | src/arcs | worst-arc search: cell functions, candidates, probes, grids, refinement, validation, the three-state playback |
 | src/liberty | kit descriptor, corner selection, Liberty reader and writer, written cells read back |
+| src/wires | foliation and promotion: tech file, wiring, Verilog and context readers, RC networks, the cut, netlists, SPEF, read-back checks |
 | src/app | the `degray` command and its reports |
 | decks | SPICE deck templates with named fields |
-| tcl | the yosys script of the mapping check and its make rule |
-| tests/unit, tests/cases | GoogleTest unit tests and the inputs they read |
+| tcl | the yosys script of the mapping check and its make rule, and the OpenSTA script that reads a SPEF |
+| tests/unit, tests/cases | GoogleTest unit tests and the inputs they read, the test blocks among them |
 | tests/faults | the planted faults that signoff applies to a copy |
 | signoff | sign-off configurations, locked limits and the pending list |
 | runs/cells | the committed report and Liberty sample of the last recorded run |
+| runs/blocks | the committed promotion reports of the last recorded blocks run |
