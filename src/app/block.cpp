@@ -184,7 +184,8 @@ int block(int argc, char** argv) {
 
   const liberty::Kit kit = liberty::findKit(values["kit"].as<std::string>());
   const liberty::Corner corner = liberty::selectCorner(kit);
-  const fs::path source = values["block"].as<std::string>();
+  fs::path source = values["block"].as<std::string>();
+  if (source.filename().empty()) source = source.parent_path();
   const std::string name = source.filename().string();
   const std::string folder = values["build"].as<std::string>() + "/" + corner.name + "/blocks";
   fs::create_directories(folder + "/" + name + ".yosys");
