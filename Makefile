@@ -21,7 +21,7 @@ CI_BLOCKS := ci_block
 BLOCKS    := ci_block large_block
 
 .PHONY: sample check packages build unit extract cells cells-all fault-cells playback signoff \
-        pending report record blocks blocks-all record-blocks
+        pending report record blocks blocks-all record-blocks fault-blocks
 
 # ---------------------------------------------------------------------------
 # Main job on the sample
@@ -71,6 +71,13 @@ fault-cells:
 	cmake --build $(BUILD)/fault -j $(JOBS) --target degray
 	$(BUILD)/fault/degray cells --cells $(CELLS) -j $(JOBS) --build $(BUILD) --run fault \
 	  --sample $(SAMPLE) --sample-cells $(SAMPLED)
+
+# The build of the promotion faults in signoff/cells.toml, in signoff's patched copy, until
+# signoff/blocks.toml exists to hold them. degray block exits 1 when a read-back check fails.
+fault-blocks:
+	cmake -S . -B $(BUILD)/fault -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD)/fault -j $(JOBS) --target degray
+	$(BUILD)/fault/degray block --block tests/cases/blocks/ci_block --build $(BUILD)/fault --run fault
 
 # The playback's simulation test runs on the extracted ebufn_8.
 unit: build extract

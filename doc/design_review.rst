@@ -66,8 +66,9 @@ The table lists the nine findings in the review's order.
      - Partly built. The ledger, charge and path checks read the written files back, each with a
        broken case just past its limit (Readback tests), and the CI block's Z sits on a met2
        trunk 15.1 um and 344.9 um long (Foliation and promotion, section 8). The two promotion
-       [[fault]] entries and the wire-part comparison come with the comparator, pending as
-       degray:review:3.
+       faults are [[fault]] entries of signoff/cells.toml, own tests of ``degray block`` on
+       ci_block's Z until signoff/blocks.toml exists. The wire-part comparison comes with the
+       comparator, pending as degray:review:3.
    * - 4
      - A context that names inv_1 as driving cell adds 41 to 70 ps of driver delay in OpenSTA
        that the flat run's ideal ramp never sees.
@@ -367,7 +368,9 @@ The table gives each case in brief with the test or run that covers it in the pr
      - The fault's build ends at the ledger and charge checks, and fault builds have a budget line
        (sections 6 and 7).
      - The [[fault]] entry and the printed run counts of its build.
-     - Not built, pending as degray:review:s6.
+     - Built. The port_segment_twice entries of signoff/cells.toml build with ``make
+       fault-blocks``, which compiles ``degray`` and runs ``degray block`` on ci_block. It makes no
+       ngspice run and ends at the ledger and charge checks.
 
 6 Review of the part 2 plan
 ===========================

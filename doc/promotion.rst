@@ -260,6 +260,26 @@ past its limit and one just inside it (Readback tests in tests/unit/test_wires.c
 sets are a wire in both files, a wire in neither, a wiring line missing from every file, a
 capacitance 0.02 fF high, a resistance 2 % high, and a port shorted to its pin.
 
+Two planted faults of architecture section 6 test the checks on the written files of ci_block.
+Each is a patch under tests/faults that signoff applies to a copy, and ``make fault-blocks``
+builds the copy and runs ``degray block``, which exits 1 when a check fails. The table gives the
+faults and the messages that signoff/cells.toml expects.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 36 30
+
+   * - Fault
+     - Patch
+     - Fails with
+   * - port_segment_twice
+     - The first promoted wire section of Z is also written in the core netlist.
+     - The ledger (``appears 2 times in core and SPEF``) and the charge check (``net Z: core and
+       SPEF``)
+   * - ports_shorted
+     - Z_W and Z_E are joined to ``core:Z`` through 0.001 ohm in the SPEF.
+     - The path check (``port Z_E: SPEF``)
+
 7 OpenSTA reading
 =================
 
