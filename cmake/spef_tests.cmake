@@ -32,7 +32,7 @@ add_spef_test(TotalNearPasses      ${SPEF_CASES}/total_near.spef    pass)
 add_spef_test(TotalPastFails       ${SPEF_CASES}/total_past.spef
   "read_spef: net A .* mismatch.*read_spef check failed: sta ended with 1")
 add_spef_test(WrongTotalFails      ${SPEF_CASES}/wrong_total.spef
-  "read_spef check failed: sta ended with 1")
+  "read_spef: net A .* mismatch.*read_spef check failed: sta ended with 1")
 add_spef_test(BadNodeNameFails     ${SPEF_CASES}/bad_node.spef
   "Warning 1654.*read_spef check failed")
 add_spef_test(UnknownPinWarnsFails ${SPEF_CASES}/unknown_pin.spef
