@@ -357,6 +357,11 @@ tests/unit/test_wires.cpp. Each is tight enough to catch a factor of 2.
    * - Network.TwoWiresAgreeWithMagic
      - Ground and coupling of two wires against Magic's ext2spice, three geometries
      - 2 %
+   * - Writer.PromotionReportMatchesHandCalculation
+     - The promotion report of tests/cases/wires/one_wire, whose A (20 um of met2) faces Y over
+       10 um at 0.5 um: 17.857 ohm, 1.2340 fF to ground with the fringe shielded, 0.625 fF of
+       coupling, and the path resistance of each port
+     - 0.001 fF, 0.01 ohm
 
 The comparison with Magic runs Magic 8.3 on the kit's tech file in every run of the unit tests.
 In the test run made while this datasheet was written, it gave the figures below.

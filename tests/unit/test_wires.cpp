@@ -7,6 +7,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <regex>
 #include <sstream>
 #include <stdexcept>
@@ -635,4 +636,44 @@ TEST(Writer, CiBlockFilesPassTheReadbackChecks) {
   }
   EXPECT_NE(read(blocks + "ci_block.sp").find(".subckt ci_block "), std::string::npos);
   EXPECT_NE(read(blocks + "ci_block_flat.sp").find(".subckt ci_block_flat "), std::string::npos);
+}
+
+// The promotion report's figures by hand for tests/cases/wires/one_wire: A is 20 um of met2,
+// 0.125 x 20 / 0.14 = 17.857 ohm, and faces Y over 10 um at 0.5 um. Its ground capacitance is
+// 17.5 x 20 x 0.14 + 37.76 x (20 + 10 + 10 x 0.1103) + 2 x 37.76 x 0.14 = 1234.0 aF, with
+// (2 / pi) atan(0.35 x 0.5) = 0.1103. Y is 30 um, 26.786 ohm and 2013.7 aF. The pair couples by
+// 50 x 10 / (0.5 + 0.3) = 625 aF.
+TEST(Writer, PromotionReportMatchesHandCalculation) {
+  const std::string folder = scratch("one_wire");
+  const std::string command = std::string(DEGRAY_BINARY) + " block --block " + cases +
+                              "wires/one_wire --build " + folder + " > " + folder +
+                              "/out.txt 2>&1";
+  ASSERT_EQ(std::system(command.c_str()), 0) << read(folder + "/out.txt");
+  const std::string report = read(folder + "/tt_025C_1v80/blocks/one_wire.promotion.md");
+
+  // Port net rows: net, boundary, promoted, kept, split, R, ground C, coupling C
+  std::map<std::string, std::vector<double>> rows;
+  std::istringstream lines(report);
+  std::string line;
+  const std::regex port_row(
+      R"(\| (A|Y) \| [^|]+ \| [^|]+ \| [^|]+ \| [^|]+ \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \|)");
+  const std::regex path_row(R"(\| (A|Y) \| ([0-9.]+) \| ([0-9.]+) \|)");
+  std::map<std::string, double> paths;
+  while (std::getline(lines, line)) {
+    std::smatch match;
+    if (std::regex_match(line, match, port_row))
+      rows[match[1]] = {std::stod(match[2]), std::stod(match[3]), std::stod(match[4])};
+    else if (std::regex_match(line, match, path_row))
+      paths[match[1]] = std::stod(match[2]);
+  }
+  ASSERT_EQ(rows.size(), 2u) << report;
+  EXPECT_NEAR(rows["A"][0], 17.857, 0.01);
+  EXPECT_NEAR(rows["A"][1], 1.2340, 0.001);
+  EXPECT_NEAR(rows["A"][2], 0.625, 0.001);
+  EXPECT_NEAR(rows["Y"][0], 26.786, 0.01);
+  EXPECT_NEAR(rows["Y"][1], 2.0137, 0.001);
+  EXPECT_NEAR(rows["Y"][2], 0.625, 0.001);
+  EXPECT_NEAR(paths["A"], 17.857, 0.001);
+  EXPECT_NEAR(paths["Y"], 26.786, 0.001);
+  EXPECT_NE(report.find("| A | Y | SPEF coupling | 0.625 |"), std::string::npos) << report;
 }
