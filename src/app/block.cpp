@@ -10,13 +10,24 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <memory>
+#include <mutex>
 #include <set>
 #include <sstream>
+#include <thread>
+
+#include <sys/resource.h>
 
 #include <boost/program_options.hpp>
 
+#include "app/report.h"
+#include "arcs/block.h"
+#include "arcs/characterise.h"
 #include "liberty/kit.h"
 #include "liberty/reader.h"
+#include "liberty/sample.h"
+#include "liberty/writer.h"
+#include "spice/pool.h"
 #include "wires/context.h"
 #include "wires/cut.h"
 #include "wires/netlist.h"
@@ -157,49 +168,37 @@ void writeReport(const std::string& file, const std::string& run, const wires::B
         << " |\n";
 }
 
-}  // namespace
-
 // ---------------------------------------------------------------------------
-// Verb
+// Promotion of one block
 // ---------------------------------------------------------------------------
 
-int block(int argc, char** argv) {
-  po::options_description options("degray block");
-  options.add_options()
-      ("help", "this text")
-      ("kit", po::value<std::string>()->default_value("sky130hd"), "process kit")
-      ("block", po::value<std::string>()->required(),
-       "folder of the block: NAME.v, NAME.wires and contexts/*.sdc")
-      ("build", po::value<std::string>()->default_value("build"), "build folder")
-      ("netlists", po::value<std::string>()->default_value("build/extracted"),
-       "folder of the extracted cell netlists")
-      ("run", po::value<std::string>()->default_value(""), "name of the run, for the report");
-  po::variables_map values;
-  po::store(po::parse_command_line(argc, argv, options), values);
-  if (values.count("help")) {
-    std::cout << options;
-    return 0;
-  }
-  po::notify(values);
+struct Promoted {
+  std::string name;
+  wires::Block block;
+  wires::Wiring wiring;
+  wires::Partition partition;
+  wires::CellPins cell_pins;
+  wires::WrittenBlock written;
+  bool passed = false;
+};
 
-  const liberty::Kit kit = liberty::findKit(values["kit"].as<std::string>());
-  const liberty::Corner corner = liberty::selectCorner(kit);
-  fs::path source = values["block"].as<std::string>();
-  if (source.filename().empty()) source = source.parent_path();
-  const std::string name = source.filename().string();
-  const std::string folder = values["build"].as<std::string>() + "/" + corner.name + "/blocks";
+Promoted promote(const fs::path& source, const liberty::Kit& kit, const liberty::Corner& corner,
+                 const std::string& folder, const std::string& netlists, const std::string& run) {
+  Promoted result;
+  result.name = source.filename().string();
+  const std::string& name = result.name;
   fs::create_directories(folder + "/" + name + ".yosys");
 
   // Inputs
   const wires::Tech tech = wires::readTech(wires::techFile(kit.name));
-  const wires::Block block =
-      wires::readVerilog((source / (name + ".v")).string(), folder + "/" + name + ".yosys");
+  result.block = wires::readVerilog((source / (name + ".v")).string(), folder + "/" + name + ".yosys");
+  const wires::Block& block = result.block;
   if (block.name != name)
     throw std::runtime_error(block.file + ": module " + block.name + " is not named " + name);
-  const wires::CellPins cell_pins =
-      libraryPins(block, corner.file, values["netlists"].as<std::string>());
-  wires::checkCells(block, cell_pins);
-  const wires::Wiring wiring = wires::readWiring((source / (name + ".wires")).string(), tech);
+  result.cell_pins = libraryPins(block, corner.file, netlists);
+  wires::checkCells(block, result.cell_pins);
+  result.wiring = wires::readWiring((source / (name + ".wires")).string(), tech);
+  const wires::Wiring& wiring = result.wiring;
   wires::checkPins(wiring, block);
   std::vector<std::string> contexts;
   if (fs::exists(source / "contexts"))
@@ -214,7 +213,8 @@ int block(int argc, char** argv) {
 
   // Foliation and the cut
   const wires::Network network = wires::buildNetwork(block, wiring, tech);
-  const wires::Partition partition = wires::cutPorts(block, wiring, network, cell_pins);
+  result.partition = wires::cutPorts(block, wiring, network, result.cell_pins);
+  const wires::Partition& partition = result.partition;
   std::size_t promoted = 0;
   for (bool side : partition.promoted) promoted += side;
   std::cout << name << ": " << network.nodes.size() << " nodes, " << network.resistors.size()
@@ -222,8 +222,8 @@ int block(int argc, char** argv) {
             << network.couplings.size() << " coupling capacitors\n";
 
   // Files
-  const auto cells = wires::readCellNetlists(block, values["netlists"].as<std::string>());
-  wires::WrittenBlock written;
+  const auto cells = wires::readCellNetlists(block, netlists);
+  wires::WrittenBlock& written = result.written;
   written.name = name;
   written.core = folder + "/" + name + ".sp";
   written.flat = folder + "/" + name + "_flat.sp";
@@ -242,16 +242,180 @@ int block(int argc, char** argv) {
   std::vector<wires::CheckResult> checks = {wires::checkLedger(written),
                                             wires::checkCharge(written),
                                             wires::checkPath(written)};
-  bool passed = true;
+  result.passed = true;
   for (const wires::CheckResult& check : checks) {
     std::cout << name << ": " << check.check << " check, " << check.rows.size() << " rows, "
               << (check.passed() ? "passed" : "failed") << "\n";
     for (const std::string& fault : check.faults) std::cout << "  " << fault << "\n";
-    passed = passed && check.passed();
+    result.passed = result.passed && check.passed();
   }
-  writeReport(folder + "/" + name + ".promotion.md", values["run"].as<std::string>(), block,
-              wiring, network, partition, checks);
-  return passed ? 0 : 1;
+  writeReport(folder + "/" + name + ".promotion.md", run, block, wiring, network, partition, checks);
+  return result;
+}
+
+// ---------------------------------------------------------------------------
+// Gray boxes
+// ---------------------------------------------------------------------------
+
+// The characteriser's view of a promoted block: its core netlist, the block functions of its
+// gray-box pins, its outline's area and candidates merged by sensitised path.
+arcs::Subject subjectOf(const Promoted& promoted, const liberty::Corner& corner,
+                        std::shared_ptr<arcs::CellFunctions>& functions,
+                        std::shared_ptr<arcs::BlockModel>& model) {
+  functions = std::make_shared<arcs::CellFunctions>();
+  for (const wires::Instance& instance : promoted.block.instances)
+    if (!functions->count(instance.cell))
+      (*functions)[instance.cell] = liberty::readCellFunction(corner.file, instance.cell);
+  std::set<std::string> feedback;
+  for (const wires::BoxPin& pin : promoted.partition.pins)
+    if (pin.name == pin.net + "_fb") feedback.insert(pin.net);
+  model = std::make_shared<arcs::BlockModel>(arcs::blockModel(promoted.block, *functions, feedback));
+
+  arcs::Subject subject;
+  subject.name     = promoted.name;
+  subject.netlist  = promoted.written.core;
+  subject.function = model->pins;
+  const wires::Outline& outline = promoted.wiring.outline;
+  subject.area = (outline.x1 - outline.x0) * (outline.y1 - outline.y0);
+  const wires::Block* block = &promoted.block;
+  const std::shared_ptr<arcs::CellFunctions> cells = functions;
+  const std::shared_ptr<arcs::BlockModel> shared = model;
+  subject.candidates = [block, cells, shared, feedback](const std::string& input,
+                                                        const std::string& output,
+                                                        arcs::ArcType type) {
+    return arcs::blockCandidates(*shared, *block, *cells, feedback, input, output, type);
+  };
+  return subject;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Verb
+// ---------------------------------------------------------------------------
+
+int block(int argc, char** argv) {
+  po::options_description options("degray block");
+  options.add_options()
+      ("help", "this text")
+      ("kit", po::value<std::string>()->default_value("sky130hd"), "process kit")
+      ("block", po::value<std::vector<std::string>>()->multitoken()->required(),
+       "folders of the blocks: NAME.v, NAME.wires and contexts/*.sdc")
+      ("build", po::value<std::string>()->default_value("build"), "build folder")
+      ("netlists", po::value<std::string>()->default_value("build/extracted"),
+       "folder of the extracted cell netlists")
+      ("run", po::value<std::string>()->default_value(""), "name of the run, for the report")
+      ("characterise", "characterise each gray box into build/CORNER/blocks/degray_blocks.lib")
+      ("jobs,j", po::value<int>()->default_value(
+           static_cast<int>(std::max(1u, std::thread::hardware_concurrency()))),
+       "worker processes")
+      ("sample", po::value<std::string>(),
+       "a library that degray block wrote in the main job, with the same corner")
+      ("sample-cells", po::value<std::vector<std::string>>()->multitoken(),
+       "blocks taken from the sample into the library without a run");
+  po::variables_map values;
+  po::store(po::parse_command_line(argc, argv, options), values);
+  if (values.count("help")) {
+    std::cout << options;
+    return 0;
+  }
+  po::notify(values);
+
+  const liberty::Kit kit = liberty::findKit(values["kit"].as<std::string>());
+  const liberty::Corner corner = liberty::selectCorner(kit);
+  const std::string build = values["build"].as<std::string>();
+  const std::string folder = build + "/" + corner.name + "/blocks";
+  const std::string run = values["run"].as<std::string>();
+  const std::string netlists = values["netlists"].as<std::string>();
+
+  // Promotion of every block, each stopping at its read-back checks
+  std::vector<Promoted> promoted;
+  bool passed = true;
+  for (const std::string& argument : values["block"].as<std::vector<std::string>>()) {
+    fs::path source = argument;
+    if (source.filename().empty()) source = source.parent_path();
+    promoted.push_back(promote(source, kit, corner, folder, netlists, run));
+    passed = passed && promoted.back().passed;
+  }
+  if (!passed || !values.count("characterise")) return passed ? 0 : 1;
+
+  // Sample blocks, read before any run so that a fault there stops nothing late
+  std::vector<liberty::Cell> sampled;
+  std::string sample;
+  if (values.count("sample-cells")) {
+    if (!values.count("sample")) throw std::runtime_error("--sample-cells needs --sample");
+    sample = values["sample"].as<std::string>();
+    const liberty::Corner at = liberty::readHeader(sample);
+    if (at.name != corner.name)
+      throw std::runtime_error("the sample " + sample + " is at " + at.name + ", not at " +
+                               corner.name);
+    sampled = liberty::readWrittenCells(sample, values["sample-cells"].as<std::vector<std::string>>());
+  }
+
+  // Gray boxes, one thread each on one pool
+  auto pool = std::make_unique<spice::WorkerPool>(values["jobs"].as<int>(), folder + "/workers",
+                                                  build + "/cache", spice::selfExecutable());
+  std::cout << "workers " << pool->size() << ", " << pool->version() << "\n";
+  arcs::Settings settings;
+  arcs::CellCharacteriser characteriser(*pool, kit, corner, settings, folder + "/decks");
+  std::vector<arcs::Subject> subjects;
+  std::vector<std::shared_ptr<arcs::CellFunctions>> functions(promoted.size());
+  std::vector<std::shared_ptr<arcs::BlockModel>> models(promoted.size());
+  for (std::size_t k = 0; k < promoted.size(); ++k) {
+    subjects.push_back(subjectOf(promoted[k], corner, functions[k], models[k]));
+    for (const std::string& output : models[k]->outputs)
+      std::cout << promoted[k].name << ": " << output << " = " << models[k]->functions[output]->text()
+                << "\n";
+  }
+  pool->plan(subjects.size());
+  std::vector<arcs::CellReport> reports(subjects.size());
+  std::vector<std::exception_ptr> errors(subjects.size());
+  std::vector<std::thread> threads;
+  std::mutex printing;
+  for (std::size_t k = 0; k < subjects.size(); ++k)
+    threads.emplace_back([&, k] {
+      try {
+        reports[k] = characteriser.characterise(subjects[k]);
+      } catch (...) {
+        errors[k] = std::current_exception();
+      }
+      const std::lock_guard<std::mutex> lock(printing);
+      std::cout << subjects[k].name << " finished\n" << std::flush;
+    });
+  for (std::thread& thread : threads) thread.join();
+  for (const std::exception_ptr& error : errors)
+    if (error) std::rethrow_exception(error);
+
+  for (std::size_t k = 0; k < reports.size(); ++k) {
+    for (const auto& stage : reports[k].stages)
+      std::cout << stageLine(subjects[k].name, stage) << "\n";
+    std::cout << subjects[k].name << (reports[k].passed ? " passed" : " left out") << "\n";
+    for (const std::string& failure : reports[k].failures) std::cout << "  " << failure << "\n";
+  }
+
+  liberty::Library library;
+  library.name = "degray_blocks_" + corner.name;
+  library.comment = "Written by degray block: each test block as one gray box of its worst\n"
+                    "port-to-port arcs, simulated with ngspice on its core netlist at " +
+                    corner.name + ". Do not edit.";
+  library.corner = corner;
+  library.kit = kit;
+  for (const auto& report : reports)
+    if (report.passed) library.cells.push_back(report.liberty);
+  library.cells.insert(library.cells.end(), sampled.begin(), sampled.end());
+  liberty::writeLibrary(library, folder + "/degray_blocks.lib");
+
+  const spice::PoolCounts counts = pool->counts();
+  const int workers = pool->size();
+  pool.reset();
+  rusage usage{};
+  getrusage(RUSAGE_CHILDREN, &usage);
+  RunFacts facts{run, workers, static_cast<double>(usage.ru_maxrss) / 1024.0, sample, {}};
+  for (const auto& cell : sampled) facts.sample_cells.push_back(cell.name);
+  writeCellReports(reports, kit, corner, counts, facts, folder);
+  std::cout << "wrote " << folder << "/degray_blocks.lib with " << library.cells.size()
+            << " gray boxes, " << sampled.size() << " of them from the sample\n";
+  return 0;
 }
 
 }  // namespace degray::app

@@ -37,7 +37,8 @@ namespace {
 const char* usage =
     "usage: degray VERB [options]\n"
     "  cells     characterise kit cells into build/CORNER/cells/degray_cells.lib\n"
-    "  block     write a block's core netlist, flat netlist and promoted SPEF\n"
+    "  block     write a block's core netlist, flat netlist and promoted SPEF, and with\n"
+    "            --characterise its gray box\n"
     "  playback  simulate the three-state tables of a written library again\n"
     "  worker    run requests from the parent (started by degray itself)\n";
 

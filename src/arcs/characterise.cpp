@@ -122,8 +122,8 @@ struct CellCharacteriser::Table {
 
 class CellCharacteriser::Work {
 public:
-  Work(CellCharacteriser& owner, const std::string& cell, const std::string& netlist)
-      : owner_(owner), cell_(cell), netlist_(netlist) {}
+  Work(CellCharacteriser& owner, const Subject& subject)
+      : owner_(owner), subject_(subject), cell_(subject.name), netlist_(subject.netlist) {}
 
   CellReport run();
 
@@ -186,6 +186,7 @@ private:
   }
 
   CellCharacteriser& owner_;
+  Subject subject_;
   std::string cell_;
   std::string netlist_;
   std::string deck_;
@@ -210,7 +211,9 @@ private:
 // ---------------------------------------------------------------------------
 
 void CellCharacteriser::Work::prepare() {
-  function_ = liberty::readCellFunction(owner_.corner_.file, cell_);
+  function_ = subject_.function.pins.empty()
+                  ? liberty::readCellFunction(owner_.corner_.file, cell_)
+                  : subject_.function;
   for (const liberty::PinFunction& pin : function_.pins) {
     if (pin.direction == "input") {
       inputs_.push_back(pin.name);
@@ -232,6 +235,11 @@ void CellCharacteriser::Work::prepare() {
     const Expression* released =
         three_state == three_states_.end() ? nullptr : three_state->second.get();
     for (const std::string& input : inputs_) {
+      if (subject_.candidates) {
+        for (ArcType type : {ArcType::Combinational, ArcType::Enable, ArcType::Disable})
+          addTables(input, output, type, subject_.candidates(input, output, type));
+        continue;
+      }
       addTables(input, output, ArcType::Combinational,
                 enumerateCandidates(*expressions_[output], inputs_, input, output, released));
       if (!released || !released->variables().count(input))
@@ -1187,7 +1195,8 @@ void CellCharacteriser::Work::outputCapacitance() {
 void CellCharacteriser::Work::assemble() {
   liberty::Cell& cell = report_.liberty;
   cell.name = cell_;
-  cell.area = liberty::readLefArea(owner_.kit_.lef_file, cell_);
+  cell.area = subject_.area < 0 ? liberty::readLefArea(owner_.kit_.lef_file, cell_)
+                                : subject_.area;
 
   for (const liberty::PinFunction& source : function_.pins) {
     liberty::Pin pin;
@@ -1377,7 +1386,14 @@ CellCharacteriser::CellCharacteriser(spice::WorkerPool& pool, const liberty::Kit
     : pool_(pool), kit_(kit), corner_(corner), settings_(settings), deck_folder_(deck_folder) {}
 
 CellReport CellCharacteriser::characterise(const std::string& cell, const std::string& netlist) {
-  Work work(*this, cell, netlist);
+  Subject subject;
+  subject.name    = cell;
+  subject.netlist = netlist;
+  return characterise(subject);
+}
+
+CellReport CellCharacteriser::characterise(const Subject& subject) {
+  Work work(*this, subject);
   return work.run();
 }
 

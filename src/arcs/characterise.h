@@ -4,6 +4,7 @@
 
 #pragma once
 
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -12,6 +13,7 @@
 
 #include "arcs/search.h"
 #include "liberty/kit.h"
+#include "liberty/reader.h"
 #include "liberty/writer.h"
 #include "spice/pool.h"
 
@@ -123,6 +125,24 @@ std::vector<spice::Probe> disableProbes(const std::string& input, Edge input_edg
                                         const Settings& settings);
 
 // ---------------------------------------------------------------------------
+// Subject
+// ---------------------------------------------------------------------------
+
+// Candidates of one arc of one type, or none when the input does not reach the output.
+using CandidateSource = std::function<std::vector<Candidate>(
+    const std::string& input, const std::string& output, ArcType type)>;
+
+// A cell or block as the characteriser sees it. A kit cell leaves the function, area and
+// candidates empty, and they come from the kit's Liberty, its LEF and the function.
+struct Subject {
+  std::string name;                     // Liberty cell and subckt
+  std::string netlist;
+  liberty::CellFunction function;       // no pins: the kit Liberty's
+  double area = -1;                     // um2; below 0: the kit LEF's
+  CandidateSource candidates;           // empty: every side state of the function
+};
+
+// ---------------------------------------------------------------------------
 // Characteriser
 // ---------------------------------------------------------------------------
 
@@ -134,6 +154,7 @@ public:
 
   // CELL is the full name; NETLIST the extracted SPICE of the cell.
   CellReport characterise(const std::string& cell, const std::string& netlist);
+  CellReport characterise(const Subject& subject);
 
 private:
   struct Scout;

@@ -1,0 +1,182 @@
+// ---------------------------------------------------------------------------
+// test_block.cpp     block functions and sensitised-path candidates
+// ---------------------------------------------------------------------------
+
+#include <set>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include <gtest/gtest.h>
+
+#include "arcs/block.h"
+#include "liberty/kit.h"
+#include "liberty/reader.h"
+
+using namespace degray;
+using namespace degray::arcs;
+
+namespace {
+
+const std::string prefix = "sky130_fd_sc_hd__";
+
+const CellFunctions& kitFunctions() {
+  static const CellFunctions functions = [] {
+    const liberty::Kit kit = liberty::findKit("sky130hd");
+    const liberty::Corner corner = liberty::selectCorner(kit);
+    CellFunctions read;
+    for (const char* cell : {"inv_1", "nand2_1", "nor2_1", "mux4_1", "xnor3_1", "ebufn_8"})
+      read[prefix + cell] = liberty::readCellFunction(corner.file, prefix + cell);
+    return read;
+  }();
+  return functions;
+}
+
+wires::Instance instance(const std::string& name, const std::string& cell,
+                         std::map<std::string, std::string> pins) {
+  wires::Instance made;
+  made.name = name;
+  made.cell = prefix + cell;
+  made.pins = std::move(pins);
+  return made;
+}
+
+wires::Block block(const std::vector<std::string>& inputs, const std::vector<std::string>& outputs,
+                   std::vector<wires::Instance> instances) {
+  wires::Block made;
+  made.name = "test";
+  made.file = "test.v";
+  for (const std::string& port : inputs) {
+    made.ports.push_back(port);
+    made.directions[port] = "input";
+  }
+  for (const std::string& port : outputs) {
+    made.ports.push_back(port);
+    made.directions[port] = "output";
+  }
+  made.instances = std::move(instances);
+  return made;
+}
+
+// u1 mux4_1 selects a (S0 = s = 0) or b, u2 xnor3_1 takes it with c, and u3 inverts d to z,
+// off the path of y.
+wires::Block muxXnor() {
+  return block({"a", "b", "c", "d", "s"}, {"y", "z"},
+               {instance("u1", "mux4_1",
+                         {{"A0", "a"}, {"A1", "b"}, {"A2", "VGND"}, {"A3", "VGND"}, {"S0", "s"},
+                          {"S1", "VGND"}, {"X", "m"}}),
+                instance("u2", "xnor3_1", {{"A", "m"}, {"B", "c"}, {"C", "VGND"}, {"X", "y"}}),
+                instance("u3", "inv_1", {{"A", "d"}, {"Y", "z"}})});
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Block functions
+// ---------------------------------------------------------------------------
+
+// y = !(!(a & b) | c), by hand for every assignment.
+TEST(BlockFunction, TwoCellsMatchHandTruthTable) {
+  const wires::Block made =
+      block({"a", "b", "c"}, {"y"},
+            {instance("u1", "nand2_1", {{"A", "a"}, {"B", "b"}, {"Y", "n"}}),
+             instance("u2", "nor2_1", {{"A", "n"}, {"B", "c"}, {"Y", "y"}})});
+  const BlockModel model = blockModel(made, kitFunctions(), {});
+  const bool truth[8] = {false, false, false, false, false, false, true, false};  // a b c
+  for (int row = 0; row < 8; ++row) {
+    const std::map<std::string, bool> values = {
+        {"a", (row & 4) != 0}, {"b", (row & 2) != 0}, {"c", (row & 1) != 0}};
+    EXPECT_EQ(model.functions.at("y")->evaluate(values), truth[row]) << "row " << row;
+  }
+  EXPECT_EQ(model.pins.pins.size(), 4u);
+  EXPECT_EQ(model.pins.pins.back().direction, "output");
+}
+
+TEST(BlockFunction, ConstantsFoldAway) {
+  const BlockModel model = blockModel(muxXnor(), kitFunctions(), {});
+  for (const std::string& name : model.functions.at("y")->variables())
+    EXPECT_TRUE(name == "a" || name == "b" || name == "c" || name == "s") << name;
+  EXPECT_EQ(model.functions.at("y")->text().find('0'), std::string::npos)
+      << model.functions.at("y")->text();
+}
+
+TEST(BlockFunction, LoopIsRefused) {
+  const wires::Block made =
+      block({"a"}, {"y"},
+            {instance("u1", "nand2_1", {{"A", "a"}, {"B", "y"}, {"Y", "n"}}),
+             instance("u2", "inv_1", {{"A", "n"}, {"Y", "y"}})});
+  try {
+    blockModel(made, kitFunctions(), {});
+    FAIL() << "a loop was accepted";
+  } catch (const std::runtime_error& error) {
+    EXPECT_NE(std::string(error.what()).find("combinational loop"), std::string::npos)
+        << error.what();
+  }
+}
+
+TEST(BlockFunction, ThreeStateOutputTakesTheDriversEnable) {
+  const wires::Block made =
+      block({"a", "e"}, {"z"},
+            {instance("u1", "inv_1", {{"A", "a"}, {"Y", "n"}}),
+             instance("u2", "ebufn_8", {{"A", "n"}, {"TE_B", "e"}, {"Z", "z"}})});
+  const BlockModel model = blockModel(made, kitFunctions(), {});
+  EXPECT_EQ(model.three_states.at("z")->text(), "e");
+  EXPECT_TRUE(model.functions.at("z")->evaluate({{"a", false}, {"e", false}}));
+}
+
+// Second review case S1: the inner receiver of an output reads the gray-box input y_fb.
+TEST(BlockFunction, FeedbackReceiverReadsTheFeedbackPin) {
+  const wires::Block made =
+      block({"a"}, {"y", "q"},
+            {instance("u1", "inv_1", {{"A", "a"}, {"Y", "y"}}),
+             instance("u2", "inv_1", {{"A", "y"}, {"Y", "q"}})});
+  const BlockModel model = blockModel(made, kitFunctions(), {"y"});
+  EXPECT_EQ(model.functions.at("q")->variables(), std::set<std::string>{"y_fb"});
+  EXPECT_EQ(model.inputs, (std::vector<std::string>{"a", "y_fb"}));
+}
+
+// ---------------------------------------------------------------------------
+// Candidates
+// ---------------------------------------------------------------------------
+
+// a reaches y through u1 when s = 0. b and s are side pins of u1, and c of u2, so every side
+// state of b and c stays, while d, off the path, merges away.
+TEST(BlockCandidates, MuxAndXnorKeepTheSidePinsOfThePath) {
+  const wires::Block made = muxXnor();
+  const BlockModel model = blockModel(made, kitFunctions(), {});
+  const std::vector<Candidate> candidates =
+      blockCandidates(model, made, kitFunctions(), {}, "a", "y", ArcType::Combinational);
+  std::set<std::string> rises;
+  for (const Candidate& candidate : candidates) {
+    EXPECT_FALSE(candidate.side.at("s"));
+    if (candidate.input_edge != spice::Edge::Rise) continue;
+    rises.insert(std::string(1, '0' + candidate.side.at("b")) + std::to_string(candidate.side.at("c")));
+    EXPECT_EQ(candidate.output_edge, candidate.side.at("c") ? spice::Edge::Rise : spice::Edge::Fall);
+  }
+  EXPECT_EQ(rises, (std::set<std::string>{"00", "01", "10", "11"}));
+  EXPECT_EQ(candidates.size(), 8u);
+}
+
+TEST(BlockCandidates, InputReachingNoOutputGivesNone) {
+  const wires::Block made = muxXnor();
+  const BlockModel model = blockModel(made, kitFunctions(), {});
+  EXPECT_TRUE(
+      blockCandidates(model, made, kitFunctions(), {}, "d", "y", ArcType::Combinational).empty());
+  EXPECT_TRUE(blockCandidates(model, made, kitFunctions(), {}, "a", "y", ArcType::Enable).empty());
+  EXPECT_EQ(
+      blockCandidates(model, made, kitFunctions(), {}, "d", "z", ArcType::Combinational).size(),
+      2u);
+}
+
+TEST(BlockCandidates, TernaryFollowsTheMovingInput) {
+  using T = Ternary;
+  const ExpressionPtr expression = Expression::parse("(A&B)|!C");
+  EXPECT_EQ(evaluateTernary(*expression, {{"A", T::Unknown}, {"B", T::Zero}, {"C", T::One}}),
+            T::Zero);
+  EXPECT_EQ(evaluateTernary(*expression, {{"A", T::Unknown}, {"B", T::One}, {"C", T::One}}),
+            T::Unknown);
+  EXPECT_EQ(evaluateTernary(*expression, {{"A", T::Unknown}, {"B", T::One}, {"C", T::Zero}}),
+            T::One);
+  EXPECT_EQ(evaluateTernary(*Expression::parse("A^B"), {{"A", T::Unknown}, {"B", T::One}}),
+            T::Unknown);
+}
