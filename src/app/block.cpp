@@ -11,23 +11,19 @@
 #include <iostream>
 #include <map>
 #include <memory>
-#include <mutex>
 #include <set>
 #include <sstream>
 #include <thread>
 
-#include <sys/resource.h>
-
 #include <boost/program_options.hpp>
 
+#include "app/pool_run.h"
 #include "app/report.h"
 #include "arcs/block.h"
-#include "arcs/characterise.h"
 #include "liberty/kit.h"
 #include "liberty/reader.h"
 #include "liberty/sample.h"
 #include "liberty/writer.h"
-#include "spice/pool.h"
 #include "wires/context.h"
 #include "wires/cut.h"
 #include "wires/netlist.h"
@@ -353,11 +349,6 @@ int block(int argc, char** argv) {
   }
 
   // Gray boxes, one thread each on one pool
-  auto pool = std::make_unique<spice::WorkerPool>(values["jobs"].as<int>(), folder + "/workers",
-                                                  build + "/cache", spice::selfExecutable());
-  std::cout << "workers " << pool->size() << ", " << pool->version() << "\n";
-  arcs::Settings settings;
-  arcs::CellCharacteriser characteriser(*pool, kit, corner, settings, folder + "/decks");
   std::vector<arcs::Subject> subjects;
   std::vector<std::shared_ptr<arcs::CellFunctions>> functions(promoted.size());
   std::vector<std::shared_ptr<arcs::BlockModel>> models(promoted.size());
@@ -367,31 +358,9 @@ int block(int argc, char** argv) {
       std::cout << promoted[k].name << ": " << output << " = " << models[k]->functions[output]->text()
                 << "\n";
   }
-  pool->plan(subjects.size());
-  std::vector<arcs::CellReport> reports(subjects.size());
-  std::vector<std::exception_ptr> errors(subjects.size());
-  std::vector<std::thread> threads;
-  std::mutex printing;
-  for (std::size_t k = 0; k < subjects.size(); ++k)
-    threads.emplace_back([&, k] {
-      try {
-        reports[k] = characteriser.characterise(subjects[k]);
-      } catch (...) {
-        errors[k] = std::current_exception();
-      }
-      const std::lock_guard<std::mutex> lock(printing);
-      std::cout << subjects[k].name << " finished\n" << std::flush;
-    });
-  for (std::thread& thread : threads) thread.join();
-  for (const std::exception_ptr& error : errors)
-    if (error) std::rethrow_exception(error);
-
-  for (std::size_t k = 0; k < reports.size(); ++k) {
-    for (const auto& stage : reports[k].stages)
-      std::cout << stageLine(subjects[k].name, stage) << "\n";
-    std::cout << subjects[k].name << (reports[k].passed ? " passed" : " left out") << "\n";
-    for (const std::string& failure : reports[k].failures) std::cout << "  " << failure << "\n";
-  }
+  const PoolRun pool_run =
+      characteriseAll(subjects, values["jobs"].as<int>(), folder, build + "/cache", kit, corner);
+  const std::vector<arcs::CellReport>& reports = pool_run.reports;
 
   liberty::Library library;
   library.name = "degray_blocks_" + corner.name;
@@ -405,14 +374,9 @@ int block(int argc, char** argv) {
   library.cells.insert(library.cells.end(), sampled.begin(), sampled.end());
   liberty::writeLibrary(library, folder + "/degray_blocks.lib");
 
-  const spice::PoolCounts counts = pool->counts();
-  const int workers = pool->size();
-  pool.reset();
-  rusage usage{};
-  getrusage(RUSAGE_CHILDREN, &usage);
-  RunFacts facts{run, workers, static_cast<double>(usage.ru_maxrss) / 1024.0, sample, {}};
+  RunFacts facts{run, pool_run.workers, pool_run.worker_megabytes, sample, {}};
   for (const auto& cell : sampled) facts.sample_cells.push_back(cell.name);
-  writeCellReports(reports, kit, corner, counts, facts, folder);
+  writeCellReports(reports, kit, corner, pool_run.counts, facts, folder);
   std::cout << "wrote " << folder << "/degray_blocks.lib with " << library.cells.size()
             << " gray boxes, " << sampled.size() << " of them from the sample\n";
   return 0;

@@ -9,24 +9,21 @@
 #include <fstream>
 #include <iostream>
 #include <memory>
-#include <mutex>
 #include <sstream>
 #include <string>
 #include <thread>
 #include <vector>
 
-#include <sys/resource.h>
-
 #include <boost/program_options.hpp>
 
 #include "app/block.h"
 #include "app/playback.h"
+#include "app/pool_run.h"
 #include "app/report.h"
 #include "arcs/characterise.h"
 #include "liberty/kit.h"
 #include "liberty/sample.h"
 #include "liberty/writer.h"
-#include "spice/pool.h"
 #include "spice/worker.h"
 
 namespace fs = std::filesystem;
@@ -81,14 +78,6 @@ int cells(int argc, char** argv) {
   fs::create_directories(folder);
   std::cout << "corner " << corner.name << " from " << degray::liberty::rootRelative(kit, corner.file)
             << "\n";
-
-  auto pool = std::make_unique<degray::spice::WorkerPool>(
-      values["jobs"].as<int>(), folder + "/workers", build + "/cache",
-      degray::spice::selfExecutable());
-  std::cout << "workers " << pool->size() << ", " << pool->version() << "\n";
-
-  degray::arcs::Settings settings;
-  degray::arcs::CellCharacteriser characteriser(*pool, kit, corner, settings, folder + "/decks");
 
   // Netlists
   std::vector<std::string> names;
@@ -147,36 +136,16 @@ int cells(int argc, char** argv) {
                                             values["project"].as<std::vector<std::string>>());
 
   // Cells, one thread each
-  pool->plan(names.size());
-  std::vector<degray::arcs::CellReport> reports(names.size());
-  std::vector<std::exception_ptr> errors(names.size());
-  std::vector<std::thread> threads;
-  std::mutex printing;
-  for (std::size_t k = 0; k < names.size(); ++k)
-    threads.emplace_back([&, k] {
-      try {
-        reports[k] = characteriser.characterise(names[k], netlists[k]);
-      } catch (...) {
-        errors[k] = std::current_exception();
-      }
-      const std::lock_guard<std::mutex> lock(printing);
-      std::cout << names[k] << " finished\n" << std::flush;
-    });
-  for (std::thread& thread : threads)
-    thread.join();
-  for (const std::exception_ptr& error : errors)
-    if (error)
-      std::rethrow_exception(error);
-
+  std::vector<degray::arcs::Subject> subjects;
   for (std::size_t k = 0; k < names.size(); ++k) {
-    const degray::arcs::CellReport& report = reports[k];
-    for (const auto& stage : report.stages)
-      std::cout << degray::app::stageLine(names[k], stage) << "\n";
-    std::cout << names[k] << (report.passed ? " passed" : " left out") << "\n";
-    for (const std::string& failure : report.failures)
-      std::cout << "  " << failure << "\n";
+    degray::arcs::Subject subject;
+    subject.name    = names[k];
+    subject.netlist = netlists[k];
+    subjects.push_back(subject);
   }
-  std::cout.flush();
+  const degray::app::PoolRun run = degray::app::characteriseAll(
+      subjects, values["jobs"].as<int>(), folder, build + "/cache", kit, corner);
+  const std::vector<degray::arcs::CellReport>& reports = run.reports;
 
   degray::liberty::Library library;
   library.name = "degray_cells_" + corner.name;
@@ -190,17 +159,11 @@ int cells(int argc, char** argv) {
   library.cells.insert(library.cells.end(), sampled.begin(), sampled.end());
   degray::liberty::writeLibrary(library, folder + "/degray_cells.lib");
 
-  // The workers are waited for first, so that their largest resident set is known.
-  const degray::spice::PoolCounts counts = pool->counts();
-  const int workers = pool->size();
-  pool.reset();
-  rusage usage{};
-  getrusage(RUSAGE_CHILDREN, &usage);
-  degray::app::RunFacts facts{values["run"].as<std::string>(), workers,
-                              static_cast<double>(usage.ru_maxrss) / 1024.0, sample, {}};
+  degray::app::RunFacts facts{values["run"].as<std::string>(), run.workers,
+                              run.worker_megabytes, sample, {}};
   for (const auto& cell : sampled)
     facts.sample_cells.push_back(cell.name);
-  degray::app::writeCellReports(reports, kit, corner, counts, facts, folder, projected);
+  degray::app::writeCellReports(reports, kit, corner, run.counts, facts, folder, projected);
   std::cout << "wrote " << folder << "/degray_cells.lib with " << library.cells.size() << " of "
             << reports.size() + sampled.size() << " cells, " << sampled.size()
             << " of them from the sample\n";

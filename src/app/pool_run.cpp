@@ -1,0 +1,67 @@
+// ---------------------------------------------------------------------------
+// pool_run.cpp     several subjects characterised on one pool
+// ---------------------------------------------------------------------------
+
+#include "app/pool_run.h"
+
+#include <exception>
+#include <iostream>
+#include <memory>
+#include <mutex>
+#include <thread>
+
+#include <sys/resource.h>
+
+#include "app/report.h"
+
+namespace degray::app {
+
+PoolRun characteriseAll(const std::vector<arcs::Subject>& subjects, int jobs,
+                        const std::string& folder, const std::string& cache,
+                        const liberty::Kit& kit, const liberty::Corner& corner) {
+  auto pool = std::make_unique<spice::WorkerPool>(jobs, folder + "/workers", cache,
+                                                  spice::selfExecutable());
+  std::cout << "workers " << pool->size() << ", " << pool->version() << "\n";
+  arcs::Settings settings;
+  arcs::CellCharacteriser characteriser(*pool, kit, corner, settings, folder + "/decks");
+
+  // Subjects, one thread each
+  PoolRun result;
+  pool->plan(subjects.size());
+  result.reports.resize(subjects.size());
+  std::vector<std::exception_ptr> errors(subjects.size());
+  std::vector<std::thread> threads;
+  std::mutex printing;
+  for (std::size_t k = 0; k < subjects.size(); ++k)
+    threads.emplace_back([&, k] {
+      try {
+        result.reports[k] = characteriser.characterise(subjects[k]);
+      } catch (...) {
+        errors[k] = std::current_exception();
+      }
+      const std::lock_guard<std::mutex> lock(printing);
+      std::cout << subjects[k].name << " finished\n" << std::flush;
+    });
+  for (std::thread& thread : threads) thread.join();
+  for (const std::exception_ptr& error : errors)
+    if (error) std::rethrow_exception(error);
+
+  for (std::size_t k = 0; k < subjects.size(); ++k) {
+    const arcs::CellReport& report = result.reports[k];
+    for (const auto& stage : report.stages) std::cout << stageLine(subjects[k].name, stage) << "\n";
+    std::cout << subjects[k].name << (report.passed ? " passed" : " left out") << "\n";
+    for (const std::string& failure : report.failures) std::cout << "  " << failure << "\n";
+  }
+  std::cout.flush();
+
+  // The workers are waited for first, so that their largest resident set is known.
+  result.counts  = pool->counts();
+  result.workers = pool->size();
+  pool.reset();
+  rusage usage{};
+  getrusage(RUSAGE_CHILDREN, &usage);
+  result.worker_megabytes = static_cast<double>(usage.ru_maxrss) / 1024.0;
+  return result;
+}
+
+}  // namespace degray::app

@@ -1,0 +1,31 @@
+// ---------------------------------------------------------------------------
+// pool_run.h     several subjects characterised on one pool
+// ---------------------------------------------------------------------------
+
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "arcs/characterise.h"
+#include "liberty/kit.h"
+#include "spice/pool.h"
+
+namespace degray::app {
+
+struct PoolRun {
+  std::vector<arcs::CellReport> reports;      // in the order of the subjects
+  spice::PoolCounts counts;
+  int workers = 0;
+  double worker_megabytes = 0;                // largest resident set of a worker
+};
+
+// Characterises SUBJECTS at once, one thread each, on JOBS workers that run in FOLDER/workers
+// and share the result cache CACHE, with decks in FOLDER/decks. Prints each subject's stages
+// and verdict, and waits for the workers before it returns. Rethrows the first error of a
+// subject.
+PoolRun characteriseAll(const std::vector<arcs::Subject>& subjects, int jobs,
+                        const std::string& folder, const std::string& cache,
+                        const liberty::Kit& kit, const liberty::Corner& corner);
+
+}  // namespace degray::app
