@@ -487,8 +487,10 @@ each finding, what was done with it and what covers it.
        printed to three decimals of fF can round past the charge limit over 31 nodes.
      - low
      - Map or refuse such names, and print six significant digits.
-     - The writers print fF to six decimals.
-     - Precision taken. Net names with ``$`` are not refused, pending as degray:review:p12.
+     - The writers print fF to six decimals. Verilog.NetHoldingDollarIsRefusedWithItsLine, and
+       Verilog.NetsDifferingOnlyInCaseAreRefused for names that ngspice would join.
+     - Taken. A net name holding ``$`` is refused with its instance's line (Input formats,
+       section 2.4).
 
 The reviewer found sound the isolated wire's ground capacitance and the sidewall formula (both
 equal to Magic's), the 8 um sidehalo, coupling listed in both D_NETs, NET:N names with coordinates,

@@ -101,6 +101,10 @@ line.
      - The instance's
    * - A pin that the cell lacks
      - The instance's
+   * - A net whose name holds ``$``, which ngspice reads as a comment after white space
+     - The instance's
+   * - Two nets whose names differ only in case, which ngspice does not tell apart
+     - The instance's
 
 The message for a cell outside the library reads, for instance,
 ``block.v:11: instance u3 is a cell outside the library: sky130_fd_sc_hd__nocell_1``.
@@ -208,6 +212,8 @@ The wiring file is refused in the cases below, each with the line of the record 
      - The fault
    * - A port, pin, via or wire end outside the outline
      - The point
+   * - A wire whose shape, half its width to each side, reaches outside the outline
+     - The width
    * - A port that is not on the outline's edge
      - The physical port
    * - A direction other than input or output

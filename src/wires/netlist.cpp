@@ -5,6 +5,7 @@
 #include "wires/netlist.h"
 
 #include <algorithm>
+#include <cctype>
 #include <cstdlib>
 #include <deque>
 #include <filesystem>
@@ -188,6 +189,24 @@ Block parseModule(const json::value& document, const std::string& verilog) {
   }
   std::sort(block.instances.begin(), block.instances.end(),
             [](const Instance& a, const Instance& b) { return a.name < b.name; });
+
+  // ngspice reads a '$' after white space as a comment and names without regard to case, so
+  // such nets would be cut short or joined in the written netlists.
+  std::map<std::string, std::pair<std::string, int>> folded;
+  const auto claim = [&](const std::string& name, int line) {
+    if (name.find('$') != std::string::npos)
+      failAt(verilog, line, "net ", name, " holds '$', which ngspice reads as a comment");
+    std::string lower = name;
+    std::transform(lower.begin(), lower.end(), lower.begin(),
+                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+    const auto [seen, added] = folded.emplace(lower, std::make_pair(name, line));
+    if (!added && seen->second.first != name)
+      failAt(verilog, line, "nets ", seen->second.first, " and ", name,
+             " differ only in case, which ngspice does not tell apart");
+  };
+  for (const std::string& port : block.ports) claim(port, 1);
+  for (const Instance& instance : block.instances)
+    for (const auto& [pin, net] : instance.pins) claim(net, instance.line);
   return block;
 }
 

@@ -176,6 +176,14 @@ Wiring readWiring(const std::string& file, const Tech& tech) {
       if (!horizontal && !vertical) failAt(file, line, "wire is neither horizontal nor vertical");
       checkInside(record, outline, wire.x0, wire.y0);
       checkInside(record, outline, wire.x1, wire.y1);
+
+      // The shape, half the width to each side of the centre line, stays inside too
+      const double half = wire.width / 2;
+      const double across = horizontal ? wire.y0 : wire.x0;
+      const double low  = horizontal ? outline.y0 : outline.x0;
+      const double high = horizontal ? outline.y1 : outline.x1;
+      if (across - half < low - tolerance || across + half > high + tolerance)
+        failAt(file, line, "wire's shape, ", wire.width, " um wide, reaches outside the outline");
       wiring.wires.push_back(wire);
     } else {
       ViaRecord via{record.fields[1], record.cut(tech, 2), record.number(3), record.number(4),

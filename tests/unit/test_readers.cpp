@@ -246,6 +246,10 @@ TEST(Wiring, RecordOutsideTheOutlineIsRefused) {
   expectWiringFailure("outside_outline.wires", 10, {"outside the outline"});
 }
 
+TEST(Wiring, WireAlongTheEdgeWithHalfItsWidthOutsideIsRefused) {
+  expectWiringFailure("edge_wire.wires", 10, {"reaches outside the outline"});
+}
+
 TEST(Wiring, PortOffTheEdgeIsRefused) {
   expectWiringFailure("port_off_edge.wires", 9, {"B_N", "edge"});
 }
@@ -382,6 +386,14 @@ TEST(Verilog, UnnamedPinIsRefused) {
 TEST(Verilog, PinTheCellLacksIsRefused) {
   const Block block = verilogOf("extra_pin.v");
   expectFailure([&] { checkCells(block, cellPins); }, {"extra_pin.v:8:", "pin B"});
+}
+
+TEST(Verilog, NetHoldingDollarIsRefusedWithItsLine) {
+  expectFailure([] { verilogOf("dollar_net.v"); }, {"dollar_net.v:10:", "n$1"});
+}
+
+TEST(Verilog, NetsDifferingOnlyInCaseAreRefused) {
+  expectFailure([] { verilogOf("case_clash.v"); }, {"case_clash.v:", "differ only in case"});
 }
 
 TEST(Verilog, YosysFailureGivesItsLastLines) {
