@@ -255,27 +255,23 @@ Promoted promote(const fs::path& source, const liberty::Kit& kit, const liberty:
 
 // The characteriser's view of a promoted block: its core netlist, the block functions of its
 // gray-box pins, its outline's area and candidates merged by sensitised path.
-arcs::Subject subjectOf(const Promoted& promoted, const liberty::Corner& corner,
-                        std::shared_ptr<arcs::CellFunctions>& functions,
-                        std::shared_ptr<arcs::BlockModel>& model) {
-  functions = std::make_shared<arcs::CellFunctions>();
+arcs::Subject subjectOf(const Promoted& promoted, const liberty::Corner& corner) {
+  auto cells = std::make_shared<arcs::CellFunctions>();
   for (const wires::Instance& instance : promoted.block.instances)
-    if (!functions->count(instance.cell))
-      (*functions)[instance.cell] = liberty::readCellFunction(corner.file, instance.cell);
+    if (!cells->count(instance.cell))
+      (*cells)[instance.cell] = liberty::readCellFunction(corner.file, instance.cell);
   std::set<std::string> feedback;
   for (const wires::BoxPin& pin : promoted.partition.pins)
     if (pin.name == pin.net + "_fb") feedback.insert(pin.net);
-  model = std::make_shared<arcs::BlockModel>(arcs::blockModel(promoted.block, *functions, feedback));
+  auto shared = std::make_shared<arcs::BlockModel>(arcs::blockModel(promoted.block, *cells, feedback));
 
   arcs::Subject subject;
   subject.name     = promoted.name;
   subject.netlist  = promoted.written.core;
-  subject.function = model->pins;
+  subject.function = shared->pins;
   const wires::Outline& outline = promoted.wiring.outline;
   subject.area = (outline.x1 - outline.x0) * (outline.y1 - outline.y0);
   const wires::Block* block = &promoted.block;
-  const std::shared_ptr<arcs::CellFunctions> cells = functions;
-  const std::shared_ptr<arcs::BlockModel> shared = model;
   subject.candidates = [block, cells, shared, feedback](const std::string& input,
                                                         const std::string& output,
                                                         arcs::ArcType type) {
@@ -341,22 +337,19 @@ int block(int argc, char** argv) {
   if (values.count("sample-cells")) {
     if (!values.count("sample")) throw std::runtime_error("--sample-cells needs --sample");
     sample = values["sample"].as<std::string>();
-    const liberty::Corner at = liberty::readHeader(sample);
-    if (at.name != corner.name)
-      throw std::runtime_error("the sample " + sample + " is at " + at.name + ", not at " +
-                               corner.name);
-    sampled = liberty::readWrittenCells(sample, values["sample-cells"].as<std::vector<std::string>>());
+    std::vector<std::string> names;
+    for (const Promoted& block : promoted) names.push_back(block.name);
+    sampled = liberty::readSample(sample, corner,
+                                  values["sample-cells"].as<std::vector<std::string>>(), names);
   }
 
   // Gray boxes, one thread each on one pool
   std::vector<arcs::Subject> subjects;
-  std::vector<std::shared_ptr<arcs::CellFunctions>> functions(promoted.size());
-  std::vector<std::shared_ptr<arcs::BlockModel>> models(promoted.size());
-  for (std::size_t k = 0; k < promoted.size(); ++k) {
-    subjects.push_back(subjectOf(promoted[k], corner, functions[k], models[k]));
-    for (const std::string& output : models[k]->outputs)
-      std::cout << promoted[k].name << ": " << output << " = " << models[k]->functions[output]->text()
-                << "\n";
+  for (const Promoted& block : promoted) {
+    subjects.push_back(subjectOf(block, corner));
+    for (const liberty::PinFunction& pin : subjects.back().function.pins)
+      if (pin.direction == "output")
+        std::cout << block.name << ": " << pin.name << " = " << pin.function << "\n";
   }
   const PoolRun pool_run =
       characteriseAll(subjects, values["jobs"].as<int>(), folder, build + "/cache", kit, corner);

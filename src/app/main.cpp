@@ -109,24 +109,15 @@ int cells(int argc, char** argv) {
       return 2;
     }
     sample = values["sample"].as<std::string>();
-    const degray::liberty::Corner at = degray::liberty::readHeader(sample);
-    if (at.name != corner.name || at.voltage != corner.voltage ||
-        at.temperature != corner.temperature) {
-      std::cerr << "degray cells: the sample " << sample << " is at " << at.name
-                << ", not at " << corner.name << "\n";
+    std::vector<std::string> wanted;
+    for (const std::string& short_name : values["sample-cells"].as<std::vector<std::string>>())
+      wanted.push_back(kit.library + "__" + short_name);
+    try {
+      sampled = degray::liberty::readSample(sample, corner, wanted, names);
+    } catch (const std::runtime_error& error) {
+      std::cerr << "degray cells: " << error.what() << "\n";
       return 2;
     }
-    std::vector<std::string> wanted;
-    for (const std::string& short_name : values["sample-cells"].as<std::vector<std::string>>()) {
-      const std::string cell = kit.library + "__" + short_name;
-      if (std::find(names.begin(), names.end(), cell) != names.end() ||
-          std::find(wanted.begin(), wanted.end(), cell) != wanted.end()) {
-        std::cerr << "degray cells: " << short_name << " is named twice\n";
-        return 2;
-      }
-      wanted.push_back(cell);
-    }
-    sampled = degray::liberty::readWrittenCells(sample, wanted);
   }
 
   // Projected cells, read from the kit before any run so that a fault there stops nothing late

@@ -4,6 +4,7 @@
 
 #include "liberty/sample.h"
 
+#include <algorithm>
 #include <fstream>
 #include <map>
 #include <sstream>
@@ -200,6 +201,21 @@ std::vector<Cell> readWrittenCells(const std::string& file, const std::vector<st
     cells.push_back(reader.cell(*found));
   }
   return cells;
+}
+
+std::vector<Cell> readSample(const std::string& file, const Corner& corner,
+                             const std::vector<std::string>& names,
+                             const std::vector<std::string>& run) {
+  const Corner at = readHeader(file);
+  if (at.name != corner.name || at.voltage != corner.voltage ||
+      at.temperature != corner.temperature)
+    fail("the sample ", file, " is at ", at.name, ", not at ", corner.name);
+  for (std::size_t k = 0; k < names.size(); ++k) {
+    const bool again = std::find(names.begin(), names.begin() + k, names[k]) != names.begin() + k;
+    if (again || std::find(run.begin(), run.end(), names[k]) != run.end())
+      fail(names[k], " is named twice");
+  }
+  return readWrittenCells(file, names);
 }
 
 }  // namespace degray::liberty

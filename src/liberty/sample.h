@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "liberty/kit.h"
 #include "liberty/writer.h"
 
 namespace degray::liberty {
@@ -16,5 +17,12 @@ namespace degray::liberty {
 // groups with their tables, indexes taken from the templates. Throws "file:line: message" when a
 // cell is absent or an attribute the writer gives is missing or garbled.
 std::vector<Cell> readWrittenCells(const std::string& file, const std::vector<std::string>& names);
+
+// Reads NAMES from the main job's library FILE for a run at CORNER that characterises RUN
+// itself. Throws when FILE is at another corner (name, voltage or temperature), when a name
+// is given twice, or when it is also among RUN.
+std::vector<Cell> readSample(const std::string& file, const Corner& corner,
+                             const std::vector<std::string>& names,
+                             const std::vector<std::string>& run);
 
 }  // namespace degray::liberty

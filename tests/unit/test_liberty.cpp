@@ -538,3 +538,30 @@ TEST(LibertyWriter, WritesFileInNewFolder) {
   expectFailure([] { writeLibrary(smallLibrary(), "/proc/degray/small.lib"); },
                 {"/proc/degray/small.lib"});
 }
+
+// ---------------------------------------------------------------------------
+// Sample of the main job
+// ---------------------------------------------------------------------------
+
+TEST(LibertySample, ReadsNamedCellsAtTheRunsCorner) {
+  const Corner corner = selectCorner(findKit("sky130hd"));
+  const std::string sample = std::string(DEGRAY_SOURCE_DIR) + "/runs/cells/degray_cells.lib";
+  const std::vector<Cell> cells =
+      readSample(sample, corner, {"sky130_fd_sc_hd__fa_1"}, {"sky130_fd_sc_hd__inv_1"});
+  ASSERT_EQ(cells.size(), 1u);
+  EXPECT_EQ(cells[0].name, "sky130_fd_sc_hd__fa_1");
+}
+
+TEST(LibertySample, OtherCornerOrNameTwiceIsRefused) {
+  const Corner corner = selectCorner(findKit("sky130hd"));
+  const std::string sample = std::string(DEGRAY_SOURCE_DIR) + "/runs/cells/degray_cells.lib";
+  Corner warmer = corner;
+  warmer.temperature = 100;
+  EXPECT_THROW(readSample(sample, warmer, {"sky130_fd_sc_hd__fa_1"}, {}), std::runtime_error);
+  EXPECT_THROW(readSample(sample, corner, {"sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__fa_1"}, {}),
+               std::runtime_error);
+  EXPECT_THROW(readSample(sample, corner, {"sky130_fd_sc_hd__fa_1"}, {"sky130_fd_sc_hd__fa_1"}),
+               std::runtime_error);
+  EXPECT_THROW(readSample(sample + ".absent", corner, {"sky130_fd_sc_hd__fa_1"}, {}),
+               std::runtime_error);
+}
