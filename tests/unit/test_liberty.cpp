@@ -15,6 +15,8 @@
 
 #include <gtest/gtest.h>
 
+#include "expect_failure.h"
+
 #include "liberty/kit.h"
 #include "liberty/reader.h"
 #include "liberty/sample.h"
@@ -31,18 +33,7 @@ std::string kitLiberty() {
   return findKit("sky130hd").liberty_folder + "/sky130_fd_sc_hd__tt_025C_1v80.lib";
 }
 
-// Runs BODY and checks that it throws std::runtime_error holding every part.
-void expectFailure(const std::function<void()>& body, const std::vector<std::string>& parts) {
-  try {
-    body();
-  } catch (const std::runtime_error& error) {
-    const std::string message = error.what();
-    for (const std::string& part : parts)
-      EXPECT_NE(message.find(part), std::string::npos) << "'" << part << "' not in: " << message;
-    return;
-  }
-  ADD_FAILURE() << "no exception";
-}
+using degray::test::expectFailure;
 
 Corner cornerAt(const std::string& name, double voltage, double temperature) {
   Corner corner;

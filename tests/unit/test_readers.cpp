@@ -11,6 +11,8 @@
 
 #include <gtest/gtest.h>
 
+#include "expect_failure.h"
+
 #include "wires/context.h"
 #include "wires/netlist.h"
 #include "wires/tech.h"
@@ -23,18 +25,7 @@ namespace {
 
 const std::string cases = std::string(DEGRAY_SOURCE_DIR) + "/tests/cases/wires/";
 
-// Runs BODY and checks that it throws std::runtime_error holding every part.
-void expectFailure(const std::function<void()>& body, const std::vector<std::string>& parts) {
-  try {
-    body();
-  } catch (const std::runtime_error& error) {
-    const std::string message = error.what();
-    for (const std::string& part : parts)
-      EXPECT_NE(message.find(part), std::string::npos) << "'" << part << "' not in: " << message;
-    return;
-  }
-  ADD_FAILURE() << "no exception";
-}
+using degray::test::expectFailure;
 
 // ---------------------------------------------------------------------------
 // Inputs

@@ -12,6 +12,8 @@
 
 #include <gtest/gtest.h>
 
+#include "expect_failure.h"
+
 #include "magic_extract.h"
 #include "wires/tech.h"
 
@@ -26,18 +28,7 @@ const Tech& kitTech() {
   return tech;
 }
 
-// Runs BODY and checks that it throws std::runtime_error holding every part.
-void expectFailure(const std::function<void()>& body, const std::vector<std::string>& parts) {
-  try {
-    body();
-  } catch (const std::runtime_error& error) {
-    const std::string message = error.what();
-    for (const std::string& part : parts)
-      EXPECT_NE(message.find(part), std::string::npos) << "'" << part << "' not in: " << message;
-    return;
-  }
-  ADD_FAILURE() << "no exception";
-}
+using degray::test::expectFailure;
 
 void expectCaseFailure(const std::string& name, int line, const std::string& part) {
   const std::string file = cases + name;
