@@ -100,8 +100,8 @@ perimeter x w. A shape on the same layer within the sidehalo that faces an edge 
 that edge's fringe from the substrate. Along the part of the edge that a shape faces at a distance
 d, the edge keeps the share (2 / pi) atan(m d) of its perimeter capacitance, with m = 0.02 x the
 area capacitance in aF/um2, per um. This is the rule of Magic's extraction, and m is 0.35 per um
-on met2. Without it, two met2 wires 0.5 um apart would carry 7.81 fF each to the substrate where
-Magic extracts 4.45 fF.
+on met2. Without it, two met2 wires 100 um long and 0.5 um apart would carry 7.81 fF each to the
+substrate by hand, where Magic extracts 4.45 fF (run magic-1, section 9).
 
 3.3 Coupling
 ------------
@@ -364,7 +364,9 @@ tests/unit/test_wires.cpp. Each is tight enough to catch a factor of 2.
      - 0.001 fF, 0.01 ohm
 
 The comparison with Magic runs Magic 8.3 on the kit's tech file in every run of the unit tests.
-In the test run made while this datasheet was written, it gave the figures below.
+Run magic-1, ``degray_tests --gtest_filter=Network.TwoWiresAgreeWithMagic`` on a build of
+commit 793b590 on this machine, printed the figures below. CI runs the test too but prints its
+figures only when it fails.
 
 .. list-table::
    :header-rows: 1
