@@ -21,7 +21,7 @@ CI_BLOCKS := ci_block
 BLOCKS    := ci_block large_block
 
 .PHONY: sample check packages build unit extract cells cells-all fault-cells playback signoff \
-        pending report record blocks blocks-all record-blocks fault-blocks
+        pending report record blocks blocks-all record-blocks fault-blocks steps record-steps
 
 # ---------------------------------------------------------------------------
 # Main job on the sample
@@ -126,16 +126,35 @@ record-blocks:
 # Committed sample
 # ---------------------------------------------------------------------------
 
-# After make sample and make signoff, copies the main job's library and report into
-# runs/cells with signoff's verdict.
+# After make sample and make signoff, copies the main job's library, its digests and its report
+# into runs/cells with signoff's verdict.
 record:
 	mkdir -p runs/cells
 	cp $(LIBRARY) runs/cells/degray_cells.lib
+	cp $(BUILD)/$(CORNER)/cells/digests.txt runs/cells/digests.txt
 	{ cat $(BUILD)/$(CORNER)/cells/report.md; \
 	  printf '\n## 5 Sign-off\n\n`signoff run signoff/cells.toml` judged this library in the same run.\n'; \
 	  printf 'Its figures line and its last line follow.\n\n'; \
 	  grep '^figures:' $(BUILD)/signoff_cells.txt | sed 's/^/    /'; \
 	  tail -n 1 $(BUILD)/signoff_cells.txt | sed 's/^/    /'; } > runs/cells/report.md
+
+# ---------------------------------------------------------------------------
+# Step study
+# ---------------------------------------------------------------------------
+
+# The study behind the step rule of the method datasheet: a one-stage cell, two multi-stage
+# cells, a three-state enable and the CI block's core netlist, each against a 0.1 ps reference.
+STUDY := inv_1:A:Y:fall buf_1:A:X:rise mux4_1:S0:X:fall ebufn_8:TE_B:Z:rise:enable \
+         ci_block:A:Z:rise
+
+steps: build extract
+	$(DEGRAY) steps --subject $(STUDY) --block tests/cases/blocks/ci_block -j $(JOBS) \
+	  --build $(BUILD) --run "$(RUN)"
+
+# After make steps, copies the study's report into runs/steps.
+record-steps:
+	mkdir -p runs/steps
+	cp $(BUILD)/$(CORNER)/steps/steps.md runs/steps/steps.md
 
 # ---------------------------------------------------------------------------
 # Own checks

@@ -4,8 +4,9 @@
 * ---------------------------------------------------------------------------
 
 * Written by degray {verb} from decks/cell.sp. Each run alters the PWL sources
-* and the load capacitors, then runs its own tran. A failed run's error gives
-* its alter list and tran line, which replay it here by hand.
+* and the load capacitors, sets its options, then runs its own tran. A failed
+* run's error gives its alter list, option line and tran line, which replay it
+* here by hand.
 
 * ---------------------------------------------------------------------------
 * Models
@@ -36,7 +37,7 @@ xdut {ports} {cell}
 {loads}
 
 * ---------------------------------------------------------------------------
-* Pulls
+* Pulls and keepers
 * ---------------------------------------------------------------------------
 {pulls}
 

@@ -496,3 +496,79 @@ The reviewer found sound the isolated wire's ground capacitance and the sidewall
 equal to Magic's), the 8 um sidehalo, coupling listed in both D_NETs, NET:N names with coordinates,
 the cut's rules on a T trunk, a single sink and a shared node, the feedthrough's refusal, and the
 grounding of couplings across the cut in the charge check.
+
+7 Review of the change for blocks
+=================================
+
+The architecture changed after two measurements: a transient of ci_block costs 4 to 11 CPU s at
+0.1 ps accuracy, and signoff judged a six-cell gray box in 46 CPU minutes on two cores. The change
+brings a measured step rule with a step test at both corners of a table, an enable that starts at
+its rail, and digests of the committed samples. One reviewer with only the specification, the
+architecture and the change read it, and five findings held when they were checked. The
+architecture's design review carries them in its section 4. The table gives each with what covers
+it in the project. B2 and B5 are built with this change, and B1, B3 and B4 belong to later steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 28 24 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - B1
+     - The flat reference still started an enable after a driven phase. On ebufn_8 with A = 1 and
+       TE_B falling on a 40 ps ramp, the enable took 46.3 ps and 106.1 ps from the rail at 0.5 fF
+       and 30 fF, and 48.2 ps and 120.0 ps after a driven phase, a 13.9 ps gap against a 5.3 ps
+       bound.
+     - high
+     - The reference takes the start of the tables, and one builder writes the stimulus of both.
+     - A unit test that both emit the same start, and the enable class of the interface
+       comparison.
+     - Partly built. The characterisation and the playback take an enable's start from one
+       builder, spice::enableStartAlters, which PlaybackRequest.EnableStartsAtTheOtherRailFromTheKeeper
+       and PlaybackSimulation.EnableStartsAtItsRailOnlyWithTheKeeper test. The flat reference
+       comes with the comparator, pending as degray:review:b1.
+   * - B2
+     - A step test that tightens reltol by command changes no deck text, alter or tran line, so
+       the cache serves the old figure and the test passes with a change of 0 ps. Two inv_1 runs
+       at 60 fF moved from 510.0967 to 510.1059 ps with reltol alone.
+     - high
+     - The cache key holds the options in force, and every run sets them before its tran.
+     - A unit test that a changed reltol misses the cache.
+     - Built. Every request carries an option line that the worker sets before its tran and
+       that enters the key. Spice.ChangedReltolMissesTheCache and
+       Spice.OptionsOfOneRunDoNotLeakIntoTheNext test it, and Spice.RequestWithoutOptionsFails
+       refuses a request without one.
+   * - B3
+     - The only block signed off in CI had one output, three-state and indexed by total load, so
+       every arcs item of signoff on it is a 'tool:' row and a merge fault in its candidates would
+       pass CI.
+     - high
+     - The pair block also brings a2bb2o_2's X out as a two-state port, cut at the driver with an
+       _fb pin.
+     - The arcs items of X in ``signoff run signoff/blocks.toml``.
+     - Not built. The pair block is a later step, pending as degray:review:b3.
+   * - B4
+     - The CI budget left out the flat references of the shorted-port faults, each fault's
+       rebuild and the true cost of a pair-block run, so CI came to 97 to 138 CPU minutes.
+     - high
+     - The promotion faults move to the pair block's Z, fault builds share a compiler cache, and
+       every stage prints its CPU.
+     - The printed CPU of every CI stage and the run that shows each promotion fault's move.
+     - Not built. The pair block and the comparator are later steps, pending as
+       degray:review:b4.
+   * - B5
+     - A committed gray box could be read with freshly written promoted files, or a sample built
+       under an old step rule read as current, and no check would see it.
+     - high
+     - Every committed sample carries a digest of its netlist, deck template, options, step rule
+       and measurement source, which CI recomputes.
+     - A unit test with a changed core netlist, and the digest check in ``make check``.
+     - Built for the cell sample. runs/cells/digests.txt holds a digest for each cell, and
+       ``degray cells`` recomputes it for every cell that it takes from the sample, before any
+       run, and stops naming each cell that differs. The SampleDigest tests change each source
+       in turn and garble the file. Gray boxes are not committed yet, and their digest is
+       pending as degray:review:b5.

@@ -282,6 +282,23 @@ arcs::Subject subjectOf(const Promoted& promoted, const liberty::Corner& corner)
 
 }  // namespace
 
+// The candidate source holds the promoted block, which its block functions point into.
+arcs::Subject blockSubject(const std::string& source, const liberty::Kit& kit,
+                           const liberty::Corner& corner, const std::string& build,
+                           const std::string& netlists, const std::string& run) {
+  fs::path folder = source;
+  if (folder.filename().empty()) folder = folder.parent_path();
+  auto promoted = std::make_shared<Promoted>(
+      promote(folder, kit, corner, build + "/" + corner.name + "/blocks", netlists, run));
+  if (!promoted->passed)
+    throw std::runtime_error(promoted->name + ": a read-back check failed");
+  arcs::Subject subject = subjectOf(*promoted, corner);
+  const arcs::CandidateSource inner = subject.candidates;
+  subject.candidates = [promoted, inner](const std::string& input, const std::string& output,
+                                         arcs::ArcType type) { return inner(input, output, type); };
+  return subject;
+}
+
 // ---------------------------------------------------------------------------
 // Verb
 // ---------------------------------------------------------------------------
@@ -352,7 +369,8 @@ int block(int argc, char** argv) {
         std::cout << block.name << ": " << pin.name << " = " << pin.function << "\n";
   }
   const PoolRun pool_run =
-      characteriseAll(subjects, values["jobs"].as<int>(), folder, build + "/cache", kit, corner);
+      characteriseAll(subjects, values["jobs"].as<int>(), folder, build + "/cache", kit, corner,
+                      arcs::Settings());
   const std::vector<arcs::CellReport>& reports = pool_run.reports;
 
   liberty::Library library;

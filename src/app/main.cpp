@@ -8,6 +8,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <map>
 #include <memory>
 #include <sstream>
 #include <string>
@@ -20,7 +21,9 @@
 #include "app/playback.h"
 #include "app/pool_run.h"
 #include "app/report.h"
+#include "app/steps.h"
 #include "arcs/characterise.h"
+#include "arcs/digest.h"
 #include "liberty/kit.h"
 #include "liberty/sample.h"
 #include "liberty/writer.h"
@@ -37,6 +40,7 @@ const char* usage =
     "  block     write a block's core netlist, flat netlist and promoted SPEF, and with\n"
     "            --characterise its gray box\n"
     "  playback  simulate the three-state tables of a written library again\n"
+    "  steps     the step study: each trial's largest step against a 0.1 ps reference\n"
     "  worker    run requests from the parent (started by degray itself)\n";
 
 // ---------------------------------------------------------------------------
@@ -100,7 +104,10 @@ int cells(int argc, char** argv) {
     netlists.push_back(netlist);
   }
 
-  // Sample cells, read before any run so that a fault there stops nothing late
+  // Sample cells, read before any run so that a fault there stops nothing late. Each must have
+  // been made from the netlist, deck template, options, step rule and measurement of this build.
+  const degray::arcs::Settings settings;
+  std::map<std::string, std::string> digests;
   std::vector<degray::liberty::Cell> sampled;
   std::string sample;
   if (values.count("sample-cells")) {
@@ -114,6 +121,13 @@ int cells(int argc, char** argv) {
       wanted.push_back(kit.library + "__" + short_name);
     try {
       sampled = degray::liberty::readSample(sample, corner, wanted, names);
+      std::map<std::string, std::string> current;
+      for (const std::string& cell : wanted)
+        current[cell] = degray::arcs::subjectDigest(degray::arcs::digestSources(
+            values["netlists"].as<std::string>() + "/" + cell + ".spice", settings));
+      const std::string recorded = (fs::path(sample).parent_path() / "digests.txt").string();
+      degray::arcs::checkDigests(degray::arcs::readDigests(recorded), current, recorded);
+      digests.insert(current.begin(), current.end());
     } catch (const std::runtime_error& error) {
       std::cerr << "degray cells: " << error.what() << "\n";
       return 2;
@@ -135,7 +149,7 @@ int cells(int argc, char** argv) {
     subjects.push_back(subject);
   }
   const degray::app::PoolRun run = degray::app::characteriseAll(
-      subjects, values["jobs"].as<int>(), folder, build + "/cache", kit, corner);
+      subjects, values["jobs"].as<int>(), folder, build + "/cache", kit, corner, settings);
   const std::vector<degray::arcs::CellReport>& reports = run.reports;
 
   degray::liberty::Library library;
@@ -149,6 +163,14 @@ int cells(int argc, char** argv) {
       library.cells.push_back(report.liberty);
   library.cells.insert(library.cells.end(), sampled.begin(), sampled.end());
   degray::liberty::writeLibrary(library, folder + "/degray_cells.lib");
+  for (std::size_t k = 0; k < reports.size(); ++k)
+    if (reports[k].passed)
+      digests[names[k]] =
+          degray::arcs::subjectDigest(degray::arcs::digestSources(netlists[k], settings));
+  degray::arcs::writeDigests(
+      folder + "/digests.txt", digests,
+      "Written by degray cells: the digest of what made each cell of degray_cells.lib. Do not "
+      "edit.");
 
   degray::app::RunFacts facts{values["run"].as<std::string>(), run.workers,
                               run.worker_megabytes, sample, {}};
@@ -178,6 +200,8 @@ int main(int argc, char** argv) {
       return degray::app::block(argc - 1, argv + 1);
     if (verb == "playback")
       return degray::app::playback(argc - 1, argv + 1);
+    if (verb == "steps")
+      return degray::app::steps(argc - 1, argv + 1);
   } catch (const std::exception& error) {
     std::cerr << "degray " << verb << ": " << error.what() << "\n";
     return 1;

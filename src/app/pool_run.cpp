@@ -18,11 +18,11 @@ namespace degray::app {
 
 PoolRun characteriseAll(const std::vector<arcs::Subject>& subjects, int jobs,
                         const std::string& folder, const std::string& cache,
-                        const liberty::Kit& kit, const liberty::Corner& corner) {
+                        const liberty::Kit& kit, const liberty::Corner& corner,
+                        const arcs::Settings& settings) {
   auto pool = std::make_unique<spice::WorkerPool>(jobs, folder + "/workers", cache,
                                                   spice::selfExecutable());
   std::cout << "workers " << pool->size() << ", " << pool->version() << "\n";
-  arcs::Settings settings;
   arcs::CellCharacteriser characteriser(*pool, kit, corner, settings, folder + "/decks");
 
   // Subjects, one thread each

@@ -20,12 +20,13 @@ struct PoolRun {
   double worker_megabytes = 0;                // largest resident set of a worker
 };
 
-// Characterises SUBJECTS at once, one thread each, on JOBS workers that run in FOLDER/workers
-// and share the result cache CACHE, with decks in FOLDER/decks. Prints each subject's stages
-// and verdict, and waits for the workers before it returns. Rethrows the first error of a
-// subject.
+// Characterises SUBJECTS at once under SETTINGS, one thread each, on JOBS workers that run in
+// FOLDER/workers and share the result cache CACHE, with decks in FOLDER/decks. Prints each
+// subject's stages and verdict, and waits for the workers before it returns. Rethrows the first
+// error of a subject.
 PoolRun characteriseAll(const std::vector<arcs::Subject>& subjects, int jobs,
                         const std::string& folder, const std::string& cache,
-                        const liberty::Kit& kit, const liberty::Corner& corner);
+                        const liberty::Kit& kit, const liberty::Corner& corner,
+                        const arcs::Settings& settings);
 
 }  // namespace degray::app

@@ -59,6 +59,14 @@ auto overStages(const arcs::CellReport& report, Figure figure) {
   return sum;
 }
 
+// Delay and slew moves in ps and the share of the limit, or dashes where none was measured.
+std::string stepColumns(const arcs::StepChange& change) {
+  if (!change.measured)
+    return "-,-,-";
+  return format("%.4f", change.delay * 1e12) + "," + format("%.4f", change.slew * 1e12) + "," +
+         format("%.3f", change.share());
+}
+
 long cellRuns(const arcs::CellReport& report) {
   return overStages(report, [](const arcs::StageCount& stage) { return stage.simulated; });
 }
@@ -385,7 +393,9 @@ void writeCellReports(const std::vector<arcs::CellReport>& reports, const libert
     std::ofstream csv = open(folder + "/tables.csv");
     csv << "cell,related_pin,pin,edge,candidates,survivors,tabled,slews,loads,rounds,last_centre,last_edge,"
            "unseen_delay_ps,unseen_delay_pct,unseen_slew_ps,unseen_slew_pct,"
-           "step_delay_ps,step_slew_ps,step_reruns,window_reruns,timing_type,passed\n";
+           "step_fastest_delay_ps,step_fastest_slew_ps,step_fastest_share,"
+           "step_slowest_delay_ps,step_slowest_slew_ps,step_slowest_share,"
+           "step_reruns,window_reruns,timing_type,passed\n";
     for (const auto& report : reports)
       for (const auto& table : report.tables)
         csv << report.cell << "," << table.input << "," << table.output << ","
@@ -395,8 +405,8 @@ void writeCellReports(const std::vector<arcs::CellReport>& reports, const libert
             << format("%.3f", table.last_check_miss) << ","
             << format("%.3f", table.last_edge_miss) << ","
             << unseen(table.unseen_delay) << "," << unseen(table.unseen_slew) << ","
-            << format("%.4f", table.step_change_delay * 1e12) << ","
-            << format("%.4f", table.step_change_slew * 1e12) << "," << table.step_reruns << ","
+            << stepColumns(table.step_fastest) << "," << stepColumns(table.step_slowest) << ","
+            << table.step_reruns << ","
             << table.window_reruns << "," << arcs::timingTypeName(table.type) << ","
             << (table.failures.empty() ? "yes" : "no") << "\n";
   }
@@ -423,23 +433,50 @@ void writeCellReports(const std::vector<arcs::CellReport>& reports, const libert
         "entries and validation points of its tables, and its runs there count those that the "
         "cache served too. A cell left out shows a dash there, since the library holds none of "
         "its points.\n\n";
-  md << "| cell | result | arcs | tables | candidates | tabled | step test (ps) | ngspice runs "
-        "| CPU (s) | runs a written point |\n"
+  md << "| cell | result | arcs | tables | candidates | tabled | ngspice runs | CPU (s) "
+        "| CPU a run (s) | runs a written point |\n"
         "|---|---|---|---|---|---|---|---|---|---|\n";
   for (const auto& report : reports) {
     std::size_t candidates = 0, tabled = 0;
-    double step = 0;
     for (const auto& table : report.tables) {
       candidates += table.candidates;
       tabled += table.tabled;
-      step = std::max({step, table.step_change_delay, table.step_change_slew});
     }
+    const long runs = cellRuns(report);
     md << "| " << report.cell << " | " << (report.passed ? "written" : "left out") << " | "
        << report.tables.size() / 2 << " | " << report.tables.size() << " | " << candidates
-       << " | " << tabled << " | " << format("%.3f", step * 1e12) << " | " << cellRuns(report)
-       << " | " << format("%.1f", cellCpuSeconds(report)) << " | "
+       << " | " << tabled << " | " << runs << " | " << format("%.1f", cellCpuSeconds(report))
+       << " | "
+       << (runs > 0 ? format("%.3f", cellRunSeconds(report) / static_cast<double>(runs))
+                    : std::string("-"))
+       << " | "
        << (report.passed ? format("%.2f", runsPerWrittenPoint(report)) : std::string("-"))
        << " |\n";
+  }
+
+  md << "\nThe step test halves the largest step of every tabled candidate at each table's "
+        "fastest corner (first slew and load) and slowest corner (last slew and load). A move "
+        "of delay or slew fails above 0.1 ps or 0.1 % of the figure, whichever is larger. The "
+        "table gives each cell's worst move at each corner, in ps, with the larger share of its "
+        "limit. A dash marks a corner that no table reached.\n\n";
+  md << "| cell | fastest: delay (ps) | slew (ps) | share of limit | slowest: delay (ps) "
+        "| slew (ps) | share of limit |\n|---|---|---|---|---|---|---|\n";
+  for (const auto& report : reports) {
+    arcs::StepChange fastest, slowest;
+    for (const auto& table : report.tables) {
+      fastest = arcs::worseChange(fastest, table.step_fastest);
+      slowest = arcs::worseChange(slowest, table.step_slowest);
+    }
+    md << "| " << report.cell;
+    for (const arcs::StepChange* change : {&fastest, &slowest}) {
+      if (!change->measured) {
+        md << " | - | - | -";
+        continue;
+      }
+      md << " | " << format("%.4f", change->delay * 1e12) << " | "
+         << format("%.4f", change->slew * 1e12) << " | " << format("%.2f", change->share());
+    }
+    md << " |\n";
   }
 
   // Each table of the report holds one output edge, so its delay is cell_rise or cell_fall

@@ -10,6 +10,7 @@
 #include <filesystem>
 #include <fstream>
 #include <map>
+#include <optional>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -87,6 +88,8 @@ struct CellCharacteriser::Plan {
   double slew = 0;
   double load = 0;
   double scale = 1;                  // share of the step rule; 0.5 for the step test
+  double step = 0;                   // s, a largest step that overrides the rule when above 0
+  std::optional<spice::Tolerances> tolerances;   // none: the settings'
   Expectation expect;
 };
 
@@ -107,6 +110,8 @@ struct CellCharacteriser::Table {
 
   using Key = std::tuple<std::size_t, double, double, double>;
   std::map<Key, ProbeFigures> figures;
+  std::map<Key, Plan> runs;          // the plan of each figure, with its final largest step
+  std::map<Key, RunResult> results;  // the run of each figure
 
   bool failed() const { return !report.failures.empty(); }
   const ProbeFigures* at(std::size_t candidate, double slew_at, double load_at,
@@ -126,6 +131,7 @@ public:
       : owner_(owner), subject_(subject), cell_(subject.name), netlist_(subject.netlist) {}
 
   CellReport run();
+  StudyReport study(const StudyArc& arc, const std::vector<StudyTrial>& trials);
 
 private:
   struct Point {
@@ -151,6 +157,7 @@ private:
                        double load) const;
   std::vector<RunResult> simulate(const std::vector<RunRequest>& requests);
   void measure(const std::vector<Point>& points);
+  void runPlans(const std::vector<Point>& wanted, std::vector<Plan> plans);
   void measureBySlew(const std::vector<Point>& points);
   void stage(const std::string& name);
 
@@ -172,7 +179,6 @@ private:
   void pinCapacitance();
   void outputCapacitance();
   void assemble();
-  double edgeStart(const Candidate& candidate) const;
 
   void widen(Expectation& expect, int times) const {
     const double factor = std::pow(owner_.settings_.window_widening, times);
@@ -287,7 +293,7 @@ std::string CellCharacteriser::Work::writeDeck() {
   bench.netlist = fs::absolute(netlist_).string();
   bench.model_file = kit.model_file;
   bench.model_section = kit.model_section;
-  bench.options = owner_.settings_.options;
+  bench.options = owner_.settings_.options();
   bench.temperature = owner_.corner_.temperature;
   bench.ports = spice::subcircuitPorts(netlist_, cell_);
   bench.supplies = {{kit.power_pin, owner_.corner_.voltage},
@@ -359,15 +365,6 @@ double CellCharacteriser::Work::measuredFloor(const Table& table, std::size_t ca
   return slewFloor(points, slew, load);
 }
 
-// An enable's measured edge follows its driven phase: the input releases the output, the side
-// inputs move from the driven assignment to the candidate's, and the input enables it again.
-double CellCharacteriser::Work::edgeStart(const Candidate& candidate) const {
-  const Settings& settings = owner_.settings_;
-  if (candidate.type != ArcType::Enable)
-    return settings.lead;
-  return settings.lead + 2 * (settings.phase_edge + settings.phase_hold);
-}
-
 RunRequest CellCharacteriser::Work::request(const Plan& plan) const {
   const liberty::Corner& corner = owner_.corner_;
   const liberty::Thresholds& t = corner.thresholds;
@@ -375,41 +372,31 @@ RunRequest CellCharacteriser::Work::request(const Plan& plan) const {
   const double vdd = corner.voltage;
   const Candidate& candidate = plan.candidate;
   const double full = ramp(plan.slew, candidate.input_edge);
-  const double lead = settings.lead;
-  const double start = plan.kind == Plan::Kind::Transition ? edgeStart(candidate) : lead;
+  const double start = settings.lead;
   auto level = [vdd](bool high) { return high ? vdd : 0.0; };
 
   RunRequest run;
   run.deck = deck_;
-  run.max_step = largestStep(full, plan.expect.step_slew) * plan.scale;
+  run.options = plan.tolerances.value_or(settings.tolerances).text();
+  run.max_step = plan.step > 0 ? plan.step
+                               : largestStep(settings.step_rule, full, plan.expect.step_slew) *
+                                     plan.scale;
 
   // sources
-  const bool driven = plan.kind == Plan::Kind::Transition && candidate.type == ArcType::Enable;
-  const double release = lead + settings.phase_edge;
-  const double side_move = release + settings.phase_hold;
   for (const std::string& pin : inputs_) {
     const bool moving = plan.kind != Plan::Kind::OutputCapacitance && pin == candidate.input;
     if (moving) {
       const double from = level(candidate.input_edge == Edge::Fall);
-      const double to = vdd - from;
-      if (driven)
-        run.alters.push_back(spice::pwlAlter(
-            pin, {{0, to}, {lead, to}, {release, from}, {start, from}, {start + full, to}}));
-      else
-        run.alters.push_back(
-            spice::pwlAlter(pin, {{0, from}, {start, from}, {start + full, to}}));
-    } else if (driven && candidate.driven.at(pin) != candidate.side.at(pin)) {
-      const double before = level(candidate.driven.at(pin));
-      const double after = level(candidate.side.at(pin));
-      run.alters.push_back(spice::pwlAlter(
-          pin, {{0, before}, {side_move, before}, {side_move + settings.phase_edge, after}}));
+      run.alters.push_back(
+          spice::pwlAlter(pin, {{0, from}, {start, from}, {start + full, vdd - from}}));
     } else {
       const double flat = level(candidate.side.at(pin));
-      run.alters.push_back(spice::pwlAlter(pin, {{0, flat}, {lead, flat}}));
+      run.alters.push_back(spice::pwlAlter(pin, {{0, flat}, {start, flat}}));
     }
   }
 
-  // loads and pulls
+  // loads, pulls and keepers
+  const bool enable = plan.kind == Plan::Kind::Transition && candidate.type == ArcType::Enable;
   const bool disable = plan.kind == Plan::Kind::Transition && candidate.type == ArcType::Disable;
   for (const std::string& pin : outputs_) {
     double load = settings.first_load;
@@ -421,32 +408,40 @@ RunRequest CellCharacteriser::Work::request(const Plan& plan) const {
     if (!three_states_.count(pin))
       continue;
 
-    // A pull holds its last alter in a loaded deck, so every run sets it.
+    // A pull and a keeper hold their last alters in a loaded deck, so every run sets them.
+    if (enable && pin == candidate.output) {
+      for (std::string& alter : spice::enableStartAlters(
+               pin, level(candidate.output_edge == Edge::Fall), start,
+               settings.keeper_conductance))
+        run.alters.push_back(std::move(alter));
+      continue;
+    }
     double ohms = spice::open_pull;
-    std::vector<std::pair<double, double>> pull{{0, 0.0}, {lead, 0.0}};
+    std::vector<std::pair<double, double>> pull{{0, 0.0}, {start, 0.0}};
     if (disable && pin == candidate.output) {
       const double rail = level(candidate.output_edge == Edge::Rise);
       ohms = settings.pull_resistance;
-      pull = {{0, rail}, {lead, rail}};
+      pull = {{0, rail}, {start, rail}};
     } else if (plan.kind == Plan::Kind::OutputCapacitance && pin == candidate.output) {
       const double from = level(candidate.input_edge == Edge::Fall);
       ohms = settings.drive_resistance;
-      pull = {{0, from}, {lead, from}, {lead + full, vdd - from}};
+      pull = {{0, from}, {start, from}, {start + full, vdd - from}};
     }
     run.alters.push_back(spice::pullAlter(pin, ohms));
     run.alters.push_back(spice::pullSourceAlter(pin, pull));
+    run.alters.push_back(spice::keeperAlter(pin, {{0, 0.0}, {start, 0.0}}));
   }
 
   if (plan.kind == Plan::Kind::Capacitance) {
-    run.stop = lead + full + std::max(10e-12, 0.1 * full);
+    run.stop = start + full + std::max(10e-12, 0.1 * full);
     run.probes.push_back(
-        Probe::charge(spice::sourceName(candidate.input), lead, lead + full, 0.0, vdd));
+        Probe::charge(spice::sourceName(candidate.input), start, start + full, 0.0, vdd));
     return run;
   }
   if (plan.kind == Plan::Kind::OutputCapacitance) {
-    run.stop = lead + full + std::max(10e-12, 0.1 * full);
+    run.stop = start + full + std::max(10e-12, 0.1 * full);
     run.probes.push_back(
-        Probe::charge(spice::pullSourceName(candidate.output), lead, lead + full, 0.0, vdd));
+        Probe::charge(spice::pullSourceName(candidate.output), start, start + full, 0.0, vdd));
     return run;
   }
 
@@ -460,8 +455,8 @@ RunRequest CellCharacteriser::Work::request(const Plan& plan) const {
   if (disable) {
     const double rc = settings.pull_resistance * (plan.load + output_capacitance_.at(
                                                                   candidate.output));
-    run.stop = lead + full + 3 * plan.expect.window_delay + 0.5 * rc + 50e-12;
-    run.probes = disableProbes(node_in, in, node_out, out, lead, corner, settings);
+    run.stop = start + full + 3 * plan.expect.window_delay + 0.5 * rc + 50e-12;
+    run.probes = disableProbes(node_in, in, node_out, out, start, corner, settings);
     return run;
   }
 
@@ -473,9 +468,9 @@ RunRequest CellCharacteriser::Work::request(const Plan& plan) const {
   run.probes.push_back(Probe::slew(node_out, out, lower, upper, corner.slew_derate, 0.0, vdd));
   run.probes.push_back(Probe::settle(node_out, level(out == Edge::Rise), settings.settle_share,
                                      0.0, vdd));
-  if (driven)
-    run.probes.push_back(Probe::hold(node_out, start, level(out == Edge::Fall),
-                                     settings.hold_share, 0.0, vdd));
+  if (enable)
+    run.probes.push_back(Probe::atRail(node_out, start, level(out == Edge::Fall),
+                                       settings.rail_share, 0.0, vdd));
   return run;
 }
 
@@ -515,8 +510,7 @@ void CellCharacteriser::Work::stage(const std::string& name) {
   last_stage_ = name;
 }
 
-// Runs every point not measured yet. A run whose measured slew asks for a shorter step
-// than the one it had is run again with that slew expected.
+// Runs every point not measured yet, each with the scout's expectation and its measured floor.
 void CellCharacteriser::Work::measure(const std::vector<Point>& points) {
   std::vector<Point> wanted;
   std::set<std::tuple<std::size_t, std::size_t, double, double, double>> seen;
@@ -531,7 +525,6 @@ void CellCharacteriser::Work::measure(const std::vector<Point>& points) {
     return;
 
   std::vector<Plan> plans;
-  std::vector<RunRequest> requests;
   for (const Point& point : wanted) {
     const Table& table = tables_[point.table];
     Plan plan;
@@ -544,8 +537,16 @@ void CellCharacteriser::Work::measure(const std::vector<Point>& points) {
         plan.expect.step_slew,
         0.7 * measuredFloor(table, point.candidate, point.slew, point.load));
     plans.push_back(plan);
-    requests.push_back(request(plan));
   }
+  runPlans(wanted, std::move(plans));
+}
+
+// Runs each plan for its point. A run whose measured slew asks for a shorter step than the rule
+// gave it is run again with that slew expected; a plan with a step of its own keeps it.
+void CellCharacteriser::Work::runPlans(const std::vector<Point>& wanted, std::vector<Plan> plans) {
+  std::vector<RunRequest> requests;
+  for (const Plan& plan : plans)
+    requests.push_back(request(plan));
   std::vector<RunResult> results = simulate(requests);
 
   // A run whose window proved too short, or that failed for another reason, is run again with
@@ -577,8 +578,9 @@ void CellCharacteriser::Work::measure(const std::vector<Point>& points) {
     if (!results[k].ok || plans[k].candidate.type == ArcType::Disable)
       continue;
     const double full = ramp(plans[k].slew, plans[k].candidate.input_edge);
-    const double rule = largestStep(full, results[k].values[1]) * plans[k].scale;
-    if (requests[k].max_step > rule * (1 + 1e-9)) {
+    const double rule =
+        largestStep(owner_.settings_.step_rule, full, results[k].values[1]) * plans[k].scale;
+    if (plans[k].step == 0 && requests[k].max_step > rule * (1 + 1e-9)) {
       plans[k].expect.step_slew = results[k].values[1];
       requests[k] = request(plans[k]);
       again.push_back(k);
@@ -607,8 +609,11 @@ void CellCharacteriser::Work::measure(const std::vector<Point>& points) {
     }
     // A disable has no output edge of its own, so its slew figure stays 0.
     const bool disable = table.type == ArcType::Disable;
-    table.figures[{wanted[k].candidate, wanted[k].slew, wanted[k].load, wanted[k].scale}] =
-        ProbeFigures{results[k].values[0], disable ? 0.0 : results[k].values[1]};
+    const Table::Key key{wanted[k].candidate, wanted[k].slew, wanted[k].load, wanted[k].scale};
+    table.figures[key] = ProbeFigures{results[k].values[0], disable ? 0.0 : results[k].values[1]};
+    plans[k].step = requests[k].max_step;
+    table.runs[key] = plans[k];
+    table.results[key] = results[k];
   }
 }
 
@@ -1064,31 +1069,58 @@ void CellCharacteriser::Work::checkMaxCapacitance() {
 // Step test
 // ---------------------------------------------------------------------------
 
-// At each table's fastest corner, the tabled candidates run again at half the step.
+// At each table's fastest and slowest corner, the tabled candidates run again at half the
+// largest step that they had, in the same window.
 void CellCharacteriser::Work::stepTest() {
+  const Settings& settings = owner_.settings_;
+  auto corners = [](const Table& table) {
+    return std::array<std::pair<double, double>, 2>{
+        std::pair{table.slews.front(), table.loads.front()},
+        std::pair{table.slews.back(), table.loads.back()}};
+  };
+
   std::vector<Point> points;
-  for (std::size_t t = 0; t < tables_.size(); ++t)
-    for (std::size_t c : tables_[t].tabled)
-      points.push_back({t, c, tables_[t].slews.front(), tables_[t].loads.front(), 0.5});
-  measure(points);
+  std::vector<Plan> plans;
+  for (std::size_t t = 0; t < tables_.size(); ++t) {
+    const Table& table = tables_[t];
+    if (table.failed())
+      continue;
+    for (auto [slew, load] : corners(table))
+      for (std::size_t c : table.tabled) {
+        Plan half = table.runs.at({c, slew, load, 1});
+        half.step *= 0.5;
+        half.scale = 0.5;
+        points.push_back({t, c, slew, load, 0.5});
+        plans.push_back(half);
+      }
+  }
+  runPlans(points, plans);
 
   for (Table& table : tables_) {
     if (table.failed())
       continue;
-    for (std::size_t c : table.tabled) {
-      const ProbeFigures* full = table.at(c, table.slews.front(), table.loads.front(), 1);
-      const ProbeFigures* half = table.at(c, table.slews.front(), table.loads.front(), 0.5);
-      table.report.step_change_delay =
-          std::max(table.report.step_change_delay, std::fabs(full->delay - half->delay));
-      table.report.step_change_slew =
-          std::max(table.report.step_change_slew, std::fabs(full->slew - half->slew));
+    std::array<StepChange*, 2> changes{&table.report.step_fastest, &table.report.step_slowest};
+    for (std::size_t k = 0; k < 2; ++k) {
+      const auto [slew, load] = corners(table)[k];
+      std::vector<StepPair> pairs;
+      for (std::size_t c : table.tabled) {
+        const ProbeFigures* full = table.at(c, slew, load, 1);
+        const ProbeFigures* half = table.at(c, slew, load, 0.5);
+        if (!full || !half)
+          throw std::logic_error("a step test point without figures");
+        pairs.push_back({full->delay, half->delay, full->slew, half->slew});
+      }
+      *changes[k] = stepChange(pairs, settings.step_test_floor, settings.step_test_share);
     }
-    const double limit = owner_.settings_.step_test_limit;
-    if (table.report.step_change_delay >= limit || table.report.step_change_slew >= limit)
+    const StepChange& worse = worseChange(table.report.step_fastest, table.report.step_slowest);
+    if (worse.share() > 1) {
+      const bool slowest = &worse == &table.report.step_slowest;
       table.report.failures.push_back(
-          "halving the step at the fastest corner moves delay by " +
-          picoseconds(table.report.step_change_delay) + " and slew by " +
-          picoseconds(table.report.step_change_slew) + ", not under 0.1 ps");
+          std::string("halving the step at the ") + (slowest ? "slowest" : "fastest") +
+          " corner moves delay by " + picoseconds(worse.delay) + " (limit " +
+          picoseconds(worse.delay_limit) + ") and slew by " + picoseconds(worse.slew) +
+          " (limit " + picoseconds(worse.slew_limit) + ")");
+    }
   }
 }
 
@@ -1361,6 +1393,112 @@ CellReport CellCharacteriser::Work::run() {
 }
 
 // ---------------------------------------------------------------------------
+// Step study
+// ---------------------------------------------------------------------------
+
+StudyReport CellCharacteriser::Work::study(const StudyArc& arc,
+                                           const std::vector<StudyTrial>& trials) {
+  StudyReport study;
+  study.subject = cell_;
+  study.arc = arc;
+  if (arc.type == ArcType::Disable)
+    throw std::invalid_argument("a disable has no output edge of its own to study");
+
+  spice::WorkerPool::Lease lease;
+  prepare();
+  lease = owner_.pool_.lease(deck_);
+  auto found = std::find_if(tables_.begin(), tables_.end(), [&arc](const Table& table) {
+    return table.input == arc.input && table.output == arc.output && table.type == arc.type &&
+           table.edge == arc.edge;
+  });
+  if (found == tables_.end())
+    throw std::runtime_error(cell_ + " has no " + std::string(timingTypeName(arc.type)) +
+                             " table from " + arc.input + " to " + arc.output + " " +
+                             spice::edgeName(arc.edge));
+  const std::size_t index = static_cast<std::size_t>(found - tables_.begin());
+  study.candidate = found->candidates.front().label();
+
+  // Corners of the table, from the maximum capacitance of the output
+  outputCapacitance();
+  std::vector<Search> searches;
+  for (Search& search : firstSearches())
+    if (search.output == arc.output)
+      searches.push_back(search);
+  findMaxCapacitance(searches);
+  if (!report_.failures.empty()) {
+    study.failures = report_.failures;
+    return study;
+  }
+  const Settings& settings = owner_.settings_;
+  study.max_capacitance = max_capacitance_.at(arc.output);
+  const std::vector<double> slews = geometricAxis(
+      settings.first_slew, owner_.corner_.default_max_transition, settings.grid_points);
+  const std::vector<double> loads =
+      geometricAxis(settings.first_load, study.max_capacitance, settings.grid_points);
+  const std::size_t middle = slews.size() / 2;
+  const std::vector<std::tuple<std::string, double, double>> points = {
+      {"fastest", slews.front(), loads.front()},
+      {"inside", slews[middle], loads[middle]},
+      {"slowest", slews.back(), loads.back()}};
+
+  // A first run of each point under the settings' rule sets its window
+  std::vector<Point> first;
+  for (const auto& [name, slew, load] : points)
+    first.push_back({index, 0, slew, load, 1});
+  measure(first);
+  const Table& table = tables_[index];
+  if (table.failed()) {
+    study.failures = table.report.failures;
+    return study;
+  }
+
+  // Every trial at every point, in one batch
+  std::vector<RunRequest> requests;
+  for (const auto& [name, slew, load] : points) {
+    const Plan& measured = table.runs.at({0, slew, load, 1});
+    const double output_slew = table.figures.at({0, slew, load, 1}).slew;
+    for (const StudyTrial& trial : trials) {
+      Plan plan = measured;
+      plan.step = trial.step > 0 ? trial.step
+                                 : largestStep(trial.rule, ramp(slew, plan.candidate.input_edge),
+                                               output_slew);
+      plan.tolerances = trial.tolerances;
+      requests.push_back(request(plan));
+      StudyFigure figure;
+      figure.point = name;
+      figure.slew = slew;
+      figure.load = load;
+      figure.trial = trial.name;
+      figure.request = requests.back();
+      figure.max_step = requests.back().max_step;
+      figure.stop = requests.back().stop;
+      study.figures.push_back(figure);
+    }
+  }
+  std::vector<RunResult> results = simulate(requests);
+  for (std::size_t k = 0; k < results.size(); ++k) {
+    StudyFigure& figure = study.figures[k];
+
+    // A trial whose run is the point's first run is served by the cache, which keeps no
+    // time, so the first run's own time stands for it.
+    if (results[k].cached) {
+      const Table::Key key{0, figure.slew, figure.load, 1};
+      if (requests[k].body() != request(table.runs.at(key)).body())
+        throw std::logic_error("a study run was served by a cache from before the study");
+      results[k].seconds = table.results.at(key).seconds;
+    }
+    figure.ok = results[k].ok;
+    figure.error = results[k].error;
+    figure.seconds = results[k].seconds;
+    if (figure.ok) {
+      figure.delay = results[k].values[0];
+      figure.output_slew = results[k].values[1];
+    }
+  }
+  return study;
+}
+
+// ---------------------------------------------------------------------------
 // Disable measurement
 // ---------------------------------------------------------------------------
 
@@ -1395,6 +1533,12 @@ CellReport CellCharacteriser::characterise(const std::string& cell, const std::s
 CellReport CellCharacteriser::characterise(const Subject& subject) {
   Work work(*this, subject);
   return work.run();
+}
+
+StudyReport CellCharacteriser::study(const Subject& subject, const StudyArc& arc,
+                                     const std::vector<StudyTrial>& trials) {
+  Work work(*this, subject);
+  return work.study(arc, trials);
 }
 
 }  // namespace degray::arcs

@@ -12,10 +12,12 @@
 #include <Eigen/Dense>
 
 #include "arcs/search.h"
+#include "arcs/step.h"
 #include "liberty/kit.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
 #include "spice/pool.h"
+#include "spice/run.h"
 
 namespace degray::arcs {
 
@@ -38,18 +40,23 @@ struct Settings {
   double window_widening      = 4;         // window of a failed run, each time it runs again
   int window_widenings        = 3;
   double settle_share         = 0.01;
-  double step_test_limit      = 0.1e-12;   // s
+  double step_test_floor      = 0.1e-12;   // s
+  double step_test_share      = 0.001;     // of the figure, when larger than the floor
   double max_capacitance_floor = 0.98;     // least share of the limit at max_capacitance
   double lead                 = 20e-12;    // flat input before the edge, s
   double capacitance_slew     = 50e-12;    // input slew of the pin capacitance runs, s
   double pull_resistance      = 10e3;      // ohm, three-state disable
   double disable_share        = 0.1;       // share of the swing a disabled output moves
   double drive_resistance     = 1;         // ohm, output capacitance runs
-  double phase_edge           = 20e-12;    // full ramp of an enable's driven phase, s
-  double phase_hold           = 100e-12;   // time between its edges, s
-  double hold_share           = 0.1;       // a held output stays this near its rail
+  double keeper_conductance   = 1;         // S, an enable's output before its edge
+  double rail_share           = 0.001;     // an enable's output at its rail, at most
   double driven_share         = 0.25;      // a disable's output against its pull, at most
-  std::string options         = "noinit klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17";
+  StepRule step_rule;
+  spice::Tolerances tolerances;
+  std::string deck_options    = "noinit klu";
+
+  // The deck's .option line: its own options and the tolerances that every run sets again.
+  std::string options() const { return deck_options + " " + tolerances.text(); }
 };
 
 // ---------------------------------------------------------------------------
@@ -92,8 +99,8 @@ struct TableReport {
   std::size_t validation_points = 0;
   UnseenError unseen_delay;
   UnseenError unseen_slew;
-  double step_change_delay = 0;   // s, fastest corner, step halved
-  double step_change_slew = 0;
+  StepChange step_fastest;        // step halved at the first slew and load
+  StepChange step_slowest;        // and at the last slew and load
   long step_reruns = 0;
   long window_reruns = 0;
   std::vector<std::string> failures;
@@ -143,6 +150,51 @@ struct Subject {
 };
 
 // ---------------------------------------------------------------------------
+// Step study
+// ---------------------------------------------------------------------------
+
+// One way to set a run's largest step and tolerances.
+struct StudyTrial {
+  std::string name;
+  StepRule rule;                        // when step is 0
+  double step = 0;                      // s, a fixed largest step
+  spice::Tolerances tolerances;
+};
+
+// The arc that a study runs, by its table: input, output, type and output edge.
+struct StudyArc {
+  std::string input;
+  std::string output;
+  ArcType type = ArcType::Combinational;
+  Edge edge = Edge::Rise;
+};
+
+// One trial at one point. A failed run has no figures and gives its error.
+struct StudyFigure {
+  std::string point;                    // fastest, inside, slowest
+  double slew = 0;                      // s, input slew
+  double load = 0;                      // F, external load
+  std::string trial;
+  bool ok = false;
+  std::string error;
+  spice::RunRequest request;            // as it was run, to replay by hand
+  double max_step = 0;                  // s
+  double stop = 0;                      // s, end of the run
+  double delay = 0;                     // s
+  double output_slew = 0;               // s
+  double seconds = 0;                   // CPU of the run in its worker
+};
+
+struct StudyReport {
+  std::string subject;
+  StudyArc arc;
+  std::string candidate;                // label of the candidate run
+  double max_capacitance = 0;           // F, external, of the arc's output
+  std::vector<StudyFigure> figures;     // point by point, trials in their given order
+  std::vector<std::string> failures;
+};
+
+// ---------------------------------------------------------------------------
 // Characteriser
 // ---------------------------------------------------------------------------
 
@@ -155,6 +207,13 @@ public:
   // CELL is the full name; NETLIST the extracted SPICE of the cell.
   CellReport characterise(const std::string& cell, const std::string& netlist);
   CellReport characterise(const Subject& subject);
+
+  // Runs the first candidate of ARC at a table's fastest corner, the point inside at the middle
+  // of both base axes, and its slowest corner, once for each trial. The slowest corner's load
+  // is the output's maximum capacitance from its first candidates, before any probe. Each point's window comes
+  // from a first run under the settings' rule, and every trial keeps that window.
+  StudyReport study(const Subject& subject, const StudyArc& arc,
+                    const std::vector<StudyTrial>& trials);
 
 private:
   struct Scout;

@@ -205,7 +205,7 @@ PlaybackBench writeDeck(const liberty::Kit& kit, const liberty::Corner& corner,
   bench.netlist = fs::absolute(netlist).string();
   bench.model_file = kit.model_file;
   bench.model_section = kit.model_section;
-  bench.options = settings.options;
+  bench.options = settings.deck_options + " " + settings.tolerances.text();
   bench.temperature = corner.temperature;
   bench.ports = spice::subcircuitPorts(netlist, cell.name);
   bench.supplies = {{kit.power_pin, corner.voltage},
@@ -542,12 +542,6 @@ double fullRamp(const liberty::Corner& corner, double slew, Edge edge) {
   return slew * corner.slew_derate / span;
 }
 
-double edgeStart(const Candidate& candidate, const PlaybackSettings& settings) {
-  if (candidate.type != ArcType::Enable)
-    return settings.lead;
-  return settings.lead + 2 * (settings.phase_edge + settings.phase_hold);
-}
-
 // A released output moves only through its pull, and an RC step takes RC ln 4 from 20 % to 80 %.
 double stepSlew(const PlaybackRun& run, const PlaybackSettings& settings) {
   if (run.candidate.type != ArcType::Disable)
@@ -564,51 +558,48 @@ RunRequest playbackRequest(const PlaybackBench& bench, const PlaybackRun& run,
   const bool enable = candidate.type == ArcType::Enable;
   const bool disable = candidate.type == ArcType::Disable;
   const double full = fullRamp(corner, run.slew, candidate.input_edge);
-  const double start = edgeStart(candidate, settings);
-  const double lead = settings.lead;
+  const double start = settings.lead;
   auto level = [vdd](bool high) { return high ? vdd : 0.0; };
 
   RunRequest request;
   request.deck = bench.deck;
-  request.max_step = largestStep(full, stepSlew(run, settings)) * settings.step_scale;
+  request.options = settings.tolerances.text();
+  request.max_step =
+      largestStep(settings.step_rule, full, stepSlew(run, settings)) * settings.step_scale;
 
   // inputs
-  const double disabled = lead + settings.phase_edge;
-  const double side_move = disabled + settings.phase_hold;
   for (const std::string& pin : bench.inputs) {
     if (pin == candidate.input) {
       const double from = level(candidate.input_edge == Edge::Fall);
-      const double to = vdd - from;
-      if (enable)
-        request.alters.push_back(spice::pwlAlter(
-            pin, {{0, to}, {lead, to}, {disabled, from}, {start, from}, {start + full, to}}));
-      else
-        request.alters.push_back(
-            spice::pwlAlter(pin, {{0, from}, {start, from}, {start + full, to}}));
+      request.alters.push_back(
+          spice::pwlAlter(pin, {{0, from}, {start, from}, {start + full, vdd - from}}));
       continue;
     }
-    const double after = level(candidate.side.at(pin));
-    const double before = enable ? level(candidate.driven.at(pin)) : after;
-    if (before != after)
-      request.alters.push_back(spice::pwlAlter(
-          pin, {{0, before}, {side_move, before}, {side_move + settings.phase_edge, after}}));
-    else
-      request.alters.push_back(spice::pwlAlter(pin, {{0, after}, {lead, after}}));
+    const double flat = level(candidate.side.at(pin));
+    request.alters.push_back(spice::pwlAlter(pin, {{0, flat}, {start, flat}}));
   }
 
-  // loads and pulls
+  // loads, pulls and keepers
   for (const std::string& pin : bench.outputs)
     request.alters.push_back(
         spice::loadAlter(pin, pin == candidate.output ? run.external : settings.other_load));
   for (const std::string& pin : bench.pulled) {
+    if (enable && pin == candidate.output) {
+      for (std::string& alter :
+           spice::enableStartAlters(pin, level(candidate.output_edge == Edge::Fall), start,
+                                    settings.keeper_conductance))
+        request.alters.push_back(std::move(alter));
+      continue;
+    }
     if (disable && pin == candidate.output) {
       const double rail = level(candidate.output_edge == Edge::Rise);
       request.alters.push_back(spice::pullAlter(pin, settings.pull_resistance));
-      request.alters.push_back(spice::pullSourceAlter(pin, {{0, rail}, {lead, rail}}));
+      request.alters.push_back(spice::pullSourceAlter(pin, {{0, rail}, {start, rail}}));
     } else {
       request.alters.push_back(spice::pullAlter(pin, spice::open_pull));
-      request.alters.push_back(spice::pullSourceAlter(pin, {{0, 0.0}, {lead, 0.0}}));
+      request.alters.push_back(spice::pullSourceAlter(pin, {{0, 0.0}, {start, 0.0}}));
     }
+    request.alters.push_back(spice::keeperAlter(pin, {{0, 0.0}, {start, 0.0}}));
   }
 
   // probes
@@ -639,8 +630,8 @@ RunRequest playbackRequest(const PlaybackBench& bench, const PlaybackRun& run,
       Probe::slew(node_out, out, lower, upper, corner.slew_derate, 0.0, vdd),
       Probe::settle(node_out, level(out == Edge::Rise), settings.settle_share, 0.0, vdd)};
   if (enable)
-    request.probes.push_back(
-        Probe::hold(node_out, start, level(out == Edge::Fall), settings.hold_share, 0.0, vdd));
+    request.probes.push_back(Probe::atRail(node_out, start, level(out == Edge::Fall),
+                                           settings.rail_share, 0.0, vdd));
   return request;
 }
 
@@ -658,6 +649,7 @@ RunRequest capacitanceRequest(const PlaybackBench& bench, const std::string& out
 
   RunRequest request;
   request.deck = bench.deck;
+  request.options = settings.tolerances.text();
   request.max_step = std::min(10e-12, 0.02 * rc);
   request.stop = lead + settings.step_ramp + 10 * rc;
   for (const std::string& pin : bench.inputs) {
@@ -675,6 +667,7 @@ RunRequest capacitanceRequest(const PlaybackBench& bench, const std::string& out
       request.alters.push_back(spice::pullAlter(pin, spice::open_pull));
       request.alters.push_back(spice::pullSourceAlter(pin, {{0, 0.0}, {lead, 0.0}}));
     }
+    request.alters.push_back(spice::keeperAlter(pin, {{0, 0.0}, {lead, 0.0}}));
   }
   request.probes = {Probe::delay(spice::pullNodeName(output), edge, 0.5,
                                  spice::nodeName(output), edge, 0.5, 0.0, vdd)};
@@ -770,7 +763,7 @@ PlaybackResult playBack(spice::WorkerPool& pool, const liberty::Kit& kit,
     if (!(measured > 0))
       continue;
     const double full = fullRamp(written.corner, run.slew, run.candidate.input_edge);
-    const double rule = largestStep(full, measured) * settings.step_scale;
+    const double rule = largestStep(settings.step_rule, full, measured) * settings.step_scale;
     if (requests[k].max_step > rule * (1 + 1e-9)) {
       run.expected_slew = measured;
       requests[k] = playbackRequest(prepared[plan.benches[k]].bench, run, settings);

@@ -12,6 +12,7 @@
 #include <Eigen/Dense>
 
 #include "arcs/search.h"
+#include "arcs/step.h"
 #include "liberty/kit.h"
 #include "liberty/reader.h"
 #include "spice/pool.h"
@@ -30,9 +31,8 @@ struct PlaybackSettings {
   double bound_floor     = 2e-12;     // s
   double step_scale      = 0.5;       // share of the characterisation's step rule
   double lead            = 20e-12;    // s, flat inputs before the first edge
-  double phase_edge      = 20e-12;    // s, full ramp of an enable's driven phase
-  double phase_hold      = 100e-12;   // s, between the phase's edges
-  double hold_share      = 0.1;       // an enable's output before its edge
+  double keeper_conductance = 1;      // S, an enable's output before its edge
+  double rail_share      = 0.001;     // an enable's output at its rail, at most
   double settle_share    = 0.01;
   double pull_resistance = 10e3;      // ohm, disable
   double disable_share   = 0.1;       // share of the swing a disabled output moves
@@ -41,7 +41,9 @@ struct PlaybackSettings {
   double window_tail     = 50e-12;    // s, after the expected output edge
   double capacitance_share = 0.25;    // output capacitance, two definitions apart
   double step_ramp       = 1e-12;     // s, the pull's step into a released output
-  std::string options    = "noinit klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17";
+  StepRule step_rule;                 // the characterisation's
+  spice::Tolerances tolerances;
+  std::string deck_options = "noinit klu";
 };
 
 // ---------------------------------------------------------------------------
@@ -152,14 +154,11 @@ struct PlaybackRun {
 // Full 0-100 % input ramp
 double fullRamp(const liberty::Corner& corner, double slew, spice::Edge edge);
 
-// Start of the measured input edge
-double edgeStart(const Candidate& candidate, const PlaybackSettings& settings);
-
 // Output slew that sets the step
 double stepSlew(const PlaybackRun& run, const PlaybackSettings& settings);
 
 // A disable's probes give its release delay and its driven level. Other runs give delay, slew
-// and the settled level, and an enable adds the level held before its edge.
+// and the settled level, and an enable adds the output's level at its rail as its edge begins.
 spice::RunRequest playbackRequest(const PlaybackBench& bench, const PlaybackRun& run,
                                   const PlaybackSettings& settings);
 

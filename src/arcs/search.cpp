@@ -59,13 +59,6 @@ std::vector<std::map<std::string, bool>> assignments(const std::vector<std::stri
   return all;
 }
 
-std::size_t differences(const std::map<std::string, bool>& a, const std::map<std::string, bool>& b) {
-  std::size_t count = 0;
-  for (const auto& [name, level] : a)
-    count += b.at(name) != level;
-  return count;
-}
-
 // The inputs other than INPUT, which must be one of them.
 std::vector<std::string> sideInputs(const std::vector<std::string>& inputs,
                                     const std::string& input) {
@@ -151,20 +144,7 @@ std::vector<Candidate> enumerateThreeState(const Expression& function,
         continue;
       }
 
-      const bool level = function.evaluate(with(side, to));
-      candidate.output_edge = level ? Edge::Rise : Edge::Fall;
-      const std::map<std::string, bool>* nearest = nullptr;
-      for (const std::map<std::string, bool>& start : states) {
-        const bool drives = !three_state.evaluate(with(start, to)) &&
-                            function.evaluate(with(start, to)) != level &&
-                            three_state.evaluate(with(start, from));
-        if (drives && (!nearest || differences(start, side) < differences(*nearest, side)))
-          nearest = &start;
-      }
-      if (!nearest)
-        throw std::runtime_error(candidate.label() +
-                                 ": no driven phase holds the output at the other rail");
-      candidate.driven = with(*nearest, to);
+      candidate.output_edge = function.evaluate(with(side, to)) ? Edge::Rise : Edge::Fall;
       found.push_back(candidate);
     }
   }
@@ -313,12 +293,6 @@ std::vector<std::pair<double, double>> validationPoints(const std::vector<double
       points.emplace_back(axis_1[k] + share * (axis_1[k + 1] - axis_1[k]),
                           axis_2[k] + share * (axis_2[k + 1] - axis_2[k]));
   return points;
-}
-
-double largestStep(double ramp, double expected_slew) {
-  if (!(ramp > 0) || !(expected_slew > 0))
-    throw std::invalid_argument("the step needs a ramp and an expected slew above zero");
-  return std::min({10e-12, ramp / 10.0, expected_slew / 20.0});
 }
 
 std::vector<std::vector<std::size_t>> slewWaves(const std::vector<double>& slews) {

@@ -39,7 +39,6 @@ struct Candidate {
   Edge input_edge = Edge::Rise;
   Edge output_edge = Edge::Rise;
   std::map<std::string, bool> side;
-  std::map<std::string, bool> driven;   // Enable: every input in the driven phase before it
 
   std::string label() const;
 };
@@ -53,10 +52,7 @@ std::vector<Candidate> enumerateCandidates(const Expression& function,
                                            const Expression* three_state = nullptr);
 
 // Every enable or disable candidate of INPUT on OUTPUT, whose three_state expression is
-// THREE_STATE: edges of INPUT that enable (or disable) the output under a side state. An
-// enable's driven phase is the assignment nearest its side state, INPUT at its enabling level,
-// that drives the output to the other rail and that INPUT alone disables. Throws naming the
-// candidate when no such assignment exists.
+// THREE_STATE: edges of INPUT that enable (or disable) the output under a side state.
 std::vector<Candidate> enumerateThreeState(const Expression& function,
                                            const Expression& three_state,
                                            const std::vector<std::string>& inputs,
@@ -128,10 +124,6 @@ std::vector<std::pair<std::size_t, std::size_t>> probeIndexes(std::size_t count_
 // of the interval on both axes; the last interval included.
 std::vector<std::pair<double, double>> validationPoints(const std::vector<double>& axis_1,
                                                         const std::vector<double>& axis_2);
-
-// Largest step: the least of 10 ps, a tenth of the full input ramp and a twentieth of the
-// expected output slew.
-double largestStep(double ramp, double expected_slew);
 
 // Indexes of SLEWS grouped by value, lowest slew first, each group in its given order. Whole
 // grids run one group after another, so that a point has its lower slews measured before it.

@@ -98,6 +98,18 @@ std::string pullNodeName(const std::string& pin) {
   return "pull_" + lower(pin);
 }
 
+std::string keeperName(const std::string& pin) {
+  return "b_keep_" + lower(pin);
+}
+
+std::string keeperSourceName(const std::string& pin) {
+  return "v_keep_" + lower(pin);
+}
+
+std::string keeperNodeName(const std::string& pin) {
+  return "keep_" + lower(pin);
+}
+
 std::string cellDeck(const CellBench& bench) {
   std::ostringstream supplies, sources, loads, pulls, ports;
   for (std::size_t k = 0; k < bench.ports.size(); ++k)
@@ -113,7 +125,11 @@ std::string cellDeck(const CellBench& bench) {
       throw std::runtime_error("a pull on " + pin + ", which is no output of " + bench.cell);
     pulls << pullName(pin) << " " << nodeName(pin) << " " << pullNodeName(pin) << " "
           << exact(open_pull) << "\n"
-          << pullSourceName(pin) << " " << pullNodeName(pin) << " 0 pwl(0 0 1 0)\n";
+          << pullSourceName(pin) << " " << pullNodeName(pin) << " 0 pwl(0 0 1 0)\n"
+          << keeperName(pin) << " " << nodeName(pin) << " " << pullNodeName(pin) << " i=v("
+          << keeperNodeName(pin) << ")*v(" << nodeName(pin) << "," << pullNodeName(pin)
+          << ")\n"
+          << keeperSourceName(pin) << " " << keeperNodeName(pin) << " 0 pwl(0 0 1 0)\n";
   }
   if (bench.pulls.empty())
     pulls << "* none\n";
@@ -226,6 +242,17 @@ std::string pwlAlter(const std::string& pin, const std::vector<std::pair<double,
 std::string pullSourceAlter(const std::string& pin,
                             const std::vector<std::pair<double, double>>& points) {
   return pwlText(pullSourceName(pin), points);
+}
+
+std::string keeperAlter(const std::string& pin,
+                        const std::vector<std::pair<double, double>>& points) {
+  return pwlText(keeperSourceName(pin), points);
+}
+
+std::vector<std::string> enableStartAlters(const std::string& pin, double rail, double lead,
+                                           double siemens) {
+  return {pullAlter(pin, open_pull), pullSourceAlter(pin, {{0, rail}, {lead, rail}}),
+          keeperAlter(pin, {{0, siemens}, {0.5 * lead, siemens}, {lead, 0.0}})};
 }
 
 std::string loadAlter(const std::string& pin, double farads) {

@@ -23,7 +23,8 @@ std::string fillTemplate(const std::string& text, const std::map<std::string, st
 // ---------------------------------------------------------------------------
 
 // One cell with a PWL source on every input and a capacitor on every output. A three-state
-// output also gets a pull: a resistor to its own PWL source, open until a run alters it.
+// output also gets a pull, a resistor to its own PWL source, open until a run alters it, and a
+// keeper to the same source whose conductance in siemens follows a PWL source of its own.
 struct CellBench {
   std::string title;
   std::string verb;
@@ -56,6 +57,9 @@ std::string loadName(const std::string& pin);
 std::string pullName(const std::string& pin);
 std::string pullSourceName(const std::string& pin);
 std::string pullNodeName(const std::string& pin);
+std::string keeperName(const std::string& pin);
+std::string keeperSourceName(const std::string& pin);
+std::string keeperNodeName(const std::string& pin);
 
 // Resistance of a pull that a run leaves open, in ohm.
 constexpr double open_pull = 1e15;
@@ -67,5 +71,17 @@ std::string loadAlter(const std::string& pin, double farads);
 std::string pullAlter(const std::string& pin, double ohms);
 std::string pullSourceAlter(const std::string& pin,
                             const std::vector<std::pair<double, double>>& points);
+
+// The keeper's conductance through (time, siemens) points.
+std::string keeperAlter(const std::string& pin,
+                        const std::vector<std::pair<double, double>>& points);
+
+// A three-state output whose enable is measured starts at RAIL with its driver off, held there
+// through SIEMENS by the keeper, as another driver or a keeper holds a bus. The keeper lets go
+// over the second half of LEAD, so the output sits at the rail, undriven, when the enabling
+// input begins to move at LEAD. The pull stays open. The characterisation and the playback
+// both take an enable's start from here.
+std::vector<std::string> enableStartAlters(const std::string& pin, double rail, double lead,
+                                           double siemens);
 
 }  // namespace degray::spice

@@ -184,6 +184,18 @@ double requireHeld(const Wave& wave, double time, double rail, double low, doubl
   return value;
 }
 
+double requireAtRail(const Wave& wave, double time, double rail, double low, double high,
+                     double share, const std::string& node) {
+  checkSwing(low, high);
+  const double value = valueAt(wave, time);
+  const double swing = high - low;
+  const double off = std::fabs(value - rail);
+  if (off > share * swing)
+    fail(node, " is at ", value, " V at ", time, " s, ", off, " V from its rail at ", rail,
+         " V, more than ", 100 * share, " % of the ", swing, " V swing");
+  return value;
+}
+
 double releaseDelay(const Wave& input, Edge input_edge, double input_share, const Wave& output,
                     Edge output_edge, double share, double held_at, double low, double high) {
   checkSwing(low, high);

@@ -51,10 +51,15 @@ void requireSettled(const Wave& wave, double rail, double swing, double share,
 double valueAt(const Wave& wave, double time);
 
 // The value at TIME, which must lie no further than SHARE of the swing from RAIL toward the
-// other rail; throws MeasureError otherwise. A value beyond RAIL, outside the swing, passes, as
-// a released output kicked past its rail by the driver's gate coupling still holds that rail.
+// other rail; throws MeasureError otherwise. A value beyond RAIL, outside the swing, passes,
+// since it lies no nearer the other rail.
 double requireHeld(const Wave& wave, double time, double rail, double low, double high,
                    double share, const std::string& node);
+
+// The value at TIME, which must lie within SHARE of the swing of RAIL on either side; throws
+// MeasureError otherwise.
+double requireAtRail(const Wave& wave, double time, double rail, double low, double high,
+                     double share, const std::string& node);
 
 // Delay from the input's threshold crossing to the time at which the output has moved SHARE of
 // the swing from its value at HELD_AT, in the direction of OUTPUT_EDGE.

@@ -356,7 +356,7 @@ std::string WorkerPool::describe(const RunRequest& request) const {
   std::string text = "deck " + deck.digest.substr(0, 16) + " (" + request.deck + "), alters [";
   for (std::size_t k = 0; k < request.alters.size(); ++k)
     text += (k ? "; " : "") + request.alters[k];
-  return text + "], " + request.analysis();
+  return text + "], option " + request.options + ", " + request.analysis();
 }
 
 // ---------------------------------------------------------------------------

@@ -83,8 +83,8 @@ Probe readProbe(const std::string& keyword, std::istream& fields) {
     probe.edge = edgeFromText(word(fields, "release output edge"));
     probe.share = number(fields, "release share moved");
     probe.t0 = number(fields, "release hold time");
-  } else if (keyword == "hold") {
-    probe.kind = Probe::Kind::Hold;
+  } else if (keyword == "hold" || keyword == "rail") {
+    probe.kind = keyword == "hold" ? Probe::Kind::Hold : Probe::Kind::Rail;
     probe.node = word(fields, "hold node");
     probe.t0 = number(fields, "hold time");
     probe.rail = number(fields, "hold rail");
@@ -166,6 +166,13 @@ Probe Probe::hold(const std::string& node, double time, double rail, double shar
   return probe;
 }
 
+Probe Probe::atRail(const std::string& node, double time, double rail, double share,
+                    double low, double high) {
+  Probe probe = hold(node, time, rail, share, low, high);
+  probe.kind = Kind::Rail;
+  return probe;
+}
+
 Probe Probe::release(const std::string& from_node, Edge from_edge, double from_share,
                      const std::string& node, Edge edge, double share, double held_at,
                      double low, double high) {
@@ -185,6 +192,7 @@ std::vector<std::string> Probe::vectors() const {
     case Kind::Slew:
     case Kind::Settle:
     case Kind::Hold:
+    case Kind::Rail:
       break;
   }
   return {node};
@@ -200,6 +208,11 @@ std::string exact(double value) {
   return text;
 }
 
+std::string Tolerances::text() const {
+  return "method=" + method + " reltol=" + exact(reltol) + " abstol=" + exact(abstol) +
+         " vntol=" + exact(vntol) + " chgtol=" + exact(chgtol) + " trtol=" + exact(trtol);
+}
+
 std::string RunRequest::analysis() const {
   return "tran " + exact(max_step) + " " + exact(stop) + " 0 " + exact(max_step);
 }
@@ -211,6 +224,9 @@ std::string RunRequest::body() const {
       throw std::invalid_argument("run request: '" + alter + "' is no alter command");
     text << oneLine(alter) << "\n";
   }
+  if (options.find_first_not_of(' ') == std::string::npos)
+    throw std::invalid_argument("run request: no simulator options are set");
+  text << "option " << oneLine(options) << "\n";
   text << "tran " << exact(max_step) << " " << exact(stop) << "\n";
   for (const Probe& probe : probes) {
     switch (probe.kind) {
@@ -235,8 +251,9 @@ std::string RunRequest::body() const {
              << exact(probe.share) << " " << exact(probe.t0);
         break;
       case Probe::Kind::Hold:
-        text << "hold " << probe.node << " " << exact(probe.t0) << " " << exact(probe.rail) << " "
-             << exact(probe.share);
+      case Probe::Kind::Rail:
+        text << (probe.kind == Probe::Kind::Hold ? "hold " : "rail ") << probe.node << " "
+             << exact(probe.t0) << " " << exact(probe.rail) << " " << exact(probe.share);
         break;
     }
     text << " " << exact(probe.low) << " " << exact(probe.high) << "\n";
@@ -276,11 +293,16 @@ bool readRequest(std::istream& stream, long& id, RunRequest& request) {
       request.deck = line.substr(5);
     } else if (keyword == "alter") {
       request.alters.push_back(line);
+    } else if (keyword == "option") {
+      if (line.size() <= 7)
+        throw std::runtime_error("run request: an option line sets nothing");
+      request.options = line.substr(7);
     } else if (keyword == "tran") {
       request.max_step = number(fields, "tran step");
       request.stop = number(fields, "tran stop");
     } else if (keyword == "delay" || keyword == "slew" || keyword == "charge" ||
-               keyword == "settle" || keyword == "hold" || keyword == "release") {
+               keyword == "settle" || keyword == "hold" || keyword == "rail" ||
+               keyword == "release") {
       request.probes.push_back(readProbe(keyword, fields));
     } else {
       throw std::runtime_error("run request: unknown line '" + line + "'");

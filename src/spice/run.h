@@ -19,7 +19,7 @@ namespace degray::spice {
 // One figure measured from the vectors of a run, in SI units. Node names are the
 // deck's, in lower case as ngspice keeps them.
 struct Probe {
-  enum class Kind { Delay, Slew, Charge, Settle, Hold, Release };
+  enum class Kind { Delay, Slew, Charge, Settle, Hold, Rail, Release };
 
   Kind kind = Kind::Delay;
   std::string node;             // output node; for Charge the voltage source
@@ -33,9 +33,9 @@ struct Probe {
   double derate = 1.0;
   double low = 0.0;             // rails of the swing
   double high = 0.0;
-  double t0 = 0.0;              // Charge window; Hold: the time; Release: when held
+  double t0 = 0.0;              // Charge window; Hold, Rail: the time; Release: when held
   double t1 = 0.0;
-  double rail = 0.0;            // Settle, Hold: the rail, within share of the swing
+  double rail = 0.0;            // Settle, Hold, Rail: the rail, within share of the swing
 
   static Probe delay(const std::string& from_node, Edge from_edge, double from_share,
                      const std::string& node, Edge edge, double share, double low, double high);
@@ -45,6 +45,8 @@ struct Probe {
   static Probe settle(const std::string& node, double rail, double share, double low, double high);
   static Probe hold(const std::string& node, double time, double rail, double share, double low,
                     double high);
+  static Probe atRail(const std::string& node, double time, double rail, double share,
+                      double low, double high);
   static Probe release(const std::string& from_node, Edge from_edge, double from_share,
                        const std::string& node, Edge edge, double share, double held_at,
                        double low, double high);
@@ -54,12 +56,30 @@ struct Probe {
 };
 
 // ---------------------------------------------------------------------------
+// Simulator options
+// ---------------------------------------------------------------------------
+
+// The integration method and tolerances that every run sets before its tran.
+struct Tolerances {
+  std::string method = "gear";
+  double reltol      = 1e-4;
+  double abstol      = 1e-13;    // A
+  double vntol       = 1e-6;     // V
+  double chgtol      = 1e-17;    // C
+  double trtol       = 7;
+
+  // The assignments of ngspice's option command, every number at full precision.
+  std::string text() const;
+};
+
+// ---------------------------------------------------------------------------
 // Requests and results
 // ---------------------------------------------------------------------------
 
 struct RunRequest {
   std::string deck;                   // path of the deck file
   std::vector<std::string> alters;    // each a full ngspice alter command
+  std::string options;                // ngspice option assignments, set before every tran
   double max_step = 0;                // s
   double stop = 0;                    // s
   std::vector<Probe> probes;
@@ -68,15 +88,16 @@ struct RunRequest {
   std::string analysis() const;
 
   // The request as protocol text, without the deck. It is also the run's part of the
-  // cache key, so it holds every number at full precision.
+  // cache key, so it holds every number at full precision. Throws when the options are
+  // missing, because an option set by an earlier run would stay in force unseen.
   std::string body() const;
 };
 
 struct RunResult {
   bool ok = false;
   bool cached = false;
-  double seconds = 0;                 // simulation time in the worker, load excluded
-  double load_seconds = 0;            // time to load the deck, when this run loaded it
+  double seconds = 0;                 // CPU time of the worker over the run, load excluded
+  double load_seconds = 0;            // CPU time to load the deck, when this run loaded it
   std::vector<double> values;         // one per probe; Settle and Hold give the node's value
   std::string error;
 };

@@ -145,6 +145,7 @@ void Session::load(const std::string& deck_file) {
 }
 
 std::map<std::string, Wave> Session::run(const std::vector<std::string>& alters,
+                                         const std::string& options,
                                          const std::string& analysis, double stop,
                                          const std::vector<std::string>& vectors) {
   if (!loaded_)
@@ -157,6 +158,10 @@ std::map<std::string, Wave> Session::run(const std::vector<std::string>& alters,
   for (const std::string& alter : alters)
     command(alter);
   throwOnErrors("alter");
+
+  // An option set by command stays in force for every later run, so each run sets its own.
+  command("option " + options);
+  throwOnErrors("option " + options);
   command(analysis);
   throwOnErrors(analysis);
 

@@ -33,10 +33,11 @@ public:
   void load(const std::string& deck_file);
   const std::string& deck() const { return deck_; }
 
-  // Applies the alters, runs the analysis synchronously and copies the named vectors.
-  // Throws SimulationError when ngspice reports an error, the transient ends before
-  // STOP, or a vector is missing.
+  // Applies the alters and the options, runs the analysis synchronously and copies the
+  // named vectors. Throws SimulationError when ngspice reports an error, the transient ends
+  // before STOP, or a vector is missing.
   std::map<std::string, Wave> run(const std::vector<std::string>& alters,
+                                  const std::string& options,
                                   const std::string& analysis, double stop,
                                   const std::vector<std::string>& vectors);
 

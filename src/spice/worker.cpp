@@ -4,7 +4,6 @@
 
 #include "spice/worker.h"
 
-#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <exception>
@@ -12,6 +11,8 @@
 #include <set>
 
 #include <ext/stdio_filebuf.h>
+
+#include <time.h>
 
 #include "spice/session.h"
 
@@ -51,6 +52,10 @@ std::vector<double> measureProbes(const std::vector<Probe>& probes,
         values.push_back(requireHeld(wave(probe.node), probe.t0, probe.rail, probe.low,
                                      probe.high, probe.share, probe.node));
         break;
+      case Probe::Kind::Rail:
+        values.push_back(requireAtRail(wave(probe.node), probe.t0, probe.rail, probe.low,
+                                       probe.high, probe.share, probe.node));
+        break;
       case Probe::Kind::Release:
         values.push_back(releaseDelay(wave(probe.from_node), probe.from_edge, probe.from_share,
                                       wave(probe.node), probe.edge, probe.share, probe.t0,
@@ -60,6 +65,17 @@ std::vector<double> measureProbes(const std::vector<Probe>& probes,
   }
   return values;
 }
+
+namespace {
+
+// CPU time of this process, so that a busy machine does not lengthen a run's figure.
+double cpuSeconds() {
+  timespec now{};
+  clock_gettime(CLOCK_PROCESS_CPUTIME_ID, &now);
+  return static_cast<double>(now.tv_sec) + 1e-9 * static_cast<double>(now.tv_nsec);
+}
+
+}  // namespace
 
 int runWorker(int in_fd, int out_fd) {
   __gnu_cxx::stdio_filebuf<char> in_buffer(in_fd, std::ios::in);
@@ -75,12 +91,12 @@ int runWorker(int in_fd, int out_fd) {
   RunRequest request;
   while (readRequest(in, id, request)) {
     RunResult result;
-    auto start = std::chrono::steady_clock::now();
+    double start = cpuSeconds();
     try {
       if (session.deck() != request.deck) {
         session.load(request.deck);
-        auto loaded = std::chrono::steady_clock::now();
-        result.load_seconds = std::chrono::duration<double>(loaded - start).count();
+        const double loaded = cpuSeconds();
+        result.load_seconds = loaded - start;
         start = loaded;
       }
 
@@ -88,7 +104,7 @@ int runWorker(int in_fd, int out_fd) {
       for (const Probe& probe : request.probes)
         for (const std::string& name : probe.vectors())
           names.insert(name);
-      auto waves = session.run(request.alters, request.analysis(), request.stop,
+      auto waves = session.run(request.alters, request.options, request.analysis(), request.stop,
                                std::vector<std::string>(names.begin(), names.end()));
       result.values = measureProbes(request.probes, waves);
       result.ok = true;
@@ -96,8 +112,7 @@ int runWorker(int in_fd, int out_fd) {
       result.ok = false;
       result.error = error.what();
     }
-    result.seconds =
-        std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    result.seconds = cpuSeconds() - start;
     writeResult(out, id, result);
   }
   return 0;

@@ -1,10 +1,14 @@
 # ---------------------------------------------------------------------------
-# measure_digest_test.cmake     the cache digest follows each measurement source
+# measure_digest_test.cmake     a source digest follows each of its sources
 # ---------------------------------------------------------------------------
 
-# Copies the measurement sources to SCRATCH, then changes one file at a time and asks
+# Copies the sources to SCRATCH, then changes one file at a time and asks
 # cmake/measure_digest.cmake again; each change must give a new digest. A missing source must
-# stop the script.
+# stop the script. NAME is the macro (default DEGRAY_MEASURE_DIGEST).
+
+if(NOT NAME)
+  set(NAME DEGRAY_MEASURE_DIGEST)
+endif()
 
 string(REPLACE "," ";" names "${SOURCES}")
 file(REMOVE_RECURSE "${SCRATCH}")
@@ -19,13 +23,13 @@ function(digest_of out)
   set(header "${SCRATCH}/header.h")
   execute_process(
     COMMAND ${CMAKE_COMMAND} -DSOURCE_DIR=${SCRATCH}/tree -DSOURCES=${SOURCES} -DOUTPUT=${header}
-            -P ${SCRATCH}/tree/cmake/measure_digest.cmake
+            -DNAME=${NAME} -P ${SCRATCH}/tree/cmake/measure_digest.cmake
     RESULT_VARIABLE status)
   if(NOT status EQUAL 0)
     set(${out} "failed" PARENT_SCOPE)
     return()
   endif()
-  file(STRINGS "${header}" line REGEX "DEGRAY_MEASURE_DIGEST")
+  file(STRINGS "${header}" line REGEX "${NAME}")
   set(${out} "${line}" PARENT_SCOPE)
 endfunction()
 

@@ -40,6 +40,7 @@ std::string flat(const std::string& source, double volts) {
 spice::RunRequest release(Edge output_edge, double rail, double drive = 1) {
   spice::RunRequest request;
   request.deck = fs::absolute("tests/cases/decks/pull_release.sp").string();
+  request.options = spice::Tolerances().text();
   request.alters = {"alter @v_te[pwl] = [ 0 0 20e-12 0 30e-12 1.8 ]", flat("v_rail", rail),
                     flat("v_pull", 1.8 - rail), "alter r_drive = " + spice::exact(drive)};
   request.max_step = 0.05e-12;

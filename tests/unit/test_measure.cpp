@@ -125,6 +125,27 @@ TEST(Measure, SettlingJustPastShareFails) {
   }
 }
 
+// An enable's output must sit at its rail on either side: 1.8 mV is 0.1 % of the swing.
+TEST(Measure, AtRailJustPastShareFailsOnEitherSide) {
+  const Wave below{{0, 1 * kPico}, {-0.0017, -0.0019}};
+  const Wave above{{0, 1 * kPico}, {kSupply + 0.0017, kSupply + 0.0019}};
+  EXPECT_NEAR(requireAtRail(below, 0, 0, 0, kSupply, 0.001, "Z"), -0.0017, 1e-12);
+  EXPECT_THROW(requireAtRail(below, 1 * kPico, 0, 0, kSupply, 0.001, "Z"), MeasureError);
+  EXPECT_NO_THROW(requireAtRail(above, 0, kSupply, 0, kSupply, 0.001, "Z"));
+  EXPECT_THROW(requireAtRail(above, 1 * kPico, kSupply, 0, kSupply, 0.001, "Z"), MeasureError);
+
+  // inside the swing, the same distances
+  const Wave inside{{0, 1 * kPico}, {0.0017, 0.0019}};
+  EXPECT_NO_THROW(requireAtRail(inside, 0, 0, 0, kSupply, 0.001, "Z"));
+  try {
+    requireAtRail(inside, 1 * kPico, 0, 0, kSupply, 0.001, "core/Z");
+    ADD_FAILURE() << "an output off its rail passed";
+  } catch (const MeasureError& error) {
+    EXPECT_NE(std::string(error.what()).find("core/Z"), std::string::npos);
+  }
+  EXPECT_THROW(requireAtRail(inside, 2 * kPico, 0, 0, kSupply, 0.001, "Z"), MeasureError);
+}
+
 TEST(Measure, HoldJustPastShareFails) {
   // 0 V until 100 ps, then up by 1.8 V over 1 ns: 9 % at 190 ps, 11 % at 210 ps
   const Wave rising{{0, 100 * kPico, 1100 * kPico}, {0, 0, kSupply}};

@@ -5,12 +5,14 @@
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
+#include <fstream>
 #include <stdexcept>
 #include <string>
 
 #include <gtest/gtest.h>
 
 #include "arcs/playback.h"
+#include "liberty/kit.h"
 #include "spice/deck.h"
 #include "spice/pool.h"
 
@@ -243,15 +245,17 @@ TEST(PlaybackRequest, DisablePullsTowardTheRailItIsNotDrivenTo) {
   EXPECT_EQ(std::count(alters.begin(), alters.end(),
                        spice::pwlAlter("TE_B", {{0, 0.0}, {20e-12, 0.0}, {120e-12, 1.8}})),
             1);
-  EXPECT_DOUBLE_EQ(request.max_step, 0.5 * std::min(10e-12, 120e-12 * std::log(4.0) / 20));
+  EXPECT_DOUBLE_EQ(request.max_step,
+                   0.5 * largestStep(settings.step_rule, 100e-12, 120e-12 * std::log(4.0)));
   ASSERT_EQ(request.probes.size(), 2u);
   EXPECT_EQ(request.probes[0].kind, spice::Probe::Kind::Release);
   EXPECT_DOUBLE_EQ(request.probes[0].share, 0.1);
 }
 
-// An enable starts enabled at the other rail, releases, moves A to its side level and then
-// makes the measured edge; the pull stays open.
-TEST(PlaybackRequest, EnableRunsItsDrivenPhaseFirst) {
+// An enable starts with Z at the other rail, held there by the keeper while TE_B keeps the
+// driver off. The keeper lets go over the lead, and TE_B makes the measured edge from the end of
+// the lead, with A at its side level for the whole run and the pull open.
+TEST(PlaybackRequest, EnableStartsAtTheOtherRailFromTheKeeper) {
   PlaybackBench bench{"/tmp/ebuf.sp", {"A", "TE_B"}, {"Z"}, {"Z"}, corner()};
   PlaybackRun run;
   for (const Candidate& candidate :
@@ -268,25 +272,20 @@ TEST(PlaybackRequest, EnableRunsItsDrivenPhaseFirst) {
   const PlaybackSettings settings;
   const spice::RunRequest request = playbackRequest(bench, run, settings);
   const auto& alters = request.alters;
-  const double side_move = settings.lead + settings.phase_edge + settings.phase_hold;
-  EXPECT_EQ(std::count(alters.begin(), alters.end(),
-                       spice::pwlAlter("TE_B", {{0, 0.0},
-                                                {20e-12, 0.0},
-                                                {40e-12, 1.8},
-                                                {260e-12, 1.8},
-                                                {360e-12, 0.0}})),
-            1);
-  EXPECT_EQ(std::count(alters.begin(), alters.end(),
-                       spice::pwlAlter("A", {{0, 0.0},
-                                             {side_move, 0.0},
-                                             {side_move + settings.phase_edge, 1.8}})),
-            1);
-  EXPECT_EQ(std::count(alters.begin(), alters.end(), spice::pullAlter("Z", spice::open_pull)),
-            1);
-  EXPECT_DOUBLE_EQ(request.max_step, 0.5 * 1.5e-12);
+  auto count = [&alters](const std::string& alter) {
+    return std::count(alters.begin(), alters.end(), alter);
+  };
+  EXPECT_EQ(count(spice::pwlAlter("TE_B", {{0, 1.8}, {20e-12, 1.8}, {120e-12, 0.0}})), 1);
+  EXPECT_EQ(count(spice::pwlAlter("A", {{0, 1.8}, {20e-12, 1.8}})), 1);
+  EXPECT_EQ(count(spice::pullAlter("Z", spice::open_pull)), 1);
+  EXPECT_EQ(count(spice::pullSourceAlter("Z", {{0, 0.0}, {20e-12, 0.0}})), 1);
+  EXPECT_EQ(count(spice::keeperAlter("Z", {{0, 1.0}, {10e-12, 1.0}, {20e-12, 0.0}})), 1);
+  EXPECT_DOUBLE_EQ(request.max_step,
+                   0.5 * largestStep(settings.step_rule, 100e-12, run.expected_slew));
   ASSERT_EQ(request.probes.size(), 4u);
-  EXPECT_EQ(request.probes[3].kind, spice::Probe::Kind::Hold);
-  EXPECT_DOUBLE_EQ(request.probes[3].t0, 260e-12);
+  EXPECT_EQ(request.probes[3].kind, spice::Probe::Kind::Rail);
+  EXPECT_DOUBLE_EQ(request.probes[3].t0, 20e-12);
+  EXPECT_DOUBLE_EQ(request.probes[3].rail, 0.0);
 }
 
 // ---------------------------------------------------------------------------
@@ -370,5 +369,79 @@ TEST(PlaybackSimulation, WrongTablesOfEbufn8MissEveryPoint) {
     EXPECT_NEAR(row.external, row.total - 9.7e-15, 1e-21);
     EXPECT_LT(std::fabs(row.ngspice), 0.5e-9)
         << row.timing_type << " " << row.table << " " << row.where;
+  }
+}
+
+namespace {
+
+// A deck of the extracted ebufn_8 with a pull and a keeper on Z, as the playback writes it.
+PlaybackBench ebufnBench(const std::string& folder) {
+  const liberty::Kit kit = liberty::findKit("sky130hd");
+  const liberty::Corner corner = liberty::selectCorner(kit);
+  const std::string netlist = fs::absolute("build/extracted/sky130_fd_sc_hd__ebufn_8.spice");
+  spice::CellBench bench;
+  bench.title = "ebufn_8 enable start";
+  bench.verb = "playback";
+  bench.cell = "sky130_fd_sc_hd__ebufn_8";
+  bench.netlist = netlist;
+  bench.model_file = kit.model_file;
+  bench.model_section = kit.model_section;
+  bench.options = "noinit klu " + spice::Tolerances().text();
+  bench.temperature = corner.temperature;
+  bench.ports = spice::subcircuitPorts(netlist, bench.cell);
+  bench.supplies = {{kit.power_pin, corner.voltage}, {kit.nwell_pin, corner.voltage},
+                    {kit.ground_pin, 0.0}, {kit.pwell_pin, 0.0}};
+  bench.inputs = {"A", "TE_B"};
+  bench.outputs = {"Z"};
+  bench.pulls = {"Z"};
+  const std::string deck = folder + "/ebufn_8.sp";
+  std::ofstream(deck) << spice::cellDeck(bench);
+  return PlaybackBench{deck, {"A", "TE_B"}, {"Z"}, {"Z"}, corner};
+}
+
+}  // namespace
+
+// An enable's output must sit at its starting rail as TE_B begins to move, within 0.1 % of the
+// swing, 1.8 mV. The keeper leaves only the off driver's leakage there, far under that, while the
+// driven phase that this start replaced left Z kicked 0.26 V past its rail. Without the keeper,
+// Z floats at a level that leakage sets, past the 50 % point here, and the run fails.
+TEST(PlaybackSimulation, EnableStartsAtItsRailOnlyWithTheKeeper) {
+  const std::string folder = scratch("enable_start");
+  const PlaybackBench bench = ebufnBench(folder);
+  const PlaybackSettings settings;
+  std::vector<spice::RunRequest> requests;
+  std::vector<double> rails;
+  for (const Candidate& candidate :
+       enumerateThreeState(*Expression::parse("A"), *Expression::parse("TE_B"), bench.inputs,
+                           "TE_B", "Z", ArcType::Enable)) {
+    PlaybackRun run;
+    run.candidate = candidate;
+    run.slew = 50e-12;
+    run.total = 25e-15;
+    run.external = 10e-15;
+    run.expected_delay = 100e-12;
+    run.expected_slew = 50e-12;
+    requests.push_back(playbackRequest(bench, run, settings));
+    rails.push_back(candidate.output_edge == Edge::Rise ? 0.0 : 1.8);
+  }
+  ASSERT_EQ(requests.size(), 2u);
+
+  spice::WorkerPool pool(1, folder + "/workers", folder + "/cache", DEGRAY_BINARY);
+  const std::vector<spice::RunResult> held = pool.run(requests);
+  for (std::size_t k = 0; k < held.size(); ++k) {
+    ASSERT_TRUE(held[k].ok) << held[k].error;
+    EXPECT_NEAR(held[k].values[3], rails[k], 1.8e-3);
+  }
+
+  std::vector<spice::RunRequest> floating = requests;
+  for (spice::RunRequest& request : floating)
+    for (std::string& alter : request.alters)
+      if (alter.find("v_keep_z") != std::string::npos)
+        alter = spice::keeperAlter("Z", {{0, 0.0}, {settings.lead, 0.0}});
+  const std::vector<spice::RunResult> free = pool.run(floating);
+  for (const spice::RunResult& result : free) {
+    EXPECT_FALSE(result.ok);
+    EXPECT_TRUE(contains(result.error, "from its rail") || contains(result.error, "crossing"))
+        << result.error;
   }
 }

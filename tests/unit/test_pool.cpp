@@ -145,6 +145,7 @@ std::string scratch(const std::string& name) {
 RunRequest rcStep(double ohms) {
   RunRequest request;
   request.deck = caseDeck("rc_step.sp");
+  request.options = Tolerances().text();
   request.alters = {"alter r1 = " + exact(ohms)};
   request.max_step = 0.5e-12;
   request.stop = 5e-9;
@@ -166,6 +167,7 @@ RunRequest capacitorCharge(Edge edge, double farads) {
   const double from = edge == Edge::Rise ? 0.0 : 1.8;
   RunRequest request;
   request.deck = caseDeck("cap_charge.sp");
+  request.options = Tolerances().text();
   request.alters = {"alter @v_in[pwl] = [ 0 " + exact(from) + " 20e-12 " + exact(from) + " " +
                         exact(20e-12 + ramp) + " " + exact(1.8 - from) + " ]",
                     "alter c_in = " + exact(farads)};

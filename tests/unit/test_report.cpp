@@ -306,11 +306,11 @@ TEST(ReportFile, ProjectionFollowsRuns) {
   EXPECT_LT(runs, projection);
   EXPECT_NE(text.find("not a measurement", projection), std::string::npos);
   EXPECT_NE(text.find("| " + kitName("buf_1") + " | 2 | 2 | 4 |", projection), std::string::npos);
-  EXPECT_NE(text.find("| " + kitName("nand2_1") + " | written | 2 | 4 | 4 | 0 | 0.000 | 2100 | "
-                      "335.0 | 8.61 |"),
+  EXPECT_NE(text.find("| " + kitName("nand2_1") + " | written | 2 | 4 | 4 | 0 | 2100 | 335.0 | "
+                      "0.150 | 8.61 |"),
             std::string::npos);
-  EXPECT_NE(text.find("| " + kitName("inv_1") + " | left out | 1 | 2 | 2 | 0 | 0.000 | 900 | "
-                      "128.0 | - |"),
+  EXPECT_NE(text.find("| " + kitName("inv_1") + " | left out | 1 | 2 | 2 | 0 | 900 | 128.0 | "
+                      "0.120 | - |"),
             std::string::npos);
   fs::remove_all(folder);
 }

@@ -183,13 +183,6 @@ TEST(Search, SlewFloorTakesTheGreatestBelowAndLeft) {
   EXPECT_THROW(slewFloor({{1, 1, std::nan("")}}, 2, 2), std::invalid_argument);
 }
 
-TEST(Search, LargestStepTakesTheLeast) {
-  EXPECT_DOUBLE_EQ(largestStep(1e-9, 1e-9), 10e-12);
-  EXPECT_DOUBLE_EQ(largestStep(50e-12, 1e-9), 5e-12);
-  EXPECT_DOUBLE_EQ(largestStep(1e-9, 40e-12), 2e-12);
-  EXPECT_THROW(largestStep(0, 1e-12), std::invalid_argument);
-}
-
 // ---------------------------------------------------------------------------
 // Refinement
 // ---------------------------------------------------------------------------

@@ -40,6 +40,7 @@ void write(const std::string& file, const std::string& text) {
 RunRequest rcStep() {
   RunRequest request;
   request.deck = caseDeck("rc_step.sp");
+  request.options = Tolerances().text();
   request.alters = {"alter r1 = 10000"};
   request.max_step = 0.5e-12;
   request.stop = 5e-9;
@@ -53,6 +54,7 @@ RunRequest capacitorCharge(Edge edge) {
   const double from = edge == Edge::Rise ? 0.0 : 1.8;
   RunRequest request;
   request.deck = caseDeck("cap_charge.sp");
+  request.options = Tolerances().text();
   request.alters = {"alter @v_in[pwl] = [ 0 " + exact(from) + " 20e-12 " + exact(from) + " " +
                     exact(20e-12 + ramp) + " " + exact(1.8 - from) + " ]"};
   request.max_step = 1e-12;
@@ -90,6 +92,7 @@ TEST(Spice, ChargeOverSwingOfTenFemtofarads) {
 TEST(Spice, ShortedSourcesFailNamingDeckAndAlters) {
   RunRequest request;
   request.deck = caseDeck("shorted_sources.sp");
+  request.options = Tolerances().text();
   request.alters = {"alter r1 = 2000"};
   request.max_step = 1e-12;
   request.stop = 10e-12;
@@ -161,6 +164,62 @@ TEST(Spice, SecondRunComesFromCache) {
   EXPECT_FALSE(first.cached);
   EXPECT_TRUE(second.cached);
   EXPECT_EQ(first.values, second.values);
+}
+
+// A step test that tightens reltol changes no deck text, alter or tran line, so the options in
+// force must reach the key (design-review section 4, finding 2).
+TEST(Spice, ChangedReltolMissesTheCache) {
+  const std::string cache = scratch("reltol_cache");
+  WorkerPool pool(1, scratch("reltol"), cache, DEGRAY_BINARY);
+  RunRequest tight = rcStep();
+  Tolerances tolerances;
+  tolerances.reltol = 1e-5;
+  tight.options = tolerances.text();
+  const RunResult first = pool.run({rcStep()})[0];
+  const RunResult second = pool.run({tight})[0];
+  const RunResult third = pool.run({tight})[0];
+  ASSERT_TRUE(first.ok && second.ok && third.ok) << second.error;
+  EXPECT_FALSE(first.cached);
+  EXPECT_FALSE(second.cached);
+  EXPECT_TRUE(third.cached);
+  EXPECT_NE(ResultCache::key("d", rcStep(), "45", "m"), ResultCache::key("d", tight, "45", "m"));
+  for (const std::string& option : {"method=gear", "abstol=", "vntol=", "chgtol=", "trtol="}) {
+    RunRequest changed = rcStep();
+    changed.options.replace(changed.options.find(option), std::string(option).size(),
+                            std::string(option) + "9");
+    EXPECT_NE(ResultCache::key("d", rcStep(), "45", "m"), ResultCache::key("d", changed, "45", "m"))
+        << option;
+  }
+}
+
+// Every run sets its own options, so an option that one run set does not stay in force for the
+// next run of the same deck on the same worker.
+TEST(Spice, OptionsOfOneRunDoNotLeakIntoTheNext) {
+  WorkerPool pool(1, scratch("leak"), scratch("leak_cache"), DEGRAY_BINARY);
+  RunRequest loose = rcStep();
+  Tolerances tolerances;
+  tolerances.reltol = 0.2;
+  tolerances.method = "trap";
+  loose.options = tolerances.text();
+  loose.max_step = 50e-12;
+  RunRequest plain = rcStep();
+  plain.max_step = 50e-12;
+  const std::vector<RunResult> fresh = pool.run({plain});
+  WorkerPool other(1, scratch("leak_other"), scratch("leak_other_cache"), DEGRAY_BINARY);
+  const std::vector<RunResult> after = other.run({loose, plain});
+  ASSERT_TRUE(fresh[0].ok && after[0].ok && after[1].ok);
+  EXPECT_NE(fresh[0].values[0], after[0].values[0]);
+  EXPECT_EQ(fresh[0].values, after[1].values);
+}
+
+TEST(Spice, RequestWithoutOptionsFails) {
+  RunRequest request = rcStep();
+  request.options = " ";
+  EXPECT_THROW(request.body(), std::invalid_argument);
+  long id = 0;
+  RunRequest read;
+  std::stringstream empty("run 1\ndeck x.sp\noption\ntran 1e-12 1e-9\nend\n");
+  EXPECT_THROW(readRequest(empty, id, read), std::runtime_error);
 }
 
 TEST(Spice, KeyChangesWithIncludedFile) {
@@ -285,22 +344,38 @@ TEST(Spice, PullOnAThreeStateOutputOnly) {
   EXPECT_EQ(pullAlter("Z", 10e3), "alter r_pull_z = 10000");
   EXPECT_EQ(pullSourceAlter("Z", {{0, 1.8}, {0.5, 1.8}}),
             "alter @v_pull_z[pwl] = [ 0 1.8 0.5 1.8 ]");
+  EXPECT_NE(deck.find("b_keep_z z pull_z i=v(keep_z)*v(z,pull_z)\n"), std::string::npos);
+  EXPECT_NE(deck.find("v_keep_z keep_z 0 pwl(0 0 1 0)"), std::string::npos);
+  EXPECT_EQ(keeperAlter("Z", {{0, 1.0}, {0.5, 0.0}}), "alter @v_keep_z[pwl] = [ 0 1 0.5 0 ]");
 
   bench.pulls = {"A"};
   EXPECT_THROW(cellDeck(bench), std::runtime_error);
 }
 
+// The keeper holds the output at the starting rail and lets go over the second half of the lead,
+// and the pull stays open.
+TEST(Spice, EnableStartHoldsTheOtherRailThroughTheKeeper) {
+  const std::vector<std::string> alters = enableStartAlters("Z", 1.8, 20e-12, 1.0);
+  EXPECT_EQ(alters, (std::vector<std::string>{
+                        pullAlter("Z", open_pull), pullSourceAlter("Z", {{0, 1.8}, {20e-12, 1.8}}),
+                        keeperAlter("Z", {{0, 1.0}, {10e-12, 1.0}, {20e-12, 0.0}})}));
+}
+
 TEST(Spice, HoldProbeRoundTrips) {
   RunRequest request = rcStep();
   request.probes.push_back(Probe::hold("out", 5e-12, 0.0, 0.1, 0.0, 1.8));
+  request.probes.push_back(Probe::atRail("out", 6e-12, 1.8, 0.001, 0.0, 1.8));
   std::stringstream text;
   writeRequest(text, 7, request);
   long id = 0;
   RunRequest read;
   ASSERT_TRUE(readRequest(text, id, read));
   EXPECT_EQ(read.body(), request.body());
-  EXPECT_EQ(read.probes.back().kind, Probe::Kind::Hold);
-  EXPECT_EQ(read.probes.back().t0, 5e-12);
+  EXPECT_EQ(read.probes[read.probes.size() - 2].kind, Probe::Kind::Hold);
+  EXPECT_EQ(read.probes[read.probes.size() - 2].t0, 5e-12);
+  EXPECT_EQ(read.probes.back().kind, Probe::Kind::Rail);
+  EXPECT_EQ(read.probes.back().rail, 1.8);
+  EXPECT_EQ(read.options, request.options);
 }
 
 TEST(Spice, SubcircuitPortsInOrder) {

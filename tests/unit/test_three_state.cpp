@@ -56,17 +56,12 @@ TEST(ThreeState, SenseOfAnIndependentInputOrACombinationalArcThrows) {
 // Candidates
 // ---------------------------------------------------------------------------
 
-TEST(ThreeState, Ebufn8EnableFallsOnTeBWithADrivenPhase) {
+TEST(ThreeState, Ebufn8EnableFallsOnTeB) {
   const std::vector<Candidate> found = ebufn("TE_B", ArcType::Enable);
   ASSERT_EQ(found.size(), 2u);
   for (const Candidate& candidate : found) {
     EXPECT_EQ(candidate.input_edge, Edge::Fall);
-    const bool high = candidate.side.at("A");
-    EXPECT_EQ(candidate.output_edge, high ? Edge::Rise : Edge::Fall);
-
-    // The driven phase enables the output at the other rail, the same input level as after.
-    EXPECT_FALSE(candidate.driven.at("TE_B"));
-    EXPECT_EQ(candidate.driven.at("A"), !high);
+    EXPECT_EQ(candidate.output_edge, candidate.side.at("A") ? Edge::Rise : Edge::Fall);
   }
 }
 
@@ -77,7 +72,6 @@ TEST(ThreeState, Ebufn8DisableRisesOnTeBFromEitherRail) {
     EXPECT_EQ(candidate.input_edge, Edge::Rise);
     // 0Z is written as cell_rise, 1Z as cell_fall.
     EXPECT_EQ(candidate.output_edge, candidate.side.at("A") ? Edge::Fall : Edge::Rise);
-    EXPECT_TRUE(candidate.driven.empty());
   }
 }
 
@@ -91,27 +85,14 @@ TEST(ThreeState, DataArcOfEbufn8KeepsOnlyEnabledSideStates) {
   EXPECT_EQ(enumerateCandidates(*Expression::parse("(A)"), ebufn_inputs, "A", "Z").size(), 4u);
 }
 
-TEST(ThreeState, EnableWithAnOutputStuckWhenDrivenThrows) {
-  // Z is 1 whenever it is enabled, so no driven phase holds it at 0.
-  EXPECT_THROW(enumerateThreeState(*Expression::parse("A | !A"), *Expression::parse("TE_B"),
-                                   ebufn_inputs, "TE_B", "Z", ArcType::Enable),
-               std::runtime_error);
-}
-
-TEST(ThreeState, DrivenPhaseIsTheNearestAssignment) {
-  // Z = A & B, enabled by E; from side A=1 B=1 the nearest assignment with Z = 0 flips one input.
+TEST(ThreeState, EnableOfAnOutputStuckAtOneStartsFromZero) {
+  // Z is 1 whenever it is enabled, and every enable starts at the other rail, 0.
   const std::vector<Candidate> found =
-      enumerateThreeState(*Expression::parse("A & B"), *Expression::parse("!E"),
-                          {"A", "B", "E"}, "E", "Z", ArcType::Enable);
-  const auto rising = std::find_if(found.begin(), found.end(), [](const Candidate& candidate) {
-    return candidate.output_edge == Edge::Rise;
-  });
-  ASSERT_NE(rising, found.end());
-  EXPECT_EQ(rising->input_edge, Edge::Rise);
-  const int flips = (rising->driven.at("A") != rising->side.at("A")) +
-                    (rising->driven.at("B") != rising->side.at("B"));
-  EXPECT_EQ(flips, 1);
-  EXPECT_TRUE(rising->driven.at("E"));
+      enumerateThreeState(*Expression::parse("A | !A"), *Expression::parse("TE_B"), ebufn_inputs,
+                          "TE_B", "Z", ArcType::Enable);
+  ASSERT_EQ(found.size(), 2u);
+  for (const Candidate& candidate : found)
+    EXPECT_EQ(candidate.output_edge, Edge::Rise);
 }
 
 // ---------------------------------------------------------------------------

@@ -17,8 +17,9 @@ tech file, cuts every port net at one boundary node, and writes the core netlist
 netlist and the promoted SPEF, which three read-back checks and OpenSTA then read. The gray box's
 Liberty cell is not built yet. runs/blocks holds the promotion reports of the recorded run.
 
-doc/method.rst describes the cell characterisation as a datasheet, doc/formats.rst the input
-formats of a block, and doc/promotion.rst the foliation and promotion. doc/design_review.rst
+doc/method.rst describes the cell characterisation as a datasheet, with the step study that sets
+each run's largest step, doc/formats.rst the input formats of a block, and doc/promotion.rst the
+foliation and promotion. doc/design_review.rst
 tracks the design reviews, and signoff/pending lists every part of the specification not built
 yet.
 
@@ -33,13 +34,17 @@ Two commands do all the set-up on a fresh machine, from the repository's root.
 
 CI characterises inv_1, buf_1, nand2_1, nor2_1 and ebufn_8. The other five cells cost too much for
 the CI budget of 60 minutes on two cores, so `make check` reads them from the main job's committed
-library, runs/cells/degray_cells.lib, and signoff judges the whole library. `.ci/run` installs the
+library, runs/cells/degray_cells.lib, and signoff judges the whole library. Each of them must carry
+the digest of runs/cells/digests.txt that this build computes from its netlist, deck template,
+options, step rule and measurement source, or `make check` stops and names it. `.ci/run` installs the
 Debian packages below and calls `make check`. Installing a package needs root. `JOBS=N` sets the
 number of worker processes (default: the core count), and `RUN=name` names the run in the
 reports. The cells are characterised at once on one pool of workers, and a run loads a deck at
 most once for each cell and each worker. After `make sample` and `make signoff`, `make record`
 copies the main job's library and report, with signoff's verdict, into runs/cells/ for the
-commit, and `make record-blocks` copies the blocks' promotion reports into runs/blocks/.
+commit, and `make record-blocks` copies the blocks' promotion reports into runs/blocks/. `make
+steps` runs the step study of the method datasheet, and `make record-steps` copies its report
+into runs/steps/.
 
 ## 2 Tools and packages
 
@@ -81,5 +86,6 @@ The source follows the parts of the architecture, one folder each.
 | tests/unit, tests/cases | GoogleTest unit tests and the inputs they read, the test blocks among them |
 | tests/faults | the planted faults that signoff applies to a copy |
 | signoff | sign-off configurations, locked limits and the pending list |
-| runs/cells | the committed report and Liberty sample of the last recorded run |
+| runs/cells | the committed report, Liberty sample and digests of the last recorded run |
+| runs/steps | the committed report of the last recorded step study |
 | runs/blocks | the committed promotion reports of the last recorded blocks run |
