@@ -40,12 +40,6 @@ namespace degray::app {
 
 namespace {
 
-std::string format(const char* pattern, double value) {
-  char text[64];
-  std::snprintf(text, sizeof text, pattern, value);
-  return text;
-}
-
 // ---------------------------------------------------------------------------
 // Cells of the library
 // ---------------------------------------------------------------------------

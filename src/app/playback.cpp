@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 #include "app/playback.h"
+#include "app/report.h"
 
 #include <algorithm>
 #include <cstdio>
@@ -24,12 +25,6 @@ namespace fs = std::filesystem;
 namespace po = boost::program_options;
 
 namespace {
-
-std::string format(const char* pattern, double value) {
-  char text[64];
-  std::snprintf(text, sizeof text, pattern, value);
-  return text;
-}
 
 std::string picoseconds(double seconds) {
   return format("%.3f", seconds * 1e12);

@@ -16,6 +16,26 @@
 
 namespace degray::app {
 
+void eachAtOnce(const std::vector<std::string>& names,
+                const std::function<void(std::size_t)>& body) {
+  std::vector<std::exception_ptr> errors(names.size());
+  std::vector<std::thread> threads;
+  std::mutex printing;
+  for (std::size_t k = 0; k < names.size(); ++k)
+    threads.emplace_back([&, k] {
+      try {
+        body(k);
+      } catch (...) {
+        errors[k] = std::current_exception();
+      }
+      const std::lock_guard<std::mutex> lock(printing);
+      std::cout << names[k] << " finished\n" << std::flush;
+    });
+  for (std::thread& thread : threads) thread.join();
+  for (const std::exception_ptr& error : errors)
+    if (error) std::rethrow_exception(error);
+}
+
 PoolRun characteriseAll(const std::vector<arcs::Subject>& subjects, int jobs,
                         const std::string& folder, const std::string& cache,
                         const liberty::Kit& kit, const liberty::Corner& corner,
@@ -29,22 +49,11 @@ PoolRun characteriseAll(const std::vector<arcs::Subject>& subjects, int jobs,
   PoolRun result;
   pool->plan(subjects.size());
   result.reports.resize(subjects.size());
-  std::vector<std::exception_ptr> errors(subjects.size());
-  std::vector<std::thread> threads;
-  std::mutex printing;
-  for (std::size_t k = 0; k < subjects.size(); ++k)
-    threads.emplace_back([&, k] {
-      try {
-        result.reports[k] = characteriser.characterise(subjects[k]);
-      } catch (...) {
-        errors[k] = std::current_exception();
-      }
-      const std::lock_guard<std::mutex> lock(printing);
-      std::cout << subjects[k].name << " finished\n" << std::flush;
-    });
-  for (std::thread& thread : threads) thread.join();
-  for (const std::exception_ptr& error : errors)
-    if (error) std::rethrow_exception(error);
+  std::vector<std::string> names;
+  for (const arcs::Subject& subject : subjects) names.push_back(subject.name);
+  eachAtOnce(names, [&](std::size_t k) {
+    result.reports[k] = characteriser.characterise(subjects[k]);
+  });
 
   for (std::size_t k = 0; k < subjects.size(); ++k) {
     const arcs::CellReport& report = result.reports[k];

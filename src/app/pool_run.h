@@ -4,6 +4,8 @@
 
 #pragma once
 
+#include <cstddef>
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -19,6 +21,11 @@ struct PoolRun {
   int workers = 0;
   double worker_megabytes = 0;                // largest resident set of a worker
 };
+
+// Runs BODY(k) for every k of NAMES at once, one thread each, and prints each name as its thread
+// ends. Rethrows the first error once every thread has ended.
+void eachAtOnce(const std::vector<std::string>& names,
+                const std::function<void(std::size_t)>& body);
 
 // Characterises SUBJECTS at once under SETTINGS, one thread each, on JOBS workers that run in
 // FOLDER/workers and share the result cache CACHE, with decks in FOLDER/decks. Prints each

@@ -21,13 +21,13 @@
 
 namespace degray::app {
 
-namespace {
-
 std::string format(const char* pattern, double value) {
   char text[64];
   std::snprintf(text, sizeof text, pattern, value);
   return text;
 }
+
+namespace {
 
 std::string percent(const arcs::UnseenError& error) {
   return error.reference != 0 ? format("%.2f", 100 * error.error / std::fabs(error.reference))

@@ -23,6 +23,9 @@ struct RunFacts {
   std::vector<std::string> sample_cells;
 };
 
+// VALUE printed by a printf PATTERN of one number.
+std::string format(const char* pattern, double value);
+
 // One line for a stage: runs simulated, served by the cache, failed, mean run time.
 std::string stageLine(const std::string& cell, const arcs::StageCount& stage);
 

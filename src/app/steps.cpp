@@ -7,12 +7,10 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <exception>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <map>
-#include <mutex>
 #include <sstream>
 #include <stdexcept>
 #include <thread>
@@ -20,6 +18,8 @@
 #include <boost/program_options.hpp>
 
 #include "app/block.h"
+#include "app/pool_run.h"
+#include "app/report.h"
 #include "liberty/kit.h"
 #include "spice/pool.h"
 
@@ -29,12 +29,6 @@ namespace po = boost::program_options;
 namespace degray::app {
 
 namespace {
-
-std::string format(const char* pattern, double value) {
-  char text[64];
-  std::snprintf(text, sizeof text, pattern, value);
-  return text;
-}
 
 std::string picoseconds(double seconds) {
   return format("%.4f", seconds * 1e12);
@@ -350,22 +344,11 @@ int steps(int argc, char** argv) {
     std::cout << "workers " << pool.size() << ", " << pool.version() << "\n";
     arcs::CellCharacteriser characteriser(pool, kit, corner, settings, folder + "/decks");
     pool.plan(subjects.size());
-    std::vector<std::exception_ptr> errors(subjects.size());
-    std::vector<std::thread> threads;
-    std::mutex printing;
-    for (std::size_t k = 0; k < subjects.size(); ++k)
-      threads.emplace_back([&, k] {
-        try {
-          reports[k] = characteriser.study(subjects[k], named[k].arc, trials);
-        } catch (...) {
-          errors[k] = std::current_exception();
-        }
-        const std::lock_guard<std::mutex> lock(printing);
-        std::cout << subjects[k].name << " finished\n" << std::flush;
-      });
-    for (std::thread& thread : threads) thread.join();
-    for (const std::exception_ptr& error : errors)
-      if (error) std::rethrow_exception(error);
+    std::vector<std::string> names;
+    for (const arcs::Subject& subject : subjects) names.push_back(subject.name);
+    eachAtOnce(names, [&](std::size_t k) {
+      reports[k] = characteriser.study(subjects[k], named[k].arc, trials);
+    });
   }
 
   bool failed = false;
