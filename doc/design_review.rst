@@ -102,10 +102,13 @@ The table lists the nine findings in the review's order.
      - high
      - Each run's largest step is the least of 10 ps, a tenth of the input ramp and a twentieth
        of the expected output slew, in a window fitted to the point.
-     - Search.LargestStepTakesTheLeast, and the step test of `degray cells`, which halves the
-       step at every table's fastest corner and fails the cell at 0.1 ps or more (figures in
-       runs/cells/report.md).
-     - Built, and covered for every table that is written. mux4_1 itself comes in the next step.
+     - StepRule.LargestStepTakesTheLeast, the step study of ``degray steps`` (Characterisation
+       method, section 10), and the step test of ``degray cells``, which halves the step at every
+       table's fastest and slowest corner and fails the cell above 0.1 ps or 0.1 % of the figure
+       (figures in runs/cells/report.md).
+     - Built. The architecture's change for blocks replaced the rule by one set from the step
+       study, the least of 10 ps and a fortieth of the expected output slew, and moved the step
+       test to both corners of every table.
    * - 8
      - A feedthrough with ports at x = 0 and x = 120 um, tapped at x = 30 and x = 90 um, shares
        seven nodes between its pin and port subtrees.

@@ -10,8 +10,9 @@ Characterisation method
 =======
 
 This datasheet describes how Degray characterises a kit cell into the Liberty cell library
-build/tt_025C_1v80/cells/degray_cells.lib, three-state arcs included. The figures of section 13
-name the run that made them. The promoted wiring of a block is described in the Foliation and
+build/tt_025C_1v80/cells/degray_cells.lib, three-state arcs included, and the step study that
+sets the largest step of every run. The figures of sections 10 and 13 name the runs that made
+them. The promoted wiring of a block is described in the Foliation and
 promotion datasheet. Gray boxes of blocks are not built yet, and signoff/pending lists them.
 
 2 Corner and units
@@ -97,7 +98,28 @@ more. Such restarts are counted apart from the loads. A run whose second worker 
 naming the deck's hash and the run's alter list. Each cell counts its own runs, cache hits, run
 time and loads from its results, so its stage lines hold its own runs only.
 
-The deck's options are ``noinit klu method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17``.
+The deck's .option line holds noinit, klu and the method and tolerances that the table below
+gives. Every run sets the method and tolerances again with ngspice's option command before its
+tran, because an option set by command stays in force for every later run of a loaded deck and
+shows in no deck text. The option line of a run enters its cache key (section 4.6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Value
+   * - method
+     - gear
+   * - reltol
+     - 1e-4
+   * - abstol
+     - 1e-13 A
+   * - vntol
+     - 1e-6 V
+   * - chgtol
+     - 1e-17 C
+   * - trtol
+     - 7
 
 4.3 Input waveform
 ------------------
@@ -109,8 +131,9 @@ operating point. Every other input is held at its side-state level for the whole
 4.4 Step and window
 -------------------
 
-A run's largest step is the least of 10 ps, a tenth of the full input ramp, and a twentieth of
-the output slew expected at that point. The expected slew is 0.7 times the greater of two floors.
+A run's largest step is the least of 10 ps and a fortieth of the output slew expected at that
+point. Section 10 gives the study that set this rule. The expected slew is 0.7 times the greater
+of two floors.
 The first is the slew of the scout curve (section 7) at the point's load. The second is the
 greatest slew that the same candidate of the same table has measured at a point of no greater
 input slew and no greater load. The point itself, the validation points and the step test's runs
@@ -136,20 +159,22 @@ curve's plus a fifth of the ramp, and its expected delay is the scout curve's pl
 A run gives no value when ngspice prints an error or "timestep too small", when the transient
 stops before its end, when a vector is missing, when the output does not cross a threshold, or
 when the output ends more than 1 % of the swing from its final rail. The error names the deck's
-hash, the run's alter list and its tran line. Before its failure stands, a failed run is run
-again with the window's expected delay and slew four times as long, at most three times. A run
-that then passes keeps its wider window when the step rule runs it once more. In run cells-12,
-19 runs of fa_1's SUM rises needed this. Their candidates that pass through COUT were still moving
-at the end of the window that the scout curve had set. A failure that stands leaves the cell out of the library, listed in
-build/tt_025C_1v80/cells/left_out.txt with the error.
+hash, the run's alter list, its option line and its tran line. Before its failure stands, a
+failed run is run again with the window's expected delay and slew four times as long, at most
+three times. A run that then passes keeps its wider window when the step rule runs it once more.
+In run cells-17, 16 runs of fa_1's SUM rises needed this. Their candidates that pass through COUT
+were still moving at the end of the window that the scout curve had set. A failure that stands
+leaves the cell out of the library, listed in build/tt_025C_1v80/cells/left_out.txt with the
+error.
 
 4.6 Result cache
 ----------------
 
 Measured figures are cached in build/cache/, never vectors. The key is a SHA-256 over the deck's
 text and the text of every file it reaches through .lib, .include and .inc, the alter list, the
-tran line, the probes (nodes, edges, thresholds, derate and rails), the ngspice version string and
-a digest of the measurement source. The digest is a SHA-256 over the files that read the vectors,
+option line, the tran line, the probes (nodes, edges, thresholds, derate and rails), the ngspice
+version string and a digest of the measurement source. A request without an option line is
+refused, so no run can take its options from the run before it. The digest is a SHA-256 over the files that read the vectors,
 parse the probes and measure crossings, listed as MEASURE_SOURCES in CMakeLists.txt, and the build
 writes it into a generated header whenever one of them changes. Which crossing a probe takes is
 the measurement code's, so the digest covers it, and a binary whose measurement changed misses every
@@ -212,12 +237,12 @@ Liberty tables hold it.
      - End of the delay
      - cell_rise, cell_fall
    * - three_state_enable
-     - The inputs start in a driven phase, an assignment that enables the output at the other
-       rail. The enabling input releases the output in 20 ps, the other inputs move to the
-       candidate's levels 100 ps later, and 120 ps after that the enabling input makes the
-       measured edge.
-     - The output's last 50 % crossing. The output must lie no more than 10 % of the swing inside
-       its starting rail as the edge begins, and must settle within 1 % of its final rail.
+     - The output starts at the other rail with its driver off, the inputs at the candidate's
+       levels and the enabling input at its disabling level. A keeper holds the output at that
+       rail and lets go over the second half of the 20 ps lead. The enabling input then makes
+       the measured edge.
+     - The output's last 50 % crossing. The output must lie within 0.1 % of the swing, 1.8 mV,
+       of its starting rail as the edge begins, and must settle within 1 % of its final rail.
      - Z to 1, Z to 0
    * - three_state_disable
      - The output is driven, and a pull of 10 kohm to the other rail is connected for the whole
@@ -226,15 +251,23 @@ Liberty tables hold it.
        hold that level within 25 % of its rail against the pull.
      - 0 to Z, 1 to Z
 
-The driven phase is the assignment nearest the candidate's side state, the enabling input at its
-enabling level, from which that input alone releases the output. A released output is kicked past
-its rail by the driver's gate coupling. In run dev-ebufn, the first characterisation of ebufn_8,
-the held low rail lay at -0.26 V and the held high rail at 2.35 V before an enable at 5 ps and
-0.5 fF. So the hold check passes a level beyond the rail
-and fails one inside it. The disable is measured from the driven level and not from the rail,
-because the 10 kohm pull moves the driver's level. In the same run, and in an operating point
-of its deck replayed by hand in ngspice, ebufn_8 drove Z high at 1.608 V against the pull to 0 V,
-10.7 % inside its rail, which the 10 % point would miss.
+On a bus another driver or a keeper holds a released output at its rail, and signoff starts an
+enable there too. The deck's keeper is a conductance from the output to the pull's source, 1 S
+until 10 ps and falling linearly to zero at 20 ps, when the enabling input begins to move. With
+the driver off, only leakage moves the held output, far less than the 1.8 mV of the check.
+PlaybackSimulation.EnableStartsAtItsRailOnlyWithTheKeeper runs both enables of the extracted
+ebufn_8 with the keeper, and again without it, when the output floats at a level that leakage
+sets and the run fails. The characterisation and the playback take the start from
+one builder. An earlier start released the output from a driven phase, and the driver's gate
+coupling left it kicked past its rail, at -0.26 V and 2.35 V in run dev-ebufn, the first
+characterisation of ebufn_8, at 5 ps and 0.5 fF. With that start, the TE_B to Z fall slew of run
+cells-12 read at the index plus Z's capacitance lay 4.4 ps under signoff's figure, which starts at
+the rail.
+
+The disable is measured from the driven level and not from the rail, because the 10 kohm pull
+moves the driver's level. In run dev-ebufn, and in an operating point of its deck replayed by hand
+in ngspice, ebufn_8 drove Z high at 1.608 V against the pull to 0 V, 10.7 % inside its rail, which
+the 10 % point would miss.
 
 A released output makes no edge of its own, so the rise_transition and fall_transition of a
 disable are the scalar 0, as in the kit. The disable runs keep a slew figure of 0, and their step
@@ -357,11 +390,137 @@ The unseen-point figure of a table is its worst error over the validation points
 greatest survivor there. It is held to 5 % or 2 ps, whichever is larger, for delay and slew. A
 cell with a table that misses is left out of the library.
 
-10 Step test
-============
+10 Step study and step test
+===========================
 
-At each table's fastest corner (5 ps and 0.5 fF), every tabled candidate is run again at half the
-largest step. The change in delay and in slew must stay under 0.1 ps, or the cell is left out.
+10.1 Step study
+---------------
+
+The step rule of section 4.4 comes from a study of each kind of subject, which ``degray steps``
+runs (``make steps``). Each subject's first candidate of one arc is run at three points of its
+table: the fastest corner (5 ps and 0.5 fF), the point inside at the middle of both base axes
+(86.6 ps and the fourth of seven loads), and the slowest corner (1.5 ns and the output's maximum
+capacitance). A first run under the method's rule sets each point's window, and every trial keeps
+that window, so that only the step and the tolerances change. The error of a trial is its distance
+from a reference run at a largest step of 0.1 ps. Its limit is 0.1 ps or 0.1 % of the reference
+figure, whichever is larger, for delay and slew alike, and a trial's share is the larger of the two
+errors over their limits. The study starts from an empty cache of its own, so that every run is
+timed, and a run's time is the CPU time of its worker. runs/steps/steps.md holds every figure of
+run steps-1, the study that ``make steps`` recorded with two workers beside the main job's run
+cells-17.
+
+The table gives the subjects and the maximum capacitance that set each slowest corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Subject
+     - Kind
+     - Arc and candidate
+     - Maximum capacitance (fF)
+   * - inv_1
+     - one stage
+     - A rise to Y fall
+     - 141.5
+   * - buf_1
+     - two stages
+     - A rise to X rise
+     - 112.3
+   * - mux4_1
+     - several stages
+     - S0 rise to X fall, A2 = S1 = 1
+     - 141.2
+   * - ebufn_8
+     - three-state enable
+     - TE_B fall to Z rise, A = 1
+     - 547.1
+   * - ci_block
+     - six-cell block, core netlist
+     - A rise to Z rise, D = 1, other inputs 0
+     - 547.2
+
+The table gives, for each trial, the worst share over the three points and the mean CPU of a run,
+as share and seconds, in run steps-1. A rule of slew/N takes the least of its ceiling and the
+expected output slew over N. The rule of run cells-12 also held the step under a tenth of the
+full input ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - inv_1
+     - buf_1
+     - mux4_1
+     - ebufn_8
+     - ci_block
+   * - Reference, 0.1 ps
+     - 0, 1.15
+     - 0, 2.73
+     - 0, 9.64
+     - 0, 18.33
+     - 0, 179.59
+   * - Reference at reltol 1e-5
+     - 0.000, 0.96
+     - 0.001, 2.87
+     - 0.008, 10.91
+     - 0.000, 18.20
+     - 0.009, 187.30
+   * - Rule of run cells-12
+     - 0.916, 0.02
+     - 0.733, 0.06
+     - 2.190, 0.26
+     - 0.369, 0.37
+     - 0.433, 4.98
+   * - 10 ps, slew/20
+     - 0.916, 0.02
+     - 0.733, 0.05
+     - 2.190, 0.14
+     - 0.369, 0.35
+     - 0.433, 3.98
+   * - 2 ps, slew/20
+     - 0.484, 0.04
+     - 0.144, 0.18
+     - 0.213, 0.62
+     - 0.175, 0.78
+     - 0.421, 9.49
+   * - 1 ps, slew/20
+     - 0.179, 0.09
+     - 0.123, 0.32
+     - 0.055, 1.22
+     - 0.083, 2.42
+     - 0.162, 18.52
+   * - 10 ps, slew/40
+     - 0.226, 0.03
+     - 0.210, 0.06
+     - 0.499, 0.18
+     - 0.112, 0.43
+     - 0.179, 5.75
+   * - 10 ps, slew/80
+     - 0.141, 0.04
+     - 0.079, 0.08
+     - 0.143, 0.29
+     - 0.121, 0.57
+     - 0.179, 9.21
+
+runs/steps/steps.md also gives the trials at ceilings of 5 ps and 0.5 ps under slew/20 and at 2 ps
+under slew/40. The method takes the least of 10 ps and a fortieth of the expected output slew for
+every subject. Its worst share is 0.499, mux4_1 at the point inside, so its error stays at half the
+limit or less in every subject studied. Its runs cost about as much as those of the rule of run
+cells-12, which missed the limit on mux4_1 by 2.19 times at the point inside, where a twentieth of
+the output slew set its step. At the slowest corners the ceiling of 10 ps binds, and there 0.1 %
+of the figure is a wide limit. A reference at a tenfold tighter reltol moves no figure by more than
+0.009 of the limit, so the tolerances of section 4.1 serve every subject.
+
+10.2 Step test
+--------------
+
+At each table's fastest corner (first slew and load) and slowest corner (last slew and load),
+every tabled candidate runs again at half of the largest step that it had, in the same window. A
+move of delay or slew by more than 0.1 ps or 0.1 % of the figure, whichever is larger, leaves the
+cell out. The larger share over the two corners judges the table. Halving measures a change and
+not the error, which is why the study above stands behind the rule, and the step test guards every
+table of every cell, studied or not. runs/cells/report.md gives each cell's worst move at both
+corners. In run cells-17 the largest share was 0.26, mux4_1 S1 to X fall at its fastest corner.
 
 11 Pin capacitance
 ==================
@@ -403,50 +562,54 @@ A point whose run fails counts as missed, and ``make check`` fails on any miss.
 13 Results
 ==========
 
-Run cells-12 is the main job, ``make sample`` with eight workers, from a fresh clone. It
-characterised all ten cells, and runs/cells/ holds its library and report, with the verdict of
-``signoff run signoff/cells.toml`` on that library in the same clone. The table gives its main
-figures.
+Run cells-17 is the main job, ``make sample`` with six workers, from a fresh clone, beside the two
+workers of the step study's run steps-1. It characterised all ten cells, and runs/cells/ holds its
+library, digests and report, with the verdict of ``signoff run signoff/cells.toml`` on that library
+in the same clone. The table gives its main figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Run cells-12
+     - Run cells-17
    * - Cells written, of ten
      - 10, none left out
    * - Tables, of them three-state
      - 66, of them 4 (ebufn_8 TE_B to Z, enable and disable)
    * - Kit median error, signoff's reference check (limit 10 %)
-     - 8.06 %
+     - 8.02 %
    * - Worst unseen-point error, as a share of the bound
-     - 0.47 in delay (o311ai_4 B1 to Y fall, -11.62 ps), 0.43 in slew (the same table, 1.82 ps)
+     - 0.47 in delay (o311ai_4 B1 to Y fall, -11.62 ps), 0.43 in slew (the same table, 1.81 ps)
    * - Most points on an axis, and most rounds of a table
      - 14 and 4 (limits 16 and 6)
-   * - Greatest change of the step test (limit 0.1 ps)
-     - 0.021 ps (xnor3_1)
-   * - ngspice runs, of them refinement
-     - 32,813, of them 14,808
+   * - Largest share of the step test at either corner (limit 1)
+     - 0.26 (mux4_1 S1 to X fall, fastest corner)
+   * - ngspice runs, of them refinement and step test
+     - 34,701, of them 15,752 and 320
    * - Runs made again with a wider window, and at a shorter step
-     - 19 and 2,414
-   * - Mean run time
-     - 0.397 s
-   * - Deck loads (cells plus workers: 18)
-     - 18
-   * - CPU time of the cells' runs
-     - 13,267 s
-   * - Wall time of ``make sample`` with JOBS=8 on this eight-core machine
-     - 50 min 11 s
+     - 16 and 3,587
+   * - Mean CPU of a run
+     - 0.325 s
+   * - Deck loads (cells plus workers: 16)
+     - 16
+   * - CPU time of the cells, loads included
+     - 11,377 s
+   * - Wall time of the characterisation, six workers beside two of the study
+     - 33 min 46 s
    * - Largest worker
-     - 117 MB
+     - 108 MB
    * - Three-state playback
-     - 20 table points, none missed
+     - 20 table points, none missed, and Z's capacitance within its bound
    * - signoff's verdict
-     - SIGNOFF OPEN, with 14 arcs items of ebufn_8 on 'tool:' rows and the ebufn_8 sense fault
-       caught by the liberty senses item
+     - SIGNOFF OPEN, with 15 arcs items of ebufn_8 on 'tool:' rows, each holding for the index
+       offset alone, and the ebufn_8 sense fault caught by the liberty senses item
 
-The table gives each cell's runs, CPU time and runs a written table point in run cells-12. The
-first five are the cells that CI characterises.
+The table gives each cell's runs, CPU time and runs a written table point in run cells-17, and the
+CPU of a run before and after the step rule of section 10. A cell's CPU of a run is its CPU over
+its runs, loads included, in both runs. Run cells-12, under the earlier rule, timed each run by its
+worker's clock on a machine with eight workers, and run cells-17 by its worker's CPU time, so the
+two columns differ by that too. The step study compares the two rules under one measure. The first
+five cells are those that CI characterises.
 
 .. list-table::
    :header-rows: 1
@@ -456,87 +619,114 @@ first five are the cells that CI characterises.
      - Candidates, tabled
      - Runs
      - CPU (s)
+     - CPU a run, cells-12 (s)
+     - CPU a run, cells-17 (s)
      - Runs a written point
    * - inv_1
      - 2
      - 2, 2
-     - 751
-     - 54.6
-     - 2.20
+     - 753
+     - 27.4
+     - 0.073
+     - 0.036
+     - 2.21
    * - buf_1
      - 2
      - 2, 2
-     - 282
-     - 67.1
-     - 1.97
+     - 284
+     - 27.9
+     - 0.238
+     - 0.098
+     - 1.99
    * - nand2_1
      - 4
      - 4, 4
-     - 1,287
-     - 143.1
+     - 1,291
+     - 66.8
+     - 0.111
+     - 0.052
      - 2.18
    * - nor2_1
      - 4
      - 4, 4
-     - 1,134
-     - 116.4
-     - 2.13
+     - 1,138
+     - 66.8
+     - 0.103
+     - 0.059
+     - 2.14
    * - ebufn_8
      - 6
      - 6, 6
-     - 1,024
-     - 762.7
-     - 1.95
+     - 1,030
+     - 713.6
+     - 0.745
+     - 0.693
+     - 1.96
    * - a2bb2o_2
      - 8
      - 24, 15
-     - 2,391
-     - 792.7
-     - 4.49
+     - 2,425
+     - 606.7
+     - 0.332
+     - 0.250
+     - 4.56
    * - mux4_1
      - 12
-     - 128, 70
-     - 13,198
-     - 5,271.9
-     - 15.75
+     - 128, 72
+     - 14,000
+     - 4,877.6
+     - 0.399
+     - 0.348
+     - 16.71
    * - fa_1
      - 12
      - 36, 22
-     - 3,237
-     - 2,153.1
-     - 4.04
+     - 3,206
+     - 1,387.3
+     - 0.665
+     - 0.433
+     - 4.00
    * - o311ai_4
      - 10
      - 34, 22
-     - 7,216
-     - 2,933.8
-     - 7.70
+     - 8,260
+     - 2,920.1
+     - 0.407
+     - 0.354
+     - 8.82
    * - xnor3_1
      - 6
      - 24, 11
-     - 2,293
-     - 971.2
-     - 5.30
+     - 2,314
+     - 682.7
+     - 0.424
+     - 0.295
+     - 5.34
 
-The ten cells take 221 CPU minutes, about 110 minutes on two cores, against a CI budget of 60
-minutes that the CI block of the next step shares. mux4_1 alone takes 88 CPU minutes, because 70
-of its 128 candidates lie within 3 % of the slowest at some probe and get full tables. The five
-cells of CI take 4,478 runs and 1,144 CPU seconds, about 10 minutes on two cores, and section 14
-gives how the other five reach the library in CI.
+The ten cells take 190 CPU minutes, about 95 minutes on two cores. Against run cells-12 the main job
+made 1,888 more runs: 159 in the step test's new slowest corners, 944 in refinement, 383 in the
+probes and the rest in tables, promotion and validation. mux4_1 and o311ai_4 made 802 and 1,044 of
+them, and two more candidates of mux4_1 got full tables, 72 against 70. mux4_1 alone takes 81 CPU
+minutes. The five cells of CI take 4,496 runs and 902
+CPU seconds, 15.0 CPU minutes against their budget of 25, and section 14 gives how the other five
+reach the library in CI.
 
-signoff's reference check names ebufn_8 as the cell furthest from the kit, at a median of 26.7 %
-over its 448 entries of A to Z and the TE_B to Z enable in run cells-12. Its cell_fall entries lie
-6.1 % from the kit, and its cell_rise and transition entries 19 to 37 %. Both libraries index Z by
-total load, but Degray writes 15.10 fF for Z against the kit's 9.75 fF, so at one index Degray
-simulates 5.35 fF less external load than the kit did. That weighs most at small loads, where the
-transitions are short. No further cause was sought.
+signoff's reference check names ebufn_8 as the cell furthest from the kit. From signoff's
+models/reference.tt_025C_1v80.csv of run cells-17, its 448 entries of A to Z and the TE_B to Z
+enable lie at a median of 25.1 % from the kit's, its cell_fall entries at 5.2 % and its cell_rise
+and transition entries at 23.5 to 34.0 %. Both libraries index Z by total load, but Degray writes 15.10 fF for
+Z against the kit's 9.75 fF, so at one index Degray simulates 5.35 fF less external load than the
+kit did. That weighs most at small loads, where the transitions are short. No further cause was
+sought.
 
 signoff applies a table's index as external load, so its items on ebufn_8's A to Z and TE_B to Z
-enable tables simulate 15.10 fF more load than the index means. 14 of them miss the bound, by
-12.6 to 41.0 ps. For the A to Z items, the table read at the index plus 15.10 fF gives signoff's
-figure within 2 ps. For the enable items it is within 6 ps, as signoff starts Z at its rail and
-the driven phase leaves it kicked past the rail. Each stands in signoff/pending as a 'tool:' row
-with its figures, and the playback stands in for them.
+enable tables simulate 15.10 fF more load than the index means. In run cells-17, 15 of them miss
+the bound, by 12.7 to 41.1 ps. For every one of them, the table read at the index plus 15.10 fF
+lies within 5 % or 2 ps of signoff's figure: within 1.8 ps on A to Z, and within 4.8 ps on the
+enable, against bounds of 4.0 to 20.4 ps there. Each stands in signoff/pending as a 'tool:' row
+with both figures, and the playback stands in for them. With the driven phase of run cells-12,
+two enable slews lay 4.4 ps and 3.6 ps from signoff's figure at the offset, beyond the bound, and
+starting at the rail brought them to 1.6 ps and 0.6 ps.
 
 14 Main job and CI
 ==================
@@ -554,4 +744,26 @@ byte.
 The result cache keys every included file by its content, not its path. signoff's fault build runs
 in a copy of the project in another folder, builds the command afresh there, and finds every run
 of the five CI cells in the copied cache.
+
+A cell read from the sample must have been made as this build would make it. runs/cells/digests.txt,
+which ``degray cells`` writes beside its library and ``make record`` copies, holds for each cell a
+SHA-256 over the sources in the table below. Before any run, ``degray cells`` computes the digest
+of each cell that it takes from the sample and stops, naming every cell whose digest is missing or
+differs. A missing or garbled digest file stops it too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Taken as
+   * - Netlist
+     - SHA-256 of build/extracted/CELL.spice as signoff extract wrote it
+   * - Deck template
+     - SHA-256 of decks/cell.sp
+   * - Options
+     - the deck's .option line, the tolerances of section 4.1 included
+   * - Step rule
+     - the rule's numbers, and a SHA-256 of src/arcs/step.h and step.cpp made at build time
+   * - Measurement
+     - the measurement digest of the result cache (section 4.6)
 
