@@ -5,14 +5,18 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <map>
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <utility>
 
 #include <gtest/gtest.h>
+
+#include <sys/wait.h>
 
 #include "app/steps.h"
 #include "arcs/digest.h"
@@ -344,4 +348,40 @@ TEST(SampleDigest, MismatchNamesTheCell) {
                 {"cell_a", "other sources"});
   expectFailure([&] { checkDigests({{"cell_a", a}}, {{"cell_b", a}}, "digests.txt"); },
                 {"cell_b", "no digest", "digests.txt"});
+}
+
+namespace {
+
+// Runs degray cells on inv_1 with a2bb2o_2 taken from a copy of the committed sample beside
+// DIGESTS, and returns its exit status with what it printed.
+std::pair<int, std::string> cellsWithSample(const std::string& name, const std::string& digests) {
+  const std::string folder = scratch(name);
+  fs::copy_file("runs/cells/degray_cells.lib", folder + "/degray_cells.lib");
+  write(folder + "/digests.txt", digests);
+  const std::string command = std::string(DEGRAY_BINARY) + " cells --cells inv_1 -j 1 --build " +
+                              folder + "/build --sample " + folder +
+                              "/degray_cells.lib --sample-cells a2bb2o_2 > " + folder +
+                              "/out.txt 2>&1";
+  const int status = std::system(command.c_str());
+  std::ifstream stream(folder + "/out.txt");
+  std::ostringstream text;
+  text << stream.rdbuf();
+  return {WIFEXITED(status) ? WEXITSTATUS(status) : -1, text.str()};
+}
+
+}  // namespace
+
+// A stale digest, or none, stops degray cells before its first run, naming the cell.
+TEST(SampleDigest, CellsVerbStopsOnAStaleSample) {
+  const auto [stale, stale_text] = cellsWithSample(
+      "digest_stale", "sky130_fd_sc_hd__a2bb2o_2 " + std::string(64, 'a') + "\n");
+  EXPECT_EQ(stale, 2) << stale_text;
+  EXPECT_NE(stale_text.find("sky130_fd_sc_hd__a2bb2o_2 was made from other sources"),
+            std::string::npos)
+      << stale_text;
+  EXPECT_EQ(stale_text.find("workers"), std::string::npos) << stale_text;
+
+  const auto [garbled, garbled_text] = cellsWithSample("digest_garbled_file", "a2bb2o_2\n");
+  EXPECT_EQ(garbled, 2) << garbled_text;
+  EXPECT_NE(garbled_text.find("digests.txt:1:"), std::string::npos) << garbled_text;
 }
