@@ -87,7 +87,6 @@ struct CellCharacteriser::Plan {
                                      // OutputCapacitance: output, input_edge and side
   double slew = 0;
   double load = 0;
-  double scale = 1;                  // share of the step rule; 0.5 for the step test
   double step = 0;                   // s, a largest step that overrides the rule when above 0
   std::optional<spice::Tolerances> tolerances;   // none: the settings'
   Expectation expect;
@@ -139,7 +138,7 @@ private:
     std::size_t candidate;
     double slew;
     double load;
-    double scale;
+    double scale;    // 1, or 0.5 for a step test's run at half the step
   };
 
   // setup
@@ -378,9 +377,8 @@ RunRequest CellCharacteriser::Work::request(const Plan& plan) const {
   RunRequest run;
   run.deck = deck_;
   run.options = plan.tolerances.value_or(settings.tolerances).text();
-  run.max_step = plan.step > 0 ? plan.step
-                               : largestStep(settings.step_rule, full, plan.expect.step_slew) *
-                                     plan.scale;
+  run.max_step =
+      plan.step > 0 ? plan.step : largestStep(settings.step_rule, full, plan.expect.step_slew);
 
   // sources
   for (const std::string& pin : inputs_) {
@@ -531,7 +529,6 @@ void CellCharacteriser::Work::measure(const std::vector<Point>& points) {
     plan.candidate = table.candidates[point.candidate];
     plan.slew = point.slew;
     plan.load = point.load;
-    plan.scale = point.scale;
     plan.expect = expectFromScout(table.output, table.edge, point.slew, point.load);
     plan.expect.step_slew = std::max(
         plan.expect.step_slew,
@@ -578,8 +575,7 @@ void CellCharacteriser::Work::runPlans(const std::vector<Point>& wanted, std::ve
     if (!results[k].ok || plans[k].candidate.type == ArcType::Disable)
       continue;
     const double full = ramp(plans[k].slew, plans[k].candidate.input_edge);
-    const double rule =
-        largestStep(owner_.settings_.step_rule, full, results[k].values[1]) * plans[k].scale;
+    const double rule = largestStep(owner_.settings_.step_rule, full, results[k].values[1]);
     if (plans[k].step == 0 && requests[k].max_step > rule * (1 + 1e-9)) {
       plans[k].expect.step_slew = results[k].values[1];
       requests[k] = request(plans[k]);
@@ -1089,7 +1085,6 @@ void CellCharacteriser::Work::stepTest() {
       for (std::size_t c : table.tabled) {
         Plan half = table.runs.at({c, slew, load, 1});
         half.step *= 0.5;
-        half.scale = 0.5;
         points.push_back({t, c, slew, load, 0.5});
         plans.push_back(half);
       }
