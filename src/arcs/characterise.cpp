@@ -110,7 +110,6 @@ struct CellCharacteriser::Table {
   using Key = std::tuple<std::size_t, double, double, double>;
   std::map<Key, ProbeFigures> figures;
   std::map<Key, Plan> runs;          // the plan of each figure, with its final largest step
-  std::map<Key, RunResult> results;  // the run of each figure
 
   bool failed() const { return !report.failures.empty(); }
   const ProbeFigures* at(std::size_t candidate, double slew_at, double load_at,
@@ -155,8 +154,9 @@ private:
   double measuredFloor(const Table& table, std::size_t candidate, double slew,
                        double load) const;
   std::vector<RunResult> simulate(const std::vector<RunRequest>& requests);
-  void measure(const std::vector<Point>& points);
-  void runPlans(const std::vector<Point>& wanted, std::vector<Plan> plans);
+  using Ran = std::vector<std::pair<Point, RunResult>>;
+  Ran measure(const std::vector<Point>& points);
+  Ran runPlans(const std::vector<Point>& wanted, std::vector<Plan> plans);
   void measureBySlew(const std::vector<Point>& points);
   void stage(const std::string& name);
 
@@ -508,8 +508,9 @@ void CellCharacteriser::Work::stage(const std::string& name) {
   last_stage_ = name;
 }
 
-// Runs every point not measured yet, each with the scout's expectation and its measured floor.
-void CellCharacteriser::Work::measure(const std::vector<Point>& points) {
+// Runs every point not measured yet, each with the scout's expectation and its measured floor,
+// and gives the points that it ran with their final runs.
+CellCharacteriser::Work::Ran CellCharacteriser::Work::measure(const std::vector<Point>& points) {
   std::vector<Point> wanted;
   std::set<std::tuple<std::size_t, std::size_t, double, double, double>> seen;
   for (const Point& point : points) {
@@ -520,7 +521,7 @@ void CellCharacteriser::Work::measure(const std::vector<Point>& points) {
       wanted.push_back(point);
   }
   if (wanted.empty())
-    return;
+    return {};
 
   std::vector<Plan> plans;
   for (const Point& point : wanted) {
@@ -535,12 +536,13 @@ void CellCharacteriser::Work::measure(const std::vector<Point>& points) {
         0.7 * measuredFloor(table, point.candidate, point.slew, point.load));
     plans.push_back(plan);
   }
-  runPlans(wanted, std::move(plans));
+  return runPlans(wanted, std::move(plans));
 }
 
 // Runs each plan for its point. A run whose measured slew asks for a shorter step than the rule
 // gave it is run again with that slew expected; a plan with a step of its own keeps it.
-void CellCharacteriser::Work::runPlans(const std::vector<Point>& wanted, std::vector<Plan> plans) {
+CellCharacteriser::Work::Ran CellCharacteriser::Work::runPlans(const std::vector<Point>& wanted,
+                                                                std::vector<Plan> plans) {
   std::vector<RunRequest> requests;
   for (const Plan& plan : plans)
     requests.push_back(request(plan));
@@ -609,8 +611,12 @@ void CellCharacteriser::Work::runPlans(const std::vector<Point>& wanted, std::ve
     table.figures[key] = ProbeFigures{results[k].values[0], disable ? 0.0 : results[k].values[1]};
     plans[k].step = requests[k].max_step;
     table.runs[key] = plans[k];
-    table.results[key] = results[k];
   }
+
+  Ran ran;
+  for (std::size_t k = 0; k < wanted.size(); ++k)
+    ran.emplace_back(wanted[k], results[k]);
+  return ran;
 }
 
 // Runs the points one input slew at a time, lowest first, so that every point but those of
@@ -1440,7 +1446,7 @@ StudyReport CellCharacteriser::Work::study(const StudyArc& arc,
   std::vector<Point> first;
   for (const auto& [name, slew, load] : points)
     first.push_back({index, 0, slew, load, 1});
-  measure(first);
+  const Ran ran = measure(first);
   const Table& table = tables_[index];
   if (table.failed()) {
     study.failures = table.report.failures;
@@ -1477,10 +1483,15 @@ StudyReport CellCharacteriser::Work::study(const StudyArc& arc,
     // A trial whose run is the point's first run is served by the cache, which keeps no
     // time, so the first run's own time stands for it.
     if (results[k].cached) {
-      const Table::Key key{0, figure.slew, figure.load, 1};
-      if (requests[k].body() != request(table.runs.at(key)).body())
+      const auto same = std::find_if(ran.begin(), ran.end(), [&](const auto& entry) {
+        const Point& point = entry.first;
+        return point.slew == figure.slew && point.load == figure.load &&
+               request(table.runs.at({0, point.slew, point.load, 1})).body() ==
+                   requests[k].body();
+      });
+      if (same == ran.end())
         throw std::logic_error("a study run was served by a cache from before the study");
-      results[k].seconds = table.results.at(key).seconds;
+      results[k].seconds = same->second.seconds;
     }
     figure.ok = results[k].ok;
     figure.error = results[k].error;
