@@ -271,6 +271,12 @@ arcs::Subject subjectOf(const Promoted& promoted, const liberty::Corner& corner)
                                                         arcs::ArcType type) {
     return arcs::blockCandidates(*shared, *block, *cells, feedback, input, output, type);
   };
+  subject.driver_state = [block, cells, feedback](const arcs::Candidate& candidate) {
+    return arcs::driverState(*block, *cells, feedback, candidate);
+  };
+  subject.neighbours = [block, cells, shared, feedback](const std::string& pin) {
+    return arcs::pinNeighbours(*shared, *block, *cells, feedback, pin);
+  };
   return subject;
 }
 
@@ -290,6 +296,10 @@ arcs::Subject blockSubject(const std::string& source, const liberty::Kit& kit,
   const arcs::CandidateSource inner = subject.candidates;
   subject.candidates = [promoted, inner](const std::string& input, const std::string& output,
                                          arcs::ArcType type) { return inner(input, output, type); };
+  const arcs::DriverState state = subject.driver_state;
+  subject.driver_state = [promoted, state](const arcs::Candidate& candidate) {
+    return state(candidate);
+  };
   return subject;
 }
 

@@ -4,6 +4,7 @@
 
 #include "arcs/block.h"
 
+#include <algorithm>
 #include <functional>
 #include <sstream>
 #include <stdexcept>
@@ -334,6 +335,64 @@ std::vector<Candidate> blockCandidates(const BlockModel& model, const wires::Blo
     if (keys.insert(key.str()).second) merged.push_back(candidate);
   }
   return merged;
+}
+
+// ---------------------------------------------------------------------------
+// Driver states and neighbours
+// ---------------------------------------------------------------------------
+
+std::string driverState(const wires::Block& block, const CellFunctions& cells,
+                        const std::set<std::string>& feedback, const Candidate& candidate) {
+  const View view(block, cells, feedback);
+  std::map<std::string, Ternary> values;
+  for (const auto& [name, value] : candidate.side)
+    values[name] = value ? Ternary::One : Ternary::Zero;
+  values[candidate.input] = candidate.input_edge == Edge::Rise ? Ternary::One : Ternary::Zero;
+  TernaryNets nets(view, values);
+
+  const wires::Instance& driver = *view.driver(candidate.output).instance;
+  std::ostringstream key;
+  key << driver.name << ' ' << spice::edgeName(candidate.output_edge);
+  for (const std::string& pin : view.inputPins(driver))
+    key << ' ' << pin << '=' << symbol(nets.pin(driver, pin));
+  return key.str();
+}
+
+std::vector<std::string> pinNeighbours(const BlockModel& model, const wires::Block& block,
+                                       const CellFunctions& cells,
+                                       const std::set<std::string>& feedback,
+                                       const std::string& pin) {
+  const View view(block, cells, feedback);
+
+  // Gray-box pin read by an instance's input, if any
+  auto boxPin = [&](const std::string& net) -> std::string {
+    if (view.isInput(net)) return net;
+    if (view.isFeedback(net)) return net + "_fb";
+    return "";
+  };
+
+  std::vector<const wires::Instance*> readers;
+  if (std::count(model.outputs.begin(), model.outputs.end(), pin)) {
+    readers.push_back(view.driver(pin).instance);
+  } else {
+    for (const wires::Instance& instance : block.instances)
+      for (const std::string& name : view.inputPins(instance))
+        if (boxPin(instance.pins.at(name)) == pin) {
+          readers.push_back(&instance);
+          break;
+        }
+  }
+
+  std::set<std::string> found;
+  for (const wires::Instance* instance : readers)
+    for (const std::string& name : view.inputPins(*instance)) {
+      const std::string other = boxPin(instance->pins.at(name));
+      if (!other.empty() && other != pin) found.insert(other);
+    }
+  std::vector<std::string> ordered;
+  for (const std::string& input : model.inputs)
+    if (found.count(input)) ordered.push_back(input);
+  return ordered;
 }
 
 }  // namespace degray::arcs

@@ -50,4 +50,17 @@ std::vector<Candidate> blockCandidates(const BlockModel& model, const wires::Blo
                                        const std::string& input, const std::string& output,
                                        ArcType type);
 
+// The output's driving cell in CANDIDATE's state after its edge: the cell's instance, the
+// output edge and the value on each of its input pins. Candidates with one key drive the output
+// alike at a large load, where the driver's last stage sets the slew.
+std::string driverState(const wires::Block& block, const CellFunctions& cells,
+                        const std::set<std::string>& feedback, const Candidate& candidate);
+
+// Gray-box input pins that a cell reads beside PIN: for an input, those read by the cells that
+// read PIN; for an output, those read by its driving cell. PIN itself is left out.
+std::vector<std::string> pinNeighbours(const BlockModel& model, const wires::Block& block,
+                                       const CellFunctions& cells,
+                                       const std::set<std::string>& feedback,
+                                       const std::string& pin);
+
 }  // namespace degray::arcs

@@ -14,22 +14,34 @@ namespace degray::arcs {
 // Pin capacitance
 // ---------------------------------------------------------------------------
 
+// Inputs whose states a pin's capacitance sweeps: every other input of a cell, and the pins
+// that a block's cells read beside PIN. The rest hold low.
+std::vector<std::string> CellCharacteriser::Work::swept(const std::string& pin) const {
+  if (subject_.neighbours)
+    return subject_.neighbours(pin);
+  std::vector<std::string> others;
+  for (const std::string& name : inputs_)
+    if (name != pin)
+      others.push_back(name);
+  return others;
+}
+
 // Charge over swing from the driving source over the input ramp, for every side state;
 // rise and fall each keep the greatest.
 void CellCharacteriser::Work::pinCapacitance() {
   const Settings& settings = owner_.settings_;
   std::vector<Plan> plans;
   for (const std::string& pin : inputs_) {
-    std::vector<std::string> others;
-    for (const std::string& name : inputs_)
-      if (name != pin)
-        others.push_back(name);
+    const std::vector<std::string> others = swept(pin);
     for (Edge edge : {Edge::Rise, Edge::Fall})
       for (std::size_t state = 0; state < (std::size_t{1} << others.size()); ++state) {
         Plan plan;
         plan.kind = Plan::Kind::Capacitance;
         plan.candidate.input = pin;
         plan.candidate.input_edge = edge;
+        for (const std::string& name : inputs_)
+          if (name != pin)
+            plan.candidate.side[name] = false;
         for (std::size_t k = 0; k < others.size(); ++k)
           plan.candidate.side[others[k]] = (state >> (others.size() - 1 - k)) & 1;
         plan.slew = settings.capacitance_slew;
@@ -63,11 +75,14 @@ void CellCharacteriser::Work::outputCapacitance() {
   const Settings& settings = owner_.settings_;
   std::vector<Plan> plans;
   for (const auto& [output, released] : three_states_) {
-    const std::size_t states = std::size_t{1} << inputs_.size();
+    const std::vector<std::string> others = subject_.neighbours ? swept(output) : inputs_;
+    const std::size_t states = std::size_t{1} << others.size();
     for (std::size_t state = 0; state < states; ++state) {
       std::map<std::string, bool> values;
-      for (std::size_t k = 0; k < inputs_.size(); ++k)
-        values[inputs_[k]] = (state >> (inputs_.size() - 1 - k)) & 1;
+      for (const std::string& name : inputs_)
+        values[name] = false;
+      for (std::size_t k = 0; k < others.size(); ++k)
+        values[others[k]] = (state >> (others.size() - 1 - k)) & 1;
       if (!released->evaluate(values))
         continue;
       for (Edge edge : {Edge::Rise, Edge::Fall}) {

@@ -144,12 +144,19 @@ CellReport CellCharacteriser::Work::run() {
     stage("output capacitance");
     outputCapacitance();
 
+    // A block searches every state of each output's driver, so no probe can lie over the limit
     stage("maximum capacitance");
-    findMaxCapacitance(firstSearches());
+    if (subject_.block()) {
+      const std::vector<Search> searches = findMaxCapacitance(stateSearches());
+      for (std::size_t k = 0; k < searches.size(); ++k)
+        report_.state_searches[k].max_capacitance = searches[k].bracket.low;
+    } else {
+      findMaxCapacitance(firstSearches());
+    }
     if (report_.failures.empty()) {
       stage("probes");
       probe();
-      for (int again = 0; again < 4 && report_.failures.empty(); ++again) {
+      for (int again = 0; again < 4 && !subject_.block() && report_.failures.empty(); ++again) {
         std::vector<Search> over = overLimit();
         if (over.empty())
           break;
@@ -194,9 +201,11 @@ CellReport CellCharacteriser::Work::run() {
     table.report.loads = table.loads;
     table.report.delay = table.delay;
     table.report.slew = table.slew;
+    // A block's arc whose table missed is left out and listed; a cell is left out whole
     for (const std::string& failure : table.report.failures)
-      report_.failures.push_back(table.input + " to " + table.output + " " +
-                                 spice::edgeName(table.edge) + ": " + failure);
+      (subject_.block() ? report_.left_out : report_.failures)
+          .push_back(std::string(timingTypeName(table.type)) + " " + table.input + " to " +
+                     table.output + " " + spice::edgeName(table.edge) + ": " + failure);
     report_.tables.push_back(table.report);
   }
   report_.max_capacitance = max_capacitance_;

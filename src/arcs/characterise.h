@@ -106,9 +106,21 @@ struct TableReport {
   std::vector<std::string> failures;
 };
 
+// A block's maximum capacitance search on one candidate of a driver state.
+struct StateSearch {
+  std::string output;
+  std::string state;                    // driverState key
+  std::size_t candidates = 0;           // sharing the state
+  std::string candidate;                // label of the shortest at the first probe
+  double delay = 0;                     // s, its delay there
+  double max_capacitance = 0;           // F, external
+};
+
 struct CellReport {
   std::string cell;
   bool passed = false;
+  std::vector<std::string> left_out;    // a block's arcs whose tables missed, with the error
+  std::vector<StateSearch> state_searches;
   liberty::Cell liberty;
   std::vector<TableReport> tables;
   std::vector<StageCount> stages;
@@ -139,14 +151,25 @@ std::vector<spice::Probe> disableProbes(const std::string& input, Edge input_edg
 using CandidateSource = std::function<std::vector<Candidate>(
     const std::string& input, const std::string& output, ArcType type)>;
 
+// Key of the output's driving cell in a candidate's state after its edge.
+using DriverState = std::function<std::string(const Candidate& candidate)>;
+
+// Pins whose states are swept for a pin's capacitance.
+using PinNeighbours = std::function<std::vector<std::string>(const std::string& pin)>;
+
 // A cell or block as the characteriser sees it. A kit cell leaves the function, area and
-// candidates empty, and they come from the kit's Liberty, its LEF and the function.
+// candidates empty, and they come from the kit's Liberty, its LEF and the function. A block
+// also gives its driver states and pin neighbours, which make it a block to the method.
 struct Subject {
   std::string name;                     // Liberty cell and subckt
   std::string netlist;
   liberty::CellFunction function;       // no pins: the kit Liberty's
   double area = -1;                     // um2; below 0: the kit LEF's
   CandidateSource candidates;           // empty: every side state of the function
+  DriverState driver_state;             // empty: a cell
+  PinNeighbours neighbours;             // empty: every other input
+
+  bool block() const { return static_cast<bool>(driver_state); }
 };
 
 // ---------------------------------------------------------------------------

@@ -57,6 +57,8 @@ void CellCharacteriser::Work::assemble() {
           }
         if (!rise && !fall)
           continue;
+        if ((rise && rise->failed()) || (fall && fall->failed()))
+          continue;
         if (!rise || !fall)
           throw std::logic_error(cell_ + ": " + timingTypeName(type) + " arc " + input + " to " +
                                  source.name + " reaches one output edge only");

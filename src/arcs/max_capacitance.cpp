@@ -66,7 +66,8 @@ std::vector<CellCharacteriser::Work::Search> CellCharacteriser::Work::overLimit(
 // default_max_transition at the first slew: a bracket search, then bisection for a fixed
 // count of steps. An output's max_capacitance is the least over its searches, and every run
 // also feeds the scout curve.
-void CellCharacteriser::Work::findMaxCapacitance(std::vector<Search> searches) {
+std::vector<CellCharacteriser::Work::Search> CellCharacteriser::Work::findMaxCapacitance(
+    std::vector<Search> searches) {
   const Settings& settings = owner_.settings_;
   const double limit = owner_.corner_.default_max_transition;
 
@@ -161,6 +162,68 @@ void CellCharacteriser::Work::findMaxCapacitance(std::vector<Search> searches) {
     if (!fresh)
       entry->second = std::min(entry->second, search.bracket.low);
   }
+  return searches;
+}
+
+// A block's output is searched once for each state of its driving cell, on the candidate with
+// the shortest delay at the fastest probe point. Its output slew at a large load is the driver's
+// alone, and the shortest candidate has the shortest window.
+std::vector<CellCharacteriser::Work::Search> CellCharacteriser::Work::stateSearches() {
+  const Settings& settings = owner_.settings_;
+  std::vector<Point> points;
+  std::vector<Plan> plans;
+  for (std::size_t t = 0; t < tables_.size(); ++t) {
+    if (tables_[t].type == ArcType::Disable)
+      continue;
+    for (std::size_t c = 0; c < tables_[t].candidates.size(); ++c) {
+      Plan plan;
+      plan.candidate = tables_[t].candidates[c];
+      plan.slew = settings.first_slew;
+      plan.load = settings.first_load;
+      points.push_back({t, c, plan.slew, plan.load, 1});
+      plans.push_back(plan);
+    }
+  }
+  runPlans(points, plans);
+
+  // Driver states by output
+  struct Members {
+    std::vector<std::string> keys;
+    std::vector<double> delays;
+    std::vector<const Candidate*> candidates;
+  };
+  std::map<std::string, Members> outputs;
+  for (const Point& point : points) {
+    const Table& table = tables_[point.table];
+    const ProbeFigures* figures = table.at(point.candidate, point.slew, point.load);
+    if (!figures)
+      continue;
+    const Candidate& candidate = table.candidates[point.candidate];
+    Members& members = outputs[table.output];
+    members.keys.push_back(subject_.driver_state(candidate));
+    members.delays.push_back(figures->delay);
+    members.candidates.push_back(&candidate);
+  }
+
+  std::vector<Search> searches;
+  for (const auto& [output, members] : outputs)
+    for (std::size_t pick : shortestByKey(members.keys, members.delays)) {
+      Search search;
+      search.output = output;
+      search.edge = members.candidates[pick]->output_edge;
+      search.candidate = *members.candidates[pick];
+      searches.push_back(search);
+
+      StateSearch row;
+      row.output = output;
+      row.state = members.keys[pick];
+      row.candidates = static_cast<std::size_t>(
+          std::count(members.keys.begin(), members.keys.end(), members.keys[pick]));
+      row.candidate = search.candidate.label();
+      row.delay = members.delays[pick];
+      report_.state_searches.push_back(row);
+    }
+  return searches;
 }
 
 // ---------------------------------------------------------------------------

@@ -326,6 +326,27 @@ double slewFloor(const std::vector<MeasuredSlew>& points, double slew, double lo
 // Maximum capacitance
 // ---------------------------------------------------------------------------
 
+std::vector<std::size_t> shortestByKey(const std::vector<std::string>& keys,
+                                       const std::vector<double>& delays) {
+  if (keys.size() != delays.size())
+    throw std::invalid_argument("driver states and delays differ in count");
+  std::vector<std::string> order;
+  std::map<std::string, std::size_t> shortest;
+  for (std::size_t k = 0; k < keys.size(); ++k) {
+    if (!std::isfinite(delays[k]))
+      throw std::invalid_argument("delay of candidate " + std::to_string(k) + " is not finite");
+    const auto [entry, fresh] = shortest.emplace(keys[k], k);
+    if (fresh)
+      order.push_back(keys[k]);
+    else if (delays[k] < delays[entry->second])
+      entry->second = k;
+  }
+  std::vector<std::size_t> picks;
+  for (const std::string& key : order)
+    picks.push_back(shortest.at(key));
+  return picks;
+}
+
 double nextBracketLoad(const std::vector<double>& loads, const std::vector<double>& slews,
                        double limit, double first) {
   if (loads.size() != slews.size())

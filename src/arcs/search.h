@@ -145,6 +145,12 @@ double slewFloor(const std::vector<MeasuredSlew>& points, double slew, double lo
 // Maximum capacitance
 // ---------------------------------------------------------------------------
 
+// For each distinct key of KEYS, the index of the shortest of DELAYS among its members, the
+// first of equal ones, in the order in which the keys first appear. Throws when the two lists
+// differ in length or a delay is not finite.
+std::vector<std::size_t> shortestByKey(const std::vector<std::string>& keys,
+                                       const std::vector<double>& delays);
+
 // Next load of the bracket search for the load at which the slew reaches LIMIT: FIRST,
 // then 16 times it, then 1.2 times the load that a line through the last two points
 // predicts, kept within 1.1 and 16 times the last load.

@@ -151,9 +151,11 @@ private:
 
   // steps of the method
   struct Search;
-  void findMaxCapacitance(std::vector<Search> searches);
+  std::vector<Search> findMaxCapacitance(std::vector<Search> searches);
   std::vector<Search> firstSearches() const;
   std::vector<Search> overLimit();
+  std::vector<Search> stateSearches();
+  std::vector<std::string> swept(const std::string& pin) const;
   void probe();
   void fillGrid(Table& table, std::vector<Point>& points);
   std::array<double, 2> greatestAt(const Table& table, double slew, double load) const;

@@ -12,6 +12,7 @@
 #include "arcs/block.h"
 #include "liberty/kit.h"
 #include "liberty/reader.h"
+#include "wires/netlist.h"
 
 using namespace degray;
 using namespace degray::arcs;
@@ -179,4 +180,110 @@ TEST(BlockCandidates, TernaryFollowsTheMovingInput) {
             T::One);
   EXPECT_EQ(evaluateTernary(*Expression::parse("A^B"), {{"A", T::Unknown}, {"B", T::One}}),
             T::Unknown);
+}
+
+// ---------------------------------------------------------------------------
+// Pair block
+// ---------------------------------------------------------------------------
+
+namespace {
+
+// The CI gray box's block read from its Verilog, X cut at its driver as the promotion cuts it
+const wires::Block& pairBlock() {
+  static const wires::Block read = [] {
+    const std::string scratch = testing::TempDir() + "pair_block_yosys";
+    return wires::readVerilog("tests/cases/blocks/pair_block/pair_block.v", scratch);
+  }();
+  return read;
+}
+
+const CellFunctions& pairFunctions() {
+  static const CellFunctions functions = [] {
+    const liberty::Kit kit = liberty::findKit("sky130hd");
+    const liberty::Corner corner = liberty::selectCorner(kit);
+    CellFunctions read;
+    for (const char* cell : {"a2bb2o_2", "ebufn_8"})
+      read[prefix + cell] = liberty::readCellFunction(corner.file, prefix + cell);
+    return read;
+  }();
+  return functions;
+}
+
+}  // namespace
+
+// X = (!A & !B) | C by hand for every assignment, since B2 is tied high; Z follows X_fb while
+// OE_B is low.
+TEST(PairBlock, FunctionStringsMatchHandTruthTable) {
+  const BlockModel model = blockModel(pairBlock(), pairFunctions(), {"X"});
+  EXPECT_EQ(model.inputs, (std::vector<std::string>{"A", "B", "C", "OE_B", "X_fb"}));
+  EXPECT_EQ(model.outputs, (std::vector<std::string>{"X", "Z"}));
+
+  const bool truth[8] = {true, true, false, true, false, true, false, true};  // A B C
+  const ExpressionPtr x = Expression::parse(model.functions.at("X")->text());
+  for (int row = 0; row < 8; ++row) {
+    const std::map<std::string, bool> values = {
+        {"A", (row & 4) != 0}, {"B", (row & 2) != 0}, {"C", (row & 1) != 0}};
+    EXPECT_EQ(x->evaluate(values), truth[row]) << "row " << row << ": " << x->text();
+  }
+
+  const ExpressionPtr z = Expression::parse(model.functions.at("Z")->text());
+  EXPECT_EQ(z->variables(), std::set<std::string>{"X_fb"});
+  EXPECT_TRUE(z->evaluate({{"X_fb", true}}));
+  EXPECT_FALSE(z->evaluate({{"X_fb", false}}));
+  EXPECT_EQ(model.three_states.at("Z")->text(), "OE_B");
+  EXPECT_EQ(model.three_states.count("X"), 0u);
+}
+
+// X_fb feeds the buffer alone: Z depends on it and X does not, and the cells that read it read
+// OE_B beside it.
+TEST(PairBlock, FeedbackPinFeedsOnlyTheBuffer) {
+  const wires::Block& made = pairBlock();
+  const BlockModel model = blockModel(made, pairFunctions(), {"X"});
+  EXPECT_EQ(model.functions.at("X")->variables().count("X_fb"), 0u);
+  EXPECT_EQ(pinNeighbours(model, made, pairFunctions(), {"X"}, "X_fb"),
+            std::vector<std::string>{"OE_B"});
+  std::vector<std::string> readers;
+  for (const wires::Instance& instance : made.instances)
+    for (const auto& [pin, net] : instance.pins)
+      if (net == "X" && pin != "X") readers.push_back(instance.name + "." + pin);
+  EXPECT_EQ(readers, std::vector<std::string>{"u2.A"});
+  EXPECT_TRUE(blockCandidates(model, made, pairFunctions(), {"X"}, "X_fb", "X",
+                              ArcType::Combinational)
+                  .empty());
+}
+
+TEST(PairBlock, NeighboursAreThePinsOfTheSameCells) {
+  const wires::Block& made = pairBlock();
+  const BlockModel model = blockModel(made, pairFunctions(), {"X"});
+  EXPECT_EQ(pinNeighbours(model, made, pairFunctions(), {"X"}, "A"),
+            (std::vector<std::string>{"B", "C"}));
+  EXPECT_EQ(pinNeighbours(model, made, pairFunctions(), {"X"}, "OE_B"),
+            std::vector<std::string>{"X_fb"});
+  EXPECT_EQ(pinNeighbours(model, made, pairFunctions(), {"X"}, "Z"),
+            (std::vector<std::string>{"OE_B", "X_fb"}));
+  EXPECT_EQ(pinNeighbours(model, made, pairFunctions(), {"X"}, "X"),
+            (std::vector<std::string>{"A", "B", "C"}));
+}
+
+// A falling and B falling both end with u1 at A1_N = A2_N = B1 = 0, one driver state; C rising
+// with A = 1 ends in another.
+TEST(PairBlock, DriverStateIsTheDriversPinsAfterTheEdge) {
+  const wires::Block& made = pairBlock();
+  const BlockModel model = blockModel(made, pairFunctions(), {"X"});
+  auto first = [&](const std::string& input, spice::Edge edge, bool c) {
+    for (const Candidate& candidate :
+         blockCandidates(model, made, pairFunctions(), {"X"}, input, "X", ArcType::Combinational))
+      if (candidate.input_edge == edge && (input == "C" || candidate.side.at("C") == c))
+        return candidate;
+    throw std::runtime_error("no candidate of " + input);
+  };
+  const Candidate a = first("A", spice::Edge::Fall, false);
+  const Candidate b = first("B", spice::Edge::Fall, false);
+  EXPECT_EQ(driverState(made, pairFunctions(), {"X"}, a),
+            driverState(made, pairFunctions(), {"X"}, b));
+  EXPECT_EQ(driverState(made, pairFunctions(), {"X"}, a), "u1 rise A1_N=0 A2_N=0 B1=0 B2=1");
+  const Candidate c = first("C", spice::Edge::Rise, false);
+  EXPECT_NE(driverState(made, pairFunctions(), {"X"}, c),
+            driverState(made, pairFunctions(), {"X"}, a));
+  EXPECT_EQ(driverState(made, pairFunctions(), {"X"}, c).rfind("u1 rise", 0), 0u);
 }

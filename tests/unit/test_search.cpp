@@ -315,3 +315,23 @@ TEST(Search, InteriorExcessIsPromotedAndValidationPointsStayOut) {
   EXPECT_EQ(promotions(axis, axis, plane, plane, centres, {1}, bumped, 0, 0.99),
             std::vector<std::size_t>{1});
 }
+
+// ---------------------------------------------------------------------------
+// Maximum capacitance candidate
+// ---------------------------------------------------------------------------
+
+TEST(ShortestByKey, PicksTheShortestOfEachStateInEitherOrder) {
+  EXPECT_EQ(shortestByKey({"s", "s", "t"}, {30e-12, 20e-12, 50e-12}),
+            (std::vector<std::size_t>{1, 2}));
+  EXPECT_EQ(shortestByKey({"s", "s", "t"}, {20e-12, 30e-12, 50e-12}),
+            (std::vector<std::size_t>{0, 2}));
+  EXPECT_EQ(shortestByKey({"t", "s", "t"}, {50e-12, 20e-12, 40e-12}),
+            (std::vector<std::size_t>{2, 1}));
+  EXPECT_EQ(shortestByKey({"s", "s"}, {20e-12, 20e-12}), std::vector<std::size_t>{0});
+}
+
+TEST(ShortestByKey, GarbledInputFails) {
+  EXPECT_THROW(shortestByKey({"s"}, {}), std::invalid_argument);
+  EXPECT_THROW(shortestByKey({"s", "t"}, {1e-12, std::nan("")}), std::invalid_argument);
+  EXPECT_TRUE(shortestByKey({}, {}).empty());
+}
