@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// report.cpp     run reports of the cell library
+// report.cpp     run reports of the cell library and gray boxes
 // ---------------------------------------------------------------------------
 
 #include "app/report.h"
@@ -44,6 +44,34 @@ std::ofstream open(const std::string& file) {
   if (!stream)
     throw std::runtime_error("can't write " + file);
   return stream;
+}
+
+// Timing type, pins and output edge, as a block's list of arcs left out names them.
+std::string tableName(const arcs::TableReport& table) {
+  return std::string(arcs::timingTypeName(table.type)) + " " + table.input + " to " +
+         table.output + " " + spice::edgeName(table.output_edge);
+}
+
+// Entries and validation points of the tables whose arcs the library holds.
+std::size_t writtenPoints(const arcs::CellReport& report) {
+  std::size_t points = 0;
+  for (const auto& table : report.tables)
+    if (table.failures.empty())
+      points += table.slews.size() * table.loads.size() + table.validation_points;
+  return points;
+}
+
+// Markdown cells of a step-test corner: delay and slew moves in ps and the share of the limit.
+std::string stepCells(const arcs::StepChange& change) {
+  if (!change.measured)
+    return " | - | - | -";
+  return " | " + format("%.4f", change.delay * 1e12) + " | " + format("%.4f", change.slew * 1e12) +
+         " | " + format("%.2f", change.share());
+}
+
+// Markdown cell of an unseen-point error in ps and in %, or a dash where none was measured.
+std::string unseenCell(const arcs::UnseenError* error) {
+  return error ? format("%.2f", error->error * 1e12) + ", " + percent(*error) : std::string("-");
 }
 
 // ---------------------------------------------------------------------------
@@ -189,6 +217,33 @@ void writeProjection(std::ostream& md, const std::vector<arcs::CellReport>& repo
      << " CPU minutes that architecture section 7 gives it.\n";
 }
 
+// ---------------------------------------------------------------------------
+// Files of both reports
+// ---------------------------------------------------------------------------
+
+// One row a table; a block's name stands in the cell column.
+void writeTables(const std::vector<arcs::CellReport>& reports, const std::string& file) {
+  std::ofstream csv = open(file);
+  csv << "cell,related_pin,pin,edge,candidates,survivors,tabled,slews,loads,rounds,last_centre,"
+         "last_edge,unseen_delay_ps,unseen_delay_pct,unseen_slew_ps,unseen_slew_pct,"
+         "step_fastest_delay_ps,step_fastest_slew_ps,step_fastest_share,"
+         "step_slowest_delay_ps,step_slowest_slew_ps,step_slowest_share,"
+         "step_reruns,window_reruns,timing_type,passed\n";
+  for (const auto& report : reports)
+    for (const auto& table : report.tables)
+      csv << report.cell << "," << table.input << "," << table.output << ","
+          << spice::edgeName(table.output_edge) << "," << table.candidates << ","
+          << table.survivors << "," << table.tabled << "," << table.slews.size() << ","
+          << table.loads.size() << "," << table.refinement_rounds << ","
+          << format("%.3f", table.last_check_miss) << ","
+          << format("%.3f", table.last_edge_miss) << ","
+          << unseen(table.unseen_delay) << "," << unseen(table.unseen_slew) << ","
+          << stepColumns(table.step_fastest) << "," << stepColumns(table.step_slowest) << ","
+          << table.step_reruns << ","
+          << table.window_reruns << "," << arcs::timingTypeName(table.type) << ","
+          << (table.failures.empty() ? "yes" : "no") << "\n";
+}
+
 }  // namespace
 
 std::string stageLine(const std::string& cell, const arcs::StageCount& stage) {
@@ -205,12 +260,41 @@ double runsPerWrittenPoint(const arcs::CellReport& report) {
   if (!report.passed)
     throw std::invalid_argument(report.cell + " was left out, so the library holds none of its "
                                 "points");
-  std::size_t points = 0;
-  for (const auto& table : report.tables)
-    points += table.slews.size() * table.loads.size() + table.validation_points;
+  const std::size_t points = writtenPoints(report);
   if (points == 0)
     throw std::invalid_argument(report.cell + " was written without a table point");
   return static_cast<double>(cellRequests(report)) / static_cast<double>(points);
+}
+
+std::vector<WorstUnseen> worstUnseen(const arcs::CellReport& report) {
+  std::vector<WorstUnseen> classes;
+  for (arcs::ArcType type :
+       {arcs::ArcType::Combinational, arcs::ArcType::Enable, arcs::ArcType::Disable})
+    for (spice::Edge edge : {spice::Edge::Rise, spice::Edge::Fall}) {
+      WorstUnseen worst;
+      worst.type = type;
+      worst.edge = edge;
+      classes.push_back(worst);
+    }
+
+  // The first of equal shares stays.
+  auto worse = [](const arcs::UnseenError& error, const arcs::UnseenError* held) {
+    return error.measured && (!held || error.ratio > held->ratio);
+  };
+  for (const auto& table : report.tables)
+    for (WorstUnseen& worst : classes) {
+      if (worst.type != table.type || worst.edge != table.output_edge)
+        continue;
+      ++worst.tables;
+      if (!table.failures.empty())
+        continue;
+      if (worse(table.unseen_delay, worst.delay ? &worst.delay->unseen_delay : nullptr))
+        worst.delay = &table;
+      if (table.type != arcs::ArcType::Disable &&
+          worse(table.unseen_slew, worst.slew ? &worst.slew->unseen_slew : nullptr))
+        worst.slew = &table;
+    }
+  return classes;
 }
 
 // ---------------------------------------------------------------------------
@@ -389,27 +473,7 @@ void writeCellReports(const std::vector<arcs::CellReport>& reports, const libert
   }
 
   // Per table
-  {
-    std::ofstream csv = open(folder + "/tables.csv");
-    csv << "cell,related_pin,pin,edge,candidates,survivors,tabled,slews,loads,rounds,last_centre,last_edge,"
-           "unseen_delay_ps,unseen_delay_pct,unseen_slew_ps,unseen_slew_pct,"
-           "step_fastest_delay_ps,step_fastest_slew_ps,step_fastest_share,"
-           "step_slowest_delay_ps,step_slowest_slew_ps,step_slowest_share,"
-           "step_reruns,window_reruns,timing_type,passed\n";
-    for (const auto& report : reports)
-      for (const auto& table : report.tables)
-        csv << report.cell << "," << table.input << "," << table.output << ","
-            << spice::edgeName(table.output_edge) << "," << table.candidates << ","
-            << table.survivors << "," << table.tabled << "," << table.slews.size() << ","
-            << table.loads.size() << "," << table.refinement_rounds << ","
-            << format("%.3f", table.last_check_miss) << ","
-            << format("%.3f", table.last_edge_miss) << ","
-            << unseen(table.unseen_delay) << "," << unseen(table.unseen_slew) << ","
-            << stepColumns(table.step_fastest) << "," << stepColumns(table.step_slowest) << ","
-            << table.step_reruns << ","
-            << table.window_reruns << "," << arcs::timingTypeName(table.type) << ","
-            << (table.failures.empty() ? "yes" : "no") << "\n";
-  }
+  writeTables(reports, folder + "/tables.csv");
 
   // Cells left out
   {
@@ -467,16 +531,7 @@ void writeCellReports(const std::vector<arcs::CellReport>& reports, const libert
       fastest = arcs::worseChange(fastest, table.step_fastest);
       slowest = arcs::worseChange(slowest, table.step_slowest);
     }
-    md << "| " << report.cell;
-    for (const arcs::StepChange* change : {&fastest, &slowest}) {
-      if (!change->measured) {
-        md << " | - | - | -";
-        continue;
-      }
-      md << " | " << format("%.4f", change->delay * 1e12) << " | "
-         << format("%.4f", change->slew * 1e12) << " | " << format("%.2f", change->share());
-    }
-    md << " |\n";
+    md << "| " << report.cell << stepCells(fastest) << stepCells(slowest) << " |\n";
   }
 
   // Each table of the report holds one output edge, so its delay is cell_rise or cell_fall
@@ -500,8 +555,7 @@ void writeCellReports(const std::vector<arcs::CellReport>& reports, const libert
     }
     md << "| " << report.cell;
     for (const arcs::UnseenError* error : worst)
-      md << " | "
-         << (error ? format("%.2f", error->error * 1e12) + ", " + percent(*error) : std::string("-"));
+      md << " | " << unseenCell(error);
     md << " |\n";
   }
 
@@ -579,6 +633,201 @@ void writeCellReports(const std::vector<arcs::CellReport>& reports, const libert
   else
     md << "\nThis run gives no projection of the next step's cells, because " << no_projection
        << ".\n";
+}
+
+void writeBlockReports(const std::vector<arcs::CellReport>& reports, const liberty::Kit& kit,
+                       const liberty::Corner& corner, const spice::PoolCounts& counts,
+                       const RunFacts& facts, const std::string& folder) {
+  if (folder.empty())
+    throw std::invalid_argument("the block reports have no folder");
+  const arcs::Settings settings;
+
+  // Per table
+  writeTables(reports, folder + "/tables.csv");
+
+  // Blocks and arcs left out
+  {
+    std::ofstream list = open(folder + "/left_out.txt");
+    for (const auto& report : reports) {
+      for (const std::string& failure : report.failures)
+        list << report.cell << "  " << failure << "\n";
+      for (const std::string& arc : report.left_out)
+        list << report.cell << "  " << arc << "\n";
+    }
+  }
+
+  // Title
+  std::ofstream md = open(folder + "/report.md");
+  md << "# Gray-box characterisation\n\n";
+  md << "Written by `degray block --characterise`"
+     << (facts.run.empty() ? "" : " in run " + facts.run) << " with " << facts.workers
+     << " workers. Corner " << corner.name << " from " << liberty::rootRelative(kit, corner.file)
+     << ", " << corner.voltage << " V, " << corner.temperature << " C.\n\n";
+
+  // 1 Blocks
+  md << "## 1 Blocks\n\nEach block is one gray box of its worst port-to-port arcs. A block is "
+        "written when its searches and checks pass, and an arc whose table missed is then left "
+        "out of it while its other arcs are written. Its survivors are the candidates kept "
+        "after the probes, and its fully tabled candidates those that got a full table. Its "
+        "written points are the entries and validation points of its written tables, and its "
+        "runs there count every run of the block, those that the cache served and those of the "
+        "arcs left out included.\n\n";
+  md << "The table gives each block's result, arcs, tables, candidates, ngspice runs and CPU "
+        "time, and its runs a written point, with a dash for a block left out.\n\n";
+  md << "| block | result | arcs | tables | candidates | survivors | fully tabled | ngspice runs "
+        "| CPU (s) | CPU a run (s) | runs a written point |\n"
+        "|---|---|---|---|---|---|---|---|---|---|---|\n";
+  for (const auto& report : reports) {
+    std::set<std::string> arc_names;
+    std::size_t candidates = 0, survivors = 0, tabled = 0;
+    for (const auto& table : report.tables) {
+      arc_names.insert(std::string(arcs::timingTypeName(table.type)) + " " + table.input + " " +
+                       table.output);
+      candidates += table.candidates;
+      survivors += table.survivors;
+      tabled += table.tabled;
+    }
+    const long runs = cellRuns(report);
+    md << "| " << report.cell << " | " << (report.passed ? "written" : "left out") << " | "
+       << arc_names.size() << " | " << report.tables.size() << " | " << candidates << " | "
+       << survivors << " | " << tabled << " | " << runs << " | "
+       << format("%.1f", cellCpuSeconds(report)) << " | "
+       << (runs > 0 ? format("%.3f", cellRunSeconds(report) / static_cast<double>(runs))
+                    : std::string("-"))
+       << " | "
+       << (report.passed && writtenPoints(report) > 0
+               ? format("%.2f", runsPerWrittenPoint(report))
+               : std::string("-"))
+       << " |\n";
+  }
+
+  if (!facts.sample_cells.empty()) {
+    md << "\nThe library also holds " << facts.sample_cells.size()
+       << " gray boxes that this run did not characterise. They are read from " << facts.sample
+       << ", the library of the main job, whose report gives their figures: ";
+    for (std::size_t k = 0; k < facts.sample_cells.size(); ++k)
+      md << (k == 0 ? "" : k + 1 == facts.sample_cells.size() ? " and " : ", ")
+         << facts.sample_cells[k];
+    md << ".\n";
+  }
+
+  const bool whole = std::all_of(reports.begin(), reports.end(),
+                                 [](const arcs::CellReport& report) { return report.passed; });
+  if (whole) {
+    md << "\nNo block was left out whole.\n";
+  } else {
+    md << "\nThe blocks left out whole, with the failures that left them out, are these.\n\n";
+    for (const auto& report : reports)
+      for (const std::string& failure : report.failures)
+        md << "- " << report.cell << ": " << failure << "\n";
+  }
+
+  // 2 Stages
+  md << "\n## 2 Stages\n\nThe table gives each block's ngspice runs by stage, with the pool's "
+        "totals in the last row.\n\n";
+  md << "| block | stage | simulated | cached | failed | mean run time (s) |\n"
+        "|---|---|---|---|---|---|\n";
+  for (const auto& report : reports)
+    for (const auto& stage : report.stages)
+      md << "| " << report.cell << " | " << stage.stage << " | " << stage.simulated << " | "
+         << stage.cached << " | " << stage.failed << " | "
+         << format("%.3f",
+                   stage.simulated ? stage.seconds / static_cast<double>(stage.simulated) : 0)
+         << " |\n";
+  md << "| all | | " << counts.simulated << " | " << counts.cached << " | " << counts.failed
+     << " | "
+     << format("%.3f", counts.simulated ? counts.seconds / static_cast<double>(counts.simulated)
+                                        : 0)
+     << " |\n";
+  md << "\nThe largest resident set of a worker was " << format("%.0f", facts.worker_megabytes)
+     << " MB, against a budget of 2 GB.\n";
+
+  // 3 Maximum capacitance
+  md << "\n## 3 Maximum capacitance\n\nA block's output is searched once for each state of "
+        "its driving cell, that cell's pin values after the edge, on the candidate of that state "
+        "with the shortest delay at the first slew and load. The table gives each search with "
+        "the candidates sharing its state and the external load found.\n\n";
+  md << "| block | output | driver state | candidates sharing it | candidate picked "
+        "| its delay (ps) | max capacitance (fF) |\n|---|---|---|---|---|---|---|\n";
+  for (const auto& report : reports)
+    for (const auto& search : report.state_searches)
+      md << "| " << report.cell << " | " << search.output << " | " << search.state << " | "
+         << search.candidates << " | " << search.candidate << " | "
+         << format("%.2f", search.delay * 1e12) << " | "
+         << format("%.3f", search.max_capacitance * 1e15) << " |\n";
+
+  md << "\nAn output's max_capacitance is the least of its searches, and a three-state output's "
+        "also holds its own capacitance. The table gives each output's max_capacitance as "
+        "written, its output capacitance, and the greatest slew that the written tables hold "
+        "there at the first slew.\n\n";
+  md << "| block | pin | max_capacitance (fF) | output capacitance (fF) | slew there (ps) |\n"
+        "|---|---|---|---|---|\n";
+  for (const auto& report : reports)
+    for (const auto& [pin, farads] : report.max_capacitance) {
+      const auto own = report.output_capacitance.find(pin);
+      const auto slew = report.slew_at_max_capacitance.find(pin);
+      md << "| " << report.cell << " | " << pin << " | " << format("%.3f", farads * 1e15) << " | "
+         << (own == report.output_capacitance.end() ? std::string("-")
+                                                    : format("%.3f", own->second * 1e15))
+         << " | "
+         << (slew == report.slew_at_max_capacitance.end() ? std::string("-")
+                                                          : format("%.1f", slew->second * 1e12))
+         << " |\n";
+    }
+
+  // 4 Step test
+  md << "\n## 4 Step test\n\nThe step test halves the largest step of every tabled candidate at "
+        "each table's fastest corner (first slew and load) and slowest corner (last slew and "
+        "load). A move of delay or slew fails above "
+     << format("%g", settings.step_test_floor * 1e12) << " ps or "
+     << format("%g", settings.step_test_share * 100)
+     << " % of the figure, whichever is larger. The table gives each table's worst move at "
+        "both corners, delay and slew in ps, with the larger share of its limit.\n\n";
+  md << "| block | table | fastest: delay (ps) | slew (ps) | share of limit | slowest: delay (ps) "
+        "| slew (ps) | share of limit |\n|---|---|---|---|---|---|---|---|\n";
+  for (const auto& report : reports)
+    for (const auto& table : report.tables)
+      md << "| " << report.cell << " | " << tableName(table) << stepCells(table.step_fastest)
+         << stepCells(table.step_slowest) << " |\n";
+
+  // 5 Unseen points
+  md << "\n## 5 Unseen points\n\nThe bound of an unseen-point error is "
+     << format("%g", settings.bound_share * 100) << " % or "
+     << format("%g", settings.bound_floor * 1e12)
+     << " ps, whichever is larger. The table gives each block's worst error for each class "
+        "of its arcs over the written tables, delay and slew in ps and in % of ngspice, with the "
+        "table that holds it. A dash marks a disable's slew, which has no figure, and a class "
+        "none of whose written tables was validated.\n\n";
+  md << "| block | class | delay (ps, %) | delay table | slew (ps, %) | slew table |\n"
+        "|---|---|---|---|---|---|\n";
+  for (const auto& report : reports)
+    for (const WorstUnseen& worst : worstUnseen(report)) {
+      if (worst.tables == 0)
+        continue;
+      auto pins = [](const arcs::TableReport* table) {
+        return table ? table->input + " to " + table->output : std::string("-");
+      };
+      md << "| " << report.cell << " | " << arcs::timingTypeName(worst.type) << " "
+         << spice::edgeName(worst.edge) << " | "
+         << unseenCell(worst.delay ? &worst.delay->unseen_delay : nullptr) << " | "
+         << pins(worst.delay) << " | "
+         << unseenCell(worst.slew ? &worst.slew->unseen_slew : nullptr) << " | "
+         << pins(worst.slew) << " |\n";
+    }
+
+  // 6 Arcs left out
+  md << "\n## 6 Arcs left out\n\n";
+  bool none = true;
+  for (const auto& report : reports)
+    none = none && report.left_out.empty();
+  if (none) {
+    md << "No arc was left out of a block.\n";
+    return;
+  }
+  md << "The arcs left out of the library, each with the error of its table, are these.\n\n";
+  for (const auto& report : reports)
+    for (const std::string& arc : report.left_out)
+      md << "- " << report.cell << ": " << arc << "\n";
 }
 
 }  // namespace degray::app

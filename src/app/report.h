@@ -1,9 +1,10 @@
 // ---------------------------------------------------------------------------
-// report.h     run reports of the cell library
+// report.h     run reports of the cell library and gray boxes
 // ---------------------------------------------------------------------------
 
 #pragma once
 
+#include <cstddef>
 #include <map>
 #include <string>
 #include <vector>
@@ -29,9 +30,26 @@ std::string format(const char* pattern, double value);
 // One line for a stage: runs simulated, served by the cache, failed, mean run time.
 std::string stageLine(const std::string& cell, const arcs::StageCount& stage);
 
-// The cell's ngspice runs over the entries and validation points of its tables. Throws
-// std::invalid_argument for a cell left out, whose points the library does not hold.
+// The cell's ngspice runs over the entries and validation points of its written tables. A
+// block's tables that missed count their runs but no point, since their arcs were left out.
+// Throws std::invalid_argument for a cell left out, whose points the library does not hold,
+// and for one written without a point.
 double runsPerWrittenPoint(const arcs::CellReport& report);
+
+// Worst unseen-point errors of one class of arcs, a timing type at an output edge, over the
+// written tables. Each pointer is the table holding the worst by share of the bound, or null
+// where no written table of the class was measured. A disable has no slew figure, so its slew
+// is always null. TABLES counts every table of the class, written or not.
+struct WorstUnseen {
+  arcs::ArcType type = arcs::ArcType::Combinational;
+  spice::Edge edge   = spice::Edge::Rise;
+  std::size_t tables = 0;
+  const arcs::TableReport* delay = nullptr;
+  const arcs::TableReport* slew  = nullptr;
+};
+
+// The six classes of REPORT's tables, combinational, enable and disable, each at rise and fall.
+std::vector<WorstUnseen> worstUnseen(const arcs::CellReport& report);
 
 // ---------------------------------------------------------------------------
 // Projection
@@ -93,5 +111,12 @@ void writeCellReports(const std::vector<arcs::CellReport>& reports, const libert
                       const liberty::Corner& corner, const spice::PoolCounts& counts,
                       const RunFacts& facts, const std::string& folder,
                       const std::vector<ProjectedCell>& projected = {});
+
+// Writes the gray boxes' report.md, tables.csv and left_out.txt into FOLDER, which must exist.
+// Throws std::invalid_argument for an empty FOLDER and std::runtime_error for a file it can't
+// write.
+void writeBlockReports(const std::vector<arcs::CellReport>& reports, const liberty::Kit& kit,
+                       const liberty::Corner& corner, const spice::PoolCounts& counts,
+                       const RunFacts& facts, const std::string& folder);
 
 }  // namespace degray::app

@@ -1,7 +1,8 @@
 // ---------------------------------------------------------------------------
-// test_report.cpp     runs a point, projection and transistor counts
+// test_report.cpp     runs a point, projection, transistor counts, block reports
 // ---------------------------------------------------------------------------
 
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <functional>
@@ -9,6 +10,7 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include <gtest/gtest.h>
@@ -313,6 +315,116 @@ TEST(ReportFile, ProjectionFollowsRuns) {
                       "0.120 | - |"),
             std::string::npos);
   fs::remove_all(folder);
+}
+
+// ---------------------------------------------------------------------------
+// Block reports
+// ---------------------------------------------------------------------------
+
+// A table of output Z whose unseen-point errors are in ps against a 100 ps reference, where
+// the bound is 5 ps.
+arcs::TableReport blockTable(const std::string& input, arcs::ArcType type, spice::Edge edge,
+                             double delay_ps, double slew_ps) {
+  arcs::TableReport table;
+  table.input = input;
+  table.output = "Z";
+  table.type = type;
+  table.output_edge = edge;
+  table.candidates = 2;
+  table.survivors = 1;
+  table.tabled = 1;
+  table.slews.assign(7, 0);
+  table.loads.assign(7, 0);
+  table.validation_points = 12;
+  table.unseen_delay = {true, delay_ps * 1e-12, 100e-12, std::fabs(delay_ps) / 5};
+  table.unseen_slew = {true, slew_ps * 1e-12, 100e-12, std::fabs(slew_ps) / 5};
+  return table;
+}
+
+std::string readFile(const fs::path& file) {
+  std::ifstream stream(file);
+  std::ostringstream text;
+  text << stream.rdbuf();
+  return text.str();
+}
+
+// Classes run combinational, enable and disable, each at rise then fall. The table that missed
+// holds the largest error but is left out of the library, so it is no worst.
+TEST(ReportBlockUnseen, WorstOfEachClassInBothOrders) {
+  arcs::CellReport report = measuredCell("pair_block", {}, {});
+  report.tables = {blockTable("A", arcs::ArcType::Combinational, spice::Edge::Rise, 1, -3),
+                   blockTable("B", arcs::ArcType::Combinational, spice::Edge::Rise, -4, 2),
+                   blockTable("CI", arcs::ArcType::Combinational, spice::Edge::Rise, 9, 9),
+                   blockTable("OE_B", arcs::ArcType::Disable, spice::Edge::Fall, 0.5, 0)};
+  report.tables[2].failures = {"missed"};
+  std::vector<app::WorstUnseen> worst = app::worstUnseen(report);
+  ASSERT_EQ(worst.size(), 6u);
+  EXPECT_EQ(worst[0].tables, 3u);
+  EXPECT_EQ(worst[0].delay, &report.tables[1]);
+  EXPECT_EQ(worst[0].slew, &report.tables[0]);
+  EXPECT_EQ(worst[1].tables, 0u);
+  EXPECT_EQ(worst[1].delay, nullptr);
+  EXPECT_EQ(worst[5].delay, &report.tables[3]);
+  EXPECT_EQ(worst[5].slew, nullptr);
+
+  std::swap(report.tables[0].unseen_delay, report.tables[1].unseen_delay);
+  std::swap(report.tables[0].unseen_slew, report.tables[1].unseen_slew);
+  worst = app::worstUnseen(report);
+  EXPECT_EQ(worst[0].delay, &report.tables[0]);
+  EXPECT_EQ(worst[0].slew, &report.tables[1]);
+}
+
+// 400 simulated, 100 cached and 100 more runs over the written table's 7 x 7 entries and 12
+// validation points, while the failed table's 7 x 5 and 12 count for nothing.
+TEST(ReportBlockRunsPerPoint, FailedTableHasNoPoints) {
+  arcs::CellReport report = measuredCell("pair_block", {}, {stage("tables", 400, 40),
+                                                            stage("refinement", 100, 10)});
+  report.stages[0].cached = 100;
+  report.tables = {blockTable("A", arcs::ArcType::Combinational, spice::Edge::Rise, 1, 1),
+                   blockTable("B", arcs::ArcType::Combinational, spice::Edge::Fall, 1, 1)};
+  report.tables[1].loads.assign(5, 0);
+  report.tables[1].failures = {"missed"};
+  EXPECT_DOUBLE_EQ(app::runsPerWrittenPoint(report), 600.0 / 61);
+}
+
+TEST(ReportBlockFile, ArcLeftOutIsListed) {
+  const liberty::Kit kit = liberty::findKit("sky130hd");
+  const liberty::Corner corner = liberty::selectCorner(kit);
+  const std::string arc = "combinational B to Z fall: the unseen-point delay error is 9 ps";
+  arcs::CellReport report = measuredCell("pair_block", {}, {stage("tables", 400, 40)});
+  report.tables = {blockTable("A", arcs::ArcType::Combinational, spice::Edge::Rise, 1, 1),
+                   blockTable("B", arcs::ArcType::Combinational, spice::Edge::Fall, 9, 1)};
+  report.tables[1].failures = {"the unseen-point delay error is 9 ps"};
+  report.left_out = {arc};
+  const fs::path folder = fs::temp_directory_path() / "degray_report_block";
+  fs::create_directories(folder);
+
+  app::RunFacts facts;
+  facts.run = "test";
+  facts.workers = 2;
+  app::writeBlockReports({report}, kit, corner, {}, facts, folder.string());
+  const std::string text = readFile(folder / "report.md");
+  EXPECT_NE(text.find("| pair_block | written | 2 | 2 | 4 | 2 | 2 | 400 |"), std::string::npos);
+  EXPECT_NE(text.find("## 6 Arcs left out"), std::string::npos);
+  EXPECT_NE(text.find("- pair_block: " + arc + "\n"), std::string::npos);
+  EXPECT_EQ(text.find("No arc was left out"), std::string::npos);
+  EXPECT_EQ(readFile(folder / "left_out.txt"), "pair_block  " + arc + "\n");
+  fs::remove_all(folder);
+}
+
+TEST(ReportBlockFile, MissingFolderThrows) {
+  const liberty::Kit kit = liberty::findKit("sky130hd");
+  const liberty::Corner corner = liberty::selectCorner(kit);
+  const arcs::CellReport report = measuredCell("pair_block", {1}, {});
+  expectFailure([&] { app::writeBlockReports({report}, kit, corner, {}, {}, ""); }, {"no folder"});
+
+  // A folder under a plain file can't be written, even by root.
+  const fs::path file = fs::temp_directory_path() / "degray_report_plain";
+  std::ofstream(file) << "plain\n";
+  const fs::path folder = file / "blocks";
+  expectFailure([&] { app::writeBlockReports({report}, kit, corner, {}, {}, folder.string()); },
+                {"can't write", folder.string()});
+  fs::remove(file);
 }
 
 }  // namespace
