@@ -10,8 +10,10 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <map>
 #include <stdexcept>
 #include <thread>
+#include <utility>
 #include <vector>
 
 #include <boost/program_options.hpp>
@@ -34,10 +36,19 @@ std::string femtofarads(double farads) {
   return format("%.3f", farads * 1e15);
 }
 
-std::string verdict(const arcs::PlaybackRow& row) {
+template <typename Row>
+std::string verdict(const Row& row) {
   if (!row.measured)
     return "not measured";
   return row.within ? "within" : "missed";
+}
+
+// CELL=FILE
+std::pair<std::string, std::string> netlistOption(const std::string& text) {
+  const std::size_t equals = text.find('=');
+  if (equals == std::string::npos || equals == 0 || equals + 1 == text.size())
+    throw std::runtime_error("--netlist " + text + " is not CELL=FILE");
+  return {text.substr(0, equals), text.substr(equals + 1)};
 }
 
 }  // namespace
@@ -59,13 +70,25 @@ std::string playbackLine(const arcs::PlaybackRow& row) {
   return line + ", " + verdict(row);
 }
 
+std::string maxCapacitanceLine(const arcs::MaxCapacitanceRow& row) {
+  std::string line = row.cell + " " + row.pin + " max_capacitance" +
+                     ": slew " + picoseconds(row.slew) + " ps" +
+                     ", total " + femtofarads(row.max_capacitance) + " fF" +
+                     ", external " + femtofarads(row.external) + " fF" +
+                     ", max_transition " + picoseconds(row.max_transition) + " ps";
+  if (row.measured)
+    line += ", ngspice " + picoseconds(row.ngspice) + " ps" +
+            ", error " + picoseconds(row.error) + " ps";
+  return line + ", " + verdict(row);
+}
+
 void writePlaybackReport(const arcs::PlaybackResult& result, const std::string& library,
                          const std::string& file, const arcs::PlaybackSettings& settings) {
   std::ofstream md(file);
   if (!md)
     throw std::runtime_error("can't write " + file);
 
-  md << "# Three-state playback\n\n"
+  md << "# Playback\n\n"
      << "## 1 Points\n\n"
      << "The table compares each played-back point of `" << library
      << "` with ngspice, simulated at the total index less the pin's capacitance, against a "
@@ -101,7 +124,27 @@ void writePlaybackReport(const arcs::PlaybackResult& result, const std::string& 
        << (row.measured ? femtofarads(row.ngspice) : "-") << " | "
        << (row.within ? "within" : "missed") << " |\n";
 
-  md << "\n## 3 Runs\n\nThe points and capacitances asked for " << result.runs
+  md << "\n## 3 Maximum capacitance\n\n"
+     << "The table compares each output's max_transition, or default_max_transition where the "
+        "pin has none, with the greatest output slew of its combinational and enable candidates "
+        "at the first input slew of its tables and an external load of max_capacitance less "
+        "the pin's capacitance, against the bound of section 1.\n\n"
+     << "| cell | pin | slew (ps) | max_capacitance (fF) | external (fF) "
+        "| max_transition (ps) | ngspice (ps) | error (ps) | result |\n"
+     << "|---|---|---|---|---|---|---|---|---|\n";
+  for (const arcs::MaxCapacitanceRow& row : result.maxima)
+    md << "| " << row.cell
+       << " | " << row.pin
+       << " | " << picoseconds(row.slew)
+       << " | " << femtofarads(row.max_capacitance)
+       << " | " << femtofarads(row.external)
+       << " | " << picoseconds(row.max_transition)
+       << " | " << (row.measured ? picoseconds(row.ngspice) : "-")
+       << " | " << (row.measured ? picoseconds(row.error) : "-")
+       << " | " << verdict(row) << " |\n";
+
+  md << "\n## 4 Runs\n\nThe points, capacitances and maximum capacitances asked for "
+     << result.runs
      << " runs, of which " << result.reruns
      << " ran again at the step of their measured slew. A disable's transitions are the scalar "
         "0 and have no row. What could not be played back is listed below.\n\n";
@@ -124,7 +167,11 @@ int playback(int argc, char** argv) {
       ("kit", po::value<std::string>()->default_value("sky130hd"), "process kit")
       ("library", po::value<std::string>()->required(), "written Liberty file")
       ("cells", po::value<std::vector<std::string>>()->multitoken()->required(),
-       "cell names without the library prefix")
+       "cell names as the library writes them, or without the kit's prefix")
+      ("netlist", po::value<std::vector<std::string>>()->composing(),
+       "CELL=FILE, a netlist in place of NETLISTS/CELL.spice, once per cell")
+      ("part", po::value<std::string>()->default_value("cells"),
+       "build subfolder of the report and decks, cells or blocks")
       ("jobs,j", po::value<int>()->default_value(
            static_cast<int>(std::max(1u, std::thread::hardware_concurrency()))),
        "worker processes")
@@ -143,19 +190,25 @@ int playback(int argc, char** argv) {
   const liberty::Corner corner = liberty::selectCorner(kit);
   const std::string build = values["build"].as<std::string>();
   const std::string library = values["library"].as<std::string>();
-  const std::string folder = build + "/" + corner.name + "/cells";
+  const std::string folder = build + "/" + corner.name + "/" + values["part"].as<std::string>();
   fs::create_directories(folder);
 
-  std::vector<std::string> cells;
-  for (const std::string& name : values["cells"].as<std::vector<std::string>>())
-    cells.push_back(kit.library + "__" + name);
+  std::map<std::string, std::string> netlist_files;
+  if (values.count("netlist"))
+    for (const std::string& text : values["netlist"].as<std::vector<std::string>>()) {
+      const auto [cell, file] = netlistOption(text);
+      if (!netlist_files.emplace(cell, file).second)
+        throw std::runtime_error("--netlist names " + cell + " twice");
+    }
 
   arcs::PlaybackResult result;
   {
     spice::WorkerPool pool(values["jobs"].as<int>(), folder + "/playback/workers",
                            build + "/cache", spice::selfExecutable());
-    result = arcs::playBack(pool, kit, corner, library, cells,
-                            values["netlists"].as<std::string>(), folder + "/playback/decks");
+    result = arcs::playBack(pool, kit, corner, library,
+                            values["cells"].as<std::vector<std::string>>(),
+                            values["netlists"].as<std::string>(), netlist_files,
+                            folder + "/playback/decks");
   }
 
   for (const arcs::PlaybackRow& row : result.rows)
@@ -165,6 +218,8 @@ int playback(int argc, char** argv) {
               << " fF, ngspice "
               << (row.measured ? femtofarads(row.ngspice) + " fF" : std::string("not measured"))
               << ", " << (row.within ? "within" : "missed") << "\n";
+  for (const arcs::MaxCapacitanceRow& row : result.maxima)
+    std::cout << maxCapacitanceLine(row) << "\n";
   for (const std::string& failure : result.failures)
     std::cout << "failed: " << failure << "\n";
   const std::string report = folder + "/playback.md";
@@ -172,7 +227,8 @@ int playback(int argc, char** argv) {
   std::cout << "wrote " << report << "\n";
 
   const std::size_t missed = result.missed();
-  std::cout << "playback: " << result.rows.size() + result.capacitances.size() << " points, "
+  std::cout << "playback: "
+            << result.rows.size() + result.capacitances.size() + result.maxima.size() << " points, "
             << missed << " missed\n";
   return missed == 0 && result.failures.empty() ? 0 : 1;
 }

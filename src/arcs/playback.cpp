@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// playback.cpp     second simulation of three-state tables
+// playback.cpp     second simulation of three-state tables and output limits
 // ---------------------------------------------------------------------------
 
 #include "arcs/playback.h"
@@ -178,16 +178,32 @@ PlaybackTable readTable(const Group& table, const PlaybackLibrary& library,
   return read;
 }
 
-ArcType arcType(const Group& timing, const std::string& file, const std::string& where) {
+ArcType arcType(const Group& timing, bool three_state, const std::string& file,
+                const std::string& where) {
   const std::string type = timing.value("timing_type", "combinational");
   if (type == "combinational")
     return ArcType::Combinational;
-  if (type == "three_state_enable")
+  if (three_state && type == "three_state_enable")
     return ArcType::Enable;
-  if (type == "three_state_disable")
+  if (three_state && type == "three_state_disable")
     return ArcType::Disable;
-  failAt(file, timing.line, where, " has timing_type ", type,
-         ", which a three-state output does not take");
+  failAt(file, timing.line, where, " has timing_type ", type, ", which a ",
+         three_state ? "three-state" : "two-state", " output does not take");
+}
+
+// A single non-negative number in UNIT
+double scalar(const Attribute& attribute, double unit, const std::string& file,
+              const std::string& where) {
+  const std::vector<double> values =
+      attribute.values.size() == 1
+          ? numbers(attribute.values.front(), unit, file, attribute.line, attribute.name)
+          : std::vector<double>();
+  if (values.size() != 1)
+    failAt(file, attribute.line, where, ": ", attribute.name, " is not a single number");
+  const double value = values.front();
+  if (!(value >= 0))
+    failAt(file, attribute.line, where, ": ", attribute.name, " is below 0");
+  return value;
 }
 
 // ---------------------------------------------------------------------------
@@ -214,8 +230,9 @@ PlaybackBench writeDeck(const liberty::Kit& kit, const liberty::Corner& corner,
                     {kit.pwell_pin, 0.0}};
   bench.inputs = cell.inputs;
   bench.outputs = cell.outputs;
-  for (const ThreeStateOutput& output : cell.three_state_outputs)
-    bench.pulls.push_back(output.pin);
+  for (const PlaybackOutput& output : cell.output_pins)
+    if (output.threeState())
+      bench.pulls.push_back(output.pin);
 
   // ports against pins
   auto named = [](const std::vector<std::string>& pins, const std::string& pin) {
@@ -265,7 +282,8 @@ struct Prepared {
   PlaybackBench bench;
 };
 
-// One output edge of a timing group at one point, with a run for each candidate of that edge.
+// Runs whose greatest figure a row compares: each candidate of one output edge of a timing
+// group at one point, or each candidate of an output at its max_capacitance.
 struct Job {
   std::string label;
   std::size_t first = 0;
@@ -277,7 +295,8 @@ struct Plan {
   std::vector<RunRequest> requests;
   std::vector<std::size_t> benches;
   std::vector<Job> jobs;
-  std::vector<std::pair<PlaybackRow, std::size_t>> rows;     // row and its job
+  std::vector<std::pair<PlaybackRow, std::size_t>> rows;          // row and its job
+  std::vector<std::pair<MaxCapacitanceRow, std::size_t>> maxima;  // row and its job
 
   void append(Plan&& other) {
     const std::size_t run_offset = runs.size();
@@ -291,18 +310,27 @@ struct Plan {
     }
     for (auto& [row, job] : other.rows)
       rows.emplace_back(row, job + job_offset);
+    for (auto& [row, job] : other.maxima)
+      maxima.emplace_back(row, job + job_offset);
   }
 };
 
-std::vector<Candidate> candidatesOf(const PlaybackCell& cell, const ThreeStateOutput& output,
-                                    const PlaybackTiming& timing) {
-  const ExpressionPtr function = Expression::parse(output.function);
-  const ExpressionPtr released = Expression::parse(output.three_state);
-  if (timing.type == ArcType::Combinational)
-    return enumerateCandidates(*function, cell.inputs, timing.related_pin, output.pin,
-                               released.get());
-  return enumerateThreeState(*function, *released, cell.inputs, timing.related_pin, output.pin,
-                             timing.type);
+// A run at one point, expecting what TIMING's own tables give there
+PlaybackRun expectedRun(const PlaybackTiming& timing, Edge edge, double slew, double total,
+                        double external) {
+  PlaybackRun run;
+  run.slew = slew;
+  run.total = total;
+  run.external = external;
+  const PlaybackTable* delay = timing.table(delayKind(edge));
+  run.expected_delay =
+      std::max(0.0, interpolate(delay->index_1, delay->index_2, delay->values, slew, total));
+  if (timing.type != ArcType::Disable) {
+    const PlaybackTable* transition = timing.table(transitionKind(edge));
+    run.expected_slew =
+        interpolate(transition->index_1, transition->index_2, transition->values, slew, total);
+  }
+  return run;
 }
 
 Plan planCell(const Prepared& prepared, std::size_t bench, const PlaybackSettings& settings) {
@@ -311,9 +339,11 @@ Plan planCell(const Prepared& prepared, std::size_t bench, const PlaybackSetting
   using Key = std::tuple<std::string, std::string, ArcType, Edge, double, double>;
   std::map<Key, std::size_t> jobs;
 
-  for (const ThreeStateOutput& output : cell.three_state_outputs)
+  for (const PlaybackOutput& output : cell.output_pins) {
+    if (!output.threeState())
+      continue;
     for (const PlaybackTiming& timing : output.timings) {
-      const std::vector<Candidate> candidates = candidatesOf(cell, output, timing);
+      const std::vector<Candidate> candidates = playbackCandidates(cell, output, timing);
       const std::string arc = cell.name + " " + timing.related_pin + " to " + output.pin + " " +
                               timingTypeName(timing.type);
 
@@ -328,22 +358,8 @@ Plan planCell(const Prepared& prepared, std::size_t bench, const PlaybackSetting
             job.label = arc + " " + spice::edgeName(edge) + " at " + picoseconds(point.slew) +
                         " and " + femtofarads(point.total);
             job.first = plan.runs.size();
-
-            // expectations from the group's own tables at the point
-            PlaybackRun run;
-            run.slew = point.slew;
-            run.total = point.total;
-            run.external = point.external;
-            const PlaybackTable* delay = timing.table(delayKind(edge));
-            run.expected_delay = std::max(
-                0.0, interpolate(delay->index_1, delay->index_2, delay->values, point.slew,
-                                 point.total));
-            if (timing.type != ArcType::Disable) {
-              const PlaybackTable* slew = timing.table(transitionKind(edge));
-              run.expected_slew = interpolate(slew->index_1, slew->index_2, slew->values,
-                                              point.slew, point.total);
-            }
-
+            PlaybackRun run =
+                expectedRun(timing, edge, point.slew, point.total, point.external);
             for (const Candidate& candidate : candidates)
               if (candidate.output_edge == edge) {
                 run.candidate = candidate;
@@ -374,6 +390,53 @@ Plan planCell(const Prepared& prepared, std::size_t bench, const PlaybackSetting
         }
       }
     }
+  }
+  return plan;
+}
+
+// Every combinational candidate of each output at its max_capacitance, and every enable
+// candidate of a three-state one. An output that can't be planned is a failure of its own, so
+// that the cell's other rows still run.
+Plan planMaxima(const PlaybackLibrary& library, const Prepared& prepared, std::size_t bench,
+                const PlaybackSettings& settings, std::vector<std::string>& failures) {
+  const PlaybackCell& cell = prepared.cell;
+  Plan plan;
+  for (const PlaybackOutput& output : cell.output_pins) {
+    MaxCapacitanceRow row;
+    try {
+      row = maxCapacitancePoint(library, cell, output);
+    } catch (const std::exception& error) {
+      failures.push_back(error.what());
+      continue;
+    }
+
+    Job job;
+    job.label = cell.name + " " + output.pin + " at max_capacitance " +
+                femtofarads(row.max_capacitance);
+    try {
+      Plan own;
+      for (const PlaybackTiming& timing : output.timings) {
+        if (timing.type == ArcType::Disable)
+          continue;
+        for (const Candidate& candidate : playbackCandidates(cell, output, timing)) {
+          PlaybackRun run = expectedRun(timing, candidate.output_edge, row.slew,
+                                        row.max_capacitance, row.external);
+          run.candidate = candidate;
+          own.runs.push_back(run);
+          own.requests.push_back(playbackRequest(prepared.bench, run, settings));
+          own.benches.push_back(bench);
+        }
+      }
+      job.count = own.runs.size();
+      if (job.count == 0)
+        throw std::runtime_error("no candidate moves the output");
+      own.jobs.push_back(job);
+      own.maxima.emplace_back(row, 0);
+      plan.append(std::move(own));
+    } catch (const std::exception& error) {
+      failures.push_back(job.label + ": " + error.what());
+    }
+  }
   return plan;
 }
 
@@ -402,6 +465,7 @@ PlaybackLibrary readPlaybackLibrary(const std::string& file) {
 
 PlaybackCell readPlaybackCell(const PlaybackLibrary& library, const std::string& name) {
   const std::string& file = library.file;
+  const liberty::Corner& corner = library.corner;
   const Group* group = child(*library.group, "cell", name);
   if (!group)
     fail(file, ": cell ", name, " not found");
@@ -426,25 +490,28 @@ PlaybackCell readPlaybackCell(const PlaybackLibrary& library, const std::string&
       if (direction != "output")
         failAt(file, pin->line, where, " is '", direction, "', neither input nor output");
       cell.outputs.push_back(pin_name);
-      if (pin->value("three_state").empty())
-        continue;
 
-      ThreeStateOutput output;
+      PlaybackOutput output;
       output.pin = pin_name;
       output.function = pin->value("function");
       output.three_state = pin->value("three_state");
+      const bool three_state = output.threeState();
       if (output.function.empty())
-        failAt(file, pin->line, where, " is three-state and has no function");
+        failAt(file, pin->line, where, " has no function");
 
       // capacitance, the offset of the load index
       const Attribute* capacitance = pin->attribute("capacitance");
-      if (!capacitance || capacitance->values.size() != 1)
+      if (!capacitance && three_state)
         failAt(file, pin->line, where,
                " is three-state and has no capacitance, so its load index has no offset");
-      output.capacitance = numbers(capacitance->values.front(), library.corner.capacitance_unit,
-                                   file, capacitance->line, "capacitance").front();
-      if (!(output.capacitance >= 0))
-        failAt(file, capacitance->line, where, ": capacitance is below 0");
+      if (capacitance)
+        output.capacitance = scalar(*capacitance, corner.capacitance_unit, file, where);
+
+      // limits
+      if (const Attribute* limit = pin->attribute("max_capacitance"))
+        output.max_capacitance = scalar(*limit, corner.capacitance_unit, file, where);
+      if (const Attribute* limit = pin->attribute("max_transition"))
+        output.max_transition = scalar(*limit, corner.time_unit, file, where);
 
       // timing groups
       for (const auto& timing : pin->groups) {
@@ -453,7 +520,7 @@ PlaybackCell readPlaybackCell(const PlaybackLibrary& library, const std::string&
         const std::vector<std::string> related = splitWords(timing->value("related_pin"));
         if (related.empty())
           failAt(file, timing->line, where, ": timing group has no related_pin");
-        const ArcType type = arcType(*timing, file, where);
+        const ArcType type = arcType(*timing, three_state, file, where);
         const std::string at = where + " " + timingTypeName(type);
 
         std::vector<PlaybackTable> tables;
@@ -469,13 +536,19 @@ PlaybackCell readPlaybackCell(const PlaybackLibrary& library, const std::string&
         for (const std::string& input : related)
           output.timings.push_back({input, type, tables});
       }
-      if (output.timings.empty())
+      if (output.timings.empty() && three_state)
         failAt(file, pin->line, where, " has no timing group");
-      cell.three_state_outputs.push_back(std::move(output));
+      cell.output_pins.push_back(std::move(output));
     }
   }
-  if (cell.three_state_outputs.empty())
-    failAt(file, group->line, "cell ", name, " has no three-state output");
+
+  const bool played = std::any_of(
+      cell.output_pins.begin(), cell.output_pins.end(), [](const PlaybackOutput& output) {
+        return output.threeState() || output.max_capacitance.has_value();
+      });
+  if (!played)
+    failAt(file, group->line, "cell ", name,
+           " has neither a three-state output nor an output with max_capacitance");
   return cell;
 }
 
@@ -529,6 +602,37 @@ Comparison compare(double table, const std::vector<double>& candidates,
   comparison.within =
       withinBound(table, comparison.ngspice, settings.bound_share, settings.bound_floor);
   return comparison;
+}
+
+std::vector<Candidate> playbackCandidates(const PlaybackCell& cell, const PlaybackOutput& output,
+                                          const PlaybackTiming& timing) {
+  const ExpressionPtr function = Expression::parse(output.function);
+  const ExpressionPtr released =
+      output.threeState() ? Expression::parse(output.three_state) : nullptr;
+
+  // inputs that the output reads
+  std::set<std::string> read = function->variables();
+  if (released) {
+    const std::set<std::string> enables = released->variables();
+    read.insert(enables.begin(), enables.end());
+  }
+  read.insert(timing.related_pin);
+  std::vector<std::string> varied;
+  for (const std::string& input : cell.inputs)
+    if (read.count(input))
+      varied.push_back(input);
+
+  std::vector<Candidate> found =
+      timing.type == ArcType::Combinational
+          ? enumerateCandidates(*function, varied, timing.related_pin, output.pin,
+                                released.get())
+          : enumerateThreeState(*function, *released, varied, timing.related_pin, output.pin,
+                                timing.type);
+  for (Candidate& candidate : found)
+    for (const std::string& input : cell.inputs)
+      if (input != candidate.input)
+        candidate.side.emplace(input, false);
+  return found;
 }
 
 // ---------------------------------------------------------------------------
@@ -694,19 +798,71 @@ CapacitanceRow compareCapacitance(double written,
 }
 
 // ---------------------------------------------------------------------------
+// Maximum capacitance
+// ---------------------------------------------------------------------------
+
+MaxCapacitanceRow maxCapacitancePoint(const PlaybackLibrary& library, const PlaybackCell& cell,
+                                      const PlaybackOutput& output) {
+  const std::string where = "cell " + cell.name + " pin " + output.pin;
+  if (!output.max_capacitance)
+    fail(library.file, ": ", where, " has no max_capacitance");
+  if (output.timings.empty() || output.timings.front().tables.empty())
+    fail(library.file, ": ", where, " has no table to take its first input slew from");
+
+  MaxCapacitanceRow row;
+  row.cell = cell.name;
+  row.pin = output.pin;
+  row.slew = output.timings.front().tables.front().index_1.front();
+  row.max_capacitance = *output.max_capacitance;
+  try {
+    row.external = externalLoad(row.max_capacitance, output.capacitance);
+  } catch (const std::invalid_argument& error) {
+    fail(library.file, ": ", where, " max_capacitance: ", error.what());
+  }
+  row.max_transition = output.max_transition.value_or(library.corner.default_max_transition);
+  return row;
+}
+
+MaxCapacitanceRow compareMaxCapacitance(MaxCapacitanceRow row, const std::vector<double>& slews,
+                                        const PlaybackSettings& settings) {
+  const Comparison comparison = compare(row.max_transition, slews, settings);
+  row.measured = true;
+  row.ngspice = comparison.ngspice;
+  row.error = comparison.error;
+  row.within = comparison.within;
+  return row;
+}
+
+// ---------------------------------------------------------------------------
 // Whole playback
 // ---------------------------------------------------------------------------
 
+namespace {
+
+// The library's own name first, then the kit's prefixed one
+std::string cellName(const PlaybackLibrary& library, const std::string& name,
+                     const std::string& prefix) {
+  if (child(*library.group, "cell", name))
+    return name;
+  const std::string prefixed = prefix + "__" + name;
+  if (child(*library.group, "cell", prefixed))
+    return prefixed;
+  fail(library.file, ": cell ", name, " not found, nor ", prefixed);
+}
+
+}  // namespace
+
 std::size_t PlaybackResult::missed() const {
-  return static_cast<std::size_t>(
-      std::count_if(rows.begin(), rows.end(), [](const PlaybackRow& row) { return !row.within; }) +
-      std::count_if(capacitances.begin(), capacitances.end(),
-                    [](const CapacitanceRow& row) { return !row.within; }));
+  auto out = [](const auto& row) { return !row.within; };
+  return static_cast<std::size_t>(std::count_if(rows.begin(), rows.end(), out) +
+                                  std::count_if(capacitances.begin(), capacitances.end(), out) +
+                                  std::count_if(maxima.begin(), maxima.end(), out));
 }
 
 PlaybackResult playBack(spice::WorkerPool& pool, const liberty::Kit& kit,
                         const liberty::Corner& corner, const std::string& library,
                         const std::vector<std::string>& cells, const std::string& netlists,
+                        const std::map<std::string, std::string>& netlist_files,
                         const std::string& decks, const PlaybackSettings& settings) {
   PlaybackResult result;
   PlaybackLibrary written;
@@ -718,11 +874,28 @@ PlaybackResult playBack(spice::WorkerPool& pool, const liberty::Kit& kit,
     return result;
   }
 
+  // netlists given by cell
+  std::map<std::string, std::string> files;
+  for (const auto& [name, file] : netlist_files) {
+    try {
+      files[cellName(written, name, kit.library)] = file;
+    } catch (const std::exception& error) {
+      result.failures.push_back("netlist " + file + ": " + error.what());
+    }
+  }
+
   // cells and decks
   std::vector<Prepared> prepared;
   Plan plan;
   std::set<std::string> named;
-  for (const std::string& name : cells) {
+  for (const std::string& given : cells) {
+    std::string name;
+    try {
+      name = cellName(written, given, kit.library);
+    } catch (const std::exception& error) {
+      result.failures.push_back(given + ": " + error.what());
+      continue;
+    }
     if (!named.insert(name).second) {
       result.failures.push_back(name + " is named twice");
       continue;
@@ -730,17 +903,25 @@ PlaybackResult playBack(spice::WorkerPool& pool, const liberty::Kit& kit,
     try {
       Prepared cell;
       cell.cell = readPlaybackCell(written, name);
-      const std::string netlist = netlists + "/" + name + ".spice";
+      const auto file = files.find(name);
+      const std::string netlist =
+          file != files.end() ? file->second : netlists + "/" + name + ".spice";
       if (!fs::exists(netlist))
-        fail(netlist, " is missing; run signoff extract signoff/cells.toml first");
+        fail(netlist, file != files.end() ? " is missing"
+                                          : " is missing; run signoff extract signoff/cells.toml "
+                                            "first");
       cell.bench = writeDeck(kit, corner, written, cell.cell, netlist, decks, settings);
       Plan own = planCell(cell, prepared.size(), settings);
+      own.append(planMaxima(written, cell, prepared.size(), settings, result.failures));
       prepared.push_back(std::move(cell));
       plan.append(std::move(own));
     } catch (const std::exception& error) {
       result.failures.push_back(name + ": " + error.what());
     }
   }
+  for (const auto& [name, file] : files)
+    if (!named.count(name))
+      result.failures.push_back("netlist " + file + " is for " + name + ", which is not played");
   if (prepared.empty())
     return result;
 
@@ -778,6 +959,7 @@ PlaybackResult playBack(spice::WorkerPool& pool, const liberty::Kit& kit,
     for (std::size_t r = 0; r < again.size(); ++r)
       results[again[r]] = second[r];
   }
+
   // output capacitance, in every state that releases the output, both edges
   struct Step {
     std::size_t cell;
@@ -790,8 +972,9 @@ PlaybackResult playBack(spice::WorkerPool& pool, const liberty::Kit& kit,
   std::vector<std::vector<std::map<std::string, bool>>> releasing;
   for (std::size_t c = 0; c < prepared.size(); ++c) {
     const PlaybackCell& cell = prepared[c].cell;
-    for (std::size_t o = 0; o < cell.three_state_outputs.size(); ++o) {
-      const ThreeStateOutput& output = cell.three_state_outputs[o];
+    for (const PlaybackOutput& output : cell.output_pins) {
+      if (!output.threeState())
+        continue;
       const ExpressionPtr released = Expression::parse(output.three_state);
       releasing.emplace_back();
       const std::size_t states = std::size_t{1} << cell.inputs.size();
@@ -817,7 +1000,9 @@ PlaybackResult playBack(spice::WorkerPool& pool, const liberty::Kit& kit,
 
   std::size_t group = 0;
   for (std::size_t c = 0; c < prepared.size(); ++c)
-    for (const ThreeStateOutput& output : prepared[c].cell.three_state_outputs) {
+    for (const PlaybackOutput& output : prepared[c].cell.output_pins) {
+      if (!output.threeState())
+        continue;
       std::vector<std::pair<double, double>> states(releasing[group].size());
       bool complete = !states.empty();
       for (std::size_t k = 0; k < steps.size(); ++k) {
@@ -845,8 +1030,7 @@ PlaybackResult playBack(spice::WorkerPool& pool, const liberty::Kit& kit,
 
   // comparison
   std::set<std::size_t> reported;
-  for (auto& [row, index] : plan.rows) {
-    const Job& job = plan.jobs[index];
+  auto figures = [&](const Job& job, std::size_t figure) {
     std::vector<double> values;
     for (std::size_t k = job.first; k < job.first + job.count; ++k) {
       if (!results[k].ok) {
@@ -855,9 +1039,14 @@ PlaybackResult playBack(spice::WorkerPool& pool, const liberty::Kit& kit,
                                     results[k].error);
         continue;
       }
-      const bool delay = row.table == "cell_rise" || row.table == "cell_fall";
-      values.push_back(results[k].values[delay ? 0 : 1]);
+      values.push_back(results[k].values[figure]);
     }
+    return values;
+  };
+  for (auto& [row, index] : plan.rows) {
+    const Job& job = plan.jobs[index];
+    const bool delay = row.table == "cell_rise" || row.table == "cell_fall";
+    const std::vector<double> values = figures(job, delay ? 0 : 1);
     if (values.size() == job.count) {
       const Comparison comparison = compare(row.table_value, values, settings);
       row.measured = true;
@@ -866,6 +1055,13 @@ PlaybackResult playBack(spice::WorkerPool& pool, const liberty::Kit& kit,
       row.within = comparison.within;
     }
     result.rows.push_back(row);
+  }
+  for (auto& [row, index] : plan.maxima) {
+    const Job& job = plan.jobs[index];
+    const std::vector<double> slews = figures(job, 1);
+    result.maxima.push_back(slews.size() == job.count
+                                ? compareMaxCapacitance(row, slews, settings)
+                                : row);
   }
   return result;
 }

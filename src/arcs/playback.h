@@ -1,11 +1,12 @@
 // ---------------------------------------------------------------------------
-// playback.h     second simulation of three-state tables
+// playback.h     second simulation of three-state tables and output limits
 // ---------------------------------------------------------------------------
 
 #pragma once
 
 #include <map>
 #include <memory>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -66,19 +67,23 @@ struct PlaybackTiming {
   const PlaybackTable* table(const std::string& kind) const;
 };
 
-struct ThreeStateOutput {
+struct PlaybackOutput {
   std::string pin;
   std::string function;
-  std::string three_state;
-  double capacitance = 0;               // F, off-state, the index offset
+  std::string three_state;              // empty on a two-state output
+  double capacitance = 0;               // F, off-state, the index offset, 0 when absent
+  std::optional<double> max_capacitance;  // F, total
+  std::optional<double> max_transition;   // s, the pin's own
   std::vector<PlaybackTiming> timings;
+
+  bool threeState() const { return !three_state.empty(); }
 };
 
 struct PlaybackCell {
   std::string name;
   std::vector<std::string> inputs;      // in the library's order
   std::vector<std::string> outputs;
-  std::vector<ThreeStateOutput> three_state_outputs;
+  std::vector<PlaybackOutput> output_pins;  // in the library's order
 };
 
 // Written library and its header
@@ -91,9 +96,10 @@ struct PlaybackLibrary {
 // Throws naming the file when it is missing, garbled or lacks a header attribute.
 PlaybackLibrary readPlaybackLibrary(const std::string& file);
 
-// Three-state outputs of CELL with the tables played back. A disable's transitions are the
-// scalar 0 and are left unread. Throws "file:line: message" when the cell is absent or has no
-// three-state output, or when such an output lacks its capacitance or a played table.
+// Outputs of CELL with the tables played back. A disable's transitions are the scalar 0 and
+// are left unread. Throws "file:line: message" when the cell is absent, when it has neither a
+// three-state output nor an output with max_capacitance, when an output lacks its function or
+// a played table, or when a three-state output lacks its capacitance or a timing group.
 PlaybackCell readPlaybackCell(const PlaybackLibrary& library, const std::string& cell);
 
 // ---------------------------------------------------------------------------
@@ -127,6 +133,11 @@ struct Comparison {
 // CANDIDATES. Throws on an empty list.
 Comparison compare(double table, const std::vector<double>& candidates,
                    const PlaybackSettings& settings);
+
+// Candidates of TIMING on OUTPUT. Side states range over the inputs that OUTPUT's function
+// and three_state name, and every other input of CELL holds low.
+std::vector<Candidate> playbackCandidates(const PlaybackCell& cell, const PlaybackOutput& output,
+                                          const PlaybackTiming& timing);
 
 // ---------------------------------------------------------------------------
 // Stimuli and requests
@@ -189,6 +200,34 @@ CapacitanceRow compareCapacitance(double written,
                                   const PlaybackSettings& settings);
 
 // ---------------------------------------------------------------------------
+// Maximum capacitance
+// ---------------------------------------------------------------------------
+
+// An output's max_capacitance, simulated again at the first input slew of its tables
+struct MaxCapacitanceRow {
+  std::string cell;
+  std::string pin;
+  double slew = 0;                      // s, index_1's first
+  double max_capacitance = 0;           // F, total
+  double external = 0;                  // F, simulated
+  double max_transition = 0;            // s, the pin's or default_max_transition
+  bool measured = false;
+  double ngspice = 0;                   // s, greatest output slew
+  double error = 0;                     // s, max_transition minus ngspice
+  bool within = false;
+};
+
+// The row's point, not yet measured. The limit is the pin's max_transition, or the library's
+// default_max_transition when the pin has none. Throws naming the pin when OUTPUT has no
+// max_capacitance or its pin capacitance exceeds it.
+MaxCapacitanceRow maxCapacitancePoint(const PlaybackLibrary& library, const PlaybackCell& cell,
+                                      const PlaybackOutput& output);
+
+// ROW with the greatest of SLEWS compared against its max_transition.
+MaxCapacitanceRow compareMaxCapacitance(MaxCapacitanceRow row, const std::vector<double>& slews,
+                                        const PlaybackSettings& settings);
+
+// ---------------------------------------------------------------------------
 // Whole playback
 // ---------------------------------------------------------------------------
 
@@ -212,6 +251,7 @@ struct PlaybackRow {
 struct PlaybackResult {
   std::vector<PlaybackRow> rows;
   std::vector<CapacitanceRow> capacitances;
+  std::vector<MaxCapacitanceRow> maxima;
   std::vector<std::string> failures;
   long runs = 0;
   long reruns = 0;                      // runs made again at the measured slew's step
@@ -219,12 +259,15 @@ struct PlaybackResult {
   std::size_t missed() const;
 };
 
-// Plays back the three-state outputs of CELLS, given by full name, from the written LIBRARY,
-// with decks written to DECKS from NETLISTS/<cell>.spice. A cell that can't be read or run is a
-// failure. A point whose runs fail is a failure and a missed row as well.
+// Plays back the three-state tables and every output's max_capacitance of CELLS from the
+// written LIBRARY, each cell named as the library names it or without the kit's prefix. Decks
+// go to DECKS, each from the cell's file in NETLIST_FILES, keyed by full name, or else from
+// NETLISTS/<cell>.spice. A cell that can't be read or run is a failure, and so is an output
+// without max_capacitance. A point whose runs fail is a failure and a missed row as well.
 PlaybackResult playBack(spice::WorkerPool& pool, const liberty::Kit& kit,
                         const liberty::Corner& corner, const std::string& library,
                         const std::vector<std::string>& cells, const std::string& netlists,
+                        const std::map<std::string, std::string>& netlist_files,
                         const std::string& decks,
                         const PlaybackSettings& settings = PlaybackSettings());
 

@@ -1,11 +1,13 @@
 // ---------------------------------------------------------------------------
-// test_playback.cpp     points, reading and runs of the three-state playback
+// test_playback.cpp     points, reading, limits and runs of the playback
 // ---------------------------------------------------------------------------
 
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <map>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 
@@ -159,6 +161,71 @@ TEST(PlaybackCompare, TwoPicosecondFloor) {
 }
 
 // ---------------------------------------------------------------------------
+// Maximum capacitance
+// ---------------------------------------------------------------------------
+
+TEST(PlaybackMaxCapacitance, OutputWithoutItFailsNamingThePin) {
+  const PlaybackLibrary library = readPlaybackLibrary(cases + "nokit_ebuf.lib");
+  const PlaybackCell cell = readPlaybackCell(library, "nokit_ebuf");
+  const std::string message =
+      thrown([&] { maxCapacitancePoint(library, cell, cell.output_pins.front()); });
+  EXPECT_TRUE(contains(message, "cell nokit_ebuf pin Z has no max_capacitance")) << message;
+}
+
+// Against a max_transition of 100 ps the bound is 5 % of the slew, so the slew may lie between
+// 95.24 and 105.26 ps.
+TEST(PlaybackMaxCapacitance, GreatestSlewAgainstMaxTransition) {
+  const PlaybackSettings settings;
+  MaxCapacitanceRow row;
+  row.max_transition = 100e-12;
+
+  const MaxCapacitanceRow above = compareMaxCapacitance(row, {60e-12, 105.2e-12}, settings);
+  EXPECT_TRUE(above.measured);
+  EXPECT_DOUBLE_EQ(above.ngspice, 105.2e-12);
+  EXPECT_TRUE(above.within);
+  EXPECT_FALSE(compareMaxCapacitance(row, {105.3e-12, 60e-12}, settings).within);
+  EXPECT_TRUE(compareMaxCapacitance(row, {95.3e-12}, settings).within);
+  const MaxCapacitanceRow below = compareMaxCapacitance(row, {95.2e-12}, settings);
+  EXPECT_FALSE(below.within);
+  EXPECT_NEAR(below.error, 4.8e-12, 1e-18);
+}
+
+// ---------------------------------------------------------------------------
+// Candidates
+// ---------------------------------------------------------------------------
+
+// X reads A and C of four inputs, so an arc from A sets C and holds B and D low. Z reads A
+// and its enable E, so E's enable sets A alone.
+TEST(PlaybackCandidates, SideStatesOverTheInputsTheOutputReads) {
+  PlaybackCell cell;
+  cell.name = "nokit_gray";
+  cell.inputs = {"A", "B", "C", "D"};
+  PlaybackOutput x;
+  x.pin = "X";
+  x.function = "A&C";
+  const PlaybackTiming from_a{"A", ArcType::Combinational, {}};
+
+  const std::vector<Candidate> found = playbackCandidates(cell, x, from_a);
+  ASSERT_EQ(found.size(), 2u);
+  for (const Candidate& candidate : found)
+    EXPECT_EQ(candidate.side, (std::map<std::string, bool>{{"B", false}, {"C", true},
+                                                            {"D", false}}));
+  EXPECT_EQ(enumerateCandidates(*Expression::parse("A&C"), cell.inputs, "A", "X").size(), 8u);
+
+  cell.inputs = {"A", "B", "E"};
+  PlaybackOutput z;
+  z.pin = "Z";
+  z.function = "A";
+  z.three_state = "E";
+  const std::vector<Candidate> enables =
+      playbackCandidates(cell, z, {"E", ArcType::Enable, {}});
+  ASSERT_EQ(enables.size(), 2u);
+  EXPECT_NE(enables[0].side.at("A"), enables[1].side.at("A"));
+  for (const Candidate& candidate : enables)
+    EXPECT_FALSE(candidate.side.at("B"));
+}
+
+// ---------------------------------------------------------------------------
 // Reading
 // ---------------------------------------------------------------------------
 
@@ -170,9 +237,9 @@ TEST(PlaybackRead, HandWrittenThreeStateCellInItsOwnUnits) {
   const PlaybackCell cell = readPlaybackCell(library, "nokit_ebuf");
   EXPECT_EQ(cell.inputs, (std::vector<std::string>{"A", "TE_B"}));
   EXPECT_EQ(cell.outputs, (std::vector<std::string>{"Z"}));
-  ASSERT_EQ(cell.three_state_outputs.size(), 1u);
+  ASSERT_EQ(cell.output_pins.size(), 1u);
 
-  const ThreeStateOutput& output = cell.three_state_outputs.front();
+  const PlaybackOutput& output = cell.output_pins.front();
   EXPECT_EQ(output.pin, "Z");
   EXPECT_EQ(output.function, "(A)");
   EXPECT_EQ(output.three_state, "(TE_B)");
@@ -210,10 +277,44 @@ TEST(PlaybackRead, GarbledInputFailsNamingWhatIsWrong) {
   EXPECT_TRUE(contains(absent, "cell nokit_mux not found")) << absent;
 
   const std::string plain = thrown([&] { readPlaybackCell(library, "nokit_buf"); });
-  EXPECT_TRUE(contains(plain, "nokit_buf has no three-state output")) << plain;
+  EXPECT_TRUE(contains(plain, "nokit_buf has neither a three-state output nor an output with "
+                              "max_capacitance"))
+      << plain;
 
   const PlaybackLibrary uncapped = readPlaybackLibrary(cases + "no_capacitance.lib");
   EXPECT_FALSE(thrown([&] { readPlaybackCell(uncapped, "nokit_ebuf"); }).empty());
+}
+
+TEST(PlaybackRead, TwoStateAndThreeStateOutputsWithTheirLimits) {
+  const PlaybackLibrary library = readPlaybackLibrary(cases + "two_outputs.lib");
+  const PlaybackCell cell = readPlaybackCell(library, "nokit_limits");
+  EXPECT_EQ(cell.outputs, (std::vector<std::string>{"X", "Z"}));
+  ASSERT_EQ(cell.output_pins.size(), 2u);
+
+  const PlaybackOutput& x = cell.output_pins[0];
+  EXPECT_FALSE(x.threeState());
+  EXPECT_EQ(x.function, "(A&B)");
+  EXPECT_DOUBLE_EQ(x.capacitance, 0.0);
+  ASSERT_TRUE(x.max_capacitance.has_value());
+  EXPECT_NEAR(*x.max_capacitance, 50e-15, 1e-27);
+  ASSERT_TRUE(x.max_transition.has_value());
+  EXPECT_NEAR(*x.max_transition, 1.2e-9, 1e-21);
+  EXPECT_EQ(x.timings.size(), 2u);
+
+  const PlaybackOutput& z = cell.output_pins[1];
+  EXPECT_TRUE(z.threeState());
+  ASSERT_TRUE(z.max_capacitance.has_value());
+  EXPECT_NEAR(*z.max_capacitance, 40e-15, 1e-27);
+  EXPECT_FALSE(z.max_transition.has_value());
+
+  // X keeps its own limit, and Z's external load leaves out its 2 fF.
+  const MaxCapacitanceRow own = maxCapacitancePoint(library, cell, x);
+  EXPECT_NEAR(own.slew, 10e-12, 1e-24);
+  EXPECT_NEAR(own.external, 50e-15, 1e-27);
+  EXPECT_NEAR(own.max_transition, 1.2e-9, 1e-21);
+  const MaxCapacitanceRow released = maxCapacitancePoint(library, cell, z);
+  EXPECT_NEAR(released.external, 38e-15, 1e-27);
+  EXPECT_NEAR(released.max_transition, 1.5e-9, 1e-21);
 }
 
 // ---------------------------------------------------------------------------
@@ -349,7 +450,7 @@ TEST(PlaybackSimulation, WrongTablesOfEbufn8MissEveryPoint) {
                          DEGRAY_BINARY);
   const PlaybackResult result =
       playBack(pool, kit, corner, cases + "ebufn_8_wrong.lib", {"sky130_fd_sc_hd__ebufn_8"},
-               "build/extracted", scratch("playback_decks"));
+               "build/extracted", {}, scratch("playback_decks"));
 
   for (const std::string& failure : result.failures)
     ADD_FAILURE() << failure;
@@ -362,6 +463,9 @@ TEST(PlaybackSimulation, WrongTablesOfEbufn8MissEveryPoint) {
   EXPECT_FALSE(result.capacitances[0].within);
   EXPECT_GT(result.capacitances[0].ngspice, 12e-15);
   EXPECT_LT(result.capacitances[0].ngspice, 20e-15);
+  ASSERT_EQ(result.maxima.size(), 1u);
+  EXPECT_TRUE(result.maxima[0].measured);
+  EXPECT_TRUE(result.maxima[0].within) << result.maxima[0].ngspice;
   EXPECT_EQ(result.missed(), 21u);
   for (const PlaybackRow& row : result.rows) {
     EXPECT_TRUE(row.measured) << row.timing_type << " " << row.table << " " << row.where;
@@ -370,6 +474,45 @@ TEST(PlaybackSimulation, WrongTablesOfEbufn8MissEveryPoint) {
     EXPECT_LT(std::fabs(row.ngspice), 0.5e-9)
         << row.timing_type << " " << row.table << " " << row.where;
   }
+}
+
+// The extracted inv_1 at twice its max_capacitance drives Y up in about twice max_transition,
+// so the row misses. The same file with the characterised 141.5 fF lies within.
+TEST(PlaybackSimulation, DoubledMaxCapacitanceOfInv1Misses) {
+  const liberty::Kit kit = liberty::findKit("sky130hd");
+  const liberty::Corner corner = liberty::selectCorner(kit);
+  const std::string folder = scratch("playback_inv_1");
+  spice::WorkerPool pool(2, folder + "/workers", folder + "/cache", DEGRAY_BINARY);
+
+  std::ostringstream text;
+  text << std::ifstream(cases + "inv_1_doubled.lib").rdbuf();
+  std::string characterised = text.str();
+  const std::size_t doubled = characterised.find("0.2830918");
+  ASSERT_NE(doubled, std::string::npos);
+  characterised.replace(doubled, 9, "0.1415459");
+  std::ofstream(folder + "/inv_1.lib") << characterised;
+
+  const PlaybackResult missed =
+      playBack(pool, kit, corner, cases + "inv_1_doubled.lib", {"inv_1"}, "build/extracted", {},
+               folder + "/doubled");
+  const PlaybackResult kept = playBack(pool, kit, corner, folder + "/inv_1.lib", {"inv_1"},
+                                       "build/extracted", {}, folder + "/characterised");
+  for (const PlaybackResult* result : {&missed, &kept}) {
+    for (const std::string& failure : result->failures)
+      ADD_FAILURE() << failure;
+    EXPECT_TRUE(result->rows.empty());
+    EXPECT_TRUE(result->capacitances.empty());
+    ASSERT_EQ(result->maxima.size(), 1u);
+    EXPECT_TRUE(result->maxima[0].measured);
+    EXPECT_EQ(result->maxima[0].cell, "sky130_fd_sc_hd__inv_1");
+  }
+
+  EXPECT_NEAR(missed.maxima[0].external, 283.0918e-15, 1e-21);
+  EXPECT_FALSE(missed.maxima[0].within);
+  EXPECT_GT(missed.maxima[0].ngspice, 1.8 * 1.5e-9);
+  EXPECT_EQ(missed.missed(), 1u);
+  EXPECT_TRUE(kept.maxima[0].within) << kept.maxima[0].ngspice;
+  EXPECT_EQ(kept.missed(), 0u);
 }
 
 namespace {

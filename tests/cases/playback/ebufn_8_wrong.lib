@@ -4,7 +4,8 @@
 /* Written by hand for Degray's playback tests, in the form that degray cells writes. The
    tables are deliberately wrong: every delay and transition is 1 ns, far above the cell's own,
    so that each played-back point must miss. The capacitance of Z is a made-up round value
-   near the cell's off-state capacitance. */
+   near the cell's off-state capacitance. Its max_capacitance is the one that degray cells
+   wrote for ebufn_8, so that the row of that limit alone lies within. */
 library ("ebufn_8_wrong") {
   technology ("cmos") ;
   delay_model : table_lookup ;
@@ -59,6 +60,7 @@ library ("ebufn_8_wrong") {
       capacitance        : 0.0097000 ;
       function           : "(A)" ;
       three_state        : "(TE_B)" ;
+      max_capacitance    : 0.5622346 ;
       timing () {
         related_pin  : "A" ;
         timing_sense : positive_unate ;
