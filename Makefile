@@ -13,15 +13,28 @@ CELLS   := inv_1 buf_1 nand2_1 nor2_1 ebufn_8
 SAMPLED := a2bb2o_2 mux4_1 fa_1 o311ai_4 xnor3_1
 SAMPLE  := runs/cells/degray_cells.lib
 DEGRAY  := $(BUILD)/cmake/degray
-PACKAGES := build-essential cmake make libboost-dev libboost-program-options-dev \
+PACKAGES := build-essential cmake make ccache libboost-dev libboost-program-options-dev \
             libeigen3-dev libgtest-dev libssl-dev tcllib
 LIBRARY := $(BUILD)/$(CORNER)/cells/degray_cells.lib
 BLOCK_DIR := $(BUILD)/$(CORNER)/blocks
+GRAY_BOX  := pair_block
 CI_BLOCKS := ci_block
 BLOCKS    := ci_block large_block
 
+# Stage lines of the CI budget. Signoff's copies inherit both variables, so their fault builds
+# add their lines to this log and share the compiler cache of the main build.
+export DEGRAY_STAGES ?= $(abspath $(BUILD))/stages.txt
+export CCACHE_DIR    ?= $(abspath $(BUILD))/ccache
+
+# Paths in a compile line are taken relative to its build folder, so a copy of the project in
+# another folder hits the entries of this one when its build folder lies as deep.
+export CCACHE_BASEDIR ?= /
+TIMED := scripts/timed.sh $(DEGRAY_STAGES)
+CMAKE_CONFIGURE = cmake -S . -B $(1) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
+
 .PHONY: sample check packages build unit extract cells cells-all fault-cells playback signoff \
-        pending report record blocks blocks-all record-blocks fault-blocks steps record-steps
+        pending report record blocks blocks-all record-blocks fault-blocks steps record-steps \
+        gray-box playback-blocks signoff-blocks stages
 
 # ---------------------------------------------------------------------------
 # Main job on the sample
@@ -38,7 +51,7 @@ packages:
 	fi
 
 build: packages
-	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release
+	$(call CMAKE_CONFIGURE,$(BUILD)/cmake)
 	cmake --build $(BUILD)/cmake -j $(JOBS)
 
 extract:
@@ -55,7 +68,34 @@ report:
 # Tests
 # ---------------------------------------------------------------------------
 
-check: unit cells report playback mapping blocks signoff pending
+# Each stage prints its CPU minutes, and the table of them ends the run, passed or failed.
+check:
+	@rm -f $(DEGRAY_STAGES)
+	@$(TIMED) "build" $(MAKE) --no-print-directory build || { $(MAKE) -s stages; exit 1; }
+	@$(TIMED) "extraction" $(MAKE) --no-print-directory extract || { $(MAKE) -s stages; exit 1; }
+	@$(TIMED) "unit tests" $(MAKE) --no-print-directory unit || { $(MAKE) -s stages; exit 1; }
+	@$(TIMED) "five cells" $(MAKE) --no-print-directory cells report || { $(MAKE) -s stages; exit 1; }
+	@$(TIMED) "cell playback" $(MAKE) --no-print-directory playback || { $(MAKE) -s stages; exit 1; }
+	@$(TIMED) "mapping" $(MAKE) --no-print-directory mapping || { $(MAKE) -s stages; exit 1; }
+	@$(TIMED) "ci_block promotion" $(MAKE) --no-print-directory blocks || { $(MAKE) -s stages; exit 1; }
+	@$(TIMED) "pair block gray box" $(MAKE) --no-print-directory gray-box || { $(MAKE) -s stages; exit 1; }
+	@$(TIMED) "gray box playback" $(MAKE) --no-print-directory playback-blocks || { $(MAKE) -s stages; exit 1; }
+	@$(TIMED) "signoff/cells.toml" $(MAKE) --no-print-directory signoff || { $(MAKE) -s stages; exit 1; }
+	@$(TIMED) "signoff/blocks.toml" $(MAKE) --no-print-directory signoff-blocks || { $(MAKE) -s stages; exit 1; }
+	@$(MAKE) -s stages
+	@$(MAKE) --no-print-directory pending
+
+# CPU minutes of every stage, each signoff configuration also without its fault builds, and
+# the sum on two cores.
+stages:
+	@echo "CPU minutes of the stages:"
+	@cat $(DEGRAY_STAGES)
+	@awk '/ CPU min / { for (k = 1; k < NF; ++k) if ($$(k + 1) == "CPU") cpu = $$k; \
+	        if ($$0 ~ /^fault build/) { faults[$$3] += cpu; all_faults += cpu } \
+	        else { total += cpu; if ($$1 ~ /^signoff\//) whole[$$1] = cpu } } \
+	      END { for (name in whole) printf "%-34s %8.2f CPU min without its fault builds\n", name, whole[name] - faults[name]; \
+	            printf "%-34s %8.2f CPU min\n", "fault builds", all_faults; \
+	            printf "%-34s %8.2f CPU min, %.1f min on two cores\n", "total", total, total / 2 }' $(DEGRAY_STAGES)
 
 # CI characterises CELLS and takes SAMPLED, too costly for its budget, from the main job's
 # committed library, which signoff then judges whole.
@@ -67,17 +107,18 @@ cells: build extract
 # CMake cache names the original source folder, so the command is built in a folder of its
 # own. The result cache keys files by content, so it serves every run of the copy.
 fault-cells:
-	cmake -S . -B $(BUILD)/fault -DCMAKE_BUILD_TYPE=Release
-	cmake --build $(BUILD)/fault -j $(JOBS) --target degray
+	$(TIMED) "fault build signoff/cells.toml" bash -c '$(call CMAKE_CONFIGURE,$(BUILD)/fault) && \
+	  cmake --build $(BUILD)/fault -j $(JOBS) --target degray'
 	$(BUILD)/fault/degray cells --cells $(CELLS) -j $(JOBS) --build $(BUILD) --run fault \
 	  --sample $(SAMPLE) --sample-cells $(SAMPLED)
 
-# The build of the promotion faults in signoff/cells.toml, in signoff's patched copy, until
-# signoff/blocks.toml exists to hold them. degray block exits 1 when a read-back check fails.
+# The build of the promotion faults in signoff/blocks.toml, in signoff's patched copy. degray
+# block exits 1 when a read-back check of the pair block fails, before any run.
 fault-blocks:
-	cmake -S . -B $(BUILD)/fault -DCMAKE_BUILD_TYPE=Release
-	cmake --build $(BUILD)/fault -j $(JOBS) --target degray
-	$(BUILD)/fault/degray block --block tests/cases/blocks/ci_block --build $(BUILD)/fault --run fault
+	$(TIMED) "fault build signoff/blocks.toml" bash -c '$(call CMAKE_CONFIGURE,$(BUILD)/fault) && \
+	  cmake --build $(BUILD)/fault -j $(JOBS) --target degray'
+	$(BUILD)/fault/degray block --block tests/cases/blocks/$(GRAY_BOX) --build $(BUILD)/fault \
+	  --run fault
 
 # The playback's simulation test runs on the extracted ebufn_8.
 unit: build extract
@@ -85,6 +126,9 @@ unit: build extract
 
 signoff:
 	signoff run signoff/cells.toml -v | tee $(BUILD)/signoff_cells.txt
+
+signoff-blocks:
+	signoff run signoff/blocks.toml -v | tee $(BUILD)/signoff_blocks.txt
 
 # The accuracy gates may never stand on the pending list.
 pending:
@@ -116,6 +160,17 @@ blocks: build extract
 
 blocks-all: build extract
 	$(call write_blocks,$(BLOCKS))
+
+# The CI gray box: the pair block promoted, characterised into degray_blocks.lib and its SPEF
+# read by OpenSTA. degray block exits 1 when an arc misses its unseen-point bound.
+gray-box: build extract
+	$(DEGRAY) block --block tests/cases/blocks/$(GRAY_BOX) --build $(BUILD) --run "$(RUN)" \
+	  --characterise -j $(JOBS)
+	cmake -DSTA="$$(command -v sta)" -DSCRIPT=tcl/read_spef.tcl \
+	  -DSTUB=$(BLOCK_DIR)/$(GRAY_BOX)_stub.lib -DHARNESS=$(BLOCK_DIR)/$(GRAY_BOX)_harness.v \
+	  -DTOP=$(GRAY_BOX)_harness -DSPEF=$(BLOCK_DIR)/$(GRAY_BOX).spef \
+	  -DLOG=$(BLOCK_DIR)/$(GRAY_BOX).read_spef.txt -P cmake/read_spef.cmake
+	cat $(BLOCK_DIR)/report.md
 
 # After make sample, copies each block's promotion report into runs/blocks.
 record-blocks:
@@ -164,5 +219,10 @@ record-steps:
 playback:
 	$(DEGRAY) playback --library $(LIBRARY) --cells ebufn_8 -j $(JOBS) --build $(BUILD) \
 	  --netlists build/extracted
+
+# The same on the gray box, from the core netlist that it was characterised on.
+playback-blocks:
+	$(DEGRAY) playback --library $(BLOCK_DIR)/degray_blocks.lib --cells $(GRAY_BOX) \
+	  --netlist $(GRAY_BOX)=$(BLOCK_DIR)/$(GRAY_BOX).sp --part blocks -j $(JOBS) --build $(BUILD)
 
 include tcl/mapping.mk

@@ -391,10 +391,21 @@ int block(int argc, char** argv) {
 
   RunFacts facts{run, pool_run.workers, pool_run.worker_megabytes, sample, {}};
   for (const auto& cell : sampled) facts.sample_cells.push_back(cell.name);
-  writeCellReports(reports, kit, corner, pool_run.counts, facts, folder);
+  writeBlockReports(reports, kit, corner, pool_run.counts, facts, folder);
   std::cout << "wrote " << folder << "/degray_blocks.lib with " << library.cells.size()
             << " gray boxes, " << sampled.size() << " of them from the sample\n";
-  return 0;
+
+  // An arc that misses its unseen-point bound is an accuracy gate: it is left out, listed and
+  // fails the command.
+  bool complete = true;
+  for (const arcs::CellReport& report : reports) {
+    for (const std::string& arc : report.left_out)
+      std::cout << report.cell << ": left out " << arc << "\n";
+    for (const std::string& failure : report.failures)
+      std::cout << report.cell << ": " << failure << "\n";
+    complete = complete && report.passed && report.left_out.empty();
+  }
+  return complete ? 0 : 1;
 }
 
 }  // namespace degray::app
