@@ -34,7 +34,7 @@ CMAKE_CONFIGURE = cmake -S . -B $(1) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMP
 
 .PHONY: sample check packages build unit extract cells cells-all fault-cells playback signoff \
         pending report record blocks blocks-all record-blocks fault-blocks steps record-steps \
-        gray-box playback-blocks signoff-blocks stages
+        gray-box wire-part playback-blocks signoff-blocks stages
 
 # ---------------------------------------------------------------------------
 # Main job on the sample
@@ -171,6 +171,21 @@ gray-box: build extract
 	  -DTOP=$(GRAY_BOX)_harness -DSPEF=$(BLOCK_DIR)/$(GRAY_BOX).spef \
 	  -DLOG=$(BLOCK_DIR)/$(GRAY_BOX).read_spef.txt -P cmake/read_spef.cmake
 	cat $(BLOCK_DIR)/report.md
+
+# OpenSTA's wire part of each physical output of a characterised gray box in one context of its
+# block, as make gray-box leaves it. DELAY_CALCULATOR=prima replaces OpenSTA's default.
+BLOCK   ?= pair_block
+CONTEXT ?= far_load
+SPEF    ?= $(BLOCK_DIR)/$(BLOCK).spef
+
+wire-part:
+	cmake -DSTA="$$(command -v sta)" -DSCRIPT=tcl/wire_part.tcl \
+	  -DLIBRARY=$(BLOCK_DIR)/degray_blocks.lib -DHARNESS=$(BLOCK_DIR)/$(BLOCK)_harness.v \
+	  -DTOP=$(BLOCK)_harness -DSPEF=$(SPEF) \
+	  -DCONTEXT=tests/cases/blocks/$(BLOCK)/contexts/$(CONTEXT).sdc \
+	  -DDELAY_CALCULATOR="$(DELAY_CALCULATOR)" \
+	  -DLOG=$(BLOCK_DIR)/$(BLOCK).wire_part.txt -P cmake/wire_part.cmake
+	grep '^wire_part: ' $(BLOCK_DIR)/$(BLOCK).wire_part.txt
 
 # After make sample, copies each block's promotion report into runs/blocks.
 record-blocks:
