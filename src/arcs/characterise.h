@@ -51,6 +51,8 @@ struct Settings {
   double keeper_conductance   = 1;         // S, an enable's output before its edge
   double rail_share           = 0.001;     // an enable's output at its rail, at most
   double driven_share         = 0.25;      // a disable's output against its pull, at most
+  double scout_slew           = 400e-12;   // s, a block's first run: the rule's largest step
+  double scout_delay          = 2e-9;      // s, and a window for a six-cell block
   StepRule step_rule;
   spice::Tolerances tolerances;
   std::string deck_options    = "noinit klu";

@@ -7,6 +7,7 @@
 #include <algorithm>
 #include <cmath>
 #include <map>
+#include <set>
 
 namespace degray::arcs {
 
@@ -170,26 +171,65 @@ std::vector<CellCharacteriser::Work::Search> CellCharacteriser::Work::findMaxCap
 // alone, and the shortest candidate has the shortest window.
 std::vector<CellCharacteriser::Work::Search> CellCharacteriser::Work::stateSearches() {
   const Settings& settings = owner_.settings_;
+
+  // Scout runs: the first candidate of each output edge in a wide window, at the rule's largest
+  // step. runPlans runs a scout again at the step that its measured slew asks for.
   std::vector<Point> points;
-  std::vector<Plan> plans;
+  std::vector<Point> scouts;
+  std::vector<Plan> scout_plans;
+  std::set<std::pair<std::string, Edge>> scouted;
   for (std::size_t t = 0; t < tables_.size(); ++t) {
     if (tables_[t].type == ArcType::Disable)
       continue;
     for (std::size_t c = 0; c < tables_[t].candidates.size(); ++c) {
+      const Point point{t, c, settings.first_slew, settings.first_load, 1};
+      points.push_back(point);
+      const Candidate& candidate = tables_[t].candidates[c];
+      if (!scouted.insert({tables_[t].output, candidate.output_edge}).second)
+        continue;
       Plan plan;
-      plan.candidate = tables_[t].candidates[c];
-      plan.slew = settings.first_slew;
-      plan.load = settings.first_load;
-      points.push_back({t, c, plan.slew, plan.load, 1});
-      plans.push_back(plan);
+      plan.candidate = candidate;
+      plan.slew = point.slew;
+      plan.load = point.load;
+      plan.expect.step_slew = settings.scout_slew;
+      plan.expect.window_slew = settings.scout_slew;
+      plan.expect.window_delay = settings.scout_delay;
+      scouts.push_back(point);
+      scout_plans.push_back(plan);
     }
   }
-  runPlans(points, plans);
+  runPlans(scouts, scout_plans);
+  for (const Point& point : scouts) {
+    const Table& table = tables_[point.table];
+    if (const ProbeFigures* figures = table.at(point.candidate, point.slew, point.load))
+      scouts_[{table.output, table.candidates[point.candidate].output_edge}].add(
+          point.load, figures->delay, figures->slew);
+  }
+
+  // The other candidates at the first slew and load, expecting what their scout measured
+  std::vector<Point> others;
+  std::vector<Plan> other_plans;
+  for (const Point& point : points) {
+    const Table& table = tables_[point.table];
+    const Candidate& candidate = table.candidates[point.candidate];
+    if (table.at(point.candidate, point.slew, point.load) ||
+        !scouts_.count({table.output, candidate.output_edge}))
+      continue;
+    Plan plan;
+    plan.candidate = candidate;
+    plan.slew = point.slew;
+    plan.load = point.load;
+    plan.expect = expectFromScout(table.output, candidate.output_edge, point.slew, point.load);
+    others.push_back(point);
+    other_plans.push_back(plan);
+  }
+  runPlans(others, other_plans);
 
   // Driver states by output
   struct Members {
     std::vector<std::string> keys;
     std::vector<double> delays;
+    std::vector<double> slews;
     std::vector<const Candidate*> candidates;
   };
   std::map<std::string, Members> outputs;
@@ -202,16 +242,21 @@ std::vector<CellCharacteriser::Work::Search> CellCharacteriser::Work::stateSearc
     Members& members = outputs[table.output];
     members.keys.push_back(subject_.driver_state(candidate));
     members.delays.push_back(figures->delay);
+    members.slews.push_back(figures->slew);
     members.candidates.push_back(&candidate);
   }
 
   std::vector<Search> searches;
   for (const auto& [output, members] : outputs)
     for (std::size_t pick : shortestByKey(members.keys, members.delays)) {
+      // The first load is measured already, so the bracket goes on from it
       Search search;
       search.output = output;
       search.edge = members.candidates[pick]->output_edge;
       search.candidate = *members.candidates[pick];
+      search.loads = {settings.first_load};
+      search.slews = {members.slews[pick]};
+      search.steps = 1;
       searches.push_back(search);
 
       StateSearch row;
