@@ -26,15 +26,16 @@ BLOCKS    := ci_block large_block
 export DEGRAY_STAGES ?= $(abspath $(BUILD))/stages.txt
 export CCACHE_DIR    ?= $(abspath $(BUILD))/ccache
 
-# Paths in a compile line are taken relative to its build folder, so a copy of the project in
-# another folder hits the entries of this one when its build folder lies as deep.
-export CCACHE_BASEDIR ?= /
+# Paths under the project's own root are taken relative to the build folder, so a copy in another
+# folder hits the entries of this one. Each copy sets its own root, and system headers stay
+# absolute, since a root of / would make them relative to folders of different depths.
+export CCACHE_BASEDIR := $(CURDIR)
 TIMED := scripts/timed.sh $(DEGRAY_STAGES)
 CMAKE_CONFIGURE = cmake -S . -B $(1) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
 
 .PHONY: sample check packages build unit extract cells cells-all fault-cells playback signoff \
         pending report record blocks blocks-all record-blocks fault-blocks steps record-steps \
-        gray-box wire-part playback-blocks signoff-blocks stages
+        gray-box wire-part playback-blocks signoff-blocks stages record-gray-box
 
 # ---------------------------------------------------------------------------
 # Main job on the sample
@@ -191,6 +192,16 @@ wire-part:
 record-blocks:
 	mkdir -p runs/blocks
 	for block in $(BLOCKS); do cp $(BLOCK_DIR)/$$block.promotion.md runs/blocks/; done
+
+# After make check, copies the pair block's gray-box report into runs/blocks with the verdict of
+# signoff/blocks.toml from the same run.
+record-gray-box:
+	mkdir -p runs/blocks
+	{ cat $(BLOCK_DIR)/report.md; \
+	  printf '\n## 7 Sign-off\n\n`signoff run signoff/blocks.toml` judged this gray box in the same run.\n'; \
+	  printf 'Its figures line and its last line follow.\n\n'; \
+	  grep '^figures:' $(BUILD)/signoff_blocks.txt | sed 's/^/    /'; \
+	  tail -n 1 $(BUILD)/signoff_blocks.txt | sed 's/^/    /'; } > runs/blocks/report.md
 
 # ---------------------------------------------------------------------------
 # Committed sample

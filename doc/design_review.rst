@@ -509,7 +509,8 @@ brings a measured step rule with a step test at both corners of a table, an enab
 its rail, and digests of the committed samples. One reviewer with only the specification, the
 architecture and the change read it, and five findings held when they were checked. The
 architecture's design review carries them in its section 4. The table gives each with what covers
-it in the project. B2 and B5 are built with this change, and B1, B3 and B4 belong to later steps.
+it in the project. B2 and B5 were built with this change, B3 with the pair block, and B1 and B4
+belong to later steps in part.
 
 .. list-table::
    :header-rows: 1
@@ -553,7 +554,10 @@ it in the project. B2 and B5 are built with this change, and B1, B3 and B4 belon
      - The pair block also brings a2bb2o_2's X out as a two-state port, cut at the driver with an
        _fb pin.
      - The arcs items of X in ``signoff run signoff/blocks.toml``.
-     - Not built. The pair block is a later step, pending as degray:review:b3.
+     - Built. CI characterises the pair block, whose X is cut at its driver with the pin X_fb,
+       and ``signoff run signoff/blocks.toml`` judges X's tables as they are, each delay against
+       the slowest side state. PairBlock.FunctionStringsMatchHandTruthTable and
+       PairBlock.FeedbackPinFeedsOnlyTheBuffer test the block's functions and the cut.
    * - B4
      - The CI budget left out the flat references of the shorted-port faults, each fault's
        rebuild and the true cost of a pair-block run, so CI came to 97 to 138 CPU minutes.
@@ -561,8 +565,10 @@ it in the project. B2 and B5 are built with this change, and B1, B3 and B4 belon
      - The promotion faults move to the pair block's Z, fault builds share a compiler cache, and
        every stage prints its CPU.
      - The printed CPU of every CI stage and the run that shows each promotion fault's move.
-     - Not built. The pair block and the comparator are later steps, pending as
-       degray:review:b4.
+     - Partly built. The promotion faults are planted on the pair block's Z, the fault builds
+       share a compiler cache with the main build, and ``make check`` prints the CPU minutes of
+       every stage. The pair block is over its budget line (degray:budget:pair_block), and the
+       flat references of its Z come with the comparator, pending as degray:review:b4.
    * - B5
      - A committed gray box could be read with freshly written promoted files, or a sample built
        under an old step rule read as current, and no check would see it.

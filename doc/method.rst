@@ -11,9 +11,11 @@ Characterisation method
 
 This datasheet describes how Degray characterises a kit cell into the Liberty cell library
 build/tt_025C_1v80/cells/degray_cells.lib, three-state arcs included, and the step study that
-sets the largest step of every run. The figures of sections 10 and 13 name the runs that made
-them. The promoted wiring of a block is described in the Foliation and
-promotion datasheet. Gray boxes of blocks are not built yet, and signoff/pending lists them.
+sets the largest step of every run. Section 15 gives how the same stages make the gray box of a
+block, build/tt_025C_1v80/blocks/degray_blocks.lib, and section 16 the CI budget. The figures of
+sections 10, 13, 15 and 16 name the runs that made them. The promoted wiring of a block is
+described in the Foliation and promotion datasheet. The gray boxes of the main job's blocks are not
+built yet, and signoff/pending lists them.
 
 2 Corner and units
 ==================
@@ -556,8 +558,15 @@ of each.
        C = t / (R ln 2).
      - 25 % of the simulated figure, which catches a factor of 2. The two definitions differ for
        the output's nonlinear capacitance.
+   * - Every output's max_capacitance, two-state outputs too
+     - The first slew of the output's tables at an external load of max_capacitance less the
+       pin's capacitance, every combinational and enable candidate
+     - The greatest output slew within 5 % or 2 ps of max_transition, whichever is larger
 
-A point whose run fails counts as missed, and ``make check`` fails on any miss.
+Side states range over the inputs that the output's function and three_state read, and every
+other input is held low. ``make playback`` plays ebufn_8 from the cell library, and ``make
+playback-blocks`` plays the gray box of section 15 from its core netlist. A point whose run fails
+counts as missed, and ``make check`` fails on any miss.
 
 13 Results
 ==========
@@ -767,3 +776,128 @@ differs. A missing or garbled digest file stops it too.
    * - Measurement
      - the measurement digest of the result cache (section 4.6)
 
+15 Gray boxes
+=============
+
+15.1 Pair block
+---------------
+
+The pair block is the gray box that CI characterises and signs off. Its netlist
+tests/cases/blocks/pair_block/pair_block.v holds an a2bb2o_2, u1, whose output drives the A input
+of an ebufn_8, u2. u1's B2 is tied high, so X is C | (!A & !B), and the arc from C holds three side
+states. tests/cases/blocks/generate_blocks.py writes its wiring on a 400 um by 20 um outline. The
+table gives its ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Logical port
+     - Physical ports
+     - Direction
+     - Wiring
+     - Cell pin
+   * - A
+     - A_W, A_E
+     - input
+     - met2 trunk across the block at y = 18 um, one branch down to u1
+     - u1 A1_N
+   * - B
+     - B
+     - input
+     - met3 from the north edge over the A trunk
+     - u1 A2_N
+   * - C
+     - C
+     - input
+     - met3 from the north edge over the A trunk
+     - u1 B1
+   * - OE_B
+     - OE_B
+     - input
+     - met1 from the west edge
+     - u2 TE_B
+   * - X
+     - X
+     - output, two-state
+     - met3 to the north edge, with a met1 branch to u2
+     - u1 X
+   * - Z
+     - Z_W, Z_E
+     - output, three-state
+     - met2 trunk at y = 3 um, 15.1 um west and 384.9 um east of its tap
+     - u2 Z
+
+X also feeds u2, so the cut takes X at its driver. u2's A moves to a core net of its own behind the
+gray-box input X_fb, and the promoted SPEF joins X_fb to the net X. OpenSTA then times Z from the
+loaded X. Every wire of the block reaches a port net, so all 124 wire sections and vias go to the
+SPEF, and each gray-box pin sits on its cell's pin. The gray box has the pins below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - function
+     - three_state
+   * - A, B, C, OE_B, X_fb
+     - input
+     -
+     -
+   * - X
+     - output
+     - (C|(!A&!B))
+     -
+   * - Z
+     - output
+     - X_fb
+     - OE_B
+
+Two contexts come with the block. typical.sdc drives A_W, B, C and OE_B with 50 ps edges and loads
+every output with 5 fF. far_load.sdc drives A_E and the other inputs with 200 ps edges, loads Z_E
+with 60 fF, Z_W with 2 fF and X with 20 fF. The Foliation and promotion datasheet gives what the
+far-port load shows about the promotion faults.
+
+15.2 Method of a gray box
+-------------------------
+
+A gray box goes through the stages of a cell, sections 4 to 11, with the differences below. The
+stages are the same code for both, one file a stage under src/arcs.
+
+Functions and candidates come from the block functions, the cell functions substituted along the
+netlist, and candidates that set the same side pins on the same cells of their path are merged
+into one. An input that reaches no output gives no arc and no error.
+
+A block's output slew at a large load is its driving cell's alone, so the maximum capacitance is
+searched once for each state of that cell. Every candidate of an output, disables aside, first
+runs at the first slew and load. The candidates are grouped by the levels on the driving cell's
+inputs after the edge, with the output edge, and the one with the shortest delay in each group is
+searched as section 7 gives. The output's max_capacitance is the least over its groups, and the
+searches make the scout curve of the output. No candidate is searched again after the probes,
+because every state of the driver has been. The pair block's X has seven such states and Z two.
+
+Pin capacitance sweeps the levels of the gray-box inputs that the pin's own cells read, and holds
+every other input low. A three-state output's capacitance sweeps the inputs of its driving cell.
+On the pair block these take 32 and 4 runs, where every level of every input would take 384 and 64.
+
+A table that misses, at the refinement's closing check, at a validation point or in a failed run,
+leaves its arc out of the gray box. The arc is listed with its error in the report and in
+left_out.txt, and ``degray block`` ends with exit status 1, so CI fails on it. A cell is still left
+out whole, as section 13 gives.
+
+15.3 Second simulations
+-----------------------
+
+signoff simulates a gray box from its core netlist, but not its three_state_disable tables, not
+its max_capacitance, and it loads Z with the index as external load. ``make playback-blocks`` runs
+the playback of section 12 on the gray box, from the core netlist that it was characterised on.
+It plays every table of Z at two points each, Z's capacitance, and the max_capacitance of X and Z.
+
+15.4 Sign-off
+-------------
+
+signoff/blocks.toml judges the gray box against its core netlist (``netlist`` in [library]). It
+simulates X's tables as they are, each delay against the slowest side state of the arc, and Z's
+against the index as external load. Each Z item that misses the bound for that reason stands in
+signoff/pending as a 'tool:' row, with signoff's figure and the table read at the index plus Z's
+own capacitance. The two promotion faults of the Foliation and promotion datasheet are planted on
+the pair block's Z in this configuration.

@@ -260,10 +260,11 @@ past its limit and one just inside it (Readback tests in tests/unit/test_wires.c
 sets are a wire in both files, a wire in neither, a wiring line missing from every file, a
 capacitance 0.02 fF high, a resistance 2 % high, and a port shorted to its pin.
 
-Two planted faults of architecture section 6 test the checks on the written files of ci_block.
-Each is a patch under tests/faults that signoff applies to a copy, and ``make fault-blocks``
-builds the copy and runs ``degray block``, which exits 1 when a check fails. The table gives the
-faults and the messages that signoff/cells.toml expects.
+Two planted faults of architecture section 6 test the checks on the written files of the pair
+block, whose Z has ports on an asymmetric met2 trunk. Each is a patch under tests/faults that
+signoff applies to a copy, and ``make fault-blocks`` builds the copy and runs ``degray block``,
+which exits 1 when a check fails, before any run. The table gives the faults and the messages that
+signoff/blocks.toml expects.
 
 .. list-table::
    :header-rows: 1
@@ -280,6 +281,38 @@ faults and the messages that signoff/cells.toml expects.
      - Z_W and Z_E are joined to ``core:Z`` through 0.001 ohm in the SPEF.
      - The path check (``port Z_E: SPEF``)
 
+The pair block's context far_load.sdc puts 60 fF on Z_E, 384.9 um of met2 from the ebufn_8, so
+that a fault on Z moves a large wire part. The table gives the wire part of Z's physical ports in
+run wire-1, ``make wire-part`` (tcl/wire_part.tcl) on the gray box and SPEF of run ci-18a, with
+OpenSTA's default delay calculator. An Elmore sum over Z's D_NET, with every coupling capacitor
+taken to ground, gives the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Wire part, rise (ps)
+     - Wire part, fall (ps)
+     - Bound of the comparison (ps)
+   * - Z_W
+     - 1.978
+     - 1.978
+     - 2
+   * - Z_E
+     - 27.720
+     - 27.720
+     - 2
+
+Joining Z_W and Z_E to the gray box's pin, as the ports_shorted fault does, takes Z_E's wire part
+to near 0 ps in the circuit, a move of 27.7 ps, 13.9 times the bound. OpenSTA 3.1.0 does not show
+that move. With the fault's two resistors written last in Z's \*RES section, as the patch writes
+them, run wire-1 gave the same figures with and without them, with the default calculator and
+with prima alike. A copy with the two resistors written first gave 0.000 ps at Z_W and 27.008 ps
+at Z_E. OpenSTA thus keeps one path to each node and drops a resistor that closes a loop, and only
+the path check sees this fault. The double-counted segment leaves the SPEF as it is, so it moves
+no wire part at any port, and only the ledger and charge checks see it. signoff/pending lists both
+limits.
+
 7 OpenSTA reading
 =================
 
@@ -293,7 +326,7 @@ harness lacks, and a missing file.
 8 Test blocks
 =============
 
-The project's three test blocks are hand placed in tests/cases/blocks, in rows of 2.72 um on the
+The project's four test blocks are hand placed in tests/cases/blocks, in rows of 2.72 um on the
 0.46 um site grid. Their wiring files are written by tests/cases/blocks/generate_blocks.py. The
 table lists them.
 
@@ -305,6 +338,13 @@ table lists them.
      - Cells
      - What it holds
      - Used by
+   * - pair_block
+     - 2, a2bb2o_2 driving ebufn_8
+     - Four inputs and outputs X and Z. Input A has ports A_W and A_E on a met2 T trunk. Z has
+       ports Z_W and Z_E on an asymmetric met2 trunk, 15.1 um and 384.9 um from the ebufn_8. X
+       also feeds the ebufn_8 and is cut at its driver with the pin X_fb. The Characterisation
+       method datasheet gives its gray box.
+     - CI, gray box and promotion faults
    * - ci_block
      - 6, one of each block cell
      - Six inputs, outputs Z and CO. Input A has ports A_W and A_E on a met2 T trunk, 106 um and

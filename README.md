@@ -14,11 +14,15 @@ measured error. runs/cells/report.md gives the figures of the recorded run.
 It also holds the foliation and promotion of a block's wiring. `degray block` reads a block's
 structural Verilog, its wiring file and its contexts, builds the RC networks from the kit's Magic
 tech file, cuts every port net at one boundary node, and writes the core netlist, the flat
-netlist and the promoted SPEF, which three read-back checks and OpenSTA then read. The gray box's
-Liberty cell is not built yet. runs/blocks holds the promotion reports of the recorded run.
+netlist and the promoted SPEF, which three read-back checks and OpenSTA then read. With
+`--characterise` it also writes the block's gray box, one Liberty cell of its worst port-to-port
+arcs simulated on the core netlist, into build/tt_025C_1v80/blocks/degray_blocks.lib. CI does so
+for the pair block, an a2bb2o_2 driving an ebufn_8, and signoff/blocks.toml judges it. The gray
+boxes of the larger blocks are not built yet. runs/blocks holds the promotion reports and the
+gray-box report of the recorded runs.
 
-doc/method.rst describes the cell characterisation as a datasheet, with the step study that sets
-each run's largest step, doc/formats.rst the input formats of a block, and doc/promotion.rst the
+doc/method.rst describes the cell and gray-box characterisation as a datasheet, with the step
+study that sets each run's largest step and the CI budget, doc/formats.rst the input formats of a block, and doc/promotion.rst the
 foliation and promotion. doc/design_review.rst
 tracks the design reviews, and signoff/pending lists every part of the specification not built
 yet.
@@ -30,7 +34,7 @@ Two commands do all the set-up on a fresh machine, from the repository's root.
 | command | what it does |
 |---|---|
 | `make sample` | the main job: installs any missing Debian package, builds Degray, extracts the cell netlists with signoff, characterises all ten cells into build/tt_025C_1v80/cells/degray_cells.lib, prints the run report, plays the three-state tables back, and writes and checks the files of ci_block and large_block |
-| `make check` | the tests, which .ci/run calls: installs any missing Debian package, builds, runs the unit tests, characterises the CI cells, plays the three-state tables back, maps a small design with yosys, writes and checks the files of ci_block, runs `signoff run signoff/cells.toml` whole, prints signoff/pending and fails when an accuracy gate stands on it |
+| `make check` | the tests, which .ci/run calls: installs any missing Debian package, builds, runs the unit tests, characterises the CI cells, plays the three-state tables back, maps a small design with yosys, writes and checks the files of ci_block, characterises the pair block's gray box and plays it back, runs `signoff run` whole on signoff/cells.toml and signoff/blocks.toml, prints the CPU minutes of every stage and signoff/pending, and fails when an accuracy gate stands on it |
 
 CI characterises inv_1, buf_1, nand2_1, nor2_1 and ebufn_8. The other five cells cost too much for
 the CI budget of 60 minutes on two cores, so `make check` reads them from the main job's committed
@@ -42,7 +46,7 @@ number of worker processes (default: the core count), and `RUN=name` names the r
 reports. The cells are characterised at once on one pool of workers, and a run loads a deck at
 most once for each cell and each worker. After `make sample` and `make signoff`, `make record`
 copies the main job's library and report, with signoff's verdict, into runs/cells/ for the
-commit, and `make record-blocks` copies the blocks' promotion reports into runs/blocks/. `make
+commit, and `make record-blocks` copies the blocks' promotion reports into runs/blocks/, and after `make check` `make record-gray-box` copies the pair block's report there with the verdict of signoff/blocks.toml. `make
 steps` runs the step study of the method datasheet, and `make record-steps` copies its report
 into runs/steps/.
 
@@ -57,6 +61,7 @@ them, and both commands above call it.
 | ngspice 45 with libngspice and sharedspice.h | every simulation, through the shared API |
 | the sky130A kit under $PDK_ROOT | sky130_fd_sc_hd Liberty headers, functions and LEF sizes, and the device models |
 | cmake, g++ | the build, at -O2 |
+| ccache | the compiler cache that signoff's fault builds share with the main build |
 | libboost-dev, libboost-program-options-dev | the command line, and Boost.JSON, header-only, for the netlist that yosys writes |
 | libeigen3-dev | tables |
 | libgtest-dev | unit tests, run by ctest |
@@ -82,10 +87,11 @@ The source follows the parts of the architecture, one folder each.
 | src/wires | foliation and promotion: tech file, wiring, Verilog and context readers, RC networks, the cut, netlists, SPEF, read-back checks |
 | src/app | the `degray` command and its reports |
 | decks | SPICE deck templates with named fields |
-| tcl | the yosys script of the mapping check and its make rule, and the OpenSTA script that reads a SPEF |
+| tcl | the yosys script of the mapping check and its make rule, and the OpenSTA scripts that read a SPEF and give each physical output's wire part |
+| scripts | the stage timer that records each CI stage's CPU minutes |
 | tests/unit, tests/cases | GoogleTest unit tests and the inputs they read, the test blocks among them |
 | tests/faults | the planted faults that signoff applies to a copy |
 | signoff | sign-off configurations, locked limits and the pending list |
 | runs/cells | the committed report, Liberty sample and digests of the last recorded run |
 | runs/steps | the committed report of the last recorded step study |
-| runs/blocks | the committed promotion reports of the last recorded blocks run |
+| runs/blocks | the committed promotion reports of the last recorded blocks run, and the report of the pair block's gray box from the CI run recorded there |
