@@ -30,6 +30,13 @@ export CCACHE_DIR    ?= $(abspath $(BUILD))/ccache
 # folder hits the entries of this one. Each copy sets its own root, and system headers stay
 # absolute, since a root of / would make them relative to folders of different depths.
 export CCACHE_BASEDIR := $(CURDIR)
+
+# The compiler cache hashes the locale, and signoff gives its copies LANG and LC_CTYPE of
+# C.UTF-8 where CI's own shell may set none, so every build runs under one locale.
+export LANG        := C.UTF-8
+export LC_CTYPE    := C.UTF-8
+export LC_MESSAGES := C.UTF-8
+export LC_ALL      := C.UTF-8
 TIMED := scripts/timed.sh $(DEGRAY_STAGES)
 CMAKE_CONFIGURE = cmake -S . -B $(1) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
 
@@ -199,8 +206,7 @@ record-gray-box:
 	mkdir -p runs/blocks
 	{ cat $(BLOCK_DIR)/report.md; \
 	  printf '\n## 7 Sign-off\n\n`signoff run signoff/blocks.toml` judged this gray box in the same run.\n'; \
-	  printf 'Its figures line and its last line follow.\n\n'; \
-	  grep '^figures:' $(BUILD)/signoff_blocks.txt | sed 's/^/    /'; \
+	  printf 'Its last line follows.\n\n'; \
 	  tail -n 1 $(BUILD)/signoff_blocks.txt | sed 's/^/    /'; } > runs/blocks/report.md
 
 # ---------------------------------------------------------------------------

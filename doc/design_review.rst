@@ -64,11 +64,14 @@ The table lists the nine findings in the review's order.
        and faults planted on an output with an asymmetric trunk.
      - The two promotion [[fault]] entries.
      - Partly built. The ledger, charge and path checks read the written files back, each with a
-       broken case just past its limit (Readback tests), and the CI block's Z sits on a met2
-       trunk 15.1 um and 344.9 um long (Foliation and promotion, section 8). The two promotion
-       faults are [[fault]] entries of signoff/cells.toml, own tests of ``degray block`` on
-       ci_block's Z until signoff/blocks.toml exists. The wire-part comparison comes with the
-       comparator, pending as degray:review:3.
+       broken case just past its limit (Readback tests), and the pair block's Z sits on a met2
+       trunk 15.1 um and 384.9 um long (Foliation and promotion, section 8). The two promotion
+       faults are [[fault]] entries of signoff/blocks.toml on the pair block's Z. With 60 fF on
+       Z_E, Z_E's wire part is 27.7 ps in run wire-1, so the short moves it 13.9 times the
+       bound. OpenSTA 3.1.0 drops the loop that the short closes and does not show that move,
+       and the double-counted segment leaves the SPEF unchanged, so neither fault can fail the
+       wire-part comparison as the faults are written (Foliation and promotion, section 6). The
+       comparison comes with the comparator, pending as degray:review:3 with both faults.
    * - 4
      - A context that names inv_1 as driving cell adds 41 to 70 ps of driver delay in OpenSTA
        that the flat run's ideal ramp never sees.
@@ -371,9 +374,10 @@ The table gives each case in brief with the test or run that covers it in the pr
      - The fault's build ends at the ledger and charge checks, and fault builds have a budget line
        (sections 6 and 7).
      - The [[fault]] entry and the printed run counts of its build.
-     - Built. The port_segment_twice entries of signoff/cells.toml build with ``make
-       fault-blocks``, which compiles ``degray`` and runs ``degray block`` on ci_block. It makes no
-       ngspice run and ends at the ledger and charge checks.
+     - Built. The port_segment_twice entries of signoff/blocks.toml build with ``make
+       fault-blocks``, which compiles ``degray`` through the shared compiler cache and runs
+       ``degray block`` on the pair block. It makes no ngspice run and ends at the ledger and
+       charge checks. CI prints the CPU minutes of each fault build.
 
 6 Review of the part 2 plan
 ===========================

@@ -901,3 +901,115 @@ against the index as external load. Each Z item that misses the bound for that r
 signoff/pending as a 'tool:' row, with signoff's figure and the table read at the index plus Z's
 own capacitance. The two promotion faults of the Foliation and promotion datasheet are planted on
 the pair block's Z in this configuration.
+
+15.5 Results
+------------
+
+Run ci-18b is ``.ci/run`` on a fresh clone with two workers. It characterised the pair block into
+build/tt_025C_1v80/blocks/degray_blocks.lib, and runs/blocks/report.md holds its report with the
+verdict of ``signoff run signoff/blocks.toml`` in the same run. The table gives its main figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run ci-18b
+   * - Arcs and tables written, of them left out
+     - 6 and 12, none left out
+   * - Candidates, kept after the probes, fully tabled
+     - 16, 16, 15
+   * - Maximum capacitance searches, by driver state
+     - 9, seven of X and two of Z
+   * - max_capacitance of X and Z, as written
+     - 282.90 fF and 562.46 fF, Z with its own 15.10 fF
+   * - ngspice runs, of them refinement and full tables
+     - 2,186, of them 1,031 and 660
+   * - Runs a written table point (goal 2)
+     - 2.41
+   * - Mean CPU of a run
+     - 0.939 s
+   * - Worst unseen-point error, as a share of the bound
+     - 0.40 in slew (X_fb to Z fall, 2.11 ps on 104.8 ps), 0.35 in delay (X_fb to Z fall, -6.26 ps on 353.4 ps)
+   * - Largest share of the step test at either corner (limit 1)
+     - 0.15 (three_state_enable OE_B to Z fall, slowest corner)
+   * - Playback of the gray box, points missed
+     - 23 points, none missed, among them X at 1499.0 ps and Z at 1499.9 ps at their max_capacitance against 1500 ps
+   * - ``signoff run signoff/blocks.toml``
+     - SIGNOFF OPEN, only the eleven 'tool:' rows of Z open, the three fault entries caught
+
+signoff judges every item of X as it is, and each passes, the slowest side state of C to X
+included. Eleven items of Z miss the bound because signoff loads Z with the index as external
+load, by 11.7 to 40.8 ps. For each of them the table read at the index plus Z's 15.10 fF lies
+within 2.6 ps of signoff's figure, against bounds of 3.6 to 11.0 ps, and each stands in
+signoff/pending as a 'tool:' row with both figures. The three promotion faults' entries each fail
+as they should.
+
+The pair block is over its CI lines of 1,500 runs and 20 CPU minutes. A two-cell block costs a
+run about three times a cell's, and each of its 15 fully tabled candidates costs about a cell's
+runs: its 49 base points, 36 cell centres in the first round of refinement whether or not a
+table grows, and the points that refinement adds. signoff/pending carries the miss as
+degray:budget:pair_block.
+
+16 CI budget
+============
+
+``make check`` times each stage with scripts/timed.sh, which adds the user and system time of
+every process that the stage started and reaped. signoff's copies inherit the stage log, so each
+fault build adds a line of its own, and the figure of a signoff stage less its fault builds is
+printed too. The table gives the lines of run ci-18b, two workers on a machine of eight cores
+with other work beside it, against the budget of architecture section 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - CPU minutes, run ci-18b
+     - Budget line
+   * - Build
+     - 5.14
+     - about 6 with the unit tests
+   * - Extraction
+     - 0.10
+     - -
+   * - Unit tests
+     - 1.96
+     - -
+   * - Five cells
+     - 16.13
+     - 21
+   * - Cell playback
+     - 0.52
+     - -
+   * - Mapping
+     - 0.01
+     - -
+   * - ci_block promotion
+     - 0.13
+     - -
+   * - Pair block gray box, 2,186 runs
+     - 34.58
+     - 1,500 runs and 20
+   * - Gray box playback
+     - 0.56
+     - -
+   * - signoff/cells.toml without its fault build
+     - 0.78
+     - about 5
+   * - signoff/blocks.toml without its fault builds
+     - 1.30
+     - 8
+   * - Fault builds, one of signoff/cells.toml and four of signoff/blocks.toml
+     - 3.90
+     - 10
+   * - Total
+     - 65.11, 32.6 minutes on two cores
+     - 73, about 37 minutes on two cores
+
+The fault builds compile through ccache into a cache under the build folder. The source folder
+reaches only src/spice/deck.cpp as a definition, each build takes paths under its own root
+relative to its build folder, and every build runs under the locale C.UTF-8, which ccache hashes.
+A copy of the project in signoff's folder then compiles every file but the patched one and
+deck.cpp to the main build's entries. In run ci-18b the locale was not yet fixed, signoff gave
+its copies LANG=C.UTF-8 where CI's shell set none, and the fault build of signoff/cells.toml found
+none of its 43 files in the cache and took 3.34 CPU minutes. With the locale fixed, the same build
+under signoff found 41 of them and took 0.18 CPU minutes, in a trial on this machine.

@@ -9,6 +9,8 @@
 
 #include <gtest/gtest.h>
 
+#include <unistd.h>
+
 #include "arcs/block.h"
 #include "liberty/kit.h"
 #include "liberty/reader.h"
@@ -188,10 +190,12 @@ TEST(BlockCandidates, TernaryFollowsTheMovingInput) {
 
 namespace {
 
-// The CI gray box's block read from its Verilog, X cut at its driver as the promotion cuts it
+// The CI gray box's block read from its Verilog, X cut at its driver as the promotion cuts it.
+// ctest runs each test in a process of its own, so each reads into a folder of its own.
 const wires::Block& pairBlock() {
   static const wires::Block read = [] {
-    const std::string scratch = testing::TempDir() + "pair_block_yosys";
+    const std::string scratch =
+        testing::TempDir() + "pair_block_yosys_" + std::to_string(::getpid());
     return wires::readVerilog("tests/cases/blocks/pair_block/pair_block.v", scratch);
   }();
   return read;

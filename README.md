@@ -46,9 +46,11 @@ number of worker processes (default: the core count), and `RUN=name` names the r
 reports. The cells are characterised at once on one pool of workers, and a run loads a deck at
 most once for each cell and each worker. After `make sample` and `make signoff`, `make record`
 copies the main job's library and report, with signoff's verdict, into runs/cells/ for the
-commit, and `make record-blocks` copies the blocks' promotion reports into runs/blocks/, and after `make check` `make record-gray-box` copies the pair block's report there with the verdict of signoff/blocks.toml. `make
-steps` runs the step study of the method datasheet, and `make record-steps` copies its report
-into runs/steps/.
+commit, and `make record-blocks` copies the blocks' promotion reports into runs/blocks/. After
+`make check`, `make record-gray-box` copies the pair block's report into runs/blocks/ with the
+verdict of signoff/blocks.toml. `make wire-part` prints the wire part of each physical output of
+a gray box in one context, as OpenSTA times it. `make steps` runs the step study of the method
+datasheet, and `make record-steps` copies its report into runs/steps/.
 
 ## 2 Tools and packages
 
