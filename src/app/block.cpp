@@ -20,6 +20,7 @@
 #include "app/pool_run.h"
 #include "app/report.h"
 #include "arcs/block.h"
+#include "arcs/digest.h"
 #include "liberty/kit.h"
 #include "liberty/reader.h"
 #include "liberty/sample.h"
@@ -318,7 +319,11 @@ int block(int argc, char** argv) {
       ("netlists", po::value<std::string>()->default_value("build/extracted"),
        "folder of the extracted cell netlists")
       ("run", po::value<std::string>()->default_value(""), "name of the run, for the report")
-      ("characterise", "characterise each gray box into build/CORNER/blocks/degray_blocks.lib")
+      ("characterise", "characterise each gray box into build/CORNER/blocks/LIBRARY.lib")
+      ("library", po::value<std::string>()->default_value("degray_blocks"),
+       "name of the written library and of its digest file LIBRARY_digests.txt")
+      ("digests", po::value<std::string>(),
+       "digests of committed gray boxes, checked against the core netlists just written")
       ("jobs,j", po::value<int>()->default_value(
            static_cast<int>(std::max(1u, std::thread::hardware_concurrency()))),
        "worker processes")
@@ -350,7 +355,25 @@ int block(int argc, char** argv) {
     promoted.push_back(promote(source, kit, corner, folder, netlists, run));
     passed = passed && promoted.back().passed;
   }
-  if (!passed || !values.count("characterise")) return passed ? 0 : 1;
+  if (!passed) return 1;
+
+  // Committed gray boxes must have been made from the core netlists just written, under this
+  // build's deck template, options, step rule and measurement
+  const arcs::Settings settings;
+  if (values.count("digests")) {
+    const std::string file = values["digests"].as<std::string>();
+    try {
+      std::map<std::string, std::string> current;
+      for (const Promoted& block : promoted)
+        current[block.name] = arcs::subjectDigest(arcs::digestSources(block.written.core, settings));
+      arcs::checkDigests(arcs::readDigests(file), current, file);
+    } catch (const std::runtime_error& error) {
+      std::cerr << "degray block: " << error.what() << "\n";
+      return 2;
+    }
+    std::cout << "degray block: the digest of every block matches " << file << "\n";
+  }
+  if (!values.count("characterise")) return 0;
 
   // Sample blocks, read before any run so that a fault there stops nothing late
   std::vector<liberty::Cell> sampled;
@@ -374,11 +397,12 @@ int block(int argc, char** argv) {
   }
   const PoolRun pool_run =
       characteriseAll(subjects, values["jobs"].as<int>(), folder, build + "/cache", kit, corner,
-                      arcs::Settings());
+                      settings);
   const std::vector<arcs::CellReport>& reports = pool_run.reports;
 
   liberty::Library library;
-  library.name = "degray_blocks_" + corner.name;
+  const std::string name = values["library"].as<std::string>();
+  library.name = name + "_" + corner.name;
   library.comment = "Written by degray block: each test block as one gray box of its worst\n"
                     "port-to-port arcs, simulated with ngspice on its core netlist at " +
                     corner.name + ". Do not edit.";
@@ -387,12 +411,25 @@ int block(int argc, char** argv) {
   for (const auto& report : reports)
     if (report.passed) library.cells.push_back(report.liberty);
   library.cells.insert(library.cells.end(), sampled.begin(), sampled.end());
-  liberty::writeLibrary(library, folder + "/degray_blocks.lib");
+  liberty::writeLibrary(library, folder + "/" + name + ".lib");
+
+  std::map<std::string, std::string> digests;
+  for (std::size_t k = 0; k < promoted.size(); ++k)
+    if (reports[k].passed)
+      digests[promoted[k].name] =
+          arcs::subjectDigest(arcs::digestSources(promoted[k].written.core, settings));
+  arcs::writeDigests(folder + "/" + name + "_digests.txt", digests,
+                     "Written by degray block: the digest of what made each gray box of " + name +
+                         ".lib. Do not edit.");
 
   RunFacts facts{run, pool_run.workers, pool_run.worker_megabytes, sample, {}};
   for (const auto& cell : sampled) facts.sample_cells.push_back(cell.name);
-  writeBlockReports(reports, kit, corner, pool_run.counts, facts, folder);
-  std::cout << "wrote " << folder << "/degray_blocks.lib with " << library.cells.size()
+  // Each library's reports lie in a folder of its own, so the CI gray box and the main job's do
+  // not overwrite each other
+  const std::string reports_folder = folder + "/" + name;
+  fs::create_directories(reports_folder);
+  writeBlockReports(reports, kit, corner, pool_run.counts, facts, reports_folder);
+  std::cout << "wrote " << folder << "/" << name << ".lib with " << library.cells.size()
             << " gray boxes, " << sampled.size() << " of them from the sample\n";
 
   // An arc that misses its unseen-point bound is an accuracy gate: it is left out, listed and

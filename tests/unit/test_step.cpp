@@ -385,3 +385,73 @@ TEST(SampleDigest, CellsVerbStopsOnAStaleSample) {
   EXPECT_EQ(garbled, 2) << garbled_text;
   EXPECT_NE(garbled_text.find("digests.txt:1:"), std::string::npos) << garbled_text;
 }
+
+// ---------------------------------------------------------------------------
+// Gray-box digests
+// ---------------------------------------------------------------------------
+
+namespace {
+
+// degray block on the pair block, promotion only, checked against DIGESTS; exit status and
+// output.
+std::pair<int, std::string> blockWithDigests(const std::string& name, const std::string& digests) {
+  const std::string folder = scratch(name);
+  write(folder + "/digests.txt", digests);
+  const std::string command = std::string(DEGRAY_BINARY) +
+                              " block --block tests/cases/blocks/pair_block --build " + folder +
+                              " --digests " + folder + "/digests.txt > " + folder +
+                              "/out.txt 2>&1";
+  const int status = std::system(command.c_str());
+  std::ifstream in(folder + "/out.txt");
+  std::ostringstream text;
+  text << in.rdbuf();
+  return {WEXITSTATUS(status), text.str()};
+}
+
+}  // namespace
+
+// The digest of a committed gray box follows its core netlist: the one just written matches, and
+// the same file with one capacitor changed, or no digest at all, stops the command naming the
+// block.
+TEST(GrayBoxDigest, CoreNetlistChangedByOneElementFails) {
+  const std::string folder = scratch("gray_box_digest_written");
+  const std::string command = std::string(DEGRAY_BINARY) +
+                              " block --block tests/cases/blocks/pair_block --build " + folder +
+                              " > " + folder + "/out.txt 2>&1";
+  ASSERT_EQ(std::system(command.c_str()), 0);
+  const std::string core = folder + "/tt_025C_1v80/blocks/pair_block.sp";
+  const Settings settings;
+  const std::string digest = subjectDigest(digestSources(core, settings));
+
+  const auto [same, same_text] = blockWithDigests("gray_box_digest_same", "pair_block " + digest + "\n");
+  EXPECT_EQ(same, 0) << same_text;
+
+  // One element of the core netlist changed: its first capacitor's value
+  std::ifstream in(core);
+  std::ostringstream text;
+  text << in.rdbuf();
+  std::string changed = text.str();
+  const std::size_t line = changed.find("\nC");
+  ASSERT_NE(line, std::string::npos);
+  const std::size_t end = changed.find('\n', line + 1);
+  changed.replace(line + 1, end - line - 1, changed.substr(line + 1, end - line - 1) + "1");
+  const std::string other = folder + "/changed.sp";
+  write(other, changed);
+  const std::string stale = subjectDigest(digestSources(other, settings));
+  ASSERT_NE(stale, digest);
+
+  const auto [differs, differs_text] =
+      blockWithDigests("gray_box_digest_stale", "pair_block " + stale + "\n");
+  EXPECT_EQ(differs, 2) << differs_text;
+  EXPECT_NE(differs_text.find("pair_block was made from other sources"), std::string::npos)
+      << differs_text;
+
+  const auto [missing, missing_text] =
+      blockWithDigests("gray_box_digest_missing", "ci_block " + digest + "\n");
+  EXPECT_EQ(missing, 2) << missing_text;
+  EXPECT_NE(missing_text.find("pair_block"), std::string::npos) << missing_text;
+
+  const auto [garbled, garbled_text] = blockWithDigests("gray_box_digest_garbled", "pair_block\n");
+  EXPECT_EQ(garbled, 2) << garbled_text;
+  EXPECT_NE(garbled_text.find("digests.txt:1:"), std::string::npos) << garbled_text;
+}
