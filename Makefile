@@ -20,6 +20,7 @@ BLOCK_DIR := $(BUILD)/$(CORNER)/blocks
 GRAY_BOX  := pair_block
 CI_BLOCKS := ci_block
 BLOCKS    := ci_block large_block
+MAIN_LIB  := degray_blocks_main
 
 # Stage lines of the CI budget. Signoff's copies inherit both variables, so their fault builds
 # add their lines to this log and share the compiler cache of the main build.
@@ -42,13 +43,27 @@ CMAKE_CONFIGURE = cmake -S . -B $(1) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMP
 
 .PHONY: sample check packages build unit extract cells cells-all fault-cells playback signoff \
         pending report record blocks blocks-all record-blocks fault-blocks steps record-steps \
-        gray-box wire-part playback-blocks signoff-blocks stages record-gray-box
+        gray-box wire-part playback-blocks signoff-blocks stages record-gray-box gray-boxes signoff-main estimate
 
 # ---------------------------------------------------------------------------
 # Main job on the sample
 # ---------------------------------------------------------------------------
 
-sample: cells-all report playback blocks-all
+sample: estimate cells-all report playback blocks-all gray-boxes signoff-main
+
+# Expected CPU minutes and wall time of the main job on JOBS workers, from the runs and CPU time
+# of each subject in the committed reports. A subject without a committed figure is named.
+estimate:
+	@awk -F'|' -v jobs=$(JOBS) ' \
+	  FNR == 1 { column = 0 } \
+	  /^\| (cell|block) \|/ { for (k = 1; k <= NF; ++k) if ($$k ~ /^ CPU \(s\) $$/) column = k; next } \
+	  column && /^\| [a-z0-9_]+ \| (written|left out) \|/ { seconds += $$column; ++subjects } \
+	  END { if (subjects == 0) { print "estimate: no committed figure"; exit 1 } \
+	        printf "estimate: %d subjects of the committed reports, %.0f CPU minutes, %.0f minutes on %d workers\n", \
+	               subjects, seconds / 60, seconds / 60 / jobs, jobs }' \
+	  runs/cells/report.md $(wildcard runs/blocks/main.report.md)
+	@for block in $(BLOCKS); do grep -qs "^| $$block |" runs/blocks/main.report.md || \
+	  echo "estimate: $$block has no committed figure"; done
 
 # Debian packages that are missing are installed, which needs root.
 packages:
@@ -85,7 +100,7 @@ check:
 	@$(TIMED) "five cells" $(MAKE) --no-print-directory cells report || { $(MAKE) -s stages; exit 1; }
 	@$(TIMED) "cell playback" $(MAKE) --no-print-directory playback || { $(MAKE) -s stages; exit 1; }
 	@$(TIMED) "mapping" $(MAKE) --no-print-directory mapping || { $(MAKE) -s stages; exit 1; }
-	@$(TIMED) "ci_block promotion" $(MAKE) --no-print-directory blocks || { $(MAKE) -s stages; exit 1; }
+	@$(TIMED) "promotion of the larger blocks" $(MAKE) --no-print-directory blocks || { $(MAKE) -s stages; exit 1; }
 	@$(TIMED) "pair block gray box" $(MAKE) --no-print-directory gray-box || { $(MAKE) -s stages; exit 1; }
 	@$(TIMED) "gray box playback" $(MAKE) --no-print-directory playback-blocks || { $(MAKE) -s stages; exit 1; }
 	@$(TIMED) "signoff/cells.toml" $(MAKE) --no-print-directory signoff || { $(MAKE) -s stages; exit 1; }
@@ -163,8 +178,22 @@ define write_blocks
 	done
 endef
 
+# CI also writes the promoted files of every block whose gray box is committed, and each gray
+# box's digest must follow from the core netlist just written.
 blocks: build extract
-	$(call write_blocks,$(CI_BLOCKS))
+	$(call write_blocks,$(BLOCKS))
+	@if [ -e runs/blocks/$(MAIN_LIB).lib ]; then \
+	  $(DEGRAY) block $(foreach block,$(BLOCKS),--block tests/cases/blocks/$(block)) --build $(BUILD) \
+	    --digests runs/blocks/digests.txt; \
+	else echo "blocks: no gray box of the main job is committed in runs/blocks"; fi
+	@if [ -e runs/blocks/$(MAIN_LIB).lib ]; then \
+	  LIBRARY=runs/blocks/$(MAIN_LIB).lib sta -no_init -exit tcl/read_liberty.tcl \
+	    > $(BLOCK_DIR)/$(MAIN_LIB).read_liberty.txt 2>&1; \
+	  cat $(BLOCK_DIR)/$(MAIN_LIB).read_liberty.txt; \
+	  ! grep -q Warning $(BLOCK_DIR)/$(MAIN_LIB).read_liberty.txt && \
+	    tail -n 1 $(BLOCK_DIR)/$(MAIN_LIB).read_liberty.txt | grep -qx 'read_liberty: passed' && \
+	    yosys -q -p "read_liberty -lib runs/blocks/$(MAIN_LIB).lib" || \
+	    { echo "blocks: OpenSTA or Yosys could not read runs/blocks/$(MAIN_LIB).lib"; exit 1; }; fi
 
 blocks-all: build extract
 	$(call write_blocks,$(BLOCKS))
@@ -178,7 +207,7 @@ gray-box: build extract
 	  -DSTUB=$(BLOCK_DIR)/$(GRAY_BOX)_stub.lib -DHARNESS=$(BLOCK_DIR)/$(GRAY_BOX)_harness.v \
 	  -DTOP=$(GRAY_BOX)_harness -DSPEF=$(BLOCK_DIR)/$(GRAY_BOX).spef \
 	  -DLOG=$(BLOCK_DIR)/$(GRAY_BOX).read_spef.txt -P cmake/read_spef.cmake
-	cat $(BLOCK_DIR)/report.md
+	cat $(BLOCK_DIR)/degray_blocks/report.md
 
 # OpenSTA's wire part of each physical output of a characterised gray box in one context of its
 # block, as make gray-box leaves it. DELAY_CALCULATOR=prima replaces OpenSTA's default.
@@ -196,15 +225,31 @@ wire-part:
 	grep '^wire_part: ' $(BLOCK_DIR)/$(BLOCK).wire_part.txt
 
 # After make sample, copies each block's promotion report into runs/blocks.
+# The main job's gray boxes of the larger blocks, one pool for all of them.
+gray-boxes: build extract
+	$(DEGRAY) block $(foreach block,$(BLOCKS),--block tests/cases/blocks/$(block)) --build $(BUILD) \
+	  --run "$(RUN)" --characterise --library $(MAIN_LIB) -j $(JOBS)
+	cat $(BLOCK_DIR)/$(MAIN_LIB)/report.md
+
+signoff-main:
+	signoff run signoff/blocks_main.toml -v | tee $(BUILD)/signoff_blocks_main.txt
+
 record-blocks:
 	mkdir -p runs/blocks
 	for block in $(BLOCKS); do cp $(BLOCK_DIR)/$$block.promotion.md runs/blocks/; done
+	cp $(BLOCK_DIR)/$(MAIN_LIB).lib runs/blocks/$(MAIN_LIB).lib
+	cp $(BLOCK_DIR)/$(MAIN_LIB)_digests.txt runs/blocks/digests.txt
+	{ cat $(BLOCK_DIR)/$(MAIN_LIB)/report.md; \
+	  printf '\n## 7 Sign-off\n\n`signoff run signoff/blocks_main.toml` judged these gray boxes in the same run.\n'; \
+	  printf 'Its figures line and its last line follow.\n\n'; \
+	  grep '^figures:' $(BUILD)/signoff_blocks_main.txt | sed 's/^/    /'; \
+	  tail -n 1 $(BUILD)/signoff_blocks_main.txt | sed 's/^/    /'; } > runs/blocks/main.report.md
 
 # After make check, copies the pair block's gray-box report into runs/blocks with the verdict of
 # signoff/blocks.toml from the same run.
 record-gray-box:
 	mkdir -p runs/blocks
-	{ cat $(BLOCK_DIR)/report.md; \
+	{ cat $(BLOCK_DIR)/degray_blocks/report.md; \
 	  printf '\n## 7 Sign-off\n\n`signoff run signoff/blocks.toml` judged this gray box in the same run.\n'; \
 	  printf 'Its last line follows.\n\n'; \
 	  tail -n 1 $(BUILD)/signoff_blocks.txt | sed 's/^/    /'; } > runs/blocks/report.md

@@ -740,7 +740,21 @@ starting at the rail brought them to 1.6 ps and 0.6 ps.
 14 Main job and CI
 ==================
 
-The main job, ``make sample``, characterises all ten cells. CI, through ``make check``,
+The main job, ``make sample``, characterises all ten cells, and then the gray boxes of ci_block and
+large_block into build/tt_025C_1v80/blocks/degray_blocks_main.lib on one pool (``make
+gray-boxes``). signoff/blocks_main.toml, which includes the locked limits of signoff/blocks.toml,
+judges those gray boxes against their core netlists (``make signoff-main``), since a six-cell gray
+box alone takes signoff about 46 CPU minutes. ``make record-blocks`` then copies the library, its
+digests, its report and signoff's last line into runs/blocks. No main job has run the blocks yet,
+and signoff/pending says so.
+
+``make sample`` first prints an estimate, the CPU minutes of every subject in the committed
+reports and their sum over the workers, and names each block that has no committed figure. From
+the committed report of run cells-17 it gives 190 CPU minutes for the ten cells, 32 minutes on six
+workers, against the 33 min 46 s that the run took. Each table prints a line as its subject
+finishes.
+
+CI, through ``make check``,
 characterises inv_1, buf_1, nand2_1, nor2_1 and ebufn_8, and reads a2bb2o_2, mux4_1, fa_1,
 o311ai_4 and xnor3_1 from runs/cells/degray_cells.lib, the library that the main job wrote in the
 run recorded there, as architecture section 7 allows for cells that the CI budget cannot hold.
@@ -753,6 +767,12 @@ byte.
 The result cache keys every included file by its content, not its path. signoff's fault build runs
 in a copy of the project in another folder, builds the command afresh there, and finds every run
 of the five CI cells in the copied cache.
+
+CI writes the promoted files of ci_block and large_block. When runs/blocks holds the main job's
+gray boxes, ``degray block --digests runs/blocks/digests.txt`` recomputes each block's digest, the
+one of the table below with the core netlist in place of the cell netlist, from the core netlist
+just written, and stops naming every block whose digest differs or is missing. OpenSTA and Yosys
+then read the committed library, and a warning fails CI.
 
 A cell read from the sample must have been made as this build would make it. runs/cells/digests.txt,
 which ``degray cells`` writes beside its library and ``make record`` copies, holds for each cell a

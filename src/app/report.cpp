@@ -10,6 +10,7 @@
 #include <fstream>
 #include <map>
 #include <set>
+#include <sstream>
 #include <stdexcept>
 
 #include <Eigen/Dense>
@@ -245,6 +246,16 @@ void writeTables(const std::vector<arcs::CellReport>& reports, const std::string
 }
 
 }  // namespace
+
+std::string tableLine(const std::string& cell, const arcs::TableReport& table) {
+  std::ostringstream line;
+  line << cell << ": " << arcs::timingTypeName(table.type) << " " << table.input << " to "
+       << table.output << " " << spice::edgeName(table.output_edge) << ", "
+       << table.candidates << " candidates, " << table.tabled << " tabled, "
+       << table.slews.size() << " x " << table.loads.size() << " grid, "
+       << (table.failures.empty() ? "written" : "left out");
+  return line.str();
+}
 
 std::string stageLine(const std::string& cell, const arcs::StageCount& stage) {
   double mean = stage.simulated ? stage.seconds / static_cast<double>(stage.simulated) : 0;

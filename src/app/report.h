@@ -30,6 +30,9 @@ std::string format(const char* pattern, double value);
 // One line for a stage: runs simulated, served by the cache, failed, mean run time.
 std::string stageLine(const std::string& cell, const arcs::StageCount& stage);
 
+// One line for a table: its arc and edge, candidates, grid and whether it was written.
+std::string tableLine(const std::string& cell, const arcs::TableReport& table);
+
 // The cell's ngspice runs over the entries and validation points of its written tables. A
 // block's tables that missed count their runs but no point, since their arcs were left out.
 // Throws std::invalid_argument for a cell left out, whose points the library does not hold,

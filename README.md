@@ -33,8 +33,8 @@ Two commands do all the set-up on a fresh machine, from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make sample` | the main job: installs any missing Debian package, builds Degray, extracts the cell netlists with signoff, characterises all ten cells into build/tt_025C_1v80/cells/degray_cells.lib, prints the run report, plays the three-state tables back, and writes and checks the files of ci_block and large_block |
-| `make check` | the tests, which .ci/run calls: installs any missing Debian package, builds, runs the unit tests, characterises the CI cells, plays the three-state tables back, maps a small design with yosys, writes and checks the files of ci_block, characterises the pair block's gray box and plays it back, runs `signoff run` whole on signoff/cells.toml and signoff/blocks.toml, prints the CPU minutes of every stage and signoff/pending, and fails when an accuracy gate stands on it |
+| `make sample` | the main job: prints an estimate of its CPU minutes from the committed reports, installs any missing Debian package, builds Degray, extracts the cell netlists with signoff, characterises all ten cells into build/tt_025C_1v80/cells/degray_cells.lib, prints the run report, plays the three-state tables back, writes and checks the files of ci_block and large_block, characterises their gray boxes into build/tt_025C_1v80/blocks/degray_blocks_main.lib and runs `signoff run signoff/blocks_main.toml` on them |
+| `make check` | the tests, which .ci/run calls: installs any missing Debian package, builds, runs the unit tests, characterises the CI cells, plays the three-state tables back, maps a small design with yosys, writes and checks the files of ci_block and large_block, checks the digests of any committed gray boxes and has OpenSTA and Yosys read them, characterises the pair block's gray box and plays it back, runs `signoff run` whole on signoff/cells.toml and signoff/blocks.toml, prints the CPU minutes of every stage and signoff/pending, and fails when an accuracy gate stands on it |
 
 CI characterises inv_1, buf_1, nand2_1, nor2_1 and ebufn_8. The other five cells cost too much for
 the CI budget of 60 minutes on two cores, so `make check` reads them from the main job's committed
@@ -46,7 +46,8 @@ number of worker processes (default: the core count), and `RUN=name` names the r
 reports. The cells are characterised at once on one pool of workers, and a run loads a deck at
 most once for each cell and each worker. After `make sample` and `make signoff`, `make record`
 copies the main job's library and report, with signoff's verdict, into runs/cells/ for the
-commit, and `make record-blocks` copies the blocks' promotion reports into runs/blocks/. After
+commit, and `make record-blocks` copies the blocks' promotion reports, and the main job's gray
+boxes with their digests, report and verdict, into runs/blocks/. After
 `make check`, `make record-gray-box` copies the pair block's report into runs/blocks/ with the
 verdict of signoff/blocks.toml. `make wire-part` prints the wire part of each physical output of
 a gray box in one context, as OpenSTA times it. `make steps` runs the step study of the method
@@ -89,7 +90,7 @@ The source follows the parts of the architecture, one folder each.
 | src/wires | foliation and promotion: tech file, wiring, Verilog and context readers, RC networks, the cut, netlists, SPEF, read-back checks |
 | src/app | the `degray` command and its reports |
 | decks | SPICE deck templates with named fields |
-| tcl | the yosys script of the mapping check and its make rule, and the OpenSTA scripts that read a SPEF and give each physical output's wire part |
+| tcl | the yosys script of the mapping check and its make rule, and the OpenSTA scripts that read a SPEF or a committed library and give each physical output's wire part |
 | scripts | the stage timer that records each CI stage's CPU minutes |
 | tests/unit, tests/cases | GoogleTest unit tests and the inputs they read, the test blocks among them |
 | tests/faults | the planted faults that signoff applies to a copy |
