@@ -183,8 +183,10 @@ endef
 blocks: build extract
 	$(call write_blocks,$(BLOCKS))
 	@if [ -e runs/blocks/$(MAIN_LIB).lib ]; then \
-	  $(DEGRAY) block $(foreach block,$(BLOCKS),--block tests/cases/blocks/$(block)) --build $(BUILD) \
-	    --digests runs/blocks/digests.txt; \
+	  committed=$$(sed -n 's/^ *cell *("\([A-Za-z0-9_]*\)").*/ --block tests\/cases\/blocks\/\1/p' \
+	    runs/blocks/$(MAIN_LIB).lib | tr -d '\n'); \
+	  [ -n "$$committed" ] || { echo "blocks: runs/blocks/$(MAIN_LIB).lib holds no gray box"; exit 1; }; \
+	  $(DEGRAY) block $$committed --build $(BUILD) --digests runs/blocks/digests.txt || exit 1; \
 	else echo "blocks: no gray box of the main job is committed in runs/blocks"; fi
 	@if [ -e runs/blocks/$(MAIN_LIB).lib ]; then \
 	  LIBRARY=runs/blocks/$(MAIN_LIB).lib sta -no_init -exit tcl/read_liberty.tcl \
