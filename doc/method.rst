@@ -1031,5 +1031,5 @@ relative to its build folder, and every build runs under the locale C.UTF-8, whi
 A copy of the project in signoff's folder then compiles every file but the patched one and
 deck.cpp to the main build's entries. In run ci-18b the locale was not yet fixed, signoff gave
 its copies LANG=C.UTF-8 where CI's shell set none, and the fault build of signoff/cells.toml found
-none of its 43 files in the cache and took 3.34 CPU minutes. With the locale fixed, the same build
-under signoff found 41 of them and took 0.18 CPU minutes, in a trial on this machine.
+none of its 43 files in the cache and took 3.34 CPU minutes. With the locale fixed, in run ci-18c,
+it took 0.14 CPU minutes, and the five fault builds 0.64 CPU minutes in all.
