@@ -583,5 +583,9 @@ belong to later steps in part.
      - Built for the cell sample. runs/cells/digests.txt holds a digest for each cell, and
        ``degray cells`` recomputes it for every cell that it takes from the sample, before any
        run, and stops naming each cell that differs. The SampleDigest tests change each source
-       in turn and garble the file. Gray boxes are not committed yet, and their digest is
+       in turn and garble the file. For gray boxes, ``degray block`` writes the digest beside
+       its library, and ``degray block --digests`` recomputes it from the core netlist just
+       written and stops naming each block that differs or is missing
+       (GrayBoxDigest.CoreNetlistChangedByOneElementFails). ``make check`` runs it on every gray
+       box of runs/blocks/degray_blocks_main.lib. No gray box of the main job is committed yet,
        pending as degray:review:b5.
