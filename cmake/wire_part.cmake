@@ -13,30 +13,11 @@ foreach(name STA SCRIPT LIBRARY HARNESS TOP SPEF CONTEXT LOG)
     message(FATAL_ERROR "wire_part check failed: ${name} is not given")
   endif()
 endforeach()
-if(NOT EXISTS "${STA}")
-  message(FATAL_ERROR "wire_part check failed: sta is not found")
-endif()
 
-execute_process(
-  COMMAND ${CMAKE_COMMAND} -E env LIBRARY=${LIBRARY} HARNESS=${HARNESS} TOP=${TOP} SPEF=${SPEF}
-          CONTEXT=${CONTEXT} DELAY_CALCULATOR=${DELAY_CALCULATOR}
-          "${STA}" -no_init -exit "${SCRIPT}"
-  RESULT_VARIABLE status
-  OUTPUT_VARIABLE output
-  ERROR_VARIABLE  errors
-  TIMEOUT         120)
-file(WRITE "${LOG}" "${output}${errors}")
-message("${output}${errors}")
-
-if(NOT status STREQUAL "0")
-  message(FATAL_ERROR "wire_part check failed: sta ended with ${status}")
-endif()
-if("${output}${errors}" MATCHES "(Warning|Error)[^\n]*")
-  message(FATAL_ERROR "wire_part check failed: OpenSTA warned: ${CMAKE_MATCH_0}")
-endif()
-if(NOT output MATCHES "(^|\n)wire_part: done\n")
-  message(FATAL_ERROR "wire_part check failed: no done line")
-endif()
+include(${CMAKE_CURRENT_LIST_DIR}/sta_script.cmake)
+run_sta_script(wire_part "wire_part: done"
+  LIBRARY=${LIBRARY} HARNESS=${HARNESS} TOP=${TOP} SPEF=${SPEF} CONTEXT=${CONTEXT}
+  DELAY_CALCULATOR=${DELAY_CALCULATOR})
 
 # ---------------------------------------------------------------------------
 # Bounds of one port

@@ -137,6 +137,24 @@ class Wiring:
             columns.append(point[0])
         self.track(net, y, columns)
 
+    # A met2 trunk at height Y between ports on the west and east edges, with one branch down to
+    # TAP. PORTS are the west and east physical ports of the logical port NET.
+    def trunk(self, net, ports, direction, tap, y, west, east):
+        self.port(net, ports[0], direction, "met2", (west, y))
+        self.port(net, ports[1], direction, "met2", (east, y))
+        self.wire(net, "met2", tap, (tap[0], y))
+        self.wire(net, "met2", (west, y), (tap[0], y))
+        self.wire(net, "met2", (tap[0], y), (east, y))
+
+    # A pin taken up in met2 to a via2 at JUMPER and on in met3 to a port on the north edge TOP.
+    def north_port(self, net, instance, pin, direction, jumper, top):
+        self.net(net, f"Net {net}, met3 from the north edge")
+        tap = self.rise(net, instance, pin)
+        self.wire(net, "met2", tap, (tap[0], jumper))
+        self.via(net, "via2", (tap[0], jumper))
+        self.wire(net, "met3", (tap[0], jumper), (tap[0], top))
+        self.port(net, net, direction, "met3", (tap[0], top))
+
     def write(self):
         lines = ["# " + "-" * 75,
                  f"# {(self.name + '.wires').ljust(18)} {self.description}",
@@ -184,21 +202,11 @@ def pair_block():
 
     # Output Z, asymmetric trunk
     block.net("Z", "Net Z, trunk with a short west branch and a long east branch")
-    block.port("Z", "Z_W", "output", "met2", (west, z_trunk))
-    block.port("Z", "Z_E", "output", "met2", (east, z_trunk))
-    tap = block.rise("Z", "u2", "Z")
-    block.wire("Z", "met2", tap, (tap[0], z_trunk))
-    block.wire("Z", "met2", (west, z_trunk), (tap[0], z_trunk))
-    block.wire("Z", "met2", (tap[0], z_trunk), (east, z_trunk))
+    block.trunk("Z", ("Z_W", "Z_E"), "output", block.rise("Z", "u2", "Z"), z_trunk, west, east)
 
     # Input A, T-shaped trunk
     block.net("A", "Net A, trunk from west to east with one branch down")
-    block.port("A", "A_W", "input", "met2", (west, a_trunk))
-    block.port("A", "A_E", "input", "met2", (east, a_trunk))
-    tap = block.rise("A", "u1", "A1_N")
-    block.wire("A", "met2", tap, (tap[0], a_trunk))
-    block.wire("A", "met2", (west, a_trunk), (tap[0], a_trunk))
-    block.wire("A", "met2", (tap[0], a_trunk), (east, a_trunk))
+    block.trunk("A", ("A_W", "A_E"), "input", block.rise("A", "u1", "A1_N"), a_trunk, west, east)
 
     # Output X, met3 to the north edge, and a met1 track from the driver's column to u2 A. The
     # receiver leaves the column above the driver's via, so the cut at the driver has one node.
@@ -215,12 +223,7 @@ def pair_block():
 
     # Inputs B and C, met3 from the north edge over the A trunk
     for net, pin in (("B", "A2_N"), ("C", "B1")):
-        block.net(net, f"Net {net}, met3 from the north edge")
-        tap = block.rise(net, "u1", pin)
-        block.wire(net, "met2", tap, (tap[0], jumper))
-        block.via(net, "via2", (tap[0], jumper))
-        block.wire(net, "met3", (tap[0], jumper), (tap[0], top))
-        block.port(net, net, "input", "met3", (tap[0], top))
+        block.north_port(net, "u1", pin, "input", jumper, top)
 
     # Input OE_B, met1 from the west edge
     block.net("OE_B", "Net OE_B, met1 from the west edge")
@@ -257,12 +260,7 @@ def ci_block():
 
     # Output Z, asymmetric trunk
     block.net("Z", "Net Z, trunk with a short west branch and a long east branch")
-    block.port("Z", "Z_W", "output", "met2", (west, z_trunk))
-    block.port("Z", "Z_E", "output", "met2", (east, z_trunk))
-    tap = block.rise("Z", "u6", "Z")
-    block.wire("Z", "met2", tap, (tap[0], z_trunk))
-    block.wire("Z", "met2", (west, z_trunk), (tap[0], z_trunk))
-    block.wire("Z", "met2", (tap[0], z_trunk), (east, z_trunk))
+    block.trunk("Z", ("Z_W", "Z_E"), "output", block.rise("Z", "u6", "Z"), z_trunk, west, east)
 
     # Input D, beside the east branch of Z
     block.net("D", "Net D, from the east edge beside the Z trunk")
@@ -272,23 +270,13 @@ def ci_block():
 
     # Input A, T-shaped trunk
     block.net("A", "Net A, trunk from west to east with one branch down")
-    block.port("A", "A_W", "input", "met2", (west, a_trunk))
-    block.port("A", "A_E", "input", "met2", (east, a_trunk))
-    tap = block.rise("A", "u1", "A")
-    block.wire("A", "met2", tap, (tap[0], a_trunk))
-    block.wire("A", "met2", (west, a_trunk), (tap[0], a_trunk))
-    block.wire("A", "met2", (tap[0], a_trunk), (east, a_trunk))
+    block.trunk("A", ("A_W", "A_E"), "input", block.rise("A", "u1", "A"), a_trunk, west, east)
 
     # Inputs B and CI and output CO, met3 from the north edge over the A trunk
     for net, instance, pin, direction in (("B", "u1", "B", "input"),
                                           ("CI", "u1", "CIN", "input"),
                                           ("CO", "u1", "COUT", "output")):
-        block.net(net, f"Net {net}, met3 from the north edge")
-        tap = block.rise(net, instance, pin)
-        block.wire(net, "met2", tap, (tap[0], jumper))
-        block.via(net, "via2", (tap[0], jumper))
-        block.wire(net, "met3", (tap[0], jumper), (tap[0], top))
-        block.port(net, net, direction, "met3", (tap[0], top))
+        block.north_port(net, instance, pin, direction, jumper, top)
 
     # Inputs OE_B and S, met1 from the west edge
     for net, instance, pin, y in (("OE_B", "u6", "TE_B", low_tracks[0]),
