@@ -359,6 +359,12 @@ table lists them.
        whose SUM is port S1 (second review case S1), and P reaches xnor3_1 A directly and its B
        through two fa_1 SUMs (case S2).
      - main job
+   * - pulse_block
+     - 3, two fa_1 and an xnor3_1
+     - Inputs P and Q and output X = !Q on met3 at the north edge. P drives xnor3_1 A directly
+       and its B through two fa_1 SUMs (case S2), so P reaches X only as a pulse. The
+       Characterisation method datasheet gives its gray box.
+     - CI and main job
    * - feedthrough
      - 2 inv_1
      - Input IN with ports at x = 0 and x = 120 um on one met2 trunk, tapped at x = 30 and
