@@ -343,7 +343,13 @@ The table gives each case in brief with the test or run that covers it in the pr
        50 % crossing (section 4.3).
      - A unit test of the ternary evaluation and a test block with the reconvergence. The cell
        library already measures to the last crossing (Characterisation method, section 5).
-     - Not built for blocks, pending as degray:review:s2.
+     - Built for gray boxes (Characterisation method, section 15.3, and section 8 below).
+       PulseBlock.TernaryKeepsTheReconvergentAssignment and
+       PulseBlock.TernaryDropsAGlitchFreeAssignment test the ternary evaluation,
+       PulseMeasure.TwoCrossingsAreMeasuredAtTheLast the last crossing, and the PulsePeak tests
+       the peak of a pulse that is dropped. The main job characterises pulse_block, which holds
+       the reconvergence. The flat reference of a pulse comes with the comparator, pending as
+       degray:review:s2.
    * - S3
      - A coupling capacitor between a promoted wire and an inner net is lost from the inner net.
      - The separated capacitor goes to ground at full value on both sides, and the charge check
@@ -589,3 +595,98 @@ belong to later steps in part.
        (GrayBoxDigest.CoreNetlistChangedByOneElementFails). ``make check`` runs it on every gray
        box of runs/blocks/degray_blocks_main.lib. No gray box of the main job is committed yet,
        pending as degray:review:b5.
+
+8 Review of the change for pulsing candidates
+=============================================
+
+The change builds second-review case S2 for gray boxes: pulsing candidates, their measurement and
+the test block pulse_block. One reviewer with only the architecture and the written plan read it
+before it was built. The plan then dropped a pulse that missed the slew threshold of its return
+edge at the first slew and load, and lowered the output's max_capacitance to the greatest load at
+which a kept pulse still reached it. Eight findings held when the reviewer worked each through the
+plan a second time. The table gives each with what was done and what covers it. Its failing cases
+are the reviewer's own estimates, and none of them was simulated in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 28 24 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - C1
+     - A 0.6 ns pulse of pulse_block's P reaches 20 % of the swing only while X's slew stays near
+       0.5 ns, so a max_capacitance lowered to its limit takes about two thirds of the load range
+       from Q to X as well, and the max_capacitance check had to be eased for it.
+     - high
+     - A kept pulse ends the load axis of its own table only. max_capacitance and every other
+       table keep the driver states' searches, and the check passes over a table that a pulse
+       ends short.
+     - The tables of pulse_block in the main job's report, Q to X up to max_capacitance and P to
+       X up to the pulse's load.
+     - Built.
+   * - C2
+     - A dip from 1.8 V that reaches 0.7 V crosses 50 % but not 20 %, so it is dropped although
+       its return can be the latest crossing of its arc.
+     - high
+     - Proposed: keep every pulse that crosses 50 %, and take the return's slew from the 50 %
+       and near-threshold crossings.
+     - A pulsing candidate whose peak lies between 50 % and the far threshold.
+     - Not taken. The slew is measured between both thresholds, and a new slew rule would change
+       the measurement source and every committed digest. Such a pulse is treated as falling
+       short. Open as degray:review:c2.
+   * - C3
+     - A pulse of P on both xnor3_1 inputs is negligible at 5 ps and passes 50 % at 1.5 ns, and
+       one decided at a single corner is judged wrongly either way. A kept pulse that falls short
+       at another point fails its run and leaves its arc out.
+     - high
+     - Decide at both ends of the slew axis, and find the greatest load at every slew of the base
+       grid.
+     - The pulses of pulse_block in the main job's report. A point between the base slews where a
+       pulse falls short still leaves its arc out, with the error.
+     - Built, and the limit above stands. No value is written for a point that has no crossing.
+   * - C4
+     - The window comes from the output's shortest candidate, and a pulse that returns through
+       three fa_1 stages near 1.3 ns lies wholly past a 1.1 ns window, so its samples show no
+       peak.
+     - medium
+     - A first-load miss is run once more in a window four times wider before it stands. The
+       peak is taken from 400 samples over the window.
+     - PulsePeak.SampledRcPulseMatchesHandPeak compares a sampled peak with a hand figure.
+     - Built. A peak between samples is missed by at most the output's movement over one
+       sample's spacing.
+   * - C5
+     - Keyed on the path of P to xnor3_1 A alone, the pulses for Q = 0 and Q = 1 would merge and
+       one output edge would be lost.
+     - medium
+     - Key a pulse on its output edge and every cell that the moving input's X reaches, with the
+       side pins of each.
+     - PulseBlock.TernaryKeepsTheReconvergentAssignment keeps all four pulses of P.
+     - Already so. The path key holds the output edge, the input edge, the pulse mark and every
+       cell that sees X with all its pin values.
+   * - C6
+     - Near its load limit a pulse crosses at the boundary node and not at the far physical port,
+       so a flat reference run fails.
+     - medium
+     - Run kept and dropped pulses in the flat reference and report a missing crossing as no
+       event.
+     - The comparator.
+     - Not built, pending as degray:compare and degray:review:s2.
+   * - C7
+     - Searching every kept pulse's load limit costs about 32 runs a pulse that write no point.
+     - medium
+     - Drop the load search, and print the pulses' runs.
+     - The pulses stage of each block in the report.
+     - Partly taken. The search stays, since a table must end where its pulse still crosses, and
+       its runs are printed as the stage named pulses.
+   * - C8
+     - A function positive unate in A with a pulse kept only for A rising would be written
+       non_unate against unate tags.
+     - low
+     - Keep the candidates' own rule of section 4.3.
+     - PulseBlock.PulseMakesTheArcNonUnate.
+     - Not taken. A pulse gives both output edges for one input edge, so an arc with one is
+       non_unate, and the function's unateness is not asked of it.

@@ -907,7 +907,46 @@ leaves its arc out of the gray box. The arc is listed with its error in the repo
 left_out.txt, and ``degray block`` ends with exit status 1, so CI fails on it. A cell is still left
 out whole, as section 13 gives.
 
-15.3 Second simulations
+15.3 Pulsing candidates
+-----------------------
+
+Reconvergent paths can make an output leave its rail and come back while the block function does
+not change (architecture section 4.3, second-review case S2). A side state is a pulsing candidate
+when the function has the same value on both sides of the input's edge, the output stays enabled,
+and a ternary evaluation cell by cell along the netlist, with each cell's kit function and the
+moving input at X, gives X at the output. Its output edge is the edge of its return, rise for an
+output that sits high. Pulsing candidates merge by the same path key as toggling ones, and never
+with a toggling one. The ternary evaluation follows the kit's functions, which are sums of
+products, so a select at X with both data pins high gives X for mux4_1 although the cell may hold
+its output. Such a candidate goes to the runs below, which judge it.
+
+Each pulsing candidate is first run at the first load, at the first slew and at
+default_max_transition, with 400 samples of its output evenly spread over the run's window in
+place of the crossing probes. The peak is the sample farthest from the rail where the output
+started. A pulse must reach the slew threshold of its return edge, 20 % of the swing for one that
+returns rising and 80 % for one that returns falling, because its return's slew is measured
+between both thresholds. A miss is run once more in a window four times wider, since a pulse that
+returns through a long branch can lie wholly past a window taken from the output's scout. A
+candidate that misses at both slews is dropped, and the report gives its peak. One that misses at
+one slew leaves its arc out, since its tables span both.
+
+A kept pulse is then run at loads doubling from the first load at the first slew, and at each
+other slew of the base grid at the least load found so far, bisecting down where it falls short,
+for the greatest load at which it still reaches the threshold at every base slew. The output's
+own load filters a pulse, so that load lies well under max_capacitance, and it ends the load axis
+of the pulse's table alone. The output's max_capacitance and every other table keep the driver
+states' searches, and the max_capacitance check of section 7 passes over a table that a pulse
+ends short. From then on a kept pulse goes through the probes, full tables, refinement and
+validation as any other candidate, measured to the last 50 % crossing of its return edge, with its
+slew between the last crossings of the two thresholds and its settling at the rail where it
+started. A grid point at which it falls short, between the base slews, fails its run and leaves
+its arc out with the error.
+
+An arc with a kept pulse is non_unate, since a pulse gives both edges at the output for one edge
+of the input. The function of the output need not read that input, and the arc is written all the
+same.
+
+15.4 Second simulations
 -----------------------
 
 signoff simulates a gray box from its core netlist, but not its three_state_disable tables, not
@@ -915,7 +954,7 @@ its max_capacitance, and it loads Z with the index as external load. ``make play
 the playback of section 12 on the gray box, from the core netlist that it was characterised on.
 It plays every table of Z at two points each, Z's capacitance, and the max_capacitance of X and Z.
 
-15.4 Sign-off
+15.5 Sign-off
 -------------
 
 signoff/blocks.toml judges the gray box against its core netlist (``netlist`` in [library]). It
@@ -925,7 +964,7 @@ signoff/pending as a 'tool:' row, with signoff's figure and the table read at th
 own capacitance. The two promotion faults of the Foliation and promotion datasheet are planted on
 the pair block's Z in this configuration.
 
-15.5 Results
+15.6 Results
 ------------
 
 Run ci-18b is ``.ci/run`` on a fresh clone with two workers. It characterised the pair block into

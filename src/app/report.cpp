@@ -685,9 +685,10 @@ void writeBlockReports(const std::vector<arcs::CellReport>& reports, const liber
         "arcs left out included.\n\n";
   md << "The table gives each block's result, arcs, tables, candidates, ngspice runs and CPU "
         "time, and its runs a written point, with a dash for a block left out.\n\n";
-  md << "| block | result | arcs | tables | candidates | survivors | fully tabled | ngspice runs "
-        "| CPU (s) | CPU a run (s) | runs a written point |\n"
-        "|---|---|---|---|---|---|---|---|---|---|---|\n";
+  md << "| block | result | arcs | tables | candidates | pulsing kept | pulsing dropped "
+        "| survivors | fully tabled | ngspice runs | CPU (s) | CPU a run (s) "
+        "| runs a written point |\n"
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
   for (const auto& report : reports) {
     std::set<std::string> arc_names;
     std::size_t candidates = 0, survivors = 0, tabled = 0;
@@ -699,8 +700,11 @@ void writeBlockReports(const std::vector<arcs::CellReport>& reports, const liber
       tabled += table.tabled;
     }
     const long runs = cellRuns(report);
+    const auto kept = std::count_if(report.pulses.begin(), report.pulses.end(),
+                                    [](const arcs::PulseCheck& pulse) { return pulse.kept; });
     md << "| " << report.cell << " | " << (report.passed ? "written" : "left out") << " | "
        << arc_names.size() << " | " << report.tables.size() << " | " << candidates << " | "
+       << kept << " | " << static_cast<long>(report.pulses.size()) - kept << " | "
        << survivors << " | " << tabled << " | " << runs << " | "
        << format("%.1f", cellCpuSeconds(report)) << " | "
        << (runs > 0 ? format("%.3f", cellRunSeconds(report) / static_cast<double>(runs))
@@ -785,6 +789,32 @@ void writeBlockReports(const std::vector<arcs::CellReport>& reports, const liber
                                                           : format("%.1f", slew->second * 1e12))
          << " |\n";
     }
+
+  // Pulsing candidates
+  md << "\nA pulsing candidate leaves its rail and comes back to it, and its table is that of "
+        "its return edge. It is sampled at the first load at both ends of the slew axis, and "
+        "dropped with its peak when it stays short of the slew threshold of its return edge at "
+        "both. A kept one is sampled at every slew of the base grid for the greatest load at "
+        "which it still reaches that threshold, which ends its table's load axis when it lies "
+        "under max_capacitance.\n\n";
+  bool pulses = false;
+  for (const auto& report : reports)
+    pulses = pulses || !report.pulses.empty();
+  if (!pulses) {
+    md << "No block has a pulsing candidate.\n";
+  } else {
+    md << "The table gives each pulsing candidate with its deeper peak at the first load, as "
+          "a voltage and as a share of the swing from its rail, its greatest load and whether "
+          "it was kept.\n\n";
+    md << "| block | candidate | peak (V) | share of the swing | greatest load (fF) | kept |\n"
+          "|---|---|---|---|---|---|\n";
+    for (const auto& report : reports)
+      for (const arcs::PulseCheck& pulse : report.pulses)
+        md << "| " << report.cell << " | " << pulse.candidate << " | "
+           << format("%.3f", pulse.peak) << " | " << format("%.3f", pulse.depth) << " | "
+           << (pulse.kept ? format("%.3f", pulse.limit * 1e15) : std::string("-")) << " | "
+           << (pulse.kept ? std::string("yes") : "no, " + pulse.reason) << " |\n";
+  }
 
   // 4 Step test
   md << "\n## 4 Step test\n\nThe step test halves the largest step of every tabled candidate at "

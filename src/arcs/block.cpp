@@ -203,6 +203,52 @@ char symbol(Ternary value) {
   return value == Ternary::Zero ? '0' : value == Ternary::One ? '1' : 'X';
 }
 
+// Side states under which the output ends where it started, stays enabled, and still follows
+// the moving input at X cell by cell, so that reconvergent paths can make it pulse.
+std::vector<Candidate> pulseCandidates(const View& view, const BlockModel& model,
+                                       const std::string& input, const std::string& output,
+                                       const Expression* three_state) {
+  std::vector<std::string> sides;
+  for (const std::string& name : model.inputs)
+    if (name != input) sides.push_back(name);
+  if (sides.size() > 20)
+    throw std::invalid_argument("too many side inputs to enumerate");
+  const Expression& function = *model.functions.at(output);
+
+  std::vector<Candidate> found;
+  for (Edge edge : {Edge::Rise, Edge::Fall})
+    for (std::size_t state = 0; state < (std::size_t{1} << sides.size()); ++state) {
+      std::map<std::string, bool> side;
+      for (std::size_t k = 0; k < sides.size(); ++k)
+        side[sides[k]] = (state >> (sides.size() - 1 - k)) & 1;
+
+      std::map<std::string, bool> values = side;
+      values[input] = false;
+      const bool low = function.evaluate(values);
+      const bool released_low = three_state && three_state->evaluate(values);
+      values[input] = true;
+      const bool high = function.evaluate(values);
+      const bool released_high = three_state && three_state->evaluate(values);
+      if (low != high || released_low || released_high) continue;
+
+      std::map<std::string, Ternary> ternary;
+      for (const auto& [name, value] : side) ternary[name] = value ? Ternary::One : Ternary::Zero;
+      ternary[input] = Ternary::Unknown;
+      TernaryNets nets(view, ternary);
+      if (nets.net_value(output) != Ternary::Unknown) continue;
+
+      Candidate candidate;
+      candidate.input = input;
+      candidate.output = output;
+      candidate.input_edge = edge;
+      candidate.output_edge = low ? Edge::Rise : Edge::Fall;
+      candidate.side = side;
+      candidate.pulse = true;
+      found.push_back(candidate);
+    }
+  return found;
+}
+
 }  // namespace
 
 // ---------------------------------------------------------------------------
@@ -284,15 +330,18 @@ std::vector<Candidate> blockCandidates(const BlockModel& model, const wires::Blo
   const Expression* three_state =
       released == model.three_states.end() ? nullptr : released->second.get();
 
+  const View view(block, cells, feedback);
   std::vector<Candidate> all;
-  if (type == ArcType::Combinational)
+  if (type == ArcType::Combinational) {
     all = enumerateCandidates(*function, model.inputs, input, output, three_state);
-  else if (three_state && three_state->variables().count(input))
+    for (Candidate& pulse : pulseCandidates(view, model, input, output, three_state))
+      all.push_back(std::move(pulse));
+  } else if (three_state && three_state->variables().count(input)) {
     all = enumerateThreeState(*function, *three_state, model.inputs, input, output, type);
+  }
   if (all.empty()) return all;
 
   // Cells that can reach the output, through nets that no feedback pin cuts
-  const View view(block, cells, feedback);
   std::set<const wires::Instance*> cone;
   std::vector<std::string> open = {output};
   std::set<std::string> seen;
@@ -319,7 +368,8 @@ std::vector<Candidate> blockCandidates(const BlockModel& model, const wires::Blo
     TernaryNets nets(view, values);
 
     std::ostringstream key;
-    key << static_cast<int>(candidate.output_edge) << static_cast<int>(candidate.input_edge);
+    key << static_cast<int>(candidate.output_edge) << static_cast<int>(candidate.input_edge)
+        << (candidate.pulse ? 'P' : 'T');
     for (const wires::Instance& instance : block.instances) {
       if (!cone.count(&instance)) continue;
       std::map<std::string, Ternary> pins;

@@ -150,6 +150,10 @@ CellReport CellCharacteriser::Work::run() {
       const std::vector<Search> searches = findMaxCapacitance(stateSearches());
       for (std::size_t k = 0; k < searches.size(); ++k)
         report_.state_searches[k].max_capacitance = searches[k].bracket.low;
+      if (report_.failures.empty()) {
+        stage("pulses");
+        checkPulses();
+      }
     } else {
       findMaxCapacitance(firstSearches());
     }
@@ -183,6 +187,13 @@ CellReport CellCharacteriser::Work::run() {
       validate();
 
       checkMaxCapacitance();
+      if (owner_.table_done_)
+        for (const Table& table : tables_) {
+          TableReport done = table.report;
+          done.slews = table.slews;
+          done.loads = table.loads;
+          owner_.table_done_(cell_, done);
+        }
 
       stage("step test");
       stepTest();

@@ -53,6 +53,8 @@ struct Settings {
   double driven_share         = 0.25;      // a disable's output against its pull, at most
   double scout_slew           = 400e-12;   // s, a block's first run: the rule's largest step
   double scout_delay          = 2e-9;      // s, and a window for a six-cell block
+  int pulse_samples           = 400;       // output samples of a pulse's window
+  int pulse_bisection_steps   = 5;         // load limit of a kept pulse
   StepRule step_rule;
   spice::Tolerances tolerances;
   std::string deck_options    = "noinit klu";
@@ -93,6 +95,7 @@ struct TableReport {
   std::size_t tabled = 0;
   std::vector<double> slews;
   std::vector<double> loads;
+  double load_limit = 0;          // F, external, set by a kept pulse; 0 for none
   Eigen::MatrixXd delay;
   Eigen::MatrixXd slew;
   int refinement_rounds = 0;
@@ -118,11 +121,27 @@ struct StateSearch {
   double max_capacitance = 0;           // F, external
 };
 
+// A block's pulsing candidate: its deeper peak at the first load at both ends of the slew axis,
+// and the greatest load at which it still reaches the slew threshold of its return edge at
+// every slew of the base grid.
+struct PulseCheck {
+  std::string output;
+  std::string input;
+  std::string candidate;                // label
+  bool kept = false;
+  double peak = 0;                      // V
+  double depth = 0;                     // share of the swing from the starting rail
+  double limit = 0;                     // F, external; 0 when not kept
+  std::string short_at;                 // slews at which the first load falls short
+  std::string reason;                   // why it was dropped
+};
+
 struct CellReport {
   std::string cell;
   bool passed = false;
   std::vector<std::string> left_out;    // a block's arcs whose tables missed, with the error
   std::vector<StateSearch> state_searches;
+  std::vector<PulseCheck> pulses;
   liberty::Cell liberty;
   std::vector<TableReport> tables;
   std::vector<StageCount> stages;
@@ -240,6 +259,11 @@ public:
   StudyReport study(const Subject& subject, const StudyArc& arc,
                     const std::vector<StudyTrial>& trials);
 
+  // DONE is called with each table of a subject once validation has made it final, before the
+  // step test and the pin capacitance, from the thread that characterises the subject.
+  using TableDone = std::function<void(const std::string& subject, const TableReport& table)>;
+  void onTable(TableDone done) { table_done_ = std::move(done); }
+
 private:
   struct Scout;
   struct Table;
@@ -251,6 +275,7 @@ private:
   liberty::Corner corner_;
   Settings settings_;
   std::string deck_folder_;
+  TableDone table_done_;
 };
 
 }  // namespace degray::arcs

@@ -4,6 +4,7 @@
 
 #include "arcs/work.h"
 
+#include <algorithm>
 #include <stdexcept>
 
 #include "liberty/reader.h"
@@ -67,10 +68,13 @@ void CellCharacteriser::Work::assemble() {
         timing.related_pin = input;
         timing.timing_type = timingTypeName(type);
         if (type == ArcType::Combinational) {
-          // The candidates' sense must be the function's own unateness in the input.
+          // The candidates' sense must be the function's own unateness in the input. A pulse
+          // gives both edges where the function may not read the input at all.
           timing.timing_sense = senseOf(all);
+          const bool pulses = std::any_of(all.begin(), all.end(),
+                                          [](const Candidate& candidate) { return candidate.pulse; });
           const std::string expected =
-              senseName(unateness(*expressions_.at(source.name), input));
+              pulses ? "non_unate" : senseName(unateness(*expressions_.at(source.name), input));
           if (timing.timing_sense != expected)
             throw std::logic_error(cell_ + ": arc " + input + " to " + source.name + " gives " +
                                    timing.timing_sense + " against the function's " + expected);

@@ -182,6 +182,8 @@ std::vector<CellCharacteriser::Work::Search> CellCharacteriser::Work::stateSearc
     if (tables_[t].type == ArcType::Disable)
       continue;
     for (std::size_t c = 0; c < tables_[t].candidates.size(); ++c) {
+      if (tables_[t].candidates[c].pulse)
+        continue;
       const Point point{t, c, settings.first_slew, settings.first_load, 1};
       points.push_back(point);
       const Candidate& candidate = tables_[t].candidates[c];
@@ -276,14 +278,15 @@ std::vector<CellCharacteriser::Work::Search> CellCharacteriser::Work::stateSearc
 // ---------------------------------------------------------------------------
 
 // The tables' own entries at the first slew and the greatest load are a second simulation of
-// the search's end point. Their greatest slew must lie just under default_max_transition.
+// the search's end point. Their greatest slew must lie just under default_max_transition. A
+// table that a pulse ends short of max_capacitance is no such simulation.
 void CellCharacteriser::Work::checkMaxCapacitance() {
   const double limit = owner_.corner_.default_max_transition;
   for (const std::string& output : outputs_) {
     double greatest = 0;
     bool complete = true;
     for (const Table& table : tables_)
-      if (table.output == output && table.type != ArcType::Disable) {
+      if (table.output == output && table.type != ArcType::Disable && table.load_limit == 0) {
         complete &= !table.failed();
         if (!table.failed())
           greatest = std::max(greatest, table.slew(0, table.slew.cols() - 1));

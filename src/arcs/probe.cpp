@@ -21,8 +21,8 @@ void CellCharacteriser::Work::probe() {
     Table& table = tables_[t];
     table.slews = geometricAxis(settings.first_slew, owner_.corner_.default_max_transition,
                                 settings.grid_points);
-    table.loads =
-        geometricAxis(settings.first_load, max_capacitance_.at(table.output), settings.grid_points);
+    const double top = table.load_limit > 0 ? table.load_limit : max_capacitance_.at(table.output);
+    table.loads = geometricAxis(settings.first_load, top, settings.grid_points);
     table.validation = validationPoints(table.slews, table.loads);
     table.report.validation_points = table.validation.size();
     for (std::size_t c = 0; c < table.candidates.size(); ++c)

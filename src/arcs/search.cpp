@@ -35,6 +35,8 @@ std::string Candidate::label() const {
                      spice::edgeName(output_edge);
   if (type != ArcType::Combinational)
     text += std::string(" (") + timingTypeName(type) + ")";
+  if (pulse)
+    text += " (pulse)";
   if (!side.empty()) {
     text += " with";
     for (const auto& [name, level] : side)
@@ -170,10 +172,59 @@ std::string senseOf(const std::vector<Candidate>& candidates) {
   bool same = true;
   bool other = true;
   for (const Candidate& candidate : candidates) {
+    if (candidate.pulse)
+      return "non_unate";
     same &= candidate.output_edge == candidate.input_edge;
     other &= candidate.output_edge != candidate.input_edge;
   }
   return same ? "positive_unate" : other ? "negative_unate" : "non_unate";
+}
+
+// ---------------------------------------------------------------------------
+// Pulses
+// ---------------------------------------------------------------------------
+
+std::vector<spice::Probe> pulseSamples(const std::string& node, double start, double stop,
+                                       int count, double rail, double low, double high) {
+  if (count < 2 || !(stop > start))
+    throw std::invalid_argument("a pulse needs two samples or more over a window");
+  std::vector<spice::Probe> probes;
+  for (int k = 0; k < count; ++k)
+    probes.push_back(
+        spice::Probe::hold(node, start + (stop - start) * k / count, rail, 2.0, low, high));
+  return probes;
+}
+
+PulsePeak pulsePeak(const std::vector<double>& times, const std::vector<double>& values,
+                    bool from_high, double low, double high, double far, double settle) {
+  if (times.empty() || times.size() != values.size())
+    throw std::invalid_argument("a pulse needs one value for each of its sample times");
+  if (!(high > low))
+    throw std::invalid_argument("a pulse's swing is empty");
+  for (std::size_t k = 0; k < times.size(); ++k) {
+    if (!std::isfinite(times[k]) || !std::isfinite(values[k]))
+      throw std::invalid_argument("a pulse sample is not finite");
+    if (k > 0 && !(times[k] > times[k - 1]))
+      throw std::invalid_argument("pulse sample times do not rise");
+  }
+
+  // Depth counts toward the other rail only, so that an overshoot past the starting rail is
+  // no peak
+  const double rail = from_high ? high : low;
+  const double swing = high - low;
+  auto depth = [&](double value) { return (from_high ? rail - value : value - rail) / swing; };
+  PulsePeak peak;
+  peak.value = values.front();
+  peak.time = times.front();
+  for (std::size_t k = 1; k < values.size(); ++k)
+    if (depth(values[k]) > depth(peak.value)) {
+      peak.value = values[k];
+      peak.time = times[k];
+    }
+  peak.depth = depth(peak.value);
+  peak.passes = from_high ? peak.value <= far : peak.value >= far;
+  peak.returned = std::fabs(values.back() - rail) <= settle * swing;
+  return peak;
 }
 
 // ---------------------------------------------------------------------------

@@ -13,6 +13,7 @@
 
 #include "arcs/function.h"
 #include "spice/measure.h"
+#include "spice/run.h"
 
 namespace degray::arcs {
 
@@ -31,7 +32,8 @@ const char* timingTypeName(ArcType type);
 
 // One input edge under one assignment of the other inputs that toggles the output. The output
 // edge of an enable is the rail it goes to (Z1 rise, Z0 fall), and that of a disable the rail
-// it leaves (0Z rise, 1Z fall), as Liberty's cell_rise and cell_fall hold them.
+// it leaves (0Z rise, 1Z fall), as Liberty's cell_rise and cell_fall hold them. A pulse leaves
+// its rail and comes back to it, and its output edge is the edge of its return.
 struct Candidate {
   std::string input;
   std::string output;
@@ -39,6 +41,7 @@ struct Candidate {
   Edge input_edge = Edge::Rise;
   Edge output_edge = Edge::Rise;
   std::map<std::string, bool> side;
+  bool pulse = false;
 
   std::string label() const;
 };
@@ -60,7 +63,8 @@ std::vector<Candidate> enumerateThreeState(const Expression& function,
                                            ArcType type);
 
 // positive_unate when every candidate gives the input's edge at the output, negative_unate
-// when every one gives the other edge, non_unate otherwise. Throws on an empty list.
+// when every one gives the other edge, non_unate otherwise, and always when one is a pulse,
+// which gives both edges. Throws on an empty list.
 std::string senseOf(const std::vector<Candidate>& candidates);
 
 // Sense of a three-state arc, from what INPUT does to the enable: the three_state_enable arc
@@ -69,6 +73,30 @@ std::string senseOf(const std::vector<Candidate>& candidates);
 // INPUT or TYPE is combinational.
 std::string threeStateSense(const ExpressionPtr& three_state, const std::string& input,
                             ArcType type);
+
+// ---------------------------------------------------------------------------
+// Pulses
+// ---------------------------------------------------------------------------
+
+// A pulse's farthest excursion from the rail where it started, from output samples.
+struct PulsePeak {
+  double value = 0;          // V
+  double time = 0;           // s
+  double depth = 0;          // share of the swing away from the starting rail
+  bool passes = false;       // reached FAR, the slew threshold of its return edge
+  bool returned = false;     // last sample within the settling share of its rail
+};
+
+// COUNT samples of NODE from START, evenly spaced, the last one a step short of STOP. Each is a
+// hold probe allowed twice the swing from RAIL, which never fails, so it gives the bare value.
+std::vector<spice::Probe> pulseSamples(const std::string& node, double start, double stop,
+                                       int count, double rail, double low, double high);
+
+// Samples VALUES at TIMES of an output that starts high when FROM_HIGH, on a swing from LOW to
+// HIGH. FAR is the level the pulse must reach, SETTLE the share of the swing within which the
+// last sample must lie. Throws std::invalid_argument on an empty, unequal or unordered set.
+PulsePeak pulsePeak(const std::vector<double>& times, const std::vector<double>& values,
+                    bool from_high, double low, double high, double far, double settle);
 
 // ---------------------------------------------------------------------------
 // Probes

@@ -92,6 +92,7 @@ struct CellCharacteriser::Table {
   std::vector<double> slews;
   std::vector<double> loads;
   std::vector<std::pair<double, double>> validation;
+  double load_limit = 0;             // F, a kept pulse's greatest load; 0 for none
   Eigen::MatrixXd delay;
   Eigen::MatrixXd slew;
   TableReport report;
@@ -155,6 +156,10 @@ private:
   std::vector<Search> firstSearches() const;
   std::vector<Search> overLimit();
   std::vector<Search> stateSearches();
+  void checkPulses();
+  RunRequest pulseRequest(const Plan& plan) const;
+  struct Sampled;
+  std::vector<Sampled> runSampled(std::vector<Plan> plans);
   std::vector<std::string> swept(const std::string& pin) const;
   void probe();
   void fillGrid(Table& table, std::vector<Point>& points);

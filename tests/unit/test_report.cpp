@@ -404,11 +404,50 @@ TEST(ReportBlockFile, ArcLeftOutIsListed) {
   facts.workers = 2;
   app::writeBlockReports({report}, kit, corner, {}, facts, folder.string());
   const std::string text = readFile(folder / "report.md");
-  EXPECT_NE(text.find("| pair_block | written | 2 | 2 | 4 | 2 | 2 | 400 |"), std::string::npos);
+  EXPECT_NE(text.find("| pair_block | written | 2 | 2 | 4 | 0 | 0 | 2 | 2 | 400 |"),
+            std::string::npos);
+  EXPECT_NE(text.find("No block has a pulsing candidate."), std::string::npos);
   EXPECT_NE(text.find("## 6 Arcs left out"), std::string::npos);
   EXPECT_NE(text.find("- pair_block: " + arc + "\n"), std::string::npos);
   EXPECT_EQ(text.find("No arc was left out"), std::string::npos);
   EXPECT_EQ(readFile(folder / "left_out.txt"), "pair_block  " + arc + "\n");
+  fs::remove_all(folder);
+}
+
+// One pulse kept and one dropped: the block's counts and a row for each, the dropped one with
+// its peak and reason.
+TEST(ReportBlockFile, PulsesAreCountedAndListed) {
+  const liberty::Kit kit = liberty::findKit("sky130hd");
+  const liberty::Corner corner = liberty::selectCorner(kit);
+  arcs::CellReport report = measuredCell("pulse_block", {}, {stage("tables", 400, 40)});
+  report.tables = {blockTable("P", arcs::ArcType::Combinational, spice::Edge::Rise, 1, 1)};
+  arcs::PulseCheck kept;
+  kept.candidate = "P rise to X rise (pulse) with Q=0";
+  kept.kept = true;
+  kept.peak = 0.012;
+  kept.depth = 0.993;
+  kept.limit = 38.25e-15;
+  arcs::PulseCheck dropped;
+  dropped.candidate = "S rise to Z fall (pulse) with A=1";
+  dropped.peak = 0.45;
+  dropped.depth = 0.25;
+  dropped.reason = "its peak stays short";
+  report.pulses = {kept, dropped};
+  const fs::path folder = fs::temp_directory_path() / "degray_report_pulses";
+  fs::create_directories(folder);
+
+  app::RunFacts facts;
+  facts.run = "test";
+  facts.workers = 2;
+  app::writeBlockReports({report}, kit, corner, {}, facts, folder.string());
+  const std::string text = readFile(folder / "report.md");
+  EXPECT_NE(text.find("| pulse_block | written | 1 | 1 | 2 | 1 | 1 |"), std::string::npos);
+  EXPECT_NE(text.find("| pulse_block | P rise to X rise (pulse) with Q=0 | 0.012 | 0.993 | 38.250 "
+                      "| yes |"),
+            std::string::npos);
+  EXPECT_NE(text.find("| pulse_block | S rise to Z fall (pulse) with A=1 | 0.450 | 0.250 | - "
+                      "| no, its peak stays short |"),
+            std::string::npos);
   fs::remove_all(folder);
 }
 
