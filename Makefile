@@ -19,7 +19,7 @@ LIBRARY := $(BUILD)/$(CORNER)/cells/degray_cells.lib
 BLOCK_DIR := $(BUILD)/$(CORNER)/blocks
 GRAY_BOX  := pair_block
 CI_BLOCKS := ci_block
-BLOCKS    := ci_block large_block
+BLOCKS    := ci_block large_block pulse_block
 MAIN_LIB  := degray_blocks_main
 
 # Stage lines of the CI budget. Signoff's copies inherit both variables, so their fault builds

@@ -45,19 +45,21 @@ PoolRun characteriseAll(const std::vector<arcs::Subject>& subjects, int jobs,
   std::cout << "workers " << pool->size() << ", " << pool->version() << "\n";
   arcs::CellCharacteriser characteriser(*pool, kit, corner, settings, folder + "/decks");
 
+  // Each table's line as its arc is final, so that a long main job shows where it is
+  std::mutex printing;
+  characteriser.onTable([&printing](const std::string& subject, const arcs::TableReport& table) {
+    const std::lock_guard<std::mutex> lock(printing);
+    std::cout << tableLine(subject, table) << "\n" << std::flush;
+  });
+
   // Subjects, one thread each
   PoolRun result;
   pool->plan(subjects.size());
   result.reports.resize(subjects.size());
   std::vector<std::string> names;
   for (const arcs::Subject& subject : subjects) names.push_back(subject.name);
-  // Each table's line as its subject finishes, so that a long main job shows where it is
-  std::mutex printing;
   eachAtOnce(names, [&](std::size_t k) {
     result.reports[k] = characteriser.characterise(subjects[k]);
-    const std::lock_guard<std::mutex> lock(printing);
-    for (const arcs::TableReport& table : result.reports[k].tables)
-      std::cout << tableLine(subjects[k].name, table) << "\n";
   });
 
   for (std::size_t k = 0; k < subjects.size(); ++k) {
