@@ -234,7 +234,7 @@ gray-boxes: build extract
 	cat $(BLOCK_DIR)/$(MAIN_LIB)/report.md
 
 signoff-main:
-	signoff run signoff/blocks_main.toml -v | tee $(BUILD)/signoff_blocks_main.txt
+	signoff run signoff/blocks_main.toml -j $(JOBS) -v | tee $(BUILD)/signoff_blocks_main.txt
 
 record-blocks:
 	mkdir -p runs/blocks
