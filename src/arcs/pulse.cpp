@@ -310,15 +310,14 @@ void CellCharacteriser::Work::checkPulses() {
   }
 
   std::set<std::pair<std::size_t, std::size_t>> dropped;
+  std::map<std::size_t, std::vector<double>> kept_loads;
   for (std::size_t e = 0; e < entries.size(); ++e) {
     Entry& entry = entries[e];
     PulseCheck& row = entry.row;
     Table& table = tables_[entry.table];
     row.kept = !failed[e] && row.limit > 0;
     if (row.kept) {
-      if (row.limit < max_capacitance_.at(row.output) &&
-          (table.load_limit == 0 || row.limit < table.load_limit))
-        table.load_limit = row.limit;
+      kept_loads[entry.table].push_back(row.limit);
     } else {
       dropped.insert({entry.table, entry.candidate});
       if (failed[e]) {
@@ -333,8 +332,12 @@ void CellCharacteriser::Work::checkPulses() {
           table.report.failures.push_back(row.candidate + ": " + row.reason);
       }
     }
-    table.report.load_limit = table.load_limit;
     report_.pulses.push_back(row);
+  }
+  for (const auto& [t, loads] : kept_loads) {
+    Table& table = tables_[t];
+    table.load_limit = pulseLoadLimit(loads, max_capacitance_.at(table.output));
+    table.report.load_limit = table.load_limit;
   }
 
   // Dropped pulses leave their tables. An arc left with one output edge has no Liberty arc, so

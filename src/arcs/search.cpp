@@ -227,6 +227,16 @@ PulsePeak pulsePeak(const std::vector<double>& times, const std::vector<double>&
   return peak;
 }
 
+double pulseLoadLimit(const std::vector<double>& loads, double max_capacitance) {
+  double least = max_capacitance;
+  for (double load : loads) {
+    if (!(load > 0))
+      throw std::invalid_argument("a kept pulse's greatest load is not above 0 F");
+    least = std::min(least, load);
+  }
+  return least < max_capacitance ? least : 0.0;
+}
+
 // ---------------------------------------------------------------------------
 // Probes
 // ---------------------------------------------------------------------------

@@ -98,6 +98,10 @@ std::vector<spice::Probe> pulseSamples(const std::string& node, double start, do
 PulsePeak pulsePeak(const std::vector<double>& times, const std::vector<double>& values,
                     bool from_high, double low, double high, double far, double settle);
 
+// The end of a table's load axis from the greatest loads of its kept pulses: the least of them
+// when it lies under MAX_CAPACITANCE, and 0, for none, otherwise. Throws on a load not above 0.
+double pulseLoadLimit(const std::vector<double>& loads, double max_capacitance);
+
 // ---------------------------------------------------------------------------
 // Probes
 // ---------------------------------------------------------------------------

@@ -266,3 +266,21 @@ TEST(PulsePeak, SampledRcPulseMatchesHandPeak) {
   EXPECT_FALSE(peak.passes);
   EXPECT_TRUE(peak.returned);
 }
+
+// ---------------------------------------------------------------------------
+// Load axis of a pulse's table
+// ---------------------------------------------------------------------------
+
+TEST(PulseLoadLimit, LeastKeptLoadInEitherOrder) {
+  EXPECT_DOUBLE_EQ(pulseLoadLimit({40e-15, 3e-15}, 141e-15), 3e-15);
+  EXPECT_DOUBLE_EQ(pulseLoadLimit({3e-15, 40e-15}, 141e-15), 3e-15);
+}
+
+// A pulse that reaches its threshold up to max_capacitance, or a table without one, leaves the
+// axis at max_capacitance.
+TEST(PulseLoadLimit, NoneUnderMaxCapacitanceGivesNone) {
+  EXPECT_EQ(pulseLoadLimit({141e-15}, 141e-15), 0.0);
+  EXPECT_EQ(pulseLoadLimit({}, 141e-15), 0.0);
+  EXPECT_DOUBLE_EQ(pulseLoadLimit({140.9e-15}, 141e-15), 140.9e-15);
+  EXPECT_THROW(pulseLoadLimit({0.0}, 141e-15), std::invalid_argument);
+}
