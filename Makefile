@@ -43,13 +43,13 @@ CMAKE_CONFIGURE = cmake -S . -B $(1) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMP
 
 .PHONY: sample check packages build unit extract cells cells-all fault-cells playback signoff \
         pending report record blocks blocks-all record-blocks fault-blocks steps record-steps \
-        gray-box wire-part playback-blocks signoff-blocks stages record-gray-box gray-boxes signoff-main estimate
+        gray-box wire-part playback-blocks signoff-blocks stages record-gray-box gray-boxes signoff-main playback-main estimate
 
 # ---------------------------------------------------------------------------
 # Main job on the sample
 # ---------------------------------------------------------------------------
 
-sample: estimate cells-all report playback blocks-all gray-boxes signoff-main
+sample: estimate cells-all report playback blocks-all gray-boxes signoff-main playback-main
 
 # Expected CPU minutes and wall time of the main job on JOBS workers, from the runs and CPU time
 # of each subject in the committed reports. A subject without a committed figure is named.
@@ -236,11 +236,20 @@ gray-boxes: build extract
 signoff-main:
 	signoff run signoff/blocks_main.toml -j $(JOBS) -v | tee $(BUILD)/signoff_blocks_main.txt
 
+# The main job's gray boxes with a three-state output, played back from their core netlists, since
+# signoff loads a three-state output with the index as external load.
+PLAYED := $(filter ci_block large_block,$(BLOCKS))
+playback-main:
+	$(DEGRAY) playback --library $(BLOCK_DIR)/$(MAIN_LIB).lib --cells $(PLAYED) \
+	  $(foreach block,$(PLAYED),--netlist $(block)=$(BLOCK_DIR)/$(block).sp) --part blocks \
+	  -j $(JOBS) --build $(BUILD)
+
 record-blocks:
 	mkdir -p runs/blocks
 	for block in $(BLOCKS); do cp $(BLOCK_DIR)/$$block.promotion.md runs/blocks/; done
 	cp $(BLOCK_DIR)/$(MAIN_LIB).lib runs/blocks/$(MAIN_LIB).lib
 	cp $(BLOCK_DIR)/$(MAIN_LIB)_digests.txt runs/blocks/digests.txt
+	cp $(BLOCK_DIR)/playback.md runs/blocks/main.playback.md
 	{ cat $(BLOCK_DIR)/$(MAIN_LIB)/report.md; \
 	  printf '\n## 7 Sign-off\n\n`signoff run signoff/blocks_main.toml` judged these gray boxes in the same run.\n'; \
 	  printf 'Its figures line and its last line follow.\n\n'; \
