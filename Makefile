@@ -252,8 +252,10 @@ record-blocks:
 	cp $(BLOCK_DIR)/playback.md runs/blocks/main.playback.md
 	{ cat $(BLOCK_DIR)/$(MAIN_LIB)/report.md; \
 	  printf '\n## 7 Sign-off\n\n`signoff run signoff/blocks_main.toml` judged these gray boxes in the same run.\n'; \
-	  printf 'Its figures line and its last line follow.\n\n'; \
-	  grep '^figures:' $(BUILD)/signoff_blocks_main.txt | sed 's/^/    /'; \
+	  if grep -q '^figures:' $(BUILD)/signoff_blocks_main.txt; then \
+	    printf 'Its figures line and its last line follow.\n\n'; \
+	    grep '^figures:' $(BUILD)/signoff_blocks_main.txt | sed 's/^/    /'; \
+	  else printf 'It printed no figures line, and its last line follows.\n\n'; fi; \
 	  tail -n 1 $(BUILD)/signoff_blocks_main.txt | sed 's/^/    /'; } > runs/blocks/main.report.md
 
 # After make check, copies the pair block's gray-box report into runs/blocks with the verdict of

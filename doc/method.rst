@@ -740,19 +740,22 @@ starting at the rail brought them to 1.6 ps and 0.6 ps.
 14 Main job and CI
 ==================
 
-The main job, ``make sample``, characterises all ten cells, and then the gray boxes of ci_block and
-large_block into build/tt_025C_1v80/blocks/degray_blocks_main.lib on one pool (``make
-gray-boxes``). signoff/blocks_main.toml, which includes the locked limits of signoff/blocks.toml,
-judges those gray boxes against their core netlists (``make signoff-main``), since a six-cell gray
-box alone takes signoff about 46 CPU minutes. ``make record-blocks`` then copies the library, its
-digests, its report and signoff's last line into runs/blocks. No main job has run the blocks yet,
-and signoff/pending says so.
+The main job, ``make sample``, characterises all ten cells, and then the gray boxes of ci_block,
+large_block and pulse_block into build/tt_025C_1v80/blocks/degray_blocks_main.lib on one pool
+(``make gray-boxes``). signoff/blocks_main.toml, which includes the locked limits of
+signoff/blocks.toml, judges those gray boxes against their core netlists (``make signoff-main``),
+since a six-cell gray box alone takes signoff about 46 CPU minutes. ``make record-blocks`` then
+copies the library, its digests, its report and signoff's last line into runs/blocks. Run
+blocks-20a made the gray boxes of ci_block and pulse_block this way, and section 15.7 gives its
+figures. large_block's gray box has not been characterised, and signoff/pending says so.
 
 ``make sample`` first prints an estimate, the CPU minutes of every subject in the committed
 reports and their sum over the workers, and names each block that has no committed figure. From
 the committed report of run cells-17 it gives 190 CPU minutes for the ten cells, 32 minutes on six
-workers, against the 33 min 46 s that the run took. Each table prints a line as its subject
-finishes.
+workers, against the 33 min 46 s that the run took. A block's committed CPU counts only the runs
+that its run simulated, not those that the result cache served, so the estimate of a block falls
+short of a run with an empty cache. Each arc prints a line once validation has made its tables
+final, and each subject a line as it finishes.
 
 CI, through ``make check``,
 characterises inv_1, buf_1, nand2_1, nor2_1 and ebufn_8, and reads a2bb2o_2, mux4_1, fa_1,
