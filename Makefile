@@ -249,7 +249,9 @@ record-blocks:
 	for block in $(BLOCKS); do cp $(BLOCK_DIR)/$$block.promotion.md runs/blocks/; done
 	cp $(BLOCK_DIR)/$(MAIN_LIB).lib runs/blocks/$(MAIN_LIB).lib
 	cp $(BLOCK_DIR)/$(MAIN_LIB)_digests.txt runs/blocks/digests.txt
-	cp $(BLOCK_DIR)/playback.md runs/blocks/main.playback.md
+	{ sed -n 1p $(BLOCK_DIR)/playback.md; \
+	  printf '\nWritten by `degray playback` through `make playback-main`, copied by `make record-blocks`.\n'; \
+	  sed 1d $(BLOCK_DIR)/playback.md; } > runs/blocks/main.playback.md
 	{ cat $(BLOCK_DIR)/$(MAIN_LIB)/report.md; \
 	  printf '\n## 7 Sign-off\n\n`signoff run signoff/blocks_main.toml` judged these gray boxes in the same run.\n'; \
 	  if grep -q '^figures:' $(BUILD)/signoff_blocks_main.txt; then \
