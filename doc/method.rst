@@ -1015,6 +1015,87 @@ runs: its 49 base points, 36 cell centres in the first round of refinement wheth
 table grows, and the points that refinement adds. signoff/pending carries the miss as
 degray:budget:pair_block.
 
+15.7 Main job
+-------------
+
+Run blocks-20a is ``make gray-boxes`` with BLOCKS set to ci_block and pulse_block and seven
+workers, in a clone of main at 3dc005d. The playback below and ``make signoff-main`` ran on its
+build folder afterwards, signoff with the clone at 45fdd03, whose changes add a tested function for
+a pulse's load axis with the same results, the playback target and the rows of signoff/pending.
+runs/blocks/degray_blocks_main.lib holds the two gray boxes, runs/blocks/digests.txt their digests,
+and runs/blocks/main.report.md the report with signoff's last line. The result cache served 7,792
+of its 8,818 runs. Those figures came from scratch runs of the same decks and measurement source, ci-probe and
+mj-a for ci_block and pb1 and pb2 for pulse_block, none of which is recorded. The CPU time that the
+report gives is therefore that of the 1,026 runs simulated in blocks-20a, not the blocks' cost.
+Run ci-probe measured 7.2 CPU s a run of ci_block, and run pb2 3.55 CPU s a run of pulse_block. The
+table gives the main figures of run blocks-20a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ci_block
+     - pulse_block
+   * - Arcs and tables written, of them left out
+     - 10 and 20, none left out
+     - 2 and 4, none left out
+   * - Candidates, kept after the probes, fully tabled
+     - 70, 70, 47
+     - 8, 8, 6
+   * - Pulsing candidates, kept and dropped
+     - 0 and 2
+     - 4 and 0
+   * - Maximum capacitance searches, by driver state
+     - 8, six of CO and two of Z
+     - 4
+   * - max_capacitance as written
+     - CO 141.21 fF, Z 562.26 fF with its own 14.92 fF
+     - X 141.33 fF
+   * - ngspice runs, of them simulated in the run
+     - 7,605, of them 1,026
+     - 1,213, none
+   * - Runs a written table point (goal 2)
+     - 5.46
+     - 4.07
+   * - Largest share of the step test at either corner (limit 1)
+     - 0.14 (combinational A to CO rise, fastest corner, and three_state_enable OE_B to Z fall,
+       slowest corner)
+     - 0.68 (combinational P to X rise, slowest corner)
+   * - Worst unseen-point error, delay and slew
+     - 13.32 ps (1.20 %, CI to CO fall) and 14.47 ps (1.73 %, OE_B to Z enable rise)
+     - 21.43 ps (1.30 %, P to X fall) and 1.92 ps (1.12 %, P to X fall)
+
+ci_block took 7,605 runs against its line of 2,500 (architecture section 7). Full tables took
+2,330 of them, for 47 of its 70 candidates. Refinement took 2,536, the cell centres of the other
+survivors 1,060, validation 1,034, the probes 335 and the maximum capacitance searches 176.
+1,018 runs were first runs whose window, taken from the output's scout, was too short, and each
+was run again wider. The miss stands in signoff/pending as degray:budget:ci_block.
+
+The four pulses of P in pulse_block are kept. They reach the slew threshold of their return edge
+up to 3.09 fF (P rise with Q = 0), 119.87 fF (P fall with Q = 0), 61.97 fF (P rise with Q = 1) and
+40.05 fF (P fall with Q = 1), so P to X rise spans loads up to 3.09 fF and P to X fall up to
+40.05 fF, while Q to X spans up to max_capacitance. Both P to X arcs are non_unate. In ci_block,
+the select of mux4_1 with both data pins high gives X in the kit's function, and the two pulses of
+S that it makes are dropped, since Z moves by less than 0.001 of the swing.
+
+``signoff run signoff/blocks_main.toml`` ended SIGNOFF OPEN on the gray boxes of run blocks-20a.
+Every item of ci_block's CO and of pulse_block's Q to X passes, and so do the logic and lock
+checks. Three kinds of item are open, each in signoff/pending. signoff loads Z with the index as
+external load, so 24 items of ci_block's Z miss by 12.5 to 41.0 ps, and for each of them the table
+read at the index plus Z's 14.92 fF lies within 3.2 ps of signoff's figure, against bounds of 2.1
+to 26.5 ps. Each stands as a 'tool:' row with both figures. signoff takes an arc's edges from the
+Boolean function, which holds no pulse, so it finds P to X of pulse_block against the function and
+simulates none of it. That item stands as a 'tool:' row, and the unseen-point check of P to X
+stands in. large_block is not in the library.
+
+The playback of section 15.4 ran on ci_block's gray box in the same clone, with the command
+that ``make playback-main`` now gives. It played Z's tables at two points each, Z's capacitance and the max_capacitance
+of CO and Z, 55 points in 70.6 CPU minutes, and none missed. runs/blocks/main.playback.md holds its
+report.
+
+large_block was not characterised. Its ten inputs and nine cells would cost several times
+ci_block's runs, and its gray box, with the CO_fb cut of case S1, stands in signoff/pending.
+
 16 CI budget
 ============
 
