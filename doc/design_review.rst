@@ -593,8 +593,8 @@ belong to later steps in part.
        its library, and ``degray block --digests`` recomputes it from the core netlist just
        written and stops naming each block that differs or is missing
        (GrayBoxDigest.CoreNetlistChangedByOneElementFails). ``make check`` runs it on every gray
-       box of runs/blocks/degray_blocks_main.lib. No gray box of the main job is committed yet,
-       pending as degray:review:b5.
+       box of runs/blocks/degray_blocks_main.lib, which holds ci_block and pulse_block from run
+       blocks-20a. large_block's gray box is not committed, pending as degray:review:b5.
 
 8 Review of the change for pulsing candidates
 =============================================

@@ -18,10 +18,11 @@ netlist and the promoted SPEF, which three read-back checks and OpenSTA then rea
 `--characterise` it also writes the block's gray box, one Liberty cell of its worst port-to-port
 arcs simulated on the core netlist, into build/tt_025C_1v80/blocks/degray_blocks.lib. CI does so
 for the pair block, an a2bb2o_2 driving an ebufn_8, and signoff/blocks.toml judges it. The main
-job characterises the gray boxes of ci_block and pulse_block, whose output pulses through
-reconvergent paths, into one library that signoff/blocks_main.toml judges. runs/blocks holds the
-promotion reports, the pair block's gray-box report from CI, and the main job's gray boxes with
-their digests, report and signoff's last line.
+job characterises the gray boxes of ci_block, large_block and pulse_block, whose output pulses
+through reconvergent paths, into one library that signoff/blocks_main.toml judges. runs/blocks
+holds the promotion reports, the pair block's gray-box report from CI, and the gray boxes of
+ci_block and pulse_block from the main job's run blocks-20a with their digests, report, playback
+and signoff's last line. large_block's gray box has not been characterised yet.
 
 doc/method.rst describes the cell and gray-box characterisation as a datasheet, with the step
 study that sets each run's largest step and the CI budget, doc/formats.rst the input formats of a block, and doc/promotion.rst the
@@ -35,7 +36,7 @@ Two commands do all the set-up on a fresh machine, from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make sample` | the main job: prints an estimate of its CPU minutes from the committed reports, installs any missing Debian package, builds Degray, extracts the cell netlists with signoff, characterises all ten cells into build/tt_025C_1v80/cells/degray_cells.lib, prints the run report, plays the three-state tables back, writes and checks the files of ci_block, large_block and pulse_block, characterises their gray boxes into build/tt_025C_1v80/blocks/degray_blocks_main.lib, printing a line as each arc and each block finishes, and runs `signoff run signoff/blocks_main.toml` on them |
+| `make sample` | the main job: prints an estimate of its CPU minutes from the committed reports, installs any missing Debian package, builds Degray, extracts the cell netlists with signoff, characterises all ten cells into build/tt_025C_1v80/cells/degray_cells.lib, prints the run report, plays the three-state tables back, writes and checks the files of ci_block, large_block and pulse_block, characterises their gray boxes into build/tt_025C_1v80/blocks/degray_blocks_main.lib, printing a line as each arc and each block finishes, runs `signoff run signoff/blocks_main.toml` on them and plays back those with a three-state output |
 | `make check` | the tests, which .ci/run calls: installs any missing Debian package, builds, runs the unit tests, characterises the CI cells, plays the three-state tables back, maps a small design with yosys, writes and checks the files of ci_block, large_block and pulse_block, checks the digests of any committed gray boxes and has OpenSTA and Yosys read them, characterises the pair block's gray box and plays it back, runs `signoff run` whole on signoff/cells.toml and signoff/blocks.toml, prints the CPU minutes of every stage and signoff/pending, and fails when an accuracy gate stands on it |
 
 CI characterises inv_1, buf_1, nand2_1, nor2_1 and ebufn_8. The other five cells cost too much for
@@ -49,7 +50,7 @@ reports. The cells are characterised at once on one pool of workers, and a run l
 most once for each cell and each worker. After `make sample` and `make signoff`, `make record`
 copies the main job's library and report, with signoff's verdict, into runs/cells/ for the
 commit, and `make record-blocks` copies the blocks' promotion reports, and the main job's gray
-boxes with their digests, report and verdict, into runs/blocks/. After
+boxes with their digests, report, playback and verdict, into runs/blocks/. After
 `make check`, `make record-gray-box` copies the pair block's report into runs/blocks/ with the
 verdict of signoff/blocks.toml. `make wire-part` prints the wire part of each physical output of
 a gray box in one context, as OpenSTA times it. `make steps` runs the step study of the method
