@@ -208,20 +208,12 @@ char symbol(Ternary value) {
 std::vector<Candidate> pulseCandidates(const View& view, const BlockModel& model,
                                        const std::string& input, const std::string& output,
                                        const Expression* three_state) {
-  std::vector<std::string> sides;
-  for (const std::string& name : model.inputs)
-    if (name != input) sides.push_back(name);
-  if (sides.size() > 20)
-    throw std::invalid_argument("too many side inputs to enumerate");
   const Expression& function = *model.functions.at(output);
+  const std::vector<std::map<std::string, bool>> states = sideStates(model.inputs, input);
 
   std::vector<Candidate> found;
   for (Edge edge : {Edge::Rise, Edge::Fall})
-    for (std::size_t state = 0; state < (std::size_t{1} << sides.size()); ++state) {
-      std::map<std::string, bool> side;
-      for (std::size_t k = 0; k < sides.size(); ++k)
-        side[sides[k]] = (state >> (sides.size() - 1 - k)) & 1;
-
+    for (const std::map<std::string, bool>& side : states) {
       std::map<std::string, bool> values = side;
       values[input] = false;
       const bool low = function.evaluate(values);

@@ -75,11 +75,16 @@ std::vector<std::string> sideInputs(const std::vector<std::string>& inputs,
 
 }  // namespace
 
+std::vector<std::map<std::string, bool>> sideStates(const std::vector<std::string>& inputs,
+                                                    const std::string& input) {
+  return assignments(sideInputs(inputs, input));
+}
+
 std::vector<Candidate> enumerateCandidates(const Expression& function,
                                            const std::vector<std::string>& inputs,
                                            const std::string& input, const std::string& output,
                                            const Expression* three_state) {
-  const std::vector<std::map<std::string, bool>> states = assignments(sideInputs(inputs, input));
+  const std::vector<std::map<std::string, bool>> states = sideStates(inputs, input);
 
   std::vector<Candidate> found;
   for (Edge edge : {Edge::Rise, Edge::Fall}) {
@@ -115,7 +120,7 @@ std::vector<Candidate> enumerateThreeState(const Expression& function,
                                            ArcType type) {
   if (type == ArcType::Combinational)
     throw std::invalid_argument("a combinational arc is no three-state arc");
-  const std::vector<std::map<std::string, bool>> states = assignments(sideInputs(inputs, input));
+  const std::vector<std::map<std::string, bool>> states = sideStates(inputs, input);
 
   auto with = [&input](std::map<std::string, bool> values, bool level) {
     values[input] = level;

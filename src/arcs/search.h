@@ -46,6 +46,11 @@ struct Candidate {
   std::string label() const;
 };
 
+// Every assignment of the inputs other than INPUT, in binary order of INPUTS, the first most
+// significant. Throws when INPUT is not one of them, or too many others remain.
+std::vector<std::map<std::string, bool>> sideStates(const std::vector<std::string>& inputs,
+                                                    const std::string& input);
+
 // Every candidate of the arc INPUT to OUTPUT, input rise first, side states in binary order
 // of INPUTS (first input most significant). An input that can't toggle the output gives none.
 // With THREE_STATE, only side states that keep the output enabled on both sides of the edge.
