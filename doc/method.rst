@@ -876,10 +876,14 @@ below.
      - X_fb
      - OE_B
 
-Two contexts come with the block. typical.sdc drives A_W, B, C and OE_B with 50 ps edges and loads
-every output with 5 fF. far_load.sdc drives A_E and the other inputs with 200 ps edges, loads Z_E
-with 60 fF, Z_W with 2 fF and X with 20 fF. The Foliation and promotion datasheet gives what the
-far-port load shows about the promotion faults.
+Three contexts come with the block, for the interface comparison of architecture section 4.6.
+typical.sdc drives A_W, B, C and OE_B with 50 ps edges and loads every output with 5 fF.
+far_load.sdc drives A_E and the other inputs with 200 ps edges, loads Z_E with 60 fF, Z_W with
+2 fF and X with 20 fF. slow_heavy.sdc drives A_W and the other inputs with 800 ps edges 100 ps
+after the virtual clock, loads Z_W and X with 100 fF and Z_E with 50 fF, and asks for every output
+500 ps after it. Each leaves the other port of A open. ci_block has the same three, with CO in
+place of X. The Foliation and promotion datasheet gives what the far-port load shows about the
+promotion faults.
 
 15.2 Method of a gray box
 -------------------------
