@@ -43,7 +43,7 @@ CMAKE_CONFIGURE = cmake -S . -B $(1) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMP
 
 .PHONY: sample check packages build unit extract cells cells-all fault-cells playback signoff \
         pending report record blocks blocks-all record-blocks fault-blocks steps record-steps \
-        gray-box wire-part playback-blocks signoff-blocks stages record-gray-box gray-boxes signoff-main playback-main estimate
+        gray-box wire-part interface-subject interface-subjects playback-blocks signoff-blocks stages record-gray-box gray-boxes signoff-main playback-main estimate
 
 # ---------------------------------------------------------------------------
 # Main job on the sample
@@ -103,6 +103,7 @@ check:
 	@$(TIMED) "promotion of the larger blocks" $(MAKE) --no-print-directory blocks || { $(MAKE) -s stages; exit 1; }
 	@$(TIMED) "pair block gray box" $(MAKE) --no-print-directory gray-box || { $(MAKE) -s stages; exit 1; }
 	@$(TIMED) "gray box playback" $(MAKE) --no-print-directory playback-blocks || { $(MAKE) -s stages; exit 1; }
+	@$(TIMED) "interface subject" $(MAKE) --no-print-directory interface-subjects || { $(MAKE) -s stages; exit 1; }
 	@$(TIMED) "signoff/cells.toml" $(MAKE) --no-print-directory signoff || { $(MAKE) -s stages; exit 1; }
 	@$(TIMED) "signoff/blocks.toml" $(MAKE) --no-print-directory signoff-blocks || { $(MAKE) -s stages; exit 1; }
 	@$(MAKE) -s stages
@@ -225,6 +226,22 @@ wire-part:
 	  -DDELAY_CALCULATOR="$(DELAY_CALCULATOR)" \
 	  -DLOG=$(BLOCK_DIR)/$(BLOCK).wire_part.txt -P cmake/wire_part.cmake
 	grep '^wire_part: ' $(BLOCK_DIR)/$(BLOCK).wire_part.txt
+
+# OpenSTA's side of the interface comparator on the pair block's gray box, in each of its contexts.
+interface-subjects:
+	for context in $(basename $(notdir $(wildcard tests/cases/blocks/$(GRAY_BOX)/contexts/*.sdc))); do \
+	  $(MAKE) --no-print-directory interface-subject BLOCK=$(GRAY_BOX) CONTEXT=$$context || exit 1; \
+	done
+
+# OpenSTA's side of the interface comparator, on the files and context of wire-part.
+interface-subject:
+	cmake -DSTA="$$(command -v sta)" -DSCRIPT=tcl/interface.tcl \
+	  -DLIBRARY=$(BLOCK_DIR)/degray_blocks.lib -DHARNESS=$(BLOCK_DIR)/$(BLOCK)_harness.v \
+	  -DTOP=$(BLOCK)_harness -DSPEF=$(SPEF) \
+	  -DCONTEXT=tests/cases/blocks/$(BLOCK)/contexts/$(CONTEXT).sdc \
+	  -DDELAY_CALCULATOR="$(DELAY_CALCULATOR)" \
+	  -DLOG=$(BLOCK_DIR)/$(BLOCK).$(CONTEXT).interface_subject.txt -P cmake/interface.cmake
+	grep '^interface: ' $(BLOCK_DIR)/$(BLOCK).$(CONTEXT).interface_subject.txt
 
 # After make sample, copies each block's promotion report into runs/blocks.
 # The main job's gray boxes of the larger blocks, one pool for all of them.

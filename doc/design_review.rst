@@ -468,8 +468,11 @@ each finding, what was done with it and what covers it.
      - medium
      - Accept one virtual clock and require ``-clock`` on the delays.
      - A context test with the clock.
-     - Not built. The context subset stays the architecture's four commands until the
-       comparator needs required times, pending as degray:review:p8.
+     - Partly built. The context subset stays the architecture's four commands, and
+       tcl/sta_context.tcl puts every context delay on one virtual clock of 10 ns, so that
+       tcl/interface.tcl prints each path's slack, from which the required time at the input
+       follows. Interface.HandMadePairMatchesTable checks one slack by hand. The reference
+       required time comes with the comparator, pending as degray:review:p8.
    * - P9
      - A wire that foliation drops is missing from all three files and the ledger passes, and a
        record split by the boundary node breaks the rule of one file for each line.

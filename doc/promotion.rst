@@ -313,6 +313,17 @@ the path check sees this fault. The double-counted segment leaves the SPEF as it
 no wire part at any port, and only the ledger and charge checks see it. signoff/pending lists both
 limits.
 
+tcl/wire_part.tcl reads the gray box, its harness, the SPEF and the context through
+tcl/sta_context.tcl, which tcl/interface.tcl reads as well. For each input that the context
+drives, each physical output and each pair of input and output edges, tcl/interface.tcl prints
+OpenSTA's worst path as its arrivals at the input, at the gray box's pin and at the port, and its
+slack against the virtual clock. This is the subject side of the interface comparator of
+architecture section 4.6, and its reference side is not built yet. cmake/interface.cmake runs the
+script for ``make interface-subject`` and fails on any OpenSTA warning. The Interface tests of
+cmake/interface_tests.cmake check one arrival calculated by hand on the files of
+tests/cases/wire_part and four failures, one of them on absent_port.sdc, a context that loads a
+port the harness lacks.
+
 7 OpenSTA reading
 =================
 

@@ -37,7 +37,7 @@ Two commands do all the set-up on a fresh machine, from the repository's root.
 | command | what it does |
 |---|---|
 | `make sample` | the main job: prints an estimate of its CPU minutes from the committed reports, installs any missing Debian package, builds Degray, extracts the cell netlists with signoff, characterises all ten cells into build/tt_025C_1v80/cells/degray_cells.lib, prints the run report, plays the three-state tables back, writes and checks the files of ci_block, large_block and pulse_block, characterises their gray boxes into build/tt_025C_1v80/blocks/degray_blocks_main.lib, printing a line as each arc and each block finishes, runs `signoff run signoff/blocks_main.toml` on them and plays back those with a three-state output |
-| `make check` | the tests, which .ci/run calls: installs any missing Debian package, builds, runs the unit tests, characterises the CI cells, plays the three-state tables back, maps a small design with yosys, writes and checks the files of ci_block, large_block and pulse_block, checks the digests of any committed gray boxes and has OpenSTA and Yosys read them, characterises the pair block's gray box and plays it back, runs `signoff run` whole on signoff/cells.toml and signoff/blocks.toml, prints the CPU minutes of every stage and signoff/pending, and fails when an accuracy gate stands on it |
+| `make check` | the tests, which .ci/run calls: installs any missing Debian package, builds, runs the unit tests, characterises the CI cells, plays the three-state tables back, maps a small design with yosys, writes and checks the files of ci_block, large_block and pulse_block, checks the digests of any committed gray boxes and has OpenSTA and Yosys read them, characterises the pair block's gray box and plays it back, has OpenSTA time it with its promoted SPEF in each of its contexts, runs `signoff run` whole on signoff/cells.toml and signoff/blocks.toml, prints the CPU minutes of every stage and signoff/pending, and fails when an accuracy gate stands on it |
 
 CI characterises inv_1, buf_1, nand2_1, nor2_1 and ebufn_8. The other five cells cost too much for
 the CI budget of 60 minutes on two cores, so `make check` reads them from the main job's committed
