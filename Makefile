@@ -233,11 +233,13 @@ interface-subjects:
 	  $(MAKE) --no-print-directory interface-subject BLOCK=$(GRAY_BOX) CONTEXT=$$context || exit 1; \
 	done
 
-# OpenSTA's side of the interface comparator, on the files and context of wire-part.
+# OpenSTA's side of the interface comparator on the gray box of wire-part, with the harness and
+# SPEF of the context, whose open physical inputs are inner nodes.
 interface-subject:
 	cmake -DSTA="$$(command -v sta)" -DSCRIPT=tcl/interface.tcl \
-	  -DLIBRARY=$(BLOCK_DIR)/degray_blocks.lib -DHARNESS=$(BLOCK_DIR)/$(BLOCK)_harness.v \
-	  -DTOP=$(BLOCK)_harness -DSPEF=$(SPEF) \
+	  -DLIBRARY=$(BLOCK_DIR)/degray_blocks.lib \
+	  -DHARNESS=$(BLOCK_DIR)/$(BLOCK).$(CONTEXT)_harness.v -DTOP=$(BLOCK)_harness \
+	  -DSPEF=$(BLOCK_DIR)/$(BLOCK).$(CONTEXT).spef \
 	  -DCONTEXT=tests/cases/blocks/$(BLOCK)/contexts/$(CONTEXT).sdc \
 	  -DDELAY_CALCULATOR="$(DELAY_CALCULATOR)" \
 	  -DLOG=$(BLOCK_DIR)/$(BLOCK).$(CONTEXT).interface_subject.txt -P cmake/interface.cmake

@@ -412,7 +412,14 @@ each finding, what was done with it and what covers it.
      - Write the SPEF for the harness ports of one context, with each open port an inner node
        NET:N.
      - A test with one open physical input.
-     - Not built. Only the interface comparator uses contexts, pending as degray:review:p1.
+     - Built. ``degray block`` writes for each context BLOCK.CONTEXT_harness.v without the open
+       physical inputs and BLOCK.CONTEXT.spef with each of them an inner node NET:N of its own
+       net, and ``make interface-subject`` times with them.
+       ContextFiles.OpenInputIsAnInnerNodeOfItsNet tests the pair block's files. With the
+       harness of every physical port, OpenSTA took the slew at the gray box's A from the
+       undriven A_E, 9 ps against the 50 ps of A_W, and gave A_W fall to X rise 273.5 ps in
+       typical.sdc. With the context's files it gave 289.3 ps, and a flat ngspice run of the same
+       edge gave 289.5 ps (Foliation and promotion, section 6).
    * - P2
      - Two met2 wires 0.5 um apart carry 7.81 fF each to the substrate in the plan, where Magic
        extracts 4.45 fF, because a close neighbour shields the fringe.

@@ -319,10 +319,35 @@ drives, each physical output and each pair of input and output edges, tcl/interf
 OpenSTA's worst path as its arrivals at the input, at the gray box's pin and at the port, and its
 slack against the virtual clock. This is the subject side of the interface comparator of
 architecture section 4.6, and its reference side is not built yet. cmake/interface.cmake runs the
-script for ``make interface-subject`` and fails on any OpenSTA warning. The Interface tests of
-cmake/interface_tests.cmake check one arrival calculated by hand on the files of
-tests/cases/wire_part and four failures, one of them on absent_port.sdc, a context that loads a
-port the harness lacks.
+script for ``make interface-subject``, and ``make check`` runs it on the pair block in each of its
+contexts. Any OpenSTA warning fails it. The Interface tests of cmake/interface_tests.cmake check
+one arrival calculated by hand on the files of tests/cases/wire_part, and four failures, one of
+them on absent_port.sdc, a context that loads a port the harness lacks.
+
+An open physical input is no port of the harness. ``degray block`` writes, for each context,
+BLOCK.CONTEXT_harness.v with the driven physical inputs and every physical output as ports, and
+BLOCK.CONTEXT.spef, in which each open physical input is an inner node NET:N numbered after the
+net's other nodes. An undriven input port would be a second driver of its net. The table gives
+what that did to the pair block's A_W fall to X rise in typical.sdc, which leaves A_E open. The
+OpenSTA runs (run p1-check) timed the gray box of CI run ci-20a, and the flat figure is one
+ngspice run of pair_block_flat.sp written for the purpose (run flat-1), with the context's ramp
+on A_W, B, C and OE_B low and 5 fF on every output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Files
+     - Slew at the gray box's A
+     - Arrival at X
+   * - Harness and SPEF of every physical port
+     - 9 ps, from the undriven A_E
+     - 273.5 ps
+   * - Harness and SPEF of typical.sdc
+     - 51.2 ps, from A_W
+     - 289.3 ps
+   * - Flat ngspice, run flat-1
+     - 50 ps at A_W
+     - 289.5 ps
 
 7 OpenSTA reading
 =================

@@ -196,7 +196,9 @@ Promoted promote(const fs::path& source, const liberty::Kit& kit, const liberty:
     for (const auto& entry : fs::directory_iterator(source / "contexts"))
       if (entry.path().extension() == ".sdc") contexts.push_back(entry.path().string());
   std::sort(contexts.begin(), contexts.end());
-  for (const std::string& context : contexts) wires::readContext(context, wiring);
+  std::vector<wires::Context> read_contexts;
+  for (const std::string& context : contexts)
+    read_contexts.push_back(wires::readContext(context, wiring));
   std::cout << name << ": " << block.instances.size() << " instances, " << block.ports.size()
             << " logical ports, " << wiring.ports.size() << " physical ports, "
             << wiring.wires.size() << " wires, " << wiring.vias.size() << " vias, "
@@ -228,6 +230,20 @@ Promoted promote(const fs::path& source, const liberty::Kit& kit, const liberty:
   wires::writeStub(folder + "/" + name + "_stub.lib", block, partition);
   wires::writeHarness(folder + "/" + name + "_harness.v", block, wiring, partition);
   std::cout << "wrote " << written.core << ", " << written.flat << ", " << written.spef << "\n";
+
+  // A harness and SPEF for each context, whose open physical inputs are inner nodes, since an
+  // undriven input port would time its net from a second driver of zero slew
+  for (const wires::Context& context : read_contexts) {
+    std::set<std::string> open;
+    for (const wires::PortRecord& port : wiring.ports) {
+      const auto entry = context.ports.find(port.physical);
+      if (port.direction == "input" && (entry == context.ports.end() || !entry->second.driven))
+        open.insert(port.physical);
+    }
+    const std::string stem = folder + "/" + name + "." + context.name;
+    wires::writeSpef(stem + ".spef", block, wiring, network, partition, open);
+    wires::writeHarness(stem + "_harness.v", block, wiring, partition, open);
+  }
 
   // Read-back checks
   std::vector<wires::CheckResult> checks = {wires::checkLedger(written),

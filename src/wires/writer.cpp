@@ -6,8 +6,10 @@
 
 #include <algorithm>
 #include <cstdio>
+#include <filesystem>
 #include <fstream>
 #include <functional>
+#include <map>
 #include <set>
 #include <sstream>
 
@@ -236,9 +238,29 @@ void writeFlat(const std::string& file, const Block& block, const Wiring& wiring
 // ---------------------------------------------------------------------------
 
 void writeSpef(const std::string& file, const Block& block, const Wiring& wiring,
-               const Network& network, const Partition& partition) {
+               const Network& network, const Partition& partition,
+               const std::set<std::string>& open) {
   std::ofstream out = openOutput(file);
-  const auto name = [&](int node) { return spefName(network, partition, node); };
+
+  // Open ports take the numbers after the greatest NET:number of their net, as OpenSTA reads no
+  // other inner node name
+  std::map<int, std::string> inner;
+  std::map<std::string, long> last;
+  for (const Node& node : network.nodes) {
+    const std::string prefix = node.net + ':';
+    if (node.name.compare(0, prefix.size(), prefix) == 0 &&
+        node.name.find_first_not_of("0123456789", prefix.size()) == std::string::npos)
+      last[node.net] = std::max(last[node.net], std::stol(node.name.substr(prefix.size())));
+  }
+  for (std::size_t k = 0; k < network.nodes.size(); ++k) {
+    const Node& node = network.nodes[k];
+    if (open.count(node.name) && node.name != node.net + ':')
+      inner[static_cast<int>(k)] = node.net + ':' + std::to_string(++last[node.net]);
+  }
+  const auto name = [&](int node) {
+    const auto found = inner.find(node);
+    return found != inner.end() ? found->second : spefName(network, partition, node);
+  };
   const auto promoted = [&](int resistor) { return partition.promoted[resistor]; };
 
   out << "*SPEF \"IEEE 1481-1998\"\n"
@@ -286,7 +308,7 @@ void writeSpef(const std::string& file, const Block& block, const Wiring& wiring
     out << "*D_NET " << net << ' ' << femto(total) << "\n*CONN\n";
     const std::string direction = block.directions.at(net) == "input" ? "I" : "O";
     for (const PortRecord& record : wiring.ports)
-      if (record.logical == net)
+      if (record.logical == net && !open.count(record.physical))
         out << "*P " << record.physical << ' ' << direction << " *C " << number("%.3f", record.x)
             << ' ' << number("%.3f", record.y) << '\n';
     for (const BoxPin& pin : partition.pins) {
@@ -347,35 +369,35 @@ void writeStub(const std::string& file, const Block& block, const Partition& par
 }
 
 void writeHarness(const std::string& file, const Block& block, const Wiring& wiring,
-                  const Partition& partition) {
+                  const Partition& partition, const std::set<std::string>& open) {
   std::ofstream out = openOutput(file);
-  std::vector<std::string> physical;
+  std::vector<const PortRecord*> ports;
   for (const std::string& port : block.ports)
     for (const PortRecord& record : wiring.ports)
-      if (record.logical == port) physical.push_back(record.physical);
+      if (record.logical == port && !open.count(record.physical)) ports.push_back(&record);
 
-  out << "// " << block.name << "_harness.v, harness of the gray box, written by degray block\n"
+  out << "// " << std::filesystem::path(file).filename().string()
+      << ", harness of the gray box, written by degray block\n"
       << "module " << block.name << "_harness (";
-  for (std::size_t index = 0; index < physical.size(); ++index)
-    out << (index ? ", " : "") << physical[index];
+  for (std::size_t index = 0; index < ports.size(); ++index)
+    out << (index ? ", " : "") << ports[index]->physical;
   out << ");\n";
-  for (const std::string& port : block.ports)
-    for (const PortRecord& record : wiring.ports)
-      if (record.logical == port) out << "  " << record.direction << ' ' << record.physical << ";\n";
+  for (const PortRecord* record : ports)
+    out << "  " << record->direction << ' ' << record->physical << ";\n";
 
   // Physical ports of one logical port join its net; a physical port of the logical port's
   // own name is that net already.
   for (const std::string& port : block.ports) {
     bool own = false;
-    for (const PortRecord& record : wiring.ports)
-      own = own || (record.logical == port && record.physical == port);
+    for (const PortRecord* record : ports)
+      own = own || (record->logical == port && record->physical == port);
     if (!own) out << "  wire " << port << ";\n";
-    for (const PortRecord& record : wiring.ports)
-      if (record.logical == port && record.physical != port) {
-        if (record.direction == "input")
-          out << "  assign " << port << " = " << record.physical << ";\n";
+    for (const PortRecord* record : ports)
+      if (record->logical == port && record->physical != port) {
+        if (record->direction == "input")
+          out << "  assign " << port << " = " << record->physical << ";\n";
         else
-          out << "  assign " << record.physical << " = " << port << ";\n";
+          out << "  assign " << record->physical << " = " << port << ";\n";
       }
   }
   out << "  " << block.name << " core (";

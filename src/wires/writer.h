@@ -5,6 +5,7 @@
 #pragma once
 
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -45,15 +46,18 @@ void writeCore(const std::string& file, const Block& block, const Network& netwo
 void writeFlat(const std::string& file, const Block& block, const Wiring& wiring,
                const Network& network, const std::map<std::string, CellNetlist>& cells);
 
-// BLOCK.spef: one D_NET for each port net, for a harness whose gray box is instance `core`.
+// BLOCK.spef: one D_NET for each port net, for a harness whose gray box is instance `core`. A
+// physical input in OPEN, which a context leaves open, is no port: its node becomes the inner
+// node NET:PORT.
 void writeSpef(const std::string& file, const Block& block, const Wiring& wiring,
-               const Network& network, const Partition& partition);
+               const Network& network, const Partition& partition,
+               const std::set<std::string>& open = {});
 
 // A Liberty cell of BLOCK's gray-box pins with no arcs, and a harness module BLOCK_harness with
 // the physical ports as its ports, for reading the SPEF in OpenSTA before a gray box exists.
 void writeStub(const std::string& file, const Block& block, const Partition& partition);
 void writeHarness(const std::string& file, const Block& block, const Wiring& wiring,
-                  const Partition& partition);
+                  const Partition& partition, const std::set<std::string>& open = {});
 
 // Name of a network node in the core netlist and in the SPEF.
 std::string coreName(const Network& network, const Partition& partition, int node);

@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <algorithm>
 #include <filesystem>
 #include <fstream>
 #include <map>
@@ -676,4 +677,42 @@ TEST(Writer, PromotionReportMatchesHandCalculation) {
   EXPECT_NEAR(paths["A"], 17.857, 0.001);
   EXPECT_NEAR(paths["Y"], 26.786, 0.001);
   EXPECT_NE(report.find("| A | Y | SPEF coupling | 0.625 |"), std::string::npos) << report;
+}
+
+// ---------------------------------------------------------------------------
+// Files of a context
+// ---------------------------------------------------------------------------
+
+// typical.sdc drives A_W and leaves A_E open, far_load.sdc the reverse. The open port is neither a
+// port of the context's harness nor a *P of its SPEF, but an inner node NET:number of the same
+// net, so the net keeps its whole capacitance.
+TEST(ContextFiles, OpenInputIsAnInnerNodeOfItsNet) {
+  const std::string folder = scratch("context_files");
+  const std::string command = std::string(DEGRAY_BINARY) + " block --block " + cases +
+                              "blocks/pair_block --build " + folder + " > " + folder +
+                              "/out.txt 2>&1";
+  ASSERT_EQ(std::system(command.c_str()), 0) << read(folder + "/out.txt");
+  const std::string blocks = folder + "/tt_025C_1v80/blocks/pair_block";
+
+  const std::string typical = read(blocks + ".typical_harness.v");
+  EXPECT_NE(typical.find("module pair_block_harness (A_W, B, C, OE_B, X, Z_W, Z_E);"),
+            std::string::npos)
+      << typical;
+  EXPECT_EQ(typical.find("A_E"), std::string::npos) << typical;
+  const std::string far = read(blocks + ".far_load_harness.v");
+  EXPECT_NE(far.find("assign A = A_E;"), std::string::npos) << far;
+  EXPECT_EQ(far.find("A_W"), std::string::npos) << far;
+
+  auto totalOfA = [](const std::string& spef) {
+    const std::size_t at = spef.find("*D_NET A ");
+    return at == std::string::npos ? std::string() : spef.substr(at, spef.find('\n', at) - at);
+  };
+  const std::string base = read(blocks + ".spef");
+  const std::string open = read(blocks + ".typical.spef");
+  ASSERT_FALSE(totalOfA(base).empty());
+  EXPECT_EQ(totalOfA(open), totalOfA(base));
+  EXPECT_NE(base.find("*P A_E I"), std::string::npos);
+  EXPECT_EQ(open.find("A_E"), std::string::npos);
+  EXPECT_NE(open.find("*P A_W I"), std::string::npos);
+  EXPECT_EQ(std::count(open.begin(), open.end(), '\n'), std::count(base.begin(), base.end(), '\n') - 1);
 }
