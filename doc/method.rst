@@ -940,8 +940,9 @@ one slew leaves its arc out, since its tables span both.
 A kept pulse is then run at loads doubling from the first load at the first slew, and at each
 other slew of the base grid at the least load found so far, bisecting down where it falls short,
 for the greatest load at which it still reaches the threshold at every base slew. The output's
-own load filters a pulse, so that load lies well under max_capacitance, and it ends the load axis
-of the pulse's table alone. The output's max_capacitance and every other table keep the driver
+own load filters a pulse, so that load can lie far under max_capacitance, 3.09 fF against
+141.33 fF for one pulse of pulse_block in run blocks-20a, and it ends the load axis of the pulse's
+table alone. The output's max_capacitance and every other table keep the driver
 states' searches, and the max_capacitance check of section 7 passes over a table that a pulse
 ends short. From then on a kept pulse goes through the probes, full tables, refinement and
 validation as any other candidate, measured to the last 50 % crossing of its return edge, with its
@@ -1028,8 +1029,8 @@ build folder afterwards, signoff with the clone at 45fdd03, whose changes add a 
 a pulse's load axis with the same results, the playback target and the rows of signoff/pending.
 runs/blocks/degray_blocks_main.lib holds the two gray boxes, runs/blocks/digests.txt their digests,
 and runs/blocks/main.report.md the report with signoff's last line. The result cache served 7,792
-of its 8,818 runs. Those figures came from scratch runs of the same decks and measurement source, ci-probe and
-mj-a for ci_block and pb1 and pb2 for pulse_block, none of which is recorded. The CPU time that the
+of its 8,818 runs. Those figures came from scratch runs of the same decks and measurement source,
+ci-probe and mj-a for ci_block and pb1 and pb2 for pulse_block, none of which is recorded. The CPU time that the
 report gives is therefore that of the 1,026 runs simulated in blocks-20a, not the blocks' cost.
 Run ci-probe measured 7.2 CPU s a run of ci_block, and run pb2 3.55 CPU s a run of pulse_block. The
 table gives the main figures of run blocks-20a.
@@ -1092,13 +1093,13 @@ Boolean function, which holds no pulse, so it finds P to X of pulse_block agains
 simulates none of it. That item stands as a 'tool:' row, and the unseen-point check of P to X
 stands in. large_block is not in the library.
 
-The playback of section 15.4 ran on ci_block's gray box in the same clone, with the command
-that ``make playback-main`` now gives. It played Z's tables at two points each, Z's capacitance and the max_capacitance
-of CO and Z, 55 points in 70.6 CPU minutes, and none missed. runs/blocks/main.playback.md holds its
+The playback of section 15.4 ran on ci_block's gray box in the same clone, with the command that
+``make playback-main`` now gives. It played Z's tables at two points each, Z's capacitance and the
+max_capacitance of CO and Z, 55 points in 70.6 CPU minutes, and none missed. runs/blocks/main.playback.md holds its
 report.
 
-large_block was not characterised. Its ten inputs and nine cells would cost several times
-ci_block's runs, and its gray box, with the CO_fb cut of case S1, stands in signoff/pending.
+large_block was not characterised, since ci_block alone took 7,605 runs, and no run was started
+for it. Its gray box, with the CO_fb cut of case S1, stands in signoff/pending.
 
 16 CI budget
 ============

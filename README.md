@@ -53,7 +53,9 @@ commit, and `make record-blocks` copies the blocks' promotion reports, and the m
 boxes with their digests, report, playback and verdict, into runs/blocks/. After
 `make check`, `make record-gray-box` copies the pair block's report into runs/blocks/ with the
 verdict of signoff/blocks.toml. `make wire-part` prints the wire part of each physical output of
-a gray box in one context, as OpenSTA times it. `make steps` runs the step study of the method
+a gray box in one context, as OpenSTA times it, and `make interface-subject` prints OpenSTA's
+arrivals and slack from every driven input to every physical output in one context, with the
+context's own harness and SPEF. `make steps` runs the step study of the method
 datasheet, and `make record-steps` copies its report into runs/steps/.
 
 ## 2 Tools and packages
