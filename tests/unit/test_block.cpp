@@ -12,6 +12,7 @@
 #include <unistd.h>
 
 #include "arcs/block.h"
+#include "block_cases.h"
 #include "liberty/kit.h"
 #include "liberty/reader.h"
 #include "wires/netlist.h"
@@ -21,27 +22,12 @@ using namespace degray::arcs;
 
 namespace {
 
-const std::string prefix = "sky130_fd_sc_hd__";
+using cases::instance;
 
 const CellFunctions& kitFunctions() {
-  static const CellFunctions functions = [] {
-    const liberty::Kit kit = liberty::findKit("sky130hd");
-    const liberty::Corner corner = liberty::selectCorner(kit);
-    CellFunctions read;
-    for (const char* cell : {"inv_1", "nand2_1", "nor2_1", "mux4_1", "xnor3_1", "ebufn_8"})
-      read[prefix + cell] = liberty::readCellFunction(corner.file, prefix + cell);
-    return read;
-  }();
+  static const CellFunctions functions =
+      cases::kitFunctions({"inv_1", "nand2_1", "nor2_1", "mux4_1", "xnor3_1", "ebufn_8"});
   return functions;
-}
-
-wires::Instance instance(const std::string& name, const std::string& cell,
-                         std::map<std::string, std::string> pins) {
-  wires::Instance made;
-  made.name = name;
-  made.cell = prefix + cell;
-  made.pins = std::move(pins);
-  return made;
 }
 
 wires::Block block(const std::vector<std::string>& inputs, const std::vector<std::string>& outputs,
@@ -202,14 +188,7 @@ const wires::Block& pairBlock() {
 }
 
 const CellFunctions& pairFunctions() {
-  static const CellFunctions functions = [] {
-    const liberty::Kit kit = liberty::findKit("sky130hd");
-    const liberty::Corner corner = liberty::selectCorner(kit);
-    CellFunctions read;
-    for (const char* cell : {"a2bb2o_2", "ebufn_8"})
-      read[prefix + cell] = liberty::readCellFunction(corner.file, prefix + cell);
-    return read;
-  }();
+  static const CellFunctions functions = cases::kitFunctions({"a2bb2o_2", "ebufn_8"});
   return functions;
 }
 

@@ -14,6 +14,7 @@
 #include <unistd.h>
 
 #include "arcs/block.h"
+#include "block_cases.h"
 #include "liberty/kit.h"
 #include "liberty/reader.h"
 #include "spice/measure.h"
@@ -28,19 +29,12 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const std::string prefix = "sky130_fd_sc_hd__";
 constexpr double vdd = 1.8;
 constexpr double pico = 1e-12;
+using cases::instance;
 
 const CellFunctions& functions() {
-  static const CellFunctions read = [] {
-    const liberty::Kit kit = liberty::findKit("sky130hd");
-    const liberty::Corner corner = liberty::selectCorner(kit);
-    CellFunctions cells;
-    for (const char* cell : {"fa_1", "xnor3_1", "mux4_1"})
-      cells[prefix + cell] = liberty::readCellFunction(corner.file, prefix + cell);
-    return cells;
-  }();
+  static const CellFunctions read = cases::kitFunctions({"fa_1", "xnor3_1", "mux4_1"});
   return read;
 }
 
@@ -52,15 +46,6 @@ const wires::Block& pulseBlock() {
     return wires::readVerilog("tests/cases/blocks/pulse_block/pulse_block.v", scratch);
   }();
   return read;
-}
-
-wires::Instance instance(const std::string& name, const std::string& cell,
-                         std::map<std::string, std::string> pins) {
-  wires::Instance made;
-  made.name = name;
-  made.cell = prefix + cell;
-  made.pins = std::move(pins);
-  return made;
 }
 
 // u1 mux4_1 selects a (s = 0) or b (s = 1) onto y.

@@ -387,22 +387,27 @@ TEST(ReportBlockRunsPerPoint, FailedTableHasNoPoints) {
   EXPECT_DOUBLE_EQ(app::runsPerWrittenPoint(report), 600.0 / 61);
 }
 
-TEST(ReportBlockFile, ArcLeftOutIsListed) {
+// Writes REPORT's block reports into the scratch folder NAME and gives the folder.
+fs::path writeBlockFolder(const arcs::CellReport& report, const std::string& name) {
   const liberty::Kit kit = liberty::findKit("sky130hd");
   const liberty::Corner corner = liberty::selectCorner(kit);
+  const fs::path folder = fs::temp_directory_path() / name;
+  fs::create_directories(folder);
+  app::RunFacts facts;
+  facts.run = "test";
+  facts.workers = 2;
+  app::writeBlockReports({report}, kit, corner, {}, facts, folder.string());
+  return folder;
+}
+
+TEST(ReportBlockFile, ArcLeftOutIsListed) {
   const std::string arc = "combinational B to Z fall: the unseen-point delay error is 9 ps";
   arcs::CellReport report = measuredCell("pair_block", {}, {stage("tables", 400, 40)});
   report.tables = {blockTable("A", arcs::ArcType::Combinational, spice::Edge::Rise, 1, 1),
                    blockTable("B", arcs::ArcType::Combinational, spice::Edge::Fall, 9, 1)};
   report.tables[1].failures = {"the unseen-point delay error is 9 ps"};
   report.left_out = {arc};
-  const fs::path folder = fs::temp_directory_path() / "degray_report_block";
-  fs::create_directories(folder);
-
-  app::RunFacts facts;
-  facts.run = "test";
-  facts.workers = 2;
-  app::writeBlockReports({report}, kit, corner, {}, facts, folder.string());
+  const fs::path folder = writeBlockFolder(report, "degray_report_block");
   const std::string text = readFile(folder / "report.md");
   EXPECT_NE(text.find("| pair_block | written | 2 | 2 | 4 | 0 | 0 | 2 | 2 | 400 |"),
             std::string::npos);
@@ -417,8 +422,6 @@ TEST(ReportBlockFile, ArcLeftOutIsListed) {
 // One pulse kept and one dropped: the block's counts and a row for each, the dropped one with
 // its peak and reason.
 TEST(ReportBlockFile, PulsesAreCountedAndListed) {
-  const liberty::Kit kit = liberty::findKit("sky130hd");
-  const liberty::Corner corner = liberty::selectCorner(kit);
   arcs::CellReport report = measuredCell("pulse_block", {}, {stage("tables", 400, 40)});
   report.tables = {blockTable("P", arcs::ArcType::Combinational, spice::Edge::Rise, 1, 1)};
   arcs::PulseCheck kept;
@@ -433,13 +436,7 @@ TEST(ReportBlockFile, PulsesAreCountedAndListed) {
   dropped.depth = 0.25;
   dropped.reason = "its peak stays short";
   report.pulses = {kept, dropped};
-  const fs::path folder = fs::temp_directory_path() / "degray_report_pulses";
-  fs::create_directories(folder);
-
-  app::RunFacts facts;
-  facts.run = "test";
-  facts.workers = 2;
-  app::writeBlockReports({report}, kit, corner, {}, facts, folder.string());
+  const fs::path folder = writeBlockFolder(report, "degray_report_pulses");
   const std::string text = readFile(folder / "report.md");
   EXPECT_NE(text.find("| pulse_block | written | 1 | 1 | 2 | 1 | 1 |"), std::string::npos);
   EXPECT_NE(text.find("| pulse_block | P rise to X rise (pulse) with Q=0 | 0.012 | 0.993 | 38.250 "
