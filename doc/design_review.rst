@@ -418,8 +418,8 @@ each finding, what was done with it and what covers it.
        ContextFiles.OpenInputIsAnInnerNodeOfItsNet tests the pair block's files. With the
        harness of every physical port, OpenSTA took the slew at the gray box's A from the
        undriven A_E, 9 ps against the 50 ps of A_W, and gave A_W fall to X rise 273.5 ps in
-       typical.sdc. With the context's files it gave 289.3 ps, and a flat ngspice run of the same
-       edge gave 289.5 ps (Foliation and promotion, section 6).
+       typical.sdc (run p1-check). With the context's files it gave 289.3 ps, and a flat ngspice
+       run of the same edge gave 289.5 ps (run flat-1, Foliation and promotion, section 6).
    * - P2
      - Two met2 wires 0.5 um apart carry 7.81 fF each to the substrate in the plan, where Magic
        extracts 4.45 fF, because a close neighbour shields the fringe.
@@ -635,8 +635,8 @@ are the reviewer's own estimates, and none of them was simulated in the review.
      - A kept pulse ends the load axis of its own table only. max_capacitance and every other
        table keep the driver states' searches, and the check passes over a table that a pulse
        ends short.
-     - The tables of pulse_block in the main job's report, Q to X up to max_capacitance and P to
-       X up to the pulse's load.
+     - The tables of pulse_block in the report of run blocks-20a, Q to X up to max_capacitance
+       and P to X up to the pulse's load.
      - Built.
    * - C2
      - A dip from 1.8 V that reaches 0.7 V crosses 50 % but not 20 %, so it is dropped although
@@ -655,8 +655,8 @@ are the reviewer's own estimates, and none of them was simulated in the review.
      - high
      - Decide at both ends of the slew axis, and find the greatest load at every slew of the base
        grid.
-     - The pulses of pulse_block in the main job's report. A point between the base slews where a
-       pulse falls short still leaves its arc out, with the error.
+     - The pulses of pulse_block in the report of run blocks-20a. A point between the base slews
+       where a pulse falls short still leaves its arc out, with the error.
      - Built, and the limit above stands. No value is written for a point that has no crossing.
    * - C4
      - The window comes from the output's shortest candidate, and a pulse that returns through
@@ -689,7 +689,8 @@ are the reviewer's own estimates, and none of them was simulated in the review.
      - Searching every kept pulse's load limit costs about 32 runs a pulse that write no point.
      - medium
      - Drop the load search, and print the pulses' runs.
-     - The pulses stage of each block in the report.
+     - The pulses stage of each block in the report, 8 runs for ci_block and 141 for pulse_block
+       in run blocks-20a.
      - Partly taken. The search stays, since a table must end where its pulse still crosses, and
        its runs are printed as the stage named pulses.
    * - C8
