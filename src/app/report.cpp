@@ -16,6 +16,7 @@
 #include <Eigen/Dense>
 
 #include "arcs/function.h"
+#include "arcs/run_index.h"
 #include "arcs/search.h"
 #include "liberty/reader.h"
 #include "spice/deck.h"
@@ -45,6 +46,16 @@ std::ofstream open(const std::string& file) {
   if (!stream)
     throw std::runtime_error("can't write " + file);
   return stream;
+}
+
+// The run index: every run of every subject, cached or not, with its cache key and figures.
+void writeRuns(const std::vector<arcs::CellReport>& reports, const std::string& file) {
+  std::ofstream stream = open(file);
+  arcs::writeRunIndexHeader(stream);
+  for (const arcs::CellReport& report : reports)
+    arcs::writeRunIndex(stream, report.cell, report.runs);
+  if (!stream)
+    throw std::runtime_error("can't write " + file);
 }
 
 // Timing type, pins and output edge, as a block's list of arcs left out names them.
@@ -483,8 +494,9 @@ void writeCellReports(const std::vector<arcs::CellReport>& reports, const libert
     }
   }
 
-  // Per table
+  // Per table, and every run
   writeTables(reports, folder + "/tables.csv");
+  writeRuns(reports, folder + "/runs.csv");
 
   // Cells left out
   {
@@ -653,8 +665,9 @@ void writeBlockReports(const std::vector<arcs::CellReport>& reports, const liber
     throw std::invalid_argument("the block reports have no folder");
   const arcs::Settings settings;
 
-  // Per table
+  // Per table, and every run
   writeTables(reports, folder + "/tables.csv");
+  writeRuns(reports, folder + "/runs.csv");
 
   // Blocks and arcs left out
   {

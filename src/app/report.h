@@ -108,16 +108,16 @@ Projection project(const std::vector<arcs::CellReport>& measured,
 // Reports
 // ---------------------------------------------------------------------------
 
-// Writes report.md, tables.csv and left_out.txt into FOLDER. An empty PROJECTED writes no
-// projection section.
+// Writes report.md, tables.csv, runs.csv and left_out.txt into FOLDER. An empty PROJECTED
+// writes no projection section.
 void writeCellReports(const std::vector<arcs::CellReport>& reports, const liberty::Kit& kit,
                       const liberty::Corner& corner, const spice::PoolCounts& counts,
                       const RunFacts& facts, const std::string& folder,
                       const std::vector<ProjectedCell>& projected = {});
 
-// Writes the gray boxes' report.md, tables.csv and left_out.txt into FOLDER, which must exist.
-// Throws std::invalid_argument for an empty FOLDER and std::runtime_error for a file it can't
-// write.
+// Writes the gray boxes' report.md, tables.csv, runs.csv and left_out.txt into FOLDER, which
+// must exist. Throws std::invalid_argument for an empty FOLDER and std::runtime_error for a file
+// it can't write.
 void writeBlockReports(const std::vector<arcs::CellReport>& reports, const liberty::Kit& kit,
                        const liberty::Corner& corner, const spice::PoolCounts& counts,
                        const RunFacts& facts, const std::string& folder);

@@ -54,7 +54,7 @@ void CellCharacteriser::Work::pinCapacitance() {
   std::vector<RunRequest> requests;
   for (const Plan& plan : plans)
     requests.push_back(request(plan));
-  std::vector<RunResult> results = simulate(requests);
+  std::vector<RunResult> results = simulate(requests, plans);
 
   for (std::size_t k = 0; k < plans.size(); ++k) {
     if (!results[k].ok) {
@@ -102,7 +102,7 @@ void CellCharacteriser::Work::outputCapacitance() {
   std::vector<RunRequest> requests;
   for (const Plan& plan : plans)
     requests.push_back(request(plan));
-  std::vector<RunResult> results = simulate(requests);
+  std::vector<RunResult> results = simulate(requests, plans);
 
   std::map<std::string, std::map<std::map<std::string, bool>, std::pair<double, double>>> kept;
   for (std::size_t k = 0; k < plans.size(); ++k) {

@@ -173,6 +173,7 @@ CellReport CellCharacteriser::Work::run() {
       std::vector<Point> points;
       for (Table& table : tables_)
         fillGrid(table, points);
+      purpose_ = "full table";
       measureBySlew(points);
       for (Table& table : tables_)
         computeMaximum(table);

@@ -136,6 +136,25 @@ struct PulseCheck {
   std::string reason;                   // why it was dropped
 };
 
+// One run of a subject as its run index keeps it, cached or simulated, failed runs included.
+struct RunRecord {
+  std::string stage;
+  std::string purpose;                  // what the run is for within its stage
+  std::string attempt;                  // first, wider N, or step
+  Candidate candidate;                  // input, output and edges; a side state alone for a pin
+  std::string kind;                     // transition, capacitance, output capacitance, pulse
+  double slew = 0;                      // s
+  double load = 0;                      // F, external
+  double max_step = 0;                  // s
+  double stop = 0;                      // s
+  std::string key;                      // result cache key
+  bool cached = false;
+  bool ok = false;
+  double seconds = 0;                   // CPU of the worker, load excluded
+  std::vector<double> values;           // one a probe
+  std::string error;
+};
+
 struct CellReport {
   std::string cell;
   bool passed = false;
@@ -145,6 +164,7 @@ struct CellReport {
   liberty::Cell liberty;
   std::vector<TableReport> tables;
   std::vector<StageCount> stages;
+  std::vector<RunRecord> runs;          // the run index, in the order the runs were sent
   std::vector<std::string> failures;
   std::map<std::string, double> max_capacitance;           // output and F
   std::map<std::string, double> slew_at_max_capacitance;   // greatest table slew there, s

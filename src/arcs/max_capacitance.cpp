@@ -70,11 +70,13 @@ std::vector<CellCharacteriser::Work::Search> CellCharacteriser::Work::overLimit(
 std::vector<CellCharacteriser::Work::Search> CellCharacteriser::Work::findMaxCapacitance(
     std::vector<Search> searches) {
   const Settings& settings = owner_.settings_;
+  purpose_ = "search";
   const double limit = owner_.corner_.default_max_transition;
 
   for (;;) {
     std::vector<std::size_t> active;
     std::vector<RunRequest> requests;
+    std::vector<Plan> plans;
     std::vector<double> loads;
     for (std::size_t s = 0; s < searches.size(); ++s) {
       Search& search = searches[s];
@@ -107,11 +109,12 @@ std::vector<CellCharacteriser::Work::Search> CellCharacteriser::Work::findMaxCap
       active.push_back(s);
       loads.push_back(load);
       requests.push_back(request(plan));
+      plans.push_back(plan);
     }
     if (active.empty())
       break;
 
-    std::vector<RunResult> results = simulate(requests);
+    std::vector<RunResult> results = simulate(requests, plans);
     for (std::size_t a = 0; a < active.size(); ++a) {
       Search& search = searches[active[a]];
       const std::string name = search.output + " " + spice::edgeName(search.edge);
@@ -200,6 +203,7 @@ std::vector<CellCharacteriser::Work::Search> CellCharacteriser::Work::stateSearc
       scout_plans.push_back(plan);
     }
   }
+  purpose_ = "scout";
   runPlans(scouts, scout_plans);
   for (const Point& point : scouts) {
     const Table& table = tables_[point.table];
@@ -225,6 +229,7 @@ std::vector<CellCharacteriser::Work::Search> CellCharacteriser::Work::stateSearc
     others.push_back(point);
     other_plans.push_back(plan);
   }
+  purpose_ = "first point";
   runPlans(others, other_plans);
 
   // Driver states by output

@@ -16,6 +16,7 @@ namespace degray::arcs {
 
 void CellCharacteriser::Work::probe() {
   const Settings& settings = owner_.settings_;
+  purpose_ = "probe";
   std::vector<Point> points;
   for (std::size_t t = 0; t < tables_.size(); ++t) {
     Table& table = tables_[t];

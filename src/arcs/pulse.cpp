@@ -64,9 +64,13 @@ std::vector<CellCharacteriser::Work::Sampled> CellCharacteriser::Work::runSample
 
   for (int widening = 0; !open.empty(); ++widening) {
     std::vector<RunRequest> requests;
-    for (std::size_t k : open)
+    std::vector<Plan> sent;
+    for (std::size_t k : open) {
       requests.push_back(pulseRequest(plans[k]));
-    const std::vector<RunResult> results = simulate(requests);
+      sent.push_back(plans[k]);
+    }
+    const std::vector<RunResult> results =
+        simulate(requests, sent, widening == 0 ? "first" : "wider " + std::to_string(widening));
 
     std::vector<std::size_t> again;
     for (std::size_t r = 0; r < open.size(); ++r) {
@@ -109,6 +113,7 @@ std::vector<CellCharacteriser::Work::Sampled> CellCharacteriser::Work::runSample
 // falls short at the first load of some slew leaves its arc out, since its table spans them all.
 void CellCharacteriser::Work::checkPulses() {
   const Settings& settings = owner_.settings_;
+  purpose_ = "pulse samples";
   const double last_slew = owner_.corner_.default_max_transition;
 
   struct Entry {

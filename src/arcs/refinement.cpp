@@ -49,8 +49,10 @@ void CellCharacteriser::Work::refine() {
   };
 
   while (open()) {
+    purpose_ = "centre";
     measure(gather([](GridRefiner& refiner, const Table&) { return refiner.checkPoints(); }));
 
+    purpose_ = "slew edge";
     measure(gather([this](GridRefiner& refiner, const Table& table) {
       return refiner.edgePoints(reference(table));
     }));
@@ -66,6 +68,7 @@ void CellCharacteriser::Work::refine() {
         table.report.failures.push_back(refiner.failure());
       return points;
     });
+    purpose_ = "grid";
     measure(fill);
     for (const auto& [t, refiner] : refiners)
       computeMaximum(tables_[t]);

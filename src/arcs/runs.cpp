@@ -180,10 +180,37 @@ RunRequest CellCharacteriser::Work::request(const Plan& plan) const {
   return run;
 }
 
-// Runs through the pool, counted for this cell alone, since other cells share the pool.
-std::vector<RunResult> CellCharacteriser::Work::simulate(const std::vector<RunRequest>& requests) {
-  std::vector<RunResult> results = owner_.pool_.run(requests);
-  for (const RunResult& result : results) {
+// Runs through the pool, counted for this cell alone, since other cells share the pool. Every
+// run enters the subject's run index with the plan that made it.
+std::vector<RunResult> CellCharacteriser::Work::simulate(const std::vector<RunRequest>& requests,
+                                                         const std::vector<Plan>& plans,
+                                                         const std::string& attempt) {
+  if (plans.size() != requests.size())
+    throw std::logic_error("every run of " + cell_ + " needs its plan");
+  std::vector<std::string> keys;
+  std::vector<RunResult> results = owner_.pool_.run(requests, &keys);
+  for (std::size_t k = 0; k < results.size(); ++k) {
+    const RunResult& result = results[k];
+    RunRecord record;
+    record.stage = last_stage_;
+    record.purpose = purpose_.empty() ? last_stage_ : purpose_;
+    record.attempt = attempt;
+    record.candidate = plans[k].candidate;
+    record.kind = plans[k].kind == Plan::Kind::Capacitance         ? "capacitance"
+                  : plans[k].kind == Plan::Kind::OutputCapacitance ? "output capacitance"
+                                                                   : "transition";
+    record.slew = plans[k].slew;
+    record.load = plans[k].load;
+    record.max_step = requests[k].max_step;
+    record.stop = requests[k].stop;
+    record.key = keys[k];
+    record.cached = result.cached;
+    record.ok = result.ok;
+    record.seconds = result.cached ? 0 : result.seconds;
+    record.values = result.values;
+    record.error = result.error;
+    report_.runs.push_back(std::move(record));
+
     if (result.cached) {
       ++counts_.cached;
       continue;
@@ -214,6 +241,7 @@ void CellCharacteriser::Work::stage(const std::string& name) {
   }
   last_counts_ = now;
   last_stage_ = name;
+  purpose_.clear();
 }
 
 // Runs every point not measured yet, each with the scout's expectation and its measured floor,
@@ -254,7 +282,7 @@ CellCharacteriser::Work::Ran CellCharacteriser::Work::runPlans(const std::vector
   std::vector<RunRequest> requests;
   for (const Plan& plan : plans)
     requests.push_back(request(plan));
-  std::vector<RunResult> results = simulate(requests);
+  std::vector<RunResult> results = simulate(requests, plans);
 
   // A run whose window proved too short, or that failed for another reason, is run again with
   // a wider window a fixed number of times before its failure stands. The wider plan is kept,
@@ -262,6 +290,7 @@ CellCharacteriser::Work::Ran CellCharacteriser::Work::runPlans(const std::vector
   for (int widening = 1; widening <= owner_.settings_.window_widenings; ++widening) {
     std::vector<std::size_t> failed;
     std::vector<RunRequest> repeated;
+    std::vector<Plan> repeated_plans;
     for (std::size_t k = 0; k < wanted.size(); ++k)
       if (!results[k].ok) {
         Plan wider = plans[k];
@@ -270,10 +299,12 @@ CellCharacteriser::Work::Ran CellCharacteriser::Work::runPlans(const std::vector
         requests[k] = request(wider);
         failed.push_back(k);
         repeated.push_back(requests[k]);
+        repeated_plans.push_back(wider);
       }
     if (failed.empty())
       break;
-    std::vector<RunResult> retried = simulate(repeated);
+    std::vector<RunResult> retried =
+        simulate(repeated, repeated_plans, "wider " + std::to_string(widening));
     for (std::size_t r = 0; r < failed.size(); ++r) {
       results[failed[r]] = retried[r];
       ++tables_[wanted[failed[r]].table].report.window_reruns;
@@ -294,9 +325,12 @@ CellCharacteriser::Work::Ran CellCharacteriser::Work::runPlans(const std::vector
   }
   if (!again.empty()) {
     std::vector<RunRequest> repeated;
-    for (std::size_t k : again)
+    std::vector<Plan> repeated_plans;
+    for (std::size_t k : again) {
       repeated.push_back(requests[k]);
-    std::vector<RunResult> second = simulate(repeated);
+      repeated_plans.push_back(plans[k]);
+    }
+    std::vector<RunResult> second = simulate(repeated, repeated_plans, "step");
     for (std::size_t r = 0; r < again.size(); ++r) {
       results[again[r]] = second[r];
       ++tables_[wanted[again[r]].table].report.step_reruns;

@@ -60,6 +60,7 @@ StudyReport CellCharacteriser::Work::study(const StudyArc& arc,
       {"slowest", slews.back(), loads.back()}};
 
   // A first run of each point under the settings' rule sets its window
+  purpose_ = "study";
   std::vector<Point> first;
   for (const auto& [name, slew, load] : points)
     first.push_back({index, 0, slew, load, 1});
@@ -72,6 +73,7 @@ StudyReport CellCharacteriser::Work::study(const StudyArc& arc,
 
   // Every trial at every point, in one batch
   std::vector<RunRequest> requests;
+  std::vector<Plan> plans;
   for (const auto& [name, slew, load] : points) {
     const Plan& measured = table.runs.at({0, slew, load, 1});
     const double output_slew = table.figures.at({0, slew, load, 1}).slew;
@@ -82,6 +84,7 @@ StudyReport CellCharacteriser::Work::study(const StudyArc& arc,
                                                output_slew);
       plan.tolerances = trial.tolerances;
       requests.push_back(request(plan));
+      plans.push_back(plan);
       StudyFigure figure;
       figure.point = name;
       figure.slew = slew;
@@ -93,7 +96,7 @@ StudyReport CellCharacteriser::Work::study(const StudyArc& arc,
       study.figures.push_back(figure);
     }
   }
-  std::vector<RunResult> results = simulate(requests);
+  std::vector<RunResult> results = simulate(requests, plans);
   for (std::size_t k = 0; k < results.size(); ++k) {
     StudyFigure& figure = study.figures[k];
 

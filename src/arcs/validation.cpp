@@ -40,6 +40,7 @@ void CellCharacteriser::Work::promote() {
             points.push_back({t, c, slew, load, 1});
         }
     }
+    purpose_ = "survivor centre";
     measureBySlew(points);
 
     std::vector<Point> fill;
@@ -68,6 +69,7 @@ void CellCharacteriser::Work::promote() {
     }
     if (again.empty())
       break;
+    purpose_ = "full table";
     measureBySlew(fill);
     for (std::size_t t : again)
       computeMaximum(tables_[t]);
@@ -82,6 +84,7 @@ void CellCharacteriser::Work::validate() {
     for (std::size_t c : tables_[t].survivors)
       for (auto [slew, load] : tables_[t].validation)
         points.push_back({t, c, slew, load, 1});
+  purpose_ = "validation";
   measureBySlew(points);
 
   for (Table& table : tables_) {

@@ -143,7 +143,9 @@ private:
                               double load) const;
   double measuredFloor(const Table& table, std::size_t candidate, double slew,
                        double load) const;
-  std::vector<RunResult> simulate(const std::vector<RunRequest>& requests);
+  std::vector<RunResult> simulate(const std::vector<RunRequest>& requests,
+                                  const std::vector<Plan>& plans,
+                                  const std::string& attempt = "first");
   using Ran = std::vector<std::pair<Point, RunResult>>;
   Ran measure(const std::vector<Point>& points);
   Ran runPlans(const std::vector<Point>& wanted, std::vector<Plan> plans);
@@ -205,6 +207,7 @@ private:
   spice::PoolCounts counts_;
   spice::PoolCounts last_counts_;
   std::string last_stage_;
+  std::string purpose_;
 };
 
 // One search for the load at which a candidate's output slew reaches the limit.

@@ -246,7 +246,8 @@ WorkerPool::~WorkerPool() {
   close(wake_[1]);
 }
 
-std::vector<RunResult> WorkerPool::run(const std::vector<RunRequest>& requests) {
+std::vector<RunResult> WorkerPool::run(const std::vector<RunRequest>& requests,
+                                       std::vector<std::string>* keys) {
   {
     std::lock_guard<std::mutex> lock(mutex_);
     if (failure_)
@@ -299,6 +300,8 @@ std::vector<RunResult> WorkerPool::run(const std::vector<RunRequest>& requests) 
   }
   if (!call.error.empty())
     throw std::logic_error(call.error);
+  if (keys)
+    *keys = call.keys;
   return std::move(call.results);
 }
 

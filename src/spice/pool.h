@@ -128,7 +128,9 @@ public:
 
   // Blocks until every result of REQUESTS is in. Throws the dispatcher's error once it has
   // failed, and std::logic_error when a lease was released with runs of this call queued.
-  std::vector<RunResult> run(const std::vector<RunRequest>& requests);
+  // KEYS, when given, receives the cache key of each request.
+  std::vector<RunResult> run(const std::vector<RunRequest>& requests,
+                             std::vector<std::string>* keys = nullptr);
 
   PoolCounts counts() const;
   PoolCounts counts(const std::string& deck) const;
