@@ -148,6 +148,7 @@ struct RunRecord {
   double max_step = 0;                  // s
   double stop = 0;                      // s
   std::string key;                      // result cache key
+  std::string stimulus;                 // digest of the deck, alters and probes alone
   bool cached = false;
   bool ok = false;
   double seconds = 0;                   // CPU of the worker, load excluded

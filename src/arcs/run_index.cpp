@@ -17,9 +17,10 @@ namespace {
 
 const std::vector<std::string>& columns() {
   static const std::vector<std::string> names = {
-      "subject", "stage",  "purpose", "attempt", "kind",   "type", "input",   "input_edge",
-      "output",  "output_edge", "pulse", "side", "slew",   "load", "max_step", "stop",
-      "key",     "cached", "ok",      "seconds", "values", "error"};
+      "subject", "stage",       "purpose", "attempt",  "kind",   "type",     "input",
+      "input_edge", "output",   "output_edge", "pulse", "side",  "slew",     "load",
+      "max_step", "stop",       "key",     "stimulus", "cached", "ok",      "seconds",
+      "values",  "error"};
   return names;
 }
 
@@ -140,8 +141,8 @@ void writeRunIndex(std::ostream& stream, const std::string& subject,
            << spice::edgeName(candidate.output_edge) << "," << (candidate.pulse ? 1 : 0) << ","
            << side << "," << spice::exact(run.slew) << "," << spice::exact(run.load) << ","
            << spice::exact(run.max_step) << "," << spice::exact(run.stop) << "," << run.key
-           << "," << (run.cached ? 1 : 0) << "," << (run.ok ? 1 : 0) << ","
-           << spice::exact(run.seconds) << "," << values << "," << quoted(run.error) << "\n";
+           << "," << run.stimulus << "," << (run.cached ? 1 : 0) << ","
+           << (run.ok ? 1 : 0) << "," << spice::exact(run.seconds) << "," << values << "," << quoted(run.error) << "\n";
   }
 }
 
@@ -198,19 +199,22 @@ std::vector<IndexedRun> readRunIndex(std::istream& stream) {
     run.max_step = number(f[14], "largest step", at);
     run.stop = number(f[15], "stop", at);
     run.key = f[16];
-    if (run.key.size() != 64 || run.key.find_first_not_of("0123456789abcdef") != std::string::npos)
-      throw std::runtime_error("run index line " + std::to_string(at) + ": key '" + run.key +
-                               "' is no SHA-256");
-    run.cached = flag(f[17], "cached", at);
-    run.ok = flag(f[18], "ok", at);
-    run.seconds = number(f[19], "seconds", at);
-    std::istringstream values(f[20]);
+    run.stimulus = f[17];
+    for (const std::string* digest : {&run.key, &run.stimulus})
+      if (digest->size() != 64 ||
+          digest->find_first_not_of("0123456789abcdef") != std::string::npos)
+        throw std::runtime_error("run index line " + std::to_string(at) + ": digest '" +
+                                 *digest + "' is no SHA-256");
+    run.cached = flag(f[18], "cached", at);
+    run.ok = flag(f[19], "ok", at);
+    run.seconds = number(f[20], "seconds", at);
+    std::istringstream values(f[21]);
     for (std::string value; values >> value;)
       run.values.push_back(number(value, "value", at));
     if (run.ok && run.values.empty())
       throw std::runtime_error("run index line " + std::to_string(at) +
                                ": a passed run without figures");
-    run.error = f[21];
+    run.error = f[22];
     runs.push_back(std::move(entry));
   }
   return runs;

@@ -188,7 +188,8 @@ std::vector<RunResult> CellCharacteriser::Work::simulate(const std::vector<RunRe
   if (plans.size() != requests.size())
     throw std::logic_error("every run of " + cell_ + " needs its plan");
   std::vector<std::string> keys;
-  std::vector<RunResult> results = owner_.pool_.run(requests, &keys);
+  std::vector<std::string> stimuli;
+  std::vector<RunResult> results = owner_.pool_.run(requests, &keys, &stimuli);
   for (std::size_t k = 0; k < results.size(); ++k) {
     const RunResult& result = results[k];
     RunRecord record;
@@ -204,6 +205,7 @@ std::vector<RunResult> CellCharacteriser::Work::simulate(const std::vector<RunRe
     record.max_step = requests[k].max_step;
     record.stop = requests[k].stop;
     record.key = keys[k];
+    record.stimulus = stimuli[k];
     record.cached = result.cached;
     record.ok = result.ok;
     record.seconds = result.cached ? 0 : result.seconds;

@@ -138,6 +138,16 @@ std::string ResultCache::key(const std::string& deck_digest, const RunRequest& r
                 "\nngspice " + version + "\nmeasurement " + measurement + "\n");
 }
 
+std::string ResultCache::stimulus(const std::string& deck_digest, const RunRequest& request) {
+  std::istringstream lines(request.body());
+  std::string kept;
+  for (std::string line; std::getline(lines, line);)
+    if (line.rfind("option ", 0) != 0 && line.rfind("tran ", 0) != 0 &&
+        line.rfind("rest ", 0) != 0)
+      kept += line + "\n";
+  return sha256("deck " + deck_digest + "\n" + kept);
+}
+
 std::string ResultCache::path(const std::string& key) const {
   return folder_ + "/" + key.substr(0, 2) + "/" + key;
 }

@@ -36,6 +36,10 @@ public:
   static std::string key(const std::string& deck_digest, const RunRequest& request,
                          const std::string& version, const std::string& measurement);
 
+  // SHA-256 over the deck digest, the alter list and the probes alone: the run's stimulus and
+  // measurement, the same for the same experiment made at another step, window or options.
+  static std::string stimulus(const std::string& deck_digest, const RunRequest& request);
+
   bool find(const std::string& key, std::vector<double>& values) const;
   void store(const std::string& key, const std::vector<double>& values) const;
 

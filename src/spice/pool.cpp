@@ -247,7 +247,8 @@ WorkerPool::~WorkerPool() {
 }
 
 std::vector<RunResult> WorkerPool::run(const std::vector<RunRequest>& requests,
-                                       std::vector<std::string>* keys) {
+                                       std::vector<std::string>* keys,
+                                       std::vector<std::string>* stimuli) {
   {
     std::lock_guard<std::mutex> lock(mutex_);
     if (failure_)
@@ -259,6 +260,7 @@ std::vector<RunResult> WorkerPool::run(const std::vector<RunRequest>& requests,
             std::vector<RunResult>(requests.size()), 0, ""};
   std::vector<std::size_t> decks(requests.size());
   std::vector<bool> hits(requests.size(), false);
+  std::vector<std::string> stimulus_digests;
   for (std::size_t k = 0; k < requests.size(); ++k) {
     decks[k] = digestedDeck(requests[k].deck);
     std::string digest;
@@ -267,6 +269,8 @@ std::vector<RunResult> WorkerPool::run(const std::vector<RunRequest>& requests,
       digest = decks_[decks[k]].digest;
     }
     call.keys[k] = ResultCache::key(digest, requests[k], version_, measurementDigest());
+    if (stimuli)
+      stimulus_digests.push_back(ResultCache::stimulus(digest, requests[k]));
     RunResult& result = call.results[k];
     hits[k] = cache_.find(call.keys[k], result.values) &&
               result.values.size() == requests[k].probes.size();
@@ -302,6 +306,8 @@ std::vector<RunResult> WorkerPool::run(const std::vector<RunRequest>& requests,
     throw std::logic_error(call.error);
   if (keys)
     *keys = call.keys;
+  if (stimuli)
+    *stimuli = std::move(stimulus_digests);
   return std::move(call.results);
 }
 

@@ -128,9 +128,10 @@ public:
 
   // Blocks until every result of REQUESTS is in. Throws the dispatcher's error once it has
   // failed, and std::logic_error when a lease was released with runs of this call queued.
-  // KEYS, when given, receives the cache key of each request.
+  // KEYS and STIMULI, when given, receive the cache key and the stimulus digest of each request.
   std::vector<RunResult> run(const std::vector<RunRequest>& requests,
-                             std::vector<std::string>* keys = nullptr);
+                             std::vector<std::string>* keys = nullptr,
+                             std::vector<std::string>* stimuli = nullptr);
 
   PoolCounts counts() const;
   PoolCounts counts(const std::string& deck) const;

@@ -31,6 +31,7 @@ RunRecord sampleRun() {
   run.max_step = 2.5e-12;
   run.stop = 3.1e-9;
   run.key = key_a;
+  run.stimulus = std::string(64, 'b');
   run.ok = true;
   run.seconds = 1.25;
   run.values = {1.0 / 7.0 * 1e-10, 3.3e-11, 1.8};
@@ -107,6 +108,7 @@ TEST(RunIndex, GarbledLinesFailNamingTheLine) {
   fails(",fall,", ",sideways,");
   fails("three_state_enable", "three_state_nothing");
   fails(key_a, std::string(63, 'a'));
+  fails(std::string(64, 'b'), std::string(64, 'B'));
   fails("A=1", "A=2");
   fails(",1.25,", ",1.25ps,");
   fails(",1.25,", ",1.25,extra,");
