@@ -37,8 +37,13 @@ struct Settings {
   std::size_t axis_limit      = 16;
   int bracket_steps           = 8;         // maximum capacitance search
   int bisection_steps         = 10;
-  double window_widening      = 4;         // window of a failed run, each time it runs again
-  int window_widenings        = 3;
+  double window_widening      = 2;         // window of a failed run, each time it runs again
+  int window_widenings        = 1;
+  double window_delays        = 4;         // expected delays and slews in a run's window
+  double window_slews         = 10;
+  double chunk_slews          = 5;         // expected output slews in a chunk of a run
+  double least_chunk          = 50e-12;    // s
+  double rest_share           = 0.01;      // of the swing, the most a node at rest moves
   double settle_share         = 0.01;
   double step_test_floor      = 0.1e-12;   // s
   double step_test_share      = 0.001;     // of the figure, when larger than the floor

@@ -104,6 +104,7 @@ std::vector<CellCharacteriser::Work::Search> CellCharacteriser::Work::findMaxCap
         plan.expect.step_slew = 0.7 * scout.slews[nearest] * std::min(1.0, ratio);
         plan.expect.window_slew = scout.slews[nearest] * std::max(1.0, ratio);
         plan.expect.window_delay = scout.delays[nearest] * std::max(1.0, ratio);
+        plan.expect.chunk_slew = plan.expect.window_slew / 1.5;
       }
       widen(plan.expect, search.widenings);
       active.push_back(s);
@@ -199,6 +200,7 @@ std::vector<CellCharacteriser::Work::Search> CellCharacteriser::Work::stateSearc
       plan.expect.step_slew = settings.scout_slew;
       plan.expect.window_slew = settings.scout_slew;
       plan.expect.window_delay = settings.scout_delay;
+      plan.expect.chunk_slew = settings.scout_slew;
       scouts.push_back(point);
       scout_plans.push_back(plan);
     }

@@ -38,9 +38,11 @@ std::string femtofarads(double farads) {
 
 // The run of PLAN with samples of the output over its window in place of its crossing probes.
 // A pulse that stays short of a threshold makes no crossing, so only samples give its peak,
-// and the measurement source, which every committed digest holds, stays as it is.
+// and the measurement source, which every committed digest holds, stays as it is. The samples
+// span the window, so the run lasts all of it.
 RunRequest CellCharacteriser::Work::pulseRequest(const Plan& plan) const {
   RunRequest run = request(plan);
+  run.rest = {};
   const double vdd = owner_.corner_.voltage;
   const double start = owner_.settings_.lead;
   const int count = owner_.settings_.pulse_samples;

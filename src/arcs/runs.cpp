@@ -52,6 +52,7 @@ Expectation CellCharacteriser::Work::expectFromScout(const std::string& output, 
   expect.step_slew = 0.7 * scout_slew;
   expect.window_slew = 1.5 * scout_slew + 0.2 * full;
   expect.window_delay = scout_delay + 0.5 * full;
+  expect.chunk_slew = scout_slew;
   return expect;
 }
 
@@ -70,6 +71,18 @@ double CellCharacteriser::Work::measuredFloor(const Table& table, std::size_t ca
     points.push_back({at_slew, at_load, figures.slew});
   }
   return slewFloor(points, slew, load);
+}
+
+// A transition run ends at rest, in chunks of its expected output slews from the end of its
+// input ramp. A disable's chunk follows the scout curve of its driven edge.
+spice::RestRule CellCharacteriser::Work::restRule(const Plan& plan, double after) const {
+  const Settings& settings = owner_.settings_;
+  spice::RestRule rest;
+  rest.chunk = std::max(settings.least_chunk, settings.chunk_slews * plan.expect.chunk_slew);
+  rest.after = after;
+  rest.share = settings.rest_share;
+  rest.swing = owner_.corner_.voltage;
+  return rest;
 }
 
 RunRequest CellCharacteriser::Work::request(const Plan& plan) const {
@@ -161,7 +174,8 @@ RunRequest CellCharacteriser::Work::request(const Plan& plan) const {
   if (disable) {
     const double rc = settings.pull_resistance * (plan.load + output_capacitance_.at(
                                                                   candidate.output));
-    run.stop = start + full + 3 * plan.expect.window_delay + 0.5 * rc + 50e-12;
+    run.stop = start + full + settings.window_delays * plan.expect.window_delay + 0.5 * rc;
+    run.rest = restRule(plan, start + full);
     run.probes = disableProbes(node_in, in, node_out, out, start, corner, settings);
     return run;
   }
@@ -169,7 +183,9 @@ RunRequest CellCharacteriser::Work::request(const Plan& plan) const {
   const double out_share = out == Edge::Rise ? t.output_rise : t.output_fall;
   const double lower = out == Edge::Rise ? t.lower_rise : t.lower_fall;
   const double upper = out == Edge::Rise ? t.upper_rise : t.upper_fall;
-  run.stop = start + full + 3 * plan.expect.window_delay + 4 * plan.expect.window_slew + 50e-12;
+  run.stop = start + full + settings.window_delays * plan.expect.window_delay +
+             settings.window_slews * plan.expect.window_slew;
+  run.rest = restRule(plan, start + full);
   run.probes.push_back(Probe::delay(node_in, in, in_share, node_out, out, out_share, 0.0, vdd));
   run.probes.push_back(Probe::slew(node_out, out, lower, upper, corner.slew_derate, 0.0, vdd));
   run.probes.push_back(Probe::settle(node_out, level(out == Edge::Rise), settings.settle_share,
@@ -269,9 +285,9 @@ CellCharacteriser::Work::Ran CellCharacteriser::Work::measure(const std::vector<
     plan.slew = point.slew;
     plan.load = point.load;
     plan.expect = expectFromScout(table.output, table.edge, point.slew, point.load);
-    plan.expect.step_slew = std::max(
-        plan.expect.step_slew,
-        0.7 * measuredFloor(table, point.candidate, point.slew, point.load));
+    const double floor = measuredFloor(table, point.candidate, point.slew, point.load);
+    plan.expect.step_slew = std::max(plan.expect.step_slew, 0.7 * floor);
+    plan.expect.chunk_slew = std::max(plan.expect.chunk_slew, floor);
     plans.push_back(plan);
   }
   return runPlans(wanted, std::move(plans));
@@ -321,6 +337,7 @@ CellCharacteriser::Work::Ran CellCharacteriser::Work::runPlans(const std::vector
     const double rule = largestStep(owner_.settings_.step_rule, full, results[k].values[1]);
     if (plans[k].step == 0 && requests[k].max_step > rule * (1 + 1e-9)) {
       plans[k].expect.step_slew = results[k].values[1];
+      plans[k].expect.chunk_slew = results[k].values[1];
       requests[k] = request(plans[k]);
       again.push_back(k);
     }

@@ -59,13 +59,15 @@ struct CellCharacteriser::Scout {
   }
 };
 
-// What a run expects, for its largest step and its window. The defaults serve the first run of
-// the maximum capacitance search, which has no neighbour. Its slew is half the fastest output
-// slew of the sample cells at 0.5 fF, so that its step keeps the rule.
+// What a run expects, for its largest step, its window and its chunk. The defaults serve the
+// first run of the maximum capacitance search, which has no neighbour. Its step slew is half the
+// fastest output slew of the sample cells at 0.5 fF, so that its step keeps the rule, and its
+// chunk slew gives the least chunk.
 struct Expectation {
   double step_slew = 4e-12;
   double window_slew = 50e-12;
   double window_delay = 50e-12;
+  double chunk_slew = 10e-12;
 };
 
 struct CellCharacteriser::Plan {
@@ -138,6 +140,7 @@ private:
 
   // runs
   RunRequest request(const Plan& plan) const;
+  spice::RestRule restRule(const Plan& plan, double after) const;
   double ramp(double slew, Edge edge) const;
   Expectation expectFromScout(const std::string& output, Edge edge, double slew,
                               double load) const;
@@ -177,6 +180,9 @@ private:
   void outputCapacitance();
   void assemble();
 
+  // A failed run runs again in a longer window with the same chunk. The inner node of a stack
+  // of two transistors drifts by about 50 mV for each e-fold of time after its edge, so it comes
+  // to rest only once the chunk is short against that time, which a longer chunk would delay.
   void widen(Expectation& expect, int times) const {
     const double factor = std::pow(owner_.settings_.window_widening, times);
     expect.window_delay *= factor;

@@ -171,6 +171,18 @@ double valueAt(const Wave& wave, double time) {
   return segmentValue(wave, k, time);
 }
 
+double moveSince(const Wave& wave, double from) {
+  const double first = valueAt(wave, from);
+  double least = first;
+  double greatest = first;
+  for (std::size_t k = 0; k < wave.time.size(); ++k)
+    if (wave.time[k] > from) {
+      least = std::min(least, wave.value[k]);
+      greatest = std::max(greatest, wave.value[k]);
+    }
+  return greatest - least;
+}
+
 double requireHeld(const Wave& wave, double time, double rail, double low, double high,
                    double share, const std::string& node) {
   checkSwing(low, high);

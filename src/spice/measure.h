@@ -61,6 +61,10 @@ double requireHeld(const Wave& wave, double time, double rail, double low, doubl
 double requireAtRail(const Wave& wave, double time, double rail, double low, double high,
                      double share, const std::string& node);
 
+// How far WAVE moves from FROM to its end: the greatest less the least of its values there, the
+// value at FROM interpolated. Throws MeasureError when FROM lies outside the wave.
+double moveSince(const Wave& wave, double from);
+
 // Delay from the input's threshold crossing to the time at which the output has moved SHARE of
 // the swing from its value at HELD_AT, in the direction of OUTPUT_EDGE.
 double releaseDelay(const Wave& input, Edge input_edge, double input_share, const Wave& output,

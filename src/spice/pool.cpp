@@ -365,7 +365,11 @@ std::string WorkerPool::describe(const RunRequest& request) const {
   std::string text = "deck " + deck.digest.substr(0, 16) + " (" + request.deck + "), alters [";
   for (std::size_t k = 0; k < request.alters.size(); ++k)
     text += (k ? "; " : "") + request.alters[k];
-  return text + "], option " + request.options + ", " + request.analysis();
+  text += "], option " + request.options + ", " + request.analysis();
+  if (request.rest.chunk > 0)
+    text += ", rest " + exact(request.rest.chunk) + " " + exact(request.rest.after) + " " +
+            exact(request.rest.share) + " " + exact(request.rest.swing);
+  return text;
 }
 
 // ---------------------------------------------------------------------------

@@ -228,6 +228,9 @@ std::string RunRequest::body() const {
     throw std::invalid_argument("run request: no simulator options are set");
   text << "option " << oneLine(options) << "\n";
   text << "tran " << exact(max_step) << " " << exact(stop) << "\n";
+  if (rest.chunk > 0)
+    text << "rest " << exact(rest.chunk) << " " << exact(rest.after) << " " << exact(rest.share)
+         << " " << exact(rest.swing) << "\n";
   for (const Probe& probe : probes) {
     switch (probe.kind) {
       case Probe::Kind::Delay:
@@ -300,6 +303,14 @@ bool readRequest(std::istream& stream, long& id, RunRequest& request) {
     } else if (keyword == "tran") {
       request.max_step = number(fields, "tran step");
       request.stop = number(fields, "tran stop");
+    } else if (keyword == "rest") {
+      request.rest.chunk = number(fields, "rest chunk");
+      request.rest.after = number(fields, "rest start");
+      request.rest.share = number(fields, "rest share");
+      request.rest.swing = number(fields, "rest swing");
+      if (!(request.rest.chunk > 0 && request.rest.share > 0 && request.rest.swing > 0))
+        throw std::runtime_error("run request: rest '" + line +
+                                 "' needs a chunk, share and swing above 0");
     } else if (keyword == "delay" || keyword == "slew" || keyword == "charge" ||
                keyword == "settle" || keyword == "hold" || keyword == "rail" ||
                keyword == "release") {
@@ -314,7 +325,7 @@ bool readRequest(std::istream& stream, long& id, RunRequest& request) {
 void writeResult(std::ostream& stream, long id, const RunResult& result) {
   if (result.ok) {
     stream << "ok " << id << " " << exact(result.seconds) << " " << exact(result.load_seconds)
-           << " " << result.values.size();
+           << " " << exact(result.reached) << " " << result.values.size();
     for (double value : result.values)
       stream << " " << exact(value);
     stream << "\n";
@@ -338,6 +349,7 @@ bool readResult(std::istream& stream, long& id, RunResult& result) {
     result.ok = true;
     result.seconds = number(fields, "run seconds");
     result.load_seconds = number(fields, "load seconds");
+    result.reached = number(fields, "time reached");
     std::size_t count = static_cast<std::size_t>(number(fields, "value count"));
     for (std::size_t k = 0; k < count; ++k)
       result.values.push_back(number(fields, "value"));

@@ -76,12 +76,23 @@ struct Tolerances {
 // Requests and results
 // ---------------------------------------------------------------------------
 
+// A run that ends at rest advances in chunks from AFTER, the end of its input ramp, and ends at
+// the first chunk end at which no node of the plot moved by more than SHARE of SWING over the
+// chunk. Its window is then an upper limit that it must not reach. No chunk: the whole window.
+struct RestRule {
+  double chunk = 0;                   // s
+  double after = 0;                   // s
+  double share = 0.01;
+  double swing = 0;                   // V
+};
+
 struct RunRequest {
   std::string deck;                   // path of the deck file
   std::vector<std::string> alters;    // each a full ngspice alter command
   std::string options;                // ngspice option assignments, set before every tran
   double max_step = 0;                // s
   double stop = 0;                    // s
+  RestRule rest;
   std::vector<Probe> probes;
 
   // ngspice's transient command for this run.
@@ -98,6 +109,7 @@ struct RunResult {
   bool cached = false;
   double seconds = 0;                 // CPU time of the worker over the run, load excluded
   double load_seconds = 0;            // CPU time to load the deck, when this run loaded it
+  double reached = 0;                 // s, where the transient ended; not cached
   std::vector<double> values;         // one per probe; Settle and Hold give the node's value
   std::string error;
 };

@@ -6,6 +6,7 @@
 
 #include <ngspice/sharedspice.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
@@ -41,6 +42,9 @@ int controlledExit(int status, NG_BOOL, NG_BOOL, int, void*) {
 int backgroundRunning(NG_BOOL, int, void*) {
   return 0;
 }
+
+// ngspice's type of a node voltage vector (SV_VOLTAGE)
+constexpr int voltage_type = 3;
 
 const std::regex& errorPattern() {
   static const std::regex pattern(
@@ -147,14 +151,20 @@ void Session::load(const std::string& deck_file) {
 std::map<std::string, Wave> Session::run(const std::vector<std::string>& alters,
                                          const std::string& options,
                                          const std::string& analysis, double stop,
-                                         const std::vector<std::string>& vectors) {
+                                         const RestRule& rest,
+                                         const std::vector<std::string>& vectors,
+                                         const Complete& complete) {
   if (!loaded_)
     throw SimulationError("no deck is loaded");
   if (exited_)
     throw SimulationError("ngspice has exited; the worker must restart");
   transcript_.clear();
   errors_.clear();
+  reached_ = 0;
 
+  // ngspice keeps a stop armed after it fires and tests it at every later time point, so no
+  // stop of an earlier run may stand when this one starts, and none is left when it ends.
+  command("delete all");
   for (const std::string& alter : alters)
     command(alter);
   throwOnErrors("alter");
@@ -162,41 +172,137 @@ std::map<std::string, Wave> Session::run(const std::vector<std::string>& alters,
   // An option set by command stays in force for every later run, so each run sets its own.
   command("option " + options);
   throwOnErrors("option " + options);
-  command(analysis);
-  throwOnErrors(analysis);
 
-  // ngGet_Vec_Info returns one static record that the next call overwrites, so each
-  // vector is copied before the next is asked for.
-  auto copy = [&](const std::string& name) {
+  std::map<std::string, Wave> waves;
+  try {
+    const bool chunked = rest.chunk > 0;
+    double end = chunked ? std::min(stop, rest.after + rest.chunk) : stop;
+    auto arm = [&] {
+      if (end < stop * (1 - 1e-12))
+        command("stop when time > " + exact(end));
+    };
+    arm();
+    command(analysis);
+    throwOnErrors(analysis);
+
+    // A halted transient prints "condition met", "pause requested" and "simulation
+    // interrupted", which are expected: the time that the plot reached judges the run.
+    for (;;) {
+      reached_ = lastTime(analysis);
+      if (reached_ < end * (1 - 1e-9)) {
+        std::ostringstream message;
+        message << "transient stopped at " << reached_ << " s of " << end << " s";
+        for (const std::string& line : transcript_)
+          if (line.find("condition met") != std::string::npos)
+            message << ", " << line;
+        throw SimulationError(message.str());
+      }
+      if (!chunked)
+        break;
+      std::string moving;
+      if (atRest(end - rest.chunk, rest, moving))
+        break;
+      if (complete && complete(copy(vectors, analysis)))
+        break;
+      if (end >= stop * (1 - 1e-12)) {
+        std::ostringstream message;
+        message << "not at rest at the end of its window, " << stop << " s: " << moving;
+        throw SimulationError(message.str());
+      }
+      command("delete all");
+      end = std::min(stop, end + rest.chunk);
+      arm();
+      command("resume");
+      throwOnErrors("resume");
+    }
+    waves = copy(vectors, analysis);
+  } catch (...) {
+    command("delete all");
+    command("destroy all");
+    throw;
+  }
+  command("delete all");
+  command("destroy all");
+  return waves;
+}
+
+// ---------------------------------------------------------------------------
+// Vectors
+// ---------------------------------------------------------------------------
+
+double Session::lastTime(const std::string& analysis) {
+  std::string key = "time";
+  vector_info* info = ngGet_Vec_Info(key.data());
+  if (!info || !info->v_realdata || info->v_length < 2)
+    throw SimulationError("vector time is missing after " + analysis);
+  return info->v_realdata[info->v_length - 1];
+}
+
+// ngGet_Vec_Info returns one static record that the next call overwrites, so each vector is
+// copied before the next is asked for.
+std::map<std::string, Wave> Session::copy(const std::vector<std::string>& vectors,
+                                          const std::string& analysis) {
+  auto values = [&](const std::string& name) {
     std::string key = name;
     vector_info* info = ngGet_Vec_Info(key.data());
     if (!info || !info->v_realdata || info->v_length < 2)
       throw SimulationError("vector " + name + " is missing after " + analysis);
     return std::vector<double>(info->v_realdata, info->v_realdata + info->v_length);
   };
-
+  const std::vector<double> time = values("time");
   std::map<std::string, Wave> waves;
-  try {
-    std::vector<double> time = copy("time");
-    if (time.back() < stop * (1 - 1e-9)) {
-      std::ostringstream message;
-      message << "transient stopped at " << time.back() << " s of " << stop << " s";
-      throw SimulationError(message.str());
-    }
-    for (const std::string& name : vectors) {
-      Wave wave;
-      wave.time = time;
-      wave.value = copy(name);
-      if (wave.value.size() != time.size())
-        throw SimulationError("vector " + name + " is not as long as time");
-      waves[name] = std::move(wave);
-    }
-  } catch (...) {
-    command("destroy all");
-    throw;
+  for (const std::string& name : vectors) {
+    Wave wave;
+    wave.time = time;
+    wave.value = values(name);
+    if (wave.value.size() != time.size())
+      throw SimulationError("vector " + name + " is not as long as time");
+    waves[name] = std::move(wave);
   }
-  command("destroy all");
   return waves;
+}
+
+// Every node voltage of the plot, the cells' inner nodes included, over the chunk from FROM.
+// MOVING names the node that moved most and by how much.
+bool Session::atRest(double from, const RestRule& rest, std::string& moving) {
+  std::string time_name = "time";
+  vector_info* info = ngGet_Vec_Info(time_name.data());
+  if (!info || !info->v_realdata || info->v_length < 2)
+    throw SimulationError("vector time is missing in a halted transient");
+  const std::vector<double> time(info->v_realdata, info->v_realdata + info->v_length);
+  const std::size_t first = static_cast<std::size_t>(
+      std::upper_bound(time.begin(), time.end(), from) - time.begin());
+  if (first == 0 || first >= time.size())
+    throw SimulationError("the chunk from " + exact(from) + " s lies outside the plot");
+
+  Wave tail;
+  tail.time.assign(time.begin() + static_cast<long>(first - 1), time.end());
+  char** names = ngSpice_AllVecs(ngSpice_CurPlot());
+  if (!names)
+    throw SimulationError("the plot of a halted transient lists no vectors");
+  std::vector<std::string> nodes;
+  for (char** name = names; *name; ++name)
+    nodes.emplace_back(*name);
+
+  double largest = 0;
+  std::size_t counted = 0;
+  for (std::string& name : nodes) {
+    vector_info* node = ngGet_Vec_Info(name.data());
+    if (!node || node->v_type != voltage_type || !node->v_realdata)
+      continue;
+    if (static_cast<std::size_t>(node->v_length) != time.size())
+      throw SimulationError("vector " + name + " is not as long as time");
+    tail.value.assign(node->v_realdata + (first - 1), node->v_realdata + node->v_length);
+    const double move = moveSince(tail, from);
+    ++counted;
+    if (move > largest) {
+      largest = move;
+      moving = name + " moved " + exact(move) + " V over the last chunk";
+    }
+  }
+  if (counted == 0)
+    throw SimulationError("the plot of a halted transient holds no node voltage");
+  return largest <= rest.share * rest.swing;
 }
 
 }  // namespace degray::spice

@@ -4,12 +4,14 @@
 
 #pragma once
 
+#include <functional>
 #include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
 #include "spice/measure.h"
+#include "spice/run.h"
 
 namespace degray::spice {
 
@@ -33,13 +35,24 @@ public:
   void load(const std::string& deck_file);
   const std::string& deck() const { return deck_; }
 
-  // Applies the alters and the options, runs the analysis synchronously and copies the
-  // named vectors. Throws SimulationError when ngspice reports an error, the transient ends
-  // before STOP, or a vector is missing.
+  // Decides, from the named vectors so far, that a run's figures are complete.
+  using Complete = std::function<bool(const std::map<std::string, Wave>& waves)>;
+
+  // Applies the alters and the options, runs the analysis synchronously and copies the named
+  // vectors. Under a rest rule the transient advances chunk by chunk and ends at the first
+  // chunk end at which no node of the plot moved by more than the rule's share of the swing
+  // over the chunk, or at which COMPLETE holds. Throws SimulationError when ngspice reports an
+  // error, the transient ends short of its chunk or of STOP, a run under a rest rule reaches
+  // STOP before it is at rest, or a vector is missing.
   std::map<std::string, Wave> run(const std::vector<std::string>& alters,
                                   const std::string& options,
                                   const std::string& analysis, double stop,
-                                  const std::vector<std::string>& vectors);
+                                  const RestRule& rest,
+                                  const std::vector<std::string>& vectors,
+                                  const Complete& complete = {});
+
+  // Time that the last run's plot reached, s.
+  double reached() const { return reached_; }
 
   // Lines that ngspice printed during the last command.
   const std::vector<std::string>& transcript() const { return transcript_; }
@@ -51,11 +64,16 @@ public:
 private:
   void command(const std::string& text);
   void throwOnErrors(const std::string& what);
+  double lastTime(const std::string& analysis);
+  std::map<std::string, Wave> copy(const std::vector<std::string>& vectors,
+                                   const std::string& analysis);
+  bool atRest(double from, const RestRule& rest, std::string& moving);
 
   std::string version_;
   std::string deck_;
   bool loaded_ = false;
   bool exited_ = false;
+  double reached_ = 0;
   std::vector<std::string> transcript_;
   std::vector<std::string> errors_;
 };

@@ -104,8 +104,24 @@ int runWorker(int in_fd, int out_fd) {
       for (const Probe& probe : request.probes)
         for (const std::string& name : probe.vectors())
           names.insert(name);
+      // A disable's figure is complete at its share of the swing moved, and its run ends there
+      Session::Complete complete;
+      for (const Probe& probe : request.probes)
+        if (probe.kind == Probe::Kind::Release)
+          complete = [probe](const std::map<std::string, Wave>& waves) {
+            try {
+              releaseDelay(waves.at(probe.from_node), probe.from_edge, probe.from_share,
+                           waves.at(probe.node), probe.edge, probe.share, probe.t0, probe.low,
+                           probe.high);
+              return true;
+            } catch (const MeasureError&) {
+              return false;
+            }
+          };
       auto waves = session.run(request.alters, request.options, request.analysis(), request.stop,
-                               std::vector<std::string>(names.begin(), names.end()));
+                               request.rest, std::vector<std::string>(names.begin(), names.end()),
+                               complete);
+      result.reached = session.reached();
       result.values = measureProbes(request.probes, waves);
       result.ok = true;
     } catch (const std::exception& error) {
