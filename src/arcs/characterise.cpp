@@ -207,6 +207,8 @@ CellReport CellCharacteriser::Work::run() {
     report_.failures.push_back(error.what());
   }
   lease.release();
+  if (owner_.stage_start_ && !last_stage_.empty())
+    owner_.stage_start_(cell_, deck_, "");
 
   for (Table& table : tables_) {
     table.report.slews = table.slews;

@@ -290,6 +290,12 @@ public:
   using TableDone = std::function<void(const std::string& subject, const TableReport& table)>;
   void onTable(TableDone done) { table_done_ = std::move(done); }
 
+  // STAGE is called as each stage of a subject starts, with the deck that its runs name, and
+  // with an empty stage once the subject's last stage has ended.
+  using StageStart = std::function<void(const std::string& subject, const std::string& deck,
+                                        const std::string& stage)>;
+  void onStage(StageStart stage) { stage_start_ = std::move(stage); }
+
 private:
   struct Scout;
   struct Table;
@@ -302,6 +308,7 @@ private:
   Settings settings_;
   std::string deck_folder_;
   TableDone table_done_;
+  StageStart stage_start_;
 };
 
 }  // namespace degray::arcs

@@ -260,6 +260,8 @@ void CellCharacteriser::Work::stage(const std::string& name) {
   last_counts_ = now;
   last_stage_ = name;
   purpose_.clear();
+  if (owner_.stage_start_)
+    owner_.stage_start_(cell_, deck_, name);
 }
 
 // Runs every point not measured yet, each with the scout's expectation and its measured floor,

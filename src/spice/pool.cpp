@@ -286,6 +286,8 @@ std::vector<RunResult> WorkerPool::run(const std::vector<RunRequest>& requests,
     std::rethrow_exception(failure_);
   for (std::size_t k = 0; k < requests.size(); ++k) {
     Deck& deck = decks_[decks[k]];
+    ++counts_.sent;
+    ++deck.counts.sent;
     if (hits[k]) {
       ++counts_.cached;
       ++deck.counts.cached;

@@ -21,6 +21,7 @@
 namespace degray::spice {
 
 struct PoolCounts {
+  long sent = 0;          // runs asked for, served by the cache or not
   long simulated = 0;     // runs made by ngspice, failed ones included
   long cached    = 0;     // runs served by the cache
   long failed    = 0;
