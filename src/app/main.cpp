@@ -21,6 +21,7 @@
 #include "app/playback.h"
 #include "app/pool_run.h"
 #include "app/report.h"
+#include "app/rules.h"
 #include "app/steps.h"
 #include "arcs/characterise.h"
 #include "arcs/digest.h"
@@ -41,6 +42,7 @@ const char* usage =
     "            --characterise its gray box\n"
     "  playback  simulate the three-state tables of a written library again\n"
     "  steps     the step study: each trial's largest step against a 0.1 ps reference\n"
+    "  rules     the rules of the method replayed on a run index, with each one's runs\n"
     "  worker    run requests from the parent (started by degray itself)\n";
 
 // ---------------------------------------------------------------------------
@@ -202,6 +204,8 @@ int main(int argc, char** argv) {
       return degray::app::playback(argc - 1, argv + 1);
     if (verb == "steps")
       return degray::app::steps(argc - 1, argv + 1);
+    if (verb == "rules")
+      return degray::app::rules(argc - 1, argv + 1);
   } catch (const std::exception& error) {
     std::cerr << "degray " << verb << ": " << error.what() << "\n";
     return 1;

@@ -128,9 +128,11 @@ void eachAtOnce(const std::vector<std::string>& names,
 PoolRun characteriseAll(const std::vector<arcs::Subject>& subjects, int jobs,
                         const std::string& folder, const std::string& cache,
                         const liberty::Kit& kit, const liberty::Corner& corner,
-                        const arcs::Settings& settings) {
+                        const arcs::Settings& settings, const Replay* replay) {
   auto pool = std::make_unique<spice::WorkerPool>(jobs, folder + "/workers", cache,
                                                   spice::selfExecutable());
+  if (replay)
+    pool->replay(*replay);
   std::cout << "workers " << pool->size() << ", " << pool->version() << "\n";
   arcs::CellCharacteriser characteriser(*pool, kit, corner, settings, folder + "/decks");
 

@@ -6,6 +6,7 @@
 
 #include <cstddef>
 #include <functional>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -30,10 +31,11 @@ void eachAtOnce(const std::vector<std::string>& names,
 // Characterises SUBJECTS at once under SETTINGS, one thread each, on JOBS workers that run in
 // FOLDER/workers and share the result cache CACHE, with decks in FOLDER/decks. Prints each
 // subject's stages and verdict, and waits for the workers before it returns. Rethrows the first
-// error of a subject.
+// error of a subject. With REPLAY every run is served from its figures and none is simulated.
+using Replay = std::map<std::string, std::vector<spice::WorkerPool::Replayed>>;
 PoolRun characteriseAll(const std::vector<arcs::Subject>& subjects, int jobs,
                         const std::string& folder, const std::string& cache,
                         const liberty::Kit& kit, const liberty::Corner& corner,
-                        const arcs::Settings& settings);
+                        const arcs::Settings& settings, const Replay* replay = nullptr);
 
 }  // namespace degray::app

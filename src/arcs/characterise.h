@@ -31,6 +31,8 @@ struct Settings {
   double first_slew           = 5e-12;     // s
   double first_load           = 0.5e-15;   // F
   double probe_drop           = 0.03;
+  Margin probe_tie;                        // of the slowest at a probe, where the first ties
+  bool centre_setters         = false;     // a check point: only candidates that set a corner
   double bound_share          = 0.05;      // unseen-point bound
   double bound_floor          = 2e-12;     // s
   int refinement_rounds       = 6;

@@ -41,7 +41,7 @@ void CellCharacteriser::Work::probe() {
       for (auto [i, j] : probeIndexes(table.slews.size(), table.loads.size()))
         figures.back().push_back(*table.at(c, table.slews[i], table.loads[j]));
     }
-    ProbeChoice choice = chooseCandidates(figures, settings.probe_drop);
+    ProbeChoice choice = chooseCandidates(figures, settings.probe_drop, settings.probe_tie);
     table.tabled = choice.tabled;
     table.survivors = choice.survivors;
     table.report.tabled = table.tabled.size();

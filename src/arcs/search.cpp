@@ -246,7 +246,18 @@ double pulseLoadLimit(const std::vector<double>& loads, double max_capacitance) 
 // Probes
 // ---------------------------------------------------------------------------
 
-ProbeChoice chooseCandidates(const std::vector<std::vector<ProbeFigures>>& figures, double drop) {
+std::vector<std::size_t> withinTie(const std::vector<double>& values, const Margin& tie) {
+  const double top = values.at(greatest(values));
+  const double margin = std::max(tie.share * std::fabs(top), tie.floor);
+  std::vector<std::size_t> tied;
+  for (std::size_t k = 0; k < values.size(); ++k)
+    if (values[k] >= top - margin)
+      tied.push_back(k);
+  return tied;
+}
+
+ProbeChoice chooseCandidates(const std::vector<std::vector<ProbeFigures>>& figures, double drop,
+                             const Margin& tie) {
   if (figures.empty())
     throw std::invalid_argument("no candidate to choose from");
   const std::size_t probes = figures.front().size();
@@ -254,7 +265,19 @@ ProbeChoice chooseCandidates(const std::vector<std::vector<ProbeFigures>>& figur
     if (row.size() != probes || probes == 0)
       throw std::invalid_argument("every candidate needs a figure at every probe");
 
+  // The slowest of every probe, delays before slews
   std::set<std::size_t> tabled;
+  for (bool delay : {true, false})
+    for (std::size_t p = 0; p < probes; ++p) {
+      std::vector<double> values;
+      for (const auto& row : figures)
+        values.push_back(delay ? row[p].delay : row[p].slew);
+      const std::vector<std::size_t> tied = withinTie(values, tie);
+      if (std::none_of(tied.begin(), tied.end(), [&](std::size_t c) { return tabled.count(c); }))
+        tabled.insert(greatest(values));
+    }
+
+  // Survivors
   std::vector<bool> kept(figures.size(), false);
   for (std::size_t p = 0; p < probes; ++p) {
     std::vector<double> delays, slews;
@@ -264,8 +287,6 @@ ProbeChoice chooseCandidates(const std::vector<std::vector<ProbeFigures>>& figur
     }
     const std::size_t slowest_delay = greatest(delays);
     const std::size_t slowest_slew = greatest(slews);
-    tabled.insert(slowest_delay);
-    tabled.insert(slowest_slew);
 
     const double delay_floor = figures[slowest_delay][p].delay -
                                drop * std::fabs(figures[slowest_delay][p].delay);

@@ -122,9 +122,22 @@ struct ProbeChoice {
   std::vector<std::size_t> survivors;  // within the drop share of the slowest somewhere
 };
 
+// A margin of a share of a figure or a floor, whichever is larger.
+struct Margin {
+  double share = 0;
+  double floor = 0;            // s
+};
+
 // A candidate more than DROP (0.03) below the slowest in delay and in slew at every probe is
-// dropped. The slowest at each probe (the first of equal ones) gets a full table.
-ProbeChoice chooseCandidates(const std::vector<std::vector<ProbeFigures>>& figures, double drop);
+// dropped. The slowest at each probe gets a full table. Candidates within TIE of the slowest
+// count as slowest alike: the probes' delays are taken first, then their slews, and a probe
+// whose slowest already holds a full table adds none.
+ProbeChoice chooseCandidates(const std::vector<std::vector<ProbeFigures>>& figures, double drop,
+                             const Margin& tie = {});
+
+// Indexes of the values within TIE of the greatest, in order. Throws std::invalid_argument on
+// an empty list.
+std::vector<std::size_t> withinTie(const std::vector<double>& values, const Margin& tie);
 
 // Figures of candidate C at a point that has been simulated.
 using CandidateFigures = std::function<ProbeFigures(std::size_t candidate, double x_1, double x_2)>;

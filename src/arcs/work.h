@@ -170,6 +170,7 @@ private:
   void fillGrid(Table& table, std::vector<Point>& points);
   std::array<double, 2> greatestAt(const Table& table, double slew, double load) const;
   Reference reference(const Table& table) const;
+  std::vector<std::size_t> cornerSetters(const Table& table, double slew, double load) const;
   void computeMaximum(Table& table);
   void refine();
   void promote();

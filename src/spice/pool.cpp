@@ -6,6 +6,7 @@
 
 #include <algorithm>
 #include <cerrno>
+#include <cmath>
 #include <csignal>
 #include <cstring>
 #include <filesystem>
@@ -269,9 +270,15 @@ std::vector<RunResult> WorkerPool::run(const std::vector<RunRequest>& requests,
       digest = decks_[decks[k]].digest;
     }
     call.keys[k] = ResultCache::key(digest, requests[k], version_, measurementDigest());
+    const std::string stimulus = ResultCache::stimulus(digest, requests[k]);
     if (stimuli)
-      stimulus_digests.push_back(ResultCache::stimulus(digest, requests[k]));
+      stimulus_digests.push_back(stimulus);
     RunResult& result = call.results[k];
+    if (replaying_) {
+      replayed(stimulus, requests[k], result);
+      hits[k] = true;
+      continue;
+    }
     hits[k] = cache_.find(call.keys[k], result.values) &&
               result.values.size() == requests[k].probes.size();
     if (hits[k]) {
@@ -291,6 +298,8 @@ std::vector<RunResult> WorkerPool::run(const std::vector<RunRequest>& requests,
     if (hits[k]) {
       ++counts_.cached;
       ++deck.counts.cached;
+      counts_.failed += call.results[k].ok ? 0 : 1;
+      deck.counts.failed += call.results[k].ok ? 0 : 1;
       continue;
     }
     if (deck.arrival < 0)
@@ -311,6 +320,39 @@ std::vector<RunResult> WorkerPool::run(const std::vector<RunRequest>& requests,
   if (stimuli)
     *stimuli = std::move(stimulus_digests);
   return std::move(call.results);
+}
+
+void WorkerPool::replay(std::map<std::string, std::vector<Replayed>> figures) {
+  const std::lock_guard<std::mutex> lock(mutex_);
+  figures_ = std::move(figures);
+  replaying_ = true;
+}
+
+// The figure of the same stimulus whose largest step lies nearest the request's, by ratio.
+void WorkerPool::replayed(const std::string& stimulus, const RunRequest& request,
+                          RunResult& result) const {
+  const std::lock_guard<std::mutex> lock(mutex_);
+  result.cached = true;
+  const auto found = figures_.find(stimulus);
+  if (found == figures_.end() || found->second.empty()) {
+    result.ok = false;
+    result.error = "not in the run index: " + describe(request);
+    return;
+  }
+  const Replayed* nearest = nullptr;
+  for (const Replayed& figure : found->second)
+    if (!nearest || std::fabs(std::log(figure.max_step / request.max_step)) <
+                        std::fabs(std::log(nearest->max_step / request.max_step)))
+      nearest = &figure;
+  if (nearest->values.size() != request.probes.size()) {
+    result.ok = false;
+    result.error = "the run index gives " + std::to_string(nearest->values.size()) +
+                   " figures for " + std::to_string(request.probes.size()) + " probes: " +
+                   describe(request);
+    return;
+  }
+  result.ok = true;
+  result.values = nearest->values;
 }
 
 PoolCounts WorkerPool::counts() const {

@@ -134,6 +134,16 @@ public:
                              std::vector<std::string>* keys = nullptr,
                              std::vector<std::string>* stimuli = nullptr);
 
+  // Serves every later request from FIGURES, by its stimulus digest and the figure whose
+  // largest step lies nearest its own, and simulates none: a request that FIGURES lacks fails,
+  // naming it. Each such run counts as served by the cache. For a study that replays a run
+  // index, called before any run.
+  struct Replayed {
+    double max_step = 0;      // s
+    std::vector<double> values;
+  };
+  void replay(std::map<std::string, std::vector<Replayed>> figures);
+
   PoolCounts counts() const;
   PoolCounts counts(const std::string& deck) const;
 
@@ -194,6 +204,7 @@ private:
   std::size_t digestedDeck(const std::string& path);
   void release(std::size_t deck) noexcept;
   std::string describe(const RunRequest& request) const;
+  void replayed(const std::string& stimulus, const RunRequest& request, RunResult& result) const;
 
   std::string executable_;
   std::string run_folder_;
@@ -216,6 +227,8 @@ private:
   long sent_ = 0;
   bool started_ = false;
   bool closing_ = false;
+  bool replaying_ = false;
+  std::map<std::string, std::vector<Replayed>> figures_;
   std::exception_ptr failure_;
   std::thread dispatcher_;
 };

@@ -108,6 +108,35 @@ TEST(Search, SlewAloneKeepsCandidate) {
   EXPECT_EQ(choice.tabled, (std::vector<std::size_t>{0, 1}));
 }
 
+// With a tie of 0.1 ps or 0.1 %, a value 0.09 ps under the greatest of 50 ps ties and one
+// 0.11 ps under does not. At 1 ns the margin is 1 ps, 0.1 % of it.
+TEST(Search, ValuesWithinTheTie) {
+  const Margin tie{0.001, 0.1e-12};
+  using Indexes = std::vector<std::size_t>;
+  EXPECT_EQ(withinTie({49.91e-12, 50e-12}, tie), (Indexes{0, 1}));
+  EXPECT_EQ(withinTie({49.89e-12, 50e-12}, tie), (Indexes{1}));
+  EXPECT_EQ(withinTie({50e-12, 49.89e-12}, tie), (Indexes{0}));
+  EXPECT_EQ(withinTie({999.1e-12, 1000e-12}, tie), (Indexes{0, 1}));
+  EXPECT_EQ(withinTie({998.9e-12, 1000e-12}, tie), (Indexes{1}));
+  EXPECT_EQ(withinTie({50e-12, 50e-12, 49e-12}, Margin{}), (Indexes{0, 1}));
+  EXPECT_THROW(withinTie({}, tie), std::invalid_argument);
+}
+
+// Candidate 0 is slowest in delay at both probes, and candidate 1 slowest in slew by 0.05 ps and
+// 0.02 ps. Without a tie both get full tables; with it the slews tie with candidate 0, which
+// already holds one, in either order of the two. A slew 0.2 ps under does not tie.
+TEST(Search, TiedSlewsAddNoFullTable) {
+  std::vector<std::vector<ProbeFigures>> given{{{110e-12, 30e-12}, {210e-12, 40e-12}},
+                                               {{100e-12, 30.05e-12}, {200e-12, 40.02e-12}}};
+  const Margin tie{0.001, 0.1e-12};
+  EXPECT_EQ(chooseCandidates(given, 0.03).tabled, (std::vector<std::size_t>{0, 1}));
+  EXPECT_EQ(chooseCandidates(given, 0.03, tie).tabled, (std::vector<std::size_t>{0}));
+  std::swap(given[0], given[1]);
+  EXPECT_EQ(chooseCandidates(given, 0.03, tie).tabled, (std::vector<std::size_t>{1}));
+  given[0][1].slew = 40.2e-12;
+  EXPECT_EQ(chooseCandidates(given, 0.03, tie).tabled, (std::vector<std::size_t>{0, 1}));
+}
+
 TEST(Search, RaggedProbesFail) {
   std::vector<std::vector<ProbeFigures>> given{{{1, 1}, {1, 1}}, {{1, 1}}};
   EXPECT_THROW(chooseCandidates(given, 0.03), std::invalid_argument);
