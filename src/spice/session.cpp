@@ -199,8 +199,9 @@ std::map<std::string, Wave> Session::run(const std::vector<std::string>& alters,
       }
       if (!chunked)
         break;
+      // A window shorter than its first chunk is judged from the end of the ramp
       std::string moving;
-      if (atRest(end - rest.chunk, rest, moving))
+      if (atRest(std::max(rest.after, end - rest.chunk), rest, moving))
         break;
       if (complete && complete(copy(vectors, analysis)))
         break;

@@ -155,6 +155,22 @@ TEST(RestRun, InnerNodeJustShortOfAndJustPastTheShare) {
   EXPECT_NEAR(results[1].reached, 430e-12, 2e-12);
 }
 
+// A window shorter than its first chunk ends at the window, judged from the end of the ramp.
+TEST(RestRun, WindowShorterThanItsChunkIsJudgedFromTheRamp) {
+  const std::string folder = scratch("rest_short_window");
+  spice::WorkerPool pool(1, folder + "/workers", folder + "/cache", DEGRAY_BINARY);
+  RunRequest request;
+  request.deck = innerDrift(folder, "flat", 0.0);
+  request.options = spice::Tolerances().text();
+  request.max_step = 1e-12;
+  request.stop = 500e-12;
+  request.rest = rest(1e-9, 30e-12);
+  request.probes = {Probe::settle("in", 1.8, 0.01, 0.0, 1.8)};
+  const RunResult result = pool.run({request})[0];
+  ASSERT_TRUE(result.ok) << result.error;
+  EXPECT_DOUBLE_EQ(result.reached, 500e-12);
+}
+
 TEST(RestRun, RunThatNeverRestsFailsAtItsUpperLimit) {
   const std::string folder = scratch("rest_never");
   spice::WorkerPool pool(1, folder + "/workers", folder + "/cache", DEGRAY_BINARY);
