@@ -23,13 +23,6 @@ bool startsHigh(const Candidate& candidate) {
   return candidate.output_edge == Edge::Rise;
 }
 
-std::string femtofarads(double farads) {
-  std::ostringstream text;
-  text.precision(4);
-  text << farads * 1e15 << " fF";
-  return text.str();
-}
-
 }  // namespace
 
 // ---------------------------------------------------------------------------
@@ -159,7 +152,7 @@ void CellCharacteriser::Work::checkPulses() {
   // bisecting down from it where the pulse falls short.
   enum class Phase { Keep, Doubling, Check, Floor, Bisect, Done };
   struct Limit {
-    std::size_t entry;
+    std::size_t entry = 0;
     Phase phase = Phase::Keep;
     std::size_t slew = 0;          // index into the base slews
     double load = 0;
@@ -174,8 +167,10 @@ void CellCharacteriser::Work::checkPulses() {
   const std::vector<double> slews =
       geometricAxis(settings.first_slew, last_slew, settings.grid_points);
   std::vector<Limit> limits;
-  for (std::size_t e = 0; e < entries.size(); ++e)
-    limits.push_back({e});
+  for (std::size_t e = 0; e < entries.size(); ++e) {
+    limits.emplace_back();
+    limits.back().entry = e;
+  }
 
   for (;;) {
     // Runs of this round: two for a pulse in its keep phase, one otherwise
