@@ -50,11 +50,19 @@ std::vector<Rule> studiedRules() {
   setters.settings.centre_setters = true;
   rules.push_back(setters);
 
-  Rule both = ties;
-  both.name = "ties and setters";
-  both.text = "both of the above";
-  both.settings.centre_setters = true;
-  rules.push_back(both);
+  Rule diagonals = method;
+  diagonals.name = "diagonals";
+  diagonals.text = "a survivor without a full table is weighed at the centres of the base grid's "
+                   "cells on its two diagonals alone";
+  diagonals.settings.promotion_diagonals = true;
+  rules.push_back(diagonals);
+
+  Rule all = ties;
+  all.name = "ties, setters and diagonals";
+  all.text = "the three above together";
+  all.settings.centre_setters = true;
+  all.settings.promotion_diagonals = true;
+  rules.push_back(all);
   return rules;
 }
 

@@ -33,6 +33,7 @@ struct Settings {
   double probe_drop           = 0.03;
   Margin probe_tie;                        // of the slowest at a probe, where the first ties
   bool centre_setters         = false;     // a check point: only candidates that set a corner
+  bool promotion_diagonals    = false;     // promotion weighs the diagonal cells' centres only
   double bound_share          = 0.05;      // unseen-point bound
   double bound_floor          = 2e-12;     // s
   int refinement_rounds       = 6;

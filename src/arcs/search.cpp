@@ -305,6 +305,24 @@ ProbeChoice chooseCandidates(const std::vector<std::vector<ProbeFigures>>& figur
   return choice;
 }
 
+std::vector<std::pair<double, double>> diagonalCentres(const std::vector<double>& axis_1,
+                                                       const std::vector<double>& axis_2) {
+  if (axis_1.size() < 2 || axis_2.size() < 2)
+    throw std::invalid_argument("a grid needs two points on each axis for a cell");
+  const std::size_t rows = axis_1.size() - 1;
+  const std::size_t columns = axis_2.size() - 1;
+  std::set<std::pair<std::size_t, std::size_t>> cells;
+  for (std::size_t i = 0; i < rows; ++i) {
+    const std::size_t j = rows == 1 ? 0 : (i * (columns - 1) + (rows - 1) / 2) / (rows - 1);
+    cells.insert({i, j});
+    cells.insert({i, columns - 1 - j});
+  }
+  std::vector<std::pair<double, double>> centres;
+  for (auto [i, j] : cells)
+    centres.emplace_back(0.5 * (axis_1[i] + axis_1[i + 1]), 0.5 * (axis_2[j] + axis_2[j + 1]));
+  return centres;
+}
+
 std::vector<std::pair<double, double>> cellCentres(const std::vector<double>& axis_1,
                                                    const std::vector<double>& axis_2) {
   std::vector<std::pair<double, double>> centres;

@@ -139,6 +139,12 @@ ProbeChoice chooseCandidates(const std::vector<std::vector<ProbeFigures>>& figur
 // an empty list.
 std::vector<std::size_t> withinTie(const std::vector<double>& values, const Margin& tie);
 
+// The centres of the cells on a grid's two diagonals, where a cheaper promotion weighs the
+// candidates without a full table. Cell (i, j) lies on a diagonal when j is i, or the last cell
+// less i, each scaled to the other axis's count of cells.
+std::vector<std::pair<double, double>> diagonalCentres(const std::vector<double>& axis_1,
+                                                       const std::vector<double>& axis_2);
+
 // Figures of candidate C at a point that has been simulated.
 using CandidateFigures = std::function<ProbeFigures(std::size_t candidate, double x_1, double x_2)>;
 

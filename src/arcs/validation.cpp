@@ -21,6 +21,12 @@ using detail::picoseconds;
 // Validation
 // ---------------------------------------------------------------------------
 
+std::vector<std::pair<double, double>> CellCharacteriser::Work::promotionCentres(
+    const Table& table) const {
+  return owner_.settings_.promotion_diagonals ? diagonalCentres(table.slews, table.loads)
+                                              : cellCentres(table.slews, table.loads);
+}
+
 // Before refinement, every survivor without a full table is simulated at the centres of the
 // base grid's cells. One that lies above the table there by more than half the bound gets a
 // full table. The validation points take no part, so they stay unseen. The loop ends because
@@ -36,7 +42,7 @@ void CellCharacteriser::Work::promote() {
       for (std::size_t c : table.survivors)
         if (!std::count(table.tabled.begin(), table.tabled.end(), c)) {
           waiting[t].push_back(c);
-          for (auto [slew, load] : cellCentres(table.slews, table.loads))
+          for (auto [slew, load] : promotionCentres(table))
             points.push_back({t, c, slew, load, 1});
         }
     }
@@ -57,7 +63,7 @@ void CellCharacteriser::Work::promote() {
       };
       const std::vector<std::size_t> promoted =
           promotions(table.slews, table.loads, table.delay, table.slew,
-                     cellCentres(table.slews, table.loads), candidates, figures,
+                     promotionCentres(table), candidates, figures,
                      0.5 * owner_.settings_.bound_share, 0.5 * owner_.settings_.bound_floor);
       if (promoted.empty())
         continue;

@@ -173,6 +173,7 @@ private:
   std::vector<std::size_t> cornerSetters(const Table& table, double slew, double load) const;
   void computeMaximum(Table& table);
   void refine();
+  std::vector<std::pair<double, double>> promotionCentres(const Table& table) const;
   void promote();
   void validate();
   void checkMaxCapacitance();

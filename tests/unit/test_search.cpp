@@ -137,6 +137,25 @@ TEST(Search, TiedSlewsAddNoFullTable) {
   EXPECT_EQ(chooseCandidates(given, 0.03, tie).tabled, (std::vector<std::size_t>{0, 1}));
 }
 
+// A 7 x 7 grid has 6 x 6 cells, whose two diagonals hold 12 of them. A 3 x 5 grid has 2 x 4
+// cells, and its diagonals run from corner to corner.
+TEST(Search, DiagonalCentresOfSquareAndOblongGrids) {
+  const std::vector<double> seven{1, 2, 3, 4, 5, 6, 7};
+  const auto square = diagonalCentres(seven, seven);
+  EXPECT_EQ(square.size(), 12u);
+  EXPECT_EQ(square.front(), (std::pair<double, double>{1.5, 1.5}));
+  EXPECT_NE(std::find(square.begin(), square.end(), std::pair<double, double>{1.5, 6.5}),
+            square.end());
+  EXPECT_NE(std::find(square.begin(), square.end(), std::pair<double, double>{6.5, 6.5}),
+            square.end());
+  EXPECT_EQ(std::find(square.begin(), square.end(), std::pair<double, double>{1.5, 2.5}),
+            square.end());
+  const auto oblong = diagonalCentres({10, 20, 30}, {1, 2, 3, 4, 5});
+  EXPECT_EQ(oblong, (std::vector<std::pair<double, double>>{
+                        {15, 1.5}, {15, 4.5}, {25, 1.5}, {25, 4.5}}));
+  EXPECT_THROW(diagonalCentres({1}, seven), std::invalid_argument);
+}
+
 TEST(Search, RaggedProbesFail) {
   std::vector<std::vector<ProbeFigures>> given{{{1, 1}, {1, 1}}, {{1, 1}}};
   EXPECT_THROW(chooseCandidates(given, 0.03), std::invalid_argument);
