@@ -256,6 +256,19 @@ std::vector<Probe> disableProbes(const std::string& input, Edge input_edge,
 }
 
 // ---------------------------------------------------------------------------
+// Settings
+// ---------------------------------------------------------------------------
+
+std::string Settings::endRule() const {
+  return "chunk " + spice::exact(chunk_slews) + " slews, at least " + spice::exact(least_chunk) +
+         " s, move " + spice::exact(rest_share) + ", settle " + spice::exact(settle_share) +
+         ", window " + spice::exact(window_delays) + " delays and " +
+         spice::exact(window_slews) + " slews, at least " + spice::exact(window_chunks) +
+         " chunks, widened " + std::to_string(window_widenings) + " times by " +
+         spice::exact(window_widening);
+}
+
+// ---------------------------------------------------------------------------
 // Characteriser
 // ---------------------------------------------------------------------------
 

@@ -44,8 +44,9 @@ struct Settings {
   int window_widenings        = 1;
   double window_delays        = 4;         // expected delays and slews in a run's window
   double window_slews         = 10;
-  double chunk_slews          = 5;         // expected output slews in a chunk of a run
-  double least_chunk          = 50e-12;    // s
+  double window_chunks        = 6;         // chunks after the ramp in a window, at least
+  double chunk_slews          = 1;         // expected output slews in a chunk of a run
+  double least_chunk          = 100e-12;   // s
   double rest_share           = 0.01;      // of the swing, the most a node at rest moves
   double settle_share         = 0.01;
   double step_test_floor      = 0.1e-12;   // s
@@ -69,6 +70,9 @@ struct Settings {
 
   // The deck's .option line: its own options and the tolerances that every run sets again.
   std::string options() const { return deck_options + " " + tolerances.text(); }
+
+  // The numbers of the rule that ends a run at rest and sizes its window.
+  std::string endRule() const;
 };
 
 // ---------------------------------------------------------------------------
@@ -160,6 +164,7 @@ struct RunRecord {
   bool cached = false;
   bool ok = false;
   double seconds = 0;                   // CPU of the worker, load excluded
+  double reached = 0;                   // s, where a simulated run ended
   std::vector<double> values;           // one a probe
   std::string error;
 };

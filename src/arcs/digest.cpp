@@ -43,6 +43,7 @@ DigestSources digestSources(const std::string& netlist, const Settings& settings
   sources.step_rule = settings.step_rule.text();
   sources.step_source = stepRuleDigest();
   sources.measurement = spice::measurementDigest();
+  sources.end_rule = settings.endRule();
   return sources;
 }
 
@@ -50,7 +51,7 @@ std::string subjectDigest(const DigestSources& sources) {
   return spice::sha256("netlist " + sources.netlist + "\ntemplate " + sources.deck_template +
                        "\noptions " + sources.options + "\nstep rule " + sources.step_rule +
                        "\nstep source " + sources.step_source + "\nmeasurement " +
-                       sources.measurement + "\n");
+                       sources.measurement + "\nend rule " + sources.end_rule + "\n");
 }
 
 std::map<std::string, std::string> readDigests(const std::string& file) {

@@ -19,6 +19,7 @@ struct DigestSources {
   std::string step_rule;                // the rule's numbers
   std::string step_source;              // SHA-256 of the rule's source
   std::string measurement;              // SHA-256 of the measurement source
+  std::string end_rule;                 // the numbers of the rule that ends a run at rest
 };
 
 // The sources of a subject simulated from NETLIST under SETTINGS by this binary. Throws naming

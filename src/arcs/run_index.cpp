@@ -4,6 +4,7 @@
 
 #include "arcs/run_index.h"
 
+#include <algorithm>
 #include <istream>
 #include <ostream>
 #include <sstream>
@@ -15,13 +16,26 @@ namespace degray::arcs {
 
 namespace {
 
-const std::vector<std::string>& columns() {
+// The index of a run made before runs ended at rest has no column of the time reached.
+const std::vector<std::string>& columns(bool reached = true) {
   static const std::vector<std::string> names = {
       "subject", "stage",       "purpose", "attempt",  "kind",   "type",     "input",
       "input_edge", "output",   "output_edge", "pulse", "side",  "slew",     "load",
       "max_step", "stop",       "key",     "stimulus", "cached", "ok",      "seconds",
-      "values",  "error"};
-  return names;
+      "reached", "values",      "error"};
+  static const std::vector<std::string> legacy = [] {
+    std::vector<std::string> kept = names;
+    kept.erase(std::find(kept.begin(), kept.end(), "reached"));
+    return kept;
+  }();
+  return reached ? names : legacy;
+}
+
+std::string joined(const std::vector<std::string>& names) {
+  std::string text;
+  for (std::size_t k = 0; k < names.size(); ++k)
+    text += (k ? "," : "") + names[k];
+  return text;
 }
 
 // ---------------------------------------------------------------------------
@@ -119,9 +133,7 @@ bool flag(const std::string& text, const char* what, long line) {
 // ---------------------------------------------------------------------------
 
 void writeRunIndexHeader(std::ostream& stream) {
-  for (std::size_t k = 0; k < columns().size(); ++k)
-    stream << (k ? "," : "") << columns()[k];
-  stream << "\n";
+  stream << joined(columns()) << "\n";
 }
 
 void writeRunIndex(std::ostream& stream, const std::string& subject,
@@ -142,7 +154,8 @@ void writeRunIndex(std::ostream& stream, const std::string& subject,
            << side << "," << spice::exact(run.slew) << "," << spice::exact(run.load) << ","
            << spice::exact(run.max_step) << "," << spice::exact(run.stop) << "," << run.key
            << "," << run.stimulus << "," << (run.cached ? 1 : 0) << ","
-           << (run.ok ? 1 : 0) << "," << spice::exact(run.seconds) << "," << values << "," << quoted(run.error) << "\n";
+           << (run.ok ? 1 : 0) << "," << spice::exact(run.seconds) << ","
+           << spice::exact(run.reached) << "," << values << "," << quoted(run.error) << "\n";
   }
 }
 
@@ -154,21 +167,20 @@ std::vector<IndexedRun> readRunIndex(std::istream& stream) {
   std::string line;
   if (!std::getline(stream, line))
     throw std::runtime_error("run index: empty, no header line");
-  std::string header;
-  for (std::size_t k = 0; k < columns().size(); ++k)
-    header += (k ? "," : "") + columns()[k];
-  if (line != header)
-    throw std::runtime_error("run index line 1: the header is not '" + header + "'");
+  const bool reached = line == joined(columns(true));
+  if (!reached && line != joined(columns(false)))
+    throw std::runtime_error("run index line 1: the header is not '" + joined(columns()) + "'");
+  const std::size_t count = columns(reached).size();
 
   std::vector<IndexedRun> runs;
   for (long number_of_line = 2; std::getline(stream, line); ++number_of_line) {
     if (line.empty())
       continue;
     const std::vector<std::string> f = fields(line, number_of_line);
-    if (f.size() != columns().size())
+    if (f.size() != count)
       throw std::runtime_error("run index line " + std::to_string(number_of_line) + ": " +
                                std::to_string(f.size()) + " fields, not " +
-                               std::to_string(columns().size()));
+                               std::to_string(count));
     const long at = number_of_line;
     IndexedRun entry;
     entry.subject = f[0];
@@ -208,13 +220,16 @@ std::vector<IndexedRun> readRunIndex(std::istream& stream) {
     run.cached = flag(f[18], "cached", at);
     run.ok = flag(f[19], "ok", at);
     run.seconds = number(f[20], "seconds", at);
-    std::istringstream values(f[21]);
+    const std::size_t next = reached ? 22 : 21;
+    if (reached)
+      run.reached = number(f[21], "time reached", at);
+    std::istringstream values(f[next]);
     for (std::string value; values >> value;)
       run.values.push_back(number(value, "value", at));
     if (run.ok && run.values.empty())
       throw std::runtime_error("run index line " + std::to_string(at) +
                                ": a passed run without figures");
-    run.error = f[22];
+    run.error = f[next + 1];
     runs.push_back(std::move(entry));
   }
   return runs;

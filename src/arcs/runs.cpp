@@ -174,8 +174,10 @@ RunRequest CellCharacteriser::Work::request(const Plan& plan) const {
   if (disable) {
     const double rc = settings.pull_resistance * (plan.load + output_capacitance_.at(
                                                                   candidate.output));
-    run.stop = start + full + settings.window_delays * plan.expect.window_delay + 0.5 * rc;
     run.rest = restRule(plan, start + full);
+    run.stop = start + full +
+               std::max(settings.window_delays * plan.expect.window_delay + 0.5 * rc,
+                        settings.window_chunks * run.rest.chunk);
     run.probes = disableProbes(node_in, in, node_out, out, start, corner, settings);
     return run;
   }
@@ -183,9 +185,11 @@ RunRequest CellCharacteriser::Work::request(const Plan& plan) const {
   const double out_share = out == Edge::Rise ? t.output_rise : t.output_fall;
   const double lower = out == Edge::Rise ? t.lower_rise : t.lower_fall;
   const double upper = out == Edge::Rise ? t.upper_rise : t.upper_fall;
-  run.stop = start + full + settings.window_delays * plan.expect.window_delay +
-             settings.window_slews * plan.expect.window_slew;
   run.rest = restRule(plan, start + full);
+  run.stop = start + full +
+             std::max(settings.window_delays * plan.expect.window_delay +
+                          settings.window_slews * plan.expect.window_slew,
+                      settings.window_chunks * run.rest.chunk);
   run.probes.push_back(Probe::delay(node_in, in, in_share, node_out, out, out_share, 0.0, vdd));
   run.probes.push_back(Probe::slew(node_out, out, lower, upper, corner.slew_derate, 0.0, vdd));
   run.probes.push_back(Probe::settle(node_out, level(out == Edge::Rise), settings.settle_share,
@@ -225,6 +229,7 @@ std::vector<RunResult> CellCharacteriser::Work::simulate(const std::vector<RunRe
     record.cached = result.cached;
     record.ok = result.ok;
     record.seconds = result.cached ? 0 : result.seconds;
+    record.reached = result.cached ? 0 : result.reached;
     record.values = result.values;
     record.error = result.error;
     report_.runs.push_back(std::move(record));

@@ -153,7 +153,7 @@ std::map<std::string, Wave> Session::run(const std::vector<std::string>& alters,
                                          const std::string& analysis, double stop,
                                          const RestRule& rest,
                                          const std::vector<std::string>& vectors,
-                                         const Complete& complete) {
+                                         const Complete& complete, const Complete& settled) {
   if (!loaded_)
     throw SimulationError("no deck is loaded");
   if (exited_)
@@ -200,11 +200,15 @@ std::map<std::string, Wave> Session::run(const std::vector<std::string>& alters,
       if (!chunked)
         break;
       // A window shorter than its first chunk is judged from the end of the ramp
-      std::string moving;
-      if (atRest(std::max(rest.after, end - rest.chunk), rest, moving))
-        break;
-      if (complete && complete(copy(vectors, analysis)))
-        break;
+      std::string moving = "its figure is not complete";
+      if (complete) {
+        if (complete(copy(vectors, analysis)))
+          break;
+      } else if (atRest(std::max(rest.after, end - rest.chunk), rest, moving)) {
+        if (!settled || settled(copy(vectors, analysis)))
+          break;
+        moving = "a measured output is not yet settled at its rail";
+      }
       if (end >= stop * (1 - 1e-12)) {
         std::ostringstream message;
         message << "not at rest at the end of its window, " << stop << " s: " << moving;

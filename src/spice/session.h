@@ -35,21 +35,22 @@ public:
   void load(const std::string& deck_file);
   const std::string& deck() const { return deck_; }
 
-  // Decides, from the named vectors so far, that a run's figures are complete.
+  // Decides from the named vectors so far whether a run may end.
   using Complete = std::function<bool(const std::map<std::string, Wave>& waves)>;
 
   // Applies the alters and the options, runs the analysis synchronously and copies the named
-  // vectors. Under a rest rule the transient advances chunk by chunk and ends at the first
-  // chunk end at which no node of the plot moved by more than the rule's share of the swing
-  // over the chunk, or at which COMPLETE holds. Throws SimulationError when ngspice reports an
-  // error, the transient ends short of its chunk or of STOP, a run under a rest rule reaches
-  // STOP before it is at rest, or a vector is missing.
+  // vectors. Under a rest rule the transient advances chunk by chunk. With COMPLETE it ends at
+  // the first chunk end at which COMPLETE holds. Otherwise it ends at the first chunk end at
+  // which no node of the plot moved by more than the rule's share of the swing over the chunk
+  // and SETTLED, when given, holds. Throws SimulationError when ngspice reports an error, the
+  // transient ends short of its chunk or of STOP, a run under a rest rule reaches STOP before
+  // it may end, or a vector is missing.
   std::map<std::string, Wave> run(const std::vector<std::string>& alters,
                                   const std::string& options,
                                   const std::string& analysis, double stop,
                                   const RestRule& rest,
                                   const std::vector<std::string>& vectors,
-                                  const Complete& complete = {});
+                                  const Complete& complete = {}, const Complete& settled = {});
 
   // Time that the last run's plot reached, s.
   double reached() const { return reached_; }

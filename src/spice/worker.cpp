@@ -104,8 +104,23 @@ int runWorker(int in_fd, int out_fd) {
       for (const Probe& probe : request.probes)
         for (const std::string& name : probe.vectors())
           names.insert(name);
-      // A disable's figure is complete at its share of the swing moved, and its run ends there
+      // A disable's figure is complete at its share of the swing moved, and its run ends there.
+      // Any other run at rest ends once every settled output lies within its share of its rail.
       Session::Complete complete;
+      Session::Complete settled;
+      std::vector<Probe> settles;
+      for (const Probe& probe : request.probes)
+        if (probe.kind == Probe::Kind::Settle)
+          settles.push_back(probe);
+      if (!settles.empty())
+        settled = [settles](const std::map<std::string, Wave>& waves) {
+          for (const Probe& probe : settles) {
+            const Wave& wave = waves.at(probe.node);
+            if (std::fabs(wave.value.back() - probe.rail) > probe.share * (probe.high - probe.low))
+              return false;
+          }
+          return true;
+        };
       for (const Probe& probe : request.probes)
         if (probe.kind == Probe::Kind::Release)
           complete = [probe](const std::map<std::string, Wave>& waves) {
@@ -120,7 +135,7 @@ int runWorker(int in_fd, int out_fd) {
           };
       auto waves = session.run(request.alters, request.options, request.analysis(), request.stop,
                                request.rest, std::vector<std::string>(names.begin(), names.end()),
-                               complete);
+                               complete, settled);
       result.reached = session.reached();
       result.values = measureProbes(request.probes, waves);
       result.ok = true;

@@ -171,6 +171,27 @@ TEST(RestRun, WindowShorterThanItsChunkIsJudgedFromTheRamp) {
   EXPECT_DOUBLE_EQ(result.reached, 500e-12);
 }
 
+// 10 kohm into 10 fF, RC of 100 ps, in chunks of 20 ps: the output's move over a chunk falls
+// under 18 mV once it lies within 81 mV of its rail, 4.5 % of the swing. The run goes on until
+// the output lies within 1 % of the rail, 460.5 ps after the step by hand, and settles.
+TEST(RestRun, OutputInItsTailGoesOnUntilSettled) {
+  const std::string folder = scratch("rest_tail");
+  spice::WorkerPool pool(1, folder + "/workers", folder + "/cache", DEGRAY_BINARY);
+  RunRequest request;
+  request.deck = fs::absolute("tests/cases/decks/rc_step.sp").string();
+  request.options = spice::Tolerances().text();
+  request.max_step = 0.5e-12;
+  request.stop = 2e-9;
+  request.rest = rest(20e-12, 10.1e-12);
+  request.probes = {Probe::delay("in", Edge::Rise, 0.5, "out", Edge::Rise, 0.5, 0.0, 1.8),
+                    Probe::settle("out", 1.8, 0.01, 0.0, 1.8)};
+  const RunResult result = pool.run({request})[0];
+  ASSERT_TRUE(result.ok) << result.error;
+  EXPECT_GT(result.reached, 10e-12 + 460.5e-12);
+  EXPECT_LT(result.reached, 10e-12 + 460.5e-12 + 21e-12);
+  EXPECT_GT(result.values[1], 1.8 - 0.018);
+}
+
 TEST(RestRun, RunThatNeverRestsFailsAtItsUpperLimit) {
   const std::string folder = scratch("rest_never");
   spice::WorkerPool pool(1, folder + "/workers", folder + "/cache", DEGRAY_BINARY);

@@ -34,6 +34,7 @@ RunRecord sampleRun() {
   run.stimulus = std::string(64, 'b');
   run.ok = true;
   run.seconds = 1.25;
+  run.reached = 0.75e-9;
   run.values = {1.0 / 7.0 * 1e-10, 3.3e-11, 1.8};
   return run;
 }
@@ -118,6 +119,26 @@ TEST(RunIndex, GarbledLinesFailNamingTheLine) {
   EXPECT_THROW(readRunIndex(short_line), std::runtime_error);
   std::istringstream open_quote(header() + "\"pair_block,refinement\n");
   EXPECT_THROW(readRunIndex(open_quote), std::runtime_error);
+}
+
+// An index written before runs ended at rest has no column of the time reached, and reads with
+// none.
+TEST(RunIndex, IndexWithoutTheTimeReachedReads) {
+  std::string text = written({sampleRun()});
+  for (const std::string& column : {std::string(",reached"), std::string(",7.5e-10")}) {
+    const std::size_t at = text.find(column);
+    ASSERT_NE(at, std::string::npos) << column;
+    text.erase(at, column.size());
+  }
+  std::istringstream stream(text);
+  const std::vector<IndexedRun> runs = readRunIndex(stream);
+  ASSERT_EQ(runs.size(), 1u);
+  EXPECT_EQ(runs[0].run.reached, 0);
+  EXPECT_EQ(runs[0].run.values, sampleRun().values);
+  EXPECT_EQ(runs[0].run.seconds, 1.25);
+
+  std::istringstream read_back(written({sampleRun()}));
+  EXPECT_EQ(readRunIndex(read_back)[0].run.reached, 0.75e-9);
 }
 
 TEST(RunIndex, PassedRunWithoutFiguresFails) {

@@ -300,10 +300,17 @@ TEST(SampleDigest, EverySourceChangesIt) {
   Settings finer = settings;
   finer.step_rule.ceiling *= 0.5;
   EXPECT_NE(subjectDigest(digestSources(folder + "/cell.spice", finer)), reference);
+  Settings longer = settings;
+  longer.chunk_slews = 2;
+  EXPECT_NE(subjectDigest(digestSources(folder + "/cell.spice", longer)), reference);
+  Settings floor = settings;
+  floor.least_chunk = 50e-12;
+  EXPECT_NE(subjectDigest(digestSources(folder + "/cell.spice", floor)), reference);
 
   for (std::string DigestSources::*field :
        {&DigestSources::netlist, &DigestSources::deck_template, &DigestSources::options,
-        &DigestSources::step_rule, &DigestSources::step_source, &DigestSources::measurement}) {
+        &DigestSources::step_rule, &DigestSources::step_source, &DigestSources::measurement,
+        &DigestSources::end_rule}) {
     DigestSources changed = sources;
     changed.*field += "x";
     EXPECT_NE(subjectDigest(changed), reference);
