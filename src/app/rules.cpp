@@ -68,12 +68,12 @@ std::vector<Rule> studiedRules() {
 
 Replay replayOf(const std::vector<arcs::IndexedRun>& runs) {
   Replay replay;
-  std::set<std::pair<std::string, double>> seen;
+  std::set<std::string> seen;
   for (const arcs::IndexedRun& entry : runs) {
     const arcs::RunRecord& run = entry.run;
-    if (!run.ok || !seen.insert({run.stimulus, run.max_step}).second)
+    if (!run.ok || !seen.insert(run.key).second)
       continue;
-    replay[run.stimulus].push_back({run.max_step, run.values});
+    replay[run.stimulus].push_back({run.max_step, run.key, run.values});
   }
   return replay;
 }

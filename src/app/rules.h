@@ -28,8 +28,8 @@ struct Rule {
 // The rules that the study replays, the method as it stands first.
 std::vector<Rule> studiedRules();
 
-// The passing figures of an index by stimulus digest, each with its largest step. Runs of the
-// same stimulus and step are kept once.
+// The passing figures of an index by stimulus digest, each with its largest step and cache key.
+// Runs of the same key are kept once.
 Replay replayOf(const std::vector<arcs::IndexedRun>& runs);
 
 // ---------------------------------------------------------------------------

@@ -275,7 +275,7 @@ std::vector<RunResult> WorkerPool::run(const std::vector<RunRequest>& requests,
       stimulus_digests.push_back(stimulus);
     RunResult& result = call.results[k];
     if (replaying_) {
-      replayed(stimulus, requests[k], result);
+      replayed(stimulus, call.keys[k], requests[k], result);
       hits[k] = true;
       continue;
     }
@@ -328,9 +328,10 @@ void WorkerPool::replay(std::map<std::string, std::vector<Replayed>> figures) {
   replaying_ = true;
 }
 
-// The figure of the same stimulus whose largest step lies nearest the request's, by ratio.
-void WorkerPool::replayed(const std::string& stimulus, const RunRequest& request,
-                          RunResult& result) const {
+// The figure of the request's own key, or of the same stimulus at the largest step nearest the
+// request's, by ratio.
+void WorkerPool::replayed(const std::string& stimulus, const std::string& key,
+                          const RunRequest& request, RunResult& result) const {
   const std::lock_guard<std::mutex> lock(mutex_);
   result.cached = true;
   const auto found = figures_.find(stimulus);
@@ -341,9 +342,13 @@ void WorkerPool::replayed(const std::string& stimulus, const RunRequest& request
   }
   const Replayed* nearest = nullptr;
   for (const Replayed& figure : found->second)
-    if (!nearest || std::fabs(std::log(figure.max_step / request.max_step)) <
-                        std::fabs(std::log(nearest->max_step / request.max_step)))
+    if (figure.key == key) {
       nearest = &figure;
+      break;
+    } else if (!nearest || std::fabs(std::log(figure.max_step / request.max_step)) <
+                               std::fabs(std::log(nearest->max_step / request.max_step))) {
+      nearest = &figure;
+    }
   if (nearest->values.size() != request.probes.size()) {
     result.ok = false;
     result.error = "the run index gives " + std::to_string(nearest->values.size()) +

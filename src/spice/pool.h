@@ -134,12 +134,13 @@ public:
                              std::vector<std::string>* keys = nullptr,
                              std::vector<std::string>* stimuli = nullptr);
 
-  // Serves every later request from FIGURES, by its stimulus digest and the figure whose
-  // largest step lies nearest its own, and simulates none: a request that FIGURES lacks fails,
-  // naming it. Each such run counts as served by the cache. For a study that replays a run
-  // index, called before any run.
+  // Serves every later request from FIGURES, by its stimulus digest: the figure of its own
+  // cache key, or else the one whose largest step lies nearest its own. It simulates none, and a
+  // request that FIGURES lacks fails, naming it. Each such run counts as served by the cache. For
+  // a study that replays a run index, called before any run.
   struct Replayed {
     double max_step = 0;      // s
+    std::string key;
     std::vector<double> values;
   };
   void replay(std::map<std::string, std::vector<Replayed>> figures);
@@ -204,7 +205,8 @@ private:
   std::size_t digestedDeck(const std::string& path);
   void release(std::size_t deck) noexcept;
   std::string describe(const RunRequest& request) const;
-  void replayed(const std::string& stimulus, const RunRequest& request, RunResult& result) const;
+  void replayed(const std::string& stimulus, const std::string& key, const RunRequest& request,
+                RunResult& result) const;
 
   std::string executable_;
   std::string run_folder_;

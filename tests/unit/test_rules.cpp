@@ -9,6 +9,7 @@
 #include <gtest/gtest.h>
 
 #include "app/rules.h"
+#include "arcs/function.h"
 #include "liberty/kit.h"
 #include "spice/pool.h"
 
@@ -56,6 +57,26 @@ liberty::Cell cell(double delay, double slew) {
   cell.name = "block";
   cell.pins = {pin};
   return cell;
+}
+
+// The extracted inv_1 as a one-cell block on a small grid, as the gray-box tests take it.
+arcs::Subject inverterBlock() {
+  arcs::Subject subject;
+  subject.name     = "sky130_fd_sc_hd__inv_1";
+  subject.netlist  = "build/extracted/sky130_fd_sc_hd__inv_1.spice";
+  subject.function.name = subject.name;
+  subject.function.pins = {{"A", "input", "", ""}, {"Y", "output", "!A", ""}};
+  subject.area     = 4.0;
+  subject.candidates = [](const std::string& input, const std::string& output,
+                          arcs::ArcType type) {
+    if (type != arcs::ArcType::Combinational) return std::vector<arcs::Candidate>{};
+    return arcs::enumerateCandidates(*arcs::Expression::parse("!A"), {"A"}, input, output);
+  };
+  subject.driver_state = [](const arcs::Candidate& candidate) {
+    return std::string("u1 ") + spice::edgeName(candidate.output_edge);
+  };
+  subject.neighbours = [](const std::string&) { return std::vector<std::string>{}; };
+  return subject;
 }
 
 }  // namespace
@@ -162,26 +183,28 @@ TEST(LibraryMoves, TableTheReplayLacksIsListed) {
 // ---------------------------------------------------------------------------
 
 TEST(RuleReplay, FiguresByStimulusOnceEachAndPassedOnly) {
-  auto run = [](const std::string& stimulus, double step, bool ok, double value) {
+  auto run = [](const std::string& stimulus, char key, double step, bool ok, double value) {
     arcs::IndexedRun entry;
     entry.subject = "block";
     entry.run.stimulus = stimulus;
+    entry.run.key = std::string(64, key);
     entry.run.max_step = step;
     entry.run.ok = ok;
     if (ok)
       entry.run.values = {value};
     return entry;
   };
-  const Replay replay = replayOf({run("a", 1e-12, true, 1), run("a", 1e-12, true, 2),
-                                  run("a", 0.5e-12, true, 3), run("b", 1e-12, false, 0)});
+  const Replay replay =
+      replayOf({run("a", '1', 1e-12, true, 1), run("a", '1', 1e-12, true, 2),
+                run("a", '2', 1e-12, true, 3), run("b", '3', 1e-12, false, 0)});
   ASSERT_EQ(replay.size(), 1u);
   ASSERT_EQ(replay.at("a").size(), 2u);
   EXPECT_EQ(replay.at("a")[0].values, std::vector<double>{1});
   EXPECT_EQ(replay.at("a")[1].values, std::vector<double>{3});
 }
 
-// A pool that replays serves the figure of the nearest largest step, and fails a request whose
-// stimulus the figures lack, without simulating it.
+// A pool that replays serves the figure of the request's own key, else that of the nearest
+// largest step, and fails a request whose stimulus the figures lack, without simulating it.
 TEST(RuleReplay, PoolServesTheNearestStepAndFailsAnUnknownStimulus) {
   const std::string folder = scratch("rule_replay_pool");
   spice::WorkerPool pool(1, folder + "/workers", folder + "/cache", DEGRAY_BINARY);
@@ -195,13 +218,54 @@ TEST(RuleReplay, PoolServesTheNearestStepAndFailsAnUnknownStimulus) {
   std::vector<std::string> stimuli;
   spice::RunRequest other = request;
   other.alters = {"alter r1 = 20000"};
-  pool.run({request}, nullptr, &stimuli);
 
-  pool.replay({{stimuli[0], {{0.4e-12, {11.0}}, {0.9e-12, {22.0}}, {4e-12, {33.0}}}}});
-  const std::vector<spice::RunResult> results = pool.run({request, other});
+  std::vector<std::string> keys;
+  pool.run({request}, &keys, &stimuli);
+
+  pool.replay({{stimuli[0], {{0.4e-12, std::string(64, 'a'), {11.0}},
+                             {0.9e-12, std::string(64, 'b'), {22.0}},
+                             {4e-12, std::string(64, 'c'), {33.0}},
+                             {3e-12, keys[0], {44.0}}}}});
+  spice::RunRequest other_step = request;
+  other_step.max_step = 1.1e-12;
+  const std::vector<spice::RunResult> results = pool.run({request, other_step, other});
   ASSERT_TRUE(results[0].ok) << results[0].error;
-  EXPECT_EQ(results[0].values, std::vector<double>{22.0});
-  EXPECT_FALSE(results[1].ok);
-  EXPECT_EQ(results[1].error.rfind("not in the run index", 0), 0u) << results[1].error;
+  EXPECT_EQ(results[0].values, std::vector<double>{44.0});
+  ASSERT_TRUE(results[1].ok) << results[1].error;
+  EXPECT_EQ(results[1].values, std::vector<double>{22.0});
+  EXPECT_FALSE(results[2].ok);
+  EXPECT_EQ(results[2].error.rfind("not in the run index", 0), 0u) << results[2].error;
   EXPECT_EQ(pool.counts().simulated, 1);
+}
+
+// A characterisation replayed from its own run index under the same settings makes the same
+// runs, every one served from the index, and writes the same tables.
+TEST(RuleReplay, InverterBlockReplaysItsOwnIndex) {
+  const liberty::Kit kit = liberty::findKit("sky130hd");
+  const liberty::Corner corner = liberty::selectCorner(kit);
+  const std::string folder = scratch("rule_replay_inverter");
+  const arcs::Settings settings;
+  spice::WorkerPool pool(2, folder + "/workers", folder + "/cache", DEGRAY_BINARY);
+  arcs::CellCharacteriser first(pool, kit, corner, settings, folder + "/decks");
+  const arcs::CellReport made = first.characterise(inverterBlock());
+  ASSERT_TRUE(made.passed);
+  ASSERT_TRUE(made.left_out.empty()) << made.left_out.front();
+  std::vector<arcs::IndexedRun> index;
+  for (const arcs::RunRecord& run : made.runs)
+    index.push_back({made.cell, run});
+
+  spice::WorkerPool replaying(1, folder + "/replay_workers", folder + "/replay_cache",
+                              DEGRAY_BINARY);
+  replaying.replay(replayOf(index));
+  arcs::CellCharacteriser again(replaying, kit, corner, settings, folder + "/replay_decks");
+  const arcs::CellReport replayed = again.characterise(inverterBlock());
+  ASSERT_TRUE(replayed.passed);
+  EXPECT_EQ(replaying.counts().simulated, 0);
+  EXPECT_EQ(replayed.runs.size(), made.runs.size());
+  const LibraryMoves moves = libraryMoves({made.liberty}, {replayed.liberty});
+  EXPECT_TRUE(moves.missing.empty());
+  EXPECT_EQ(moves.tables, 4u);
+  EXPECT_EQ(moves.grids_differ, 0u);
+  EXPECT_DOUBLE_EQ(moves.delay.share, 0);
+  EXPECT_DOUBLE_EQ(moves.slew.share, 0);
 }
