@@ -63,6 +63,11 @@ struct Settings {
   double scout_slew           = 400e-12;   // s, a block's first run: the rule's largest step
   double scout_delay          = 2e-9;      // s, and a window for a six-cell block
   int pulse_samples           = 400;       // output samples of a pulse's window
+  double pulse_window_delays  = 3;         // a pulse's window: expected delays, slews and tail
+  double pulse_window_slews   = 4;
+  double pulse_window_tail    = 50e-12;    // s
+  double pulse_widening       = 4;         // a pulse's window each time it runs again
+  int pulse_widenings         = 3;
   int pulse_bisection_steps   = 5;         // load limit of a kept pulse
   StepRule step_rule;
   spice::Tolerances tolerances;

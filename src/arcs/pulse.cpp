@@ -32,10 +32,14 @@ bool startsHigh(const Candidate& candidate) {
 // The run of PLAN with samples of the output over its window in place of its crossing probes.
 // A pulse that stays short of a threshold makes no crossing, so only samples give its peak,
 // and the measurement source, which every committed digest holds, stays as it is. The samples
-// span the window, so the run lasts all of it.
+// span the window, so the run lasts all of it, in a window of its own that ends at no rest.
 RunRequest CellCharacteriser::Work::pulseRequest(const Plan& plan) const {
+  const Settings& settings = owner_.settings_;
   RunRequest run = request(plan);
   run.rest = {};
+  run.stop = settings.lead + ramp(plan.slew, plan.candidate.input_edge) +
+             settings.pulse_window_delays * plan.expect.window_delay +
+             settings.pulse_window_slews * plan.expect.window_slew + settings.pulse_window_tail;
   const double vdd = owner_.corner_.voltage;
   const double start = owner_.settings_.lead;
   const int count = owner_.settings_.pulse_samples;
@@ -86,8 +90,8 @@ std::vector<CellCharacteriser::Work::Sampled> CellCharacteriser::Work::runSample
           entry.error = "the output has not come back to its rail by the end of the window";
         }
       }
-      if (!entry.ok && widening < settings.window_widenings) {
-        widen(plans[k].expect, 1);
+      if (!entry.ok && widening < settings.pulse_widenings) {
+        widenPulse(plans[k].expect, 1);
         again.push_back(k);
       }
     }
@@ -185,13 +189,13 @@ void CellCharacteriser::Work::checkPulses() {
         for (double slew : {slews.front(), slews.back()}) {
           wanted.push_back({l, slew});
           plans.push_back(plan(entry, slew, settings.first_load));
-          widen(plans.back().expect, limit.widening);
+          widenPulse(plans.back().expect, limit.widening);
         }
         continue;
       }
       wanted.push_back({l, slews[limit.slew]});
       plans.push_back(plan(entry, slews[limit.slew], limit.load));
-      widen(plans.back().expect, limit.widening);
+      widenPulse(plans.back().expect, limit.widening);
     }
     if (plans.empty())
       break;

@@ -185,6 +185,12 @@ private:
   // A failed run runs again in a longer window with the same chunk. The inner node of a stack
   // of two transistors drifts by about 50 mV for each e-fold of time after its edge, so it comes
   // to rest only once the chunk is short against that time, which a longer chunk would delay.
+  void widenPulse(Expectation& expect, int times) const {
+    const double factor = std::pow(owner_.settings_.pulse_widening, times);
+    expect.window_delay *= factor;
+    expect.window_slew *= factor;
+  }
+
   void widen(Expectation& expect, int times) const {
     const double factor = std::pow(owner_.settings_.window_widening, times);
     expect.window_delay *= factor;
