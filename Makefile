@@ -43,7 +43,8 @@ CMAKE_CONFIGURE = cmake -S . -B $(1) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMP
 
 .PHONY: sample check packages build unit extract cells cells-all fault-cells playback signoff \
         pending report record blocks blocks-all record-blocks fault-blocks steps record-steps \
-        gray-box wire-part interface-subject interface-subjects playback-blocks signoff-blocks stages record-gray-box gray-boxes signoff-main playback-main estimate
+        gray-box wire-part interface-subject interface-subjects playback-blocks signoff-blocks stages record-gray-box gray-boxes signoff-main playback-main estimate \
+        rules record-rules
 
 # ---------------------------------------------------------------------------
 # Main job on the sample
@@ -321,6 +322,27 @@ steps: build extract
 record-steps:
 	mkdir -p runs/steps
 	cp $(BUILD)/$(CORNER)/steps/steps.md runs/steps/steps.md
+
+# ---------------------------------------------------------------------------
+# Rules study
+# ---------------------------------------------------------------------------
+
+# The rules of full tables and check points replayed on the run index of a main job's gray boxes,
+# each judged against the library that the job wrote. INDEX and REFERENCE default to the main
+# job's files in the build folder.
+INDEX     ?= $(BLOCK_DIR)/$(MAIN_LIB)/runs.csv
+REFERENCE ?= $(BLOCK_DIR)/$(MAIN_LIB).lib
+STUDIED   ?= ci_block pulse_block
+
+rules: build extract
+	$(DEGRAY) rules --index $(INDEX) --reference $(REFERENCE) \
+	  $(foreach block,$(STUDIED),--block tests/cases/blocks/$(block)) --build $(BUILD) --run "$(RUN)"
+	cat $(BUILD)/$(CORNER)/rules/rules.md
+
+# After make rules, copies the study's report into runs/rules.
+record-rules:
+	mkdir -p runs/rules
+	cp $(BUILD)/$(CORNER)/rules/rules.md runs/rules/rules.md
 
 # ---------------------------------------------------------------------------
 # Own checks
