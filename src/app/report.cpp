@@ -12,6 +12,7 @@
 #include <set>
 #include <sstream>
 #include <stdexcept>
+#include <tuple>
 
 #include <Eigen/Dense>
 
@@ -286,6 +287,36 @@ double runsPerWrittenPoint(const arcs::CellReport& report) {
   if (points == 0)
     throw std::invalid_argument(report.cell + " was written without a table point");
   return static_cast<double>(cellRequests(report)) / static_cast<double>(points);
+}
+
+CornerCost cornerCost(const arcs::CellReport& report) {
+  std::set<std::tuple<std::string, double, double>> fastest, slowest;
+  for (const arcs::TableReport& table : report.tables) {
+    if (table.slews.empty() || table.loads.empty())
+      continue;
+    fastest.insert({table.output, table.slews.front(), table.loads.front()});
+    slowest.insert({table.output, table.slews.back(), table.loads.back()});
+  }
+  CornerCost cost;
+  double fastest_total = 0, slowest_total = 0;
+  for (const arcs::RunRecord& run : report.runs) {
+    if (run.cached || !run.ok || run.stage == "step test" || run.kind != "transition")
+      continue;
+    const std::tuple<std::string, double, double> point{run.candidate.output, run.slew, run.load};
+    if (fastest.count(point)) {
+      ++cost.fastest_runs;
+      fastest_total += run.seconds;
+    }
+    if (slowest.count(point)) {
+      ++cost.slowest_runs;
+      slowest_total += run.seconds;
+    }
+  }
+  if (cost.fastest_runs > 0)
+    cost.fastest_seconds = fastest_total / static_cast<double>(cost.fastest_runs);
+  if (cost.slowest_runs > 0)
+    cost.slowest_seconds = slowest_total / static_cast<double>(cost.slowest_runs);
+  return cost;
 }
 
 std::vector<WorstUnseen> worstUnseen(const arcs::CellReport& report) {
@@ -769,6 +800,21 @@ void writeBlockReports(const std::vector<arcs::CellReport>& reports, const liber
      << " |\n";
   md << "\nThe largest resident set of a worker was " << format("%.0f", facts.worker_megabytes)
      << " MB, against a budget of 2 GB.\n";
+
+  md << "\nThe table gives the mean CPU of a run that each block simulated at its tables' fastest "
+        "corners, the first slew and load, and slowest corners, the last slew and load, the step "
+        "test's halved runs left out. A dash marks a corner where the cache served every run.\n\n"
+        "| block | runs at the fastest corners | mean CPU (s) | runs at the slowest corners "
+        "| mean CPU (s) |\n|---|---|---|---|---|\n";
+  for (const auto& report : reports) {
+    const CornerCost cost = cornerCost(report);
+    auto mean = [](long runs, double seconds) {
+      return runs > 0 ? format("%.3f", seconds) : std::string("-");
+    };
+    md << "| " << report.cell << " | " << cost.fastest_runs << " | "
+       << mean(cost.fastest_runs, cost.fastest_seconds) << " | " << cost.slowest_runs << " | "
+       << mean(cost.slowest_runs, cost.slowest_seconds) << " |\n";
+  }
 
   // 3 Maximum capacitance
   md << "\n## 3 Maximum capacitance\n\nA block's output is searched once for each state of "

@@ -39,6 +39,18 @@ std::string tableLine(const std::string& cell, const arcs::TableReport& table);
 // and for one written without a point.
 double runsPerWrittenPoint(const arcs::CellReport& report);
 
+// Mean CPU of the runs that a subject simulated at its tables' fastest corners (first slew and
+// load) and slowest corners (last slew and load), each with its count, the step test's halved
+// runs left out, since they run at half the step.
+struct CornerCost {
+  long fastest_runs = 0;
+  double fastest_seconds = 0;           // mean, s
+  long slowest_runs = 0;
+  double slowest_seconds = 0;
+};
+
+CornerCost cornerCost(const arcs::CellReport& report);
+
 // Worst unseen-point errors of one class of arcs, a timing type at an output edge, over the
 // written tables. Each pointer is the table holding the worst by share of the bound, or null
 // where no written table of the class was measured. A disable has no slew figure, so its slew

@@ -133,6 +133,50 @@ TEST(ReportRunsPerPoint, LeftOutCellHasNoFigure) {
 // R_t = (900 + 2100) / (2 + 4) = 500 and R_k = (8000 - 4000 + 2500 - 2000) / (16 + 2) = 250.
 // The fit through (2, 0.12), (4, 0.15), (6, 0.16), (8, 0.19) has b = 0.22 / 20 = 0.011 and
 // a = 0.155 - 5 b = 0.1. A load takes 80 s / 8 = 10 s.
+// Two tables of two outputs. Only simulated, passed transition runs at a table's own corner
+// count, the step test's halved runs left out, and a corner of one output is none of the other's.
+TEST(ReportCornerCost, MeanOfTheRunsAtEachCorner) {
+  arcs::CellReport report;
+  arcs::TableReport x;
+  x.output = "X";
+  x.slews = {5e-12, 100e-12, 1.5e-9};
+  x.loads = {0.5e-15, 10e-15, 100e-15};
+  arcs::TableReport z = x;
+  z.output = "Z";
+  z.loads = {15e-15, 30e-15, 500e-15};
+  report.tables = {x, z};
+  auto run = [](const std::string& output, double slew, double load, double seconds) {
+    arcs::RunRecord record;
+    record.stage = "tables";
+    record.kind = "transition";
+    record.candidate.output = output;
+    record.slew = slew;
+    record.load = load;
+    record.seconds = seconds;
+    record.ok = true;
+    return record;
+  };
+  arcs::RunRecord cached = run("X", 5e-12, 0.5e-15, 9);
+  cached.cached = true;
+  arcs::RunRecord failed = run("X", 5e-12, 0.5e-15, 9);
+  failed.ok = false;
+  arcs::RunRecord halved = run("X", 1.5e-9, 100e-15, 9);
+  halved.stage = "step test";
+  report.runs = {run("X", 5e-12, 0.5e-15, 1), run("X", 5e-12, 0.5e-15, 3), cached, failed,
+                 halved, run("X", 1.5e-9, 100e-15, 4), run("Z", 1.5e-9, 500e-15, 8),
+                 run("Z", 5e-12, 0.5e-15, 9), run("X", 100e-12, 10e-15, 9)};
+  const app::CornerCost cost = app::cornerCost(report);
+  EXPECT_EQ(cost.fastest_runs, 2);
+  EXPECT_DOUBLE_EQ(cost.fastest_seconds, 2);
+  EXPECT_EQ(cost.slowest_runs, 2);
+  EXPECT_DOUBLE_EQ(cost.slowest_seconds, 6);
+
+  report.runs.clear();
+  const app::CornerCost none = app::cornerCost(report);
+  EXPECT_EQ(none.fastest_runs, 0);
+  EXPECT_DOUBLE_EQ(none.fastest_seconds, 0);
+}
+
 TEST(ReportProjection, HandCalculation) {
   const std::vector<app::ProjectedCell> cells = {
     {"big", 6, 8, 38},     // 3000 + 2 x 250 runs at 0.518 s
