@@ -701,3 +701,178 @@ are the reviewer's own estimates, and none of them was simulated in the review.
      - PulseBlock.PulseMakesTheArcNonUnate.
      - Not taken. A pulse gives both output edges for one input edge, so an arc with one is
        non_unate, and the function's unateness is not asked of it.
+
+9 Review of the change for cost
+===============================
+
+The architecture changed after the main job's gray box of ci_block took 7,605 runs, about 15 CPU
+hours from an empty cache. The change ends every run when the circuit is at rest, sets the rules
+for full tables and cell centres from a study replayed on a run index, and checks each budget
+line against a measured cost. One reviewer with only the specification and the plan read it, and
+the architecture's design review carries its five findings in section 5, with a sixth point from
+a measurement at the same review. The table gives each with what covers it in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 28 24 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - E1
+     - ngspice keeps a fired ``stop when`` armed and tests it at every time point, so a resume
+       halts one point later, and a reconvergent xnor3_1 output crossing about 0.3 ns after the
+       stop would be measured 0.35 to 0.4 ns short.
+     - high
+     - The run advances in chunks and deletes every stop before it arms the next and after every
+       run, on the error path too. A halted transient's three messages are expected.
+     - A test that one run's stop does not reach the next, and a run ended at rest against a
+       full window.
+     - Built. RestRun.StopOfOneRunDoesNotReachTheNext runs a passing and a failing chunked run
+       each before a full window, which a stop left armed would halt, and it fails with the
+       deletes taken out. RestSimulation.Xnor3EndedAtRestAgreesWithTheFullWindow holds xnor3_1's
+       A to X fall within 0.01 ps of the full window in delay and slew.
+   * - E2
+     - Every net of a block's cone can sit at its rail while a cell's inner stage still switches,
+       and a disable's pulled output still moves after its 10 % point, so a rule on the block's
+       nets ends runs early.
+     - medium
+     - A run ends at the first chunk end after the ramp at which no node of the plot, the cells'
+       inner nodes included, moved more than 1 % of the swing, and a disable ends at its 10 %
+       point.
+     - A toggling case whose output moves three times, measured to its last crossing.
+     - Built. RestRun.ThreeMovesAreMeasuredToTheLast, on an odd parity of three RC paths whose
+       output is flat while the slower paths charge, measures the last rise, 867 ps by hand, as
+       the full window does. RestRun.InnerNodeJustShortOfAndJustPastTheShare moves a node inside
+       a subcircuit by 17.9 mV and 18.1 mV over a chunk, and RestRun.DisableEndsAtItsTenPercentPoint
+       ends a disable in the chunk after its 10 % point.
+   * - E3
+     - A three-state physical port carries its capacitance with the driver off, so a linear spec
+       fitted against the load alone is about 27 ps late on ebufn_8's A to Z rise.
+     - high
+     - The fit's abscissa is the load plus the spec pin's capacitance, and OpenSTA measures the
+       spec's error.
+     - A hand check of one arc on a three-state pin.
+     - Not built. The physical-port spec is pending as degray:spec.
+   * - E4
+     - The end rule enters the cache key, so every entry of run blocks-20a misses, and the replay
+       study would find no figures or cost 15 CPU hours.
+     - medium
+     - Every block job writes a run index, blocks-20a's is written from its cache with that run's
+       code, and the study replays the index.
+     - The study's table in the method datasheet.
+     - Built as a run index in every job, with a stimulus digest that lets a later rule find the
+       same experiment. The cache of run blocks-20a was not on the machine, so run blocks-22a made
+       its figures again from an empty cache with its code and wrote the index, which
+       ``degray rules`` replays.
+   * - E5
+     - Budget lines disagreed with measured costs: 3 CPU hours for 2,500 runs allow 4.32 s a run
+       against 7.25 s measured, and the pair block's 1,500 runs at 0.95 s are 23.7 CPU minutes
+       against a line of 20.
+     - medium
+     - Each line is checked against the mean cost of a run measured under the adopted end rule.
+     - The CI budget of the method datasheet.
+     - Built in the datasheet's budget table, which gives each line with its measured run and
+       the load beside it.
+   * - E6
+     - A non_unate arc has one table for both input edges, so a comparison of one input edge
+       at a time fails where an xor's two edges differ by more than the bound.
+     - high
+     - The reference of an output edge is the latest over the candidates of both input edges, and
+       the single-edge figures are reported as the arc's pessimism.
+     - The comparator's non_unate class on ci_block.
+     - Not built. The comparator is pending as degray:compare.
+
+10 Review of the chunk
+======================
+
+Built as architecture section 4.1 gives it, the end rule gave the pair block no saving, since its
+output slews are as long as its delays, and it left nor2_1 out on a stack node that drifted past
+the window. The plan changed the chunk to one expected output slew and added a settle condition.
+One reviewer with only the specification and the plan read it and ran ngspice on the kit's
+schematic cells, and the table gives the eight findings with what was done. The plan was changed
+for K1, K4, K5 and K6 before it was built. The reviewer also found sound the stack-node figure,
+halts that cost about three time points each, 76 halts that kept a delay to seven digits, and a
+retry that keeps its chunk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 28 24 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - K1
+     - P drives xnor3_1 A directly and B through two inv_1 with 300 fF on each output, so n2
+       takes 3.23 ns from 20 % to 80 %. With a 50 ps chunk the run rests at 2,208 ps with X at
+       0 V, before X returns at 4,250 ps.
+     - medium
+     - Floor the chunk at a twentieth of the slowest inner net's slew, and test the rail that the
+       candidate's edge ends at.
+     - RestRun.OutputInItsTailGoesOnUntilSettled, and the least chunk of the method datasheet,
+       section 4.5.
+     - Taken in part. The settle condition tests the rail of the candidate's edge, so this run
+       goes on while X sits at the wrong rail. The least chunk is 100 ps, which keeps a net of up
+       to about 6 ns moving more than 18 mV a chunk, four times default_max_transition. An inner
+       net slower than that within a block is not covered.
+   * - K2
+     - If the chunk took its floor from whatever results had come back, it would depend on the
+       worker count, and so would the cache keys and, at the femtosecond level, the figures.
+     - medium
+     - Set each chunk from completed stages only, in the fixed merge order.
+     - Spice.ResultsDoNotDependOnWorkerCount, and the method datasheet, section 4.4.
+     - Already so. The chunk takes the measured floor that the step takes, from batches finished
+       before the batch is sent.
+   * - K3
+     - The pair block's line allows 1,500 runs and it took 2,190, and the trials' costs are single
+       readings under an unnamed load.
+     - medium
+     - Record where each run ended, measure ci_block's corners, and cut runs or enter the line as
+       unmet.
+     - The run index's column of the time reached, and the CI budget of the method datasheet.
+     - Taken. The run index gives the time each run reached, and a line still missed stands in
+       signoff/pending with both figures.
+   * - K4
+     - inv_1 at 0.5 fF reads 2.15 V at the end of a 5 ps ramp and nor2_1's stack node moves last,
+       so nor2_1 with A rising and B low at 0.5 fF rests 250 ps after the ramp, past a window of
+       139 to 200 ps, and costs three windows.
+     - low
+     - Give the window a floor of the lead, the ramp and six least chunks.
+     - The window of the method datasheet, section 4.5.
+     - Taken, as six of the run's own chunks after the ramp.
+   * - K5
+     - The end rule enters the cache key but not the digest of committed samples, so a sample
+       built under another chunk would be read as current.
+     - medium
+     - Put the end rule's numbers into the digest.
+     - SampleDigest.EverySourceChangesIt changes the chunk and the least chunk.
+     - Taken.
+   * - K6
+     - With a chunk equal to an exponential's slew, the move rule leaves a tail 0.33 % from its
+       rail, not 1.3 %, and a test tail of 1.3 % can't come from one edge.
+     - low
+     - Correct the reason, and build the test from a chunk shorter than the edge's slew.
+     - RestRun.OutputInItsTailGoesOnUntilSettled, with 20 ps chunks on a 100 ps RC.
+     - Taken. The condition binds when the chunk is shorter than the true slew.
+   * - K7
+     - The step test's halved run would take another chunk than the run it is compared with, and
+       a chunk's halts move a figure by themselves.
+     - low
+     - The halved run keeps its run's chunk.
+     - The step test's plans, which copy the plan of the run they halve.
+     - Already so.
+   * - K8
+     - A disable of a net with several physical ports ends at one port's 10 % point, and runs
+       that measure no slew have no chunk defined.
+     - low
+     - End a flat reference's disable at the last port's 10 % point, and define those chunks.
+     - The method datasheet, section 4.5.
+     - Defined for the tables: a disable's chunk follows the scout curve of its driven edge, and
+       charge runs end at their window. The flat reference comes with the comparator, pending as
+       degray:compare.

@@ -103,7 +103,7 @@ time and loads from its results, so its stage lines hold its own runs only.
 The deck's .option line holds noinit, klu and the method and tolerances that the table below
 gives. Every run sets the method and tolerances again with ngspice's option command before its
 tran, because an option set by command stays in force for every later run of a loaded deck and
-shows in no deck text. The option line of a run enters its cache key (section 4.6).
+shows in no deck text. The option line of a run enters its cache key (section 4.7).
 
 .. list-table::
    :header-rows: 1
@@ -130,8 +130,8 @@ The measured input is a straight ramp. Its 20-80 % time equals the table's slew,
 lasts the slew times the derate divided by 0.6. The ramp starts 20 ps into the run, after the
 operating point. Every other input is held at its side-state level for the whole run.
 
-4.4 Step and window
--------------------
+4.4 Step
+--------
 
 A run's largest step is the least of 10 ps and a fortieth of the output slew expected at that
 point. Section 10 gives the study that set this rule. The expected slew is 0.7 times the greater
@@ -151,36 +151,133 @@ first slew has a measured floor.
 The first run of the maximum capacitance search has no
 neighbour, so it expects 4 ps, half the fastest output slew of the five cells at 0.5 fF in run
 cells-1 (8.1 ps). A run whose measured slew asks for a shorter step than it had is
-run once more with the measured slew expected. The run ends after the ramp, three expected
-delays, four expected slews and 50 ps. The window's expected slew is 1.5 times the scout
-curve's plus a fifth of the ramp, and its expected delay is the scout curve's plus half the ramp.
+run once more with the measured slew expected.
 
-4.5 Failed runs
+4.5 End of a run
+----------------
+
+A run ends when the circuit is at rest, as architecture section 4.1 gives, and its window is an
+upper limit only. The worker arms ``stop when time > T`` at the end of each chunk, runs the
+transient or resumes it, and after each halt reads every node voltage of the plot, the cells'
+inner nodes included. The chunks are laid from the end of the input ramp. A run ends at the first
+chunk end at which no node moved by more than 1 % of the swing over the chunk and every output
+that the run measures lies within 1 % of the rail that its edge ends at. A disable ends instead at
+the first chunk end after its output has moved its 10 % of the swing. ngspice keeps a stop armed
+after it fires and tests it at every later time point, so the worker deletes every stop before it
+arms the next, before the run and after it, on the error path too. A halted transient prints
+"condition met", "pause requested" and "simulation interrupted", which are expected, and the time
+that the plot reached judges the run. A pulse's sampled runs (section 15.3) and the charge runs of
+pin and output capacitance end at their window, since their samples or their integral span it.
+
+The table gives the numbers of the rule. They enter the cache key of every run through its rest
+line (section 4.7) and the digest of every committed sample (section 14).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Chunk
+     - one expected output slew, at least 100 ps
+   * - Move of a node at rest over a chunk
+     - at most 1 % of the swing, 18 mV
+   * - Measured output at rest
+     - within 1 % of the swing of its final rail
+   * - Window
+     - the lead, the ramp, four expected delays and ten expected slews, and at least six chunks
+       after the ramp
+   * - A run that reaches its window before it may end
+     - fails, and runs once more in a window twice as long with the same chunk
+
+A chunk's expected slew is the best estimate of the run's own slew: the scout curve at the run's
+load, raised to the candidate's measured floor of section 4.4, or the measured slew when the step
+rule runs a point again. Both come from runs finished before the batch is sent, so the chunk, like
+the step, depends neither on the worker count nor on the order of the results. The window takes a
+wider expectation, 1.5 times the scout curve's slew plus a fifth of the ramp, and the scout
+curve's delay plus half the ramp. A search run of section 7 expects its nearest
+scout point scaled by the ratio of loads in its window, and two thirds of that in its chunk.
+
+Architecture section 4.1 sets the chunk at five expected slews, at least 50 ps. A review of the
+change measured both and found the shorter chunk cheaper and the move rule alone too weak, and the
+Design review, section 10, gives its findings. On the pair block's core netlist, trials
+run by hand through ``degray worker`` at the fastest corner, a point inside and the slowest corner
+of C to X rise, X_fb to Z rise and A to X fall cost 0.964 CPU s a run on average under the fixed
+window of the earlier rule, 0.881 s with chunks of five measured slews and 0.465 s with chunks of
+one, all nine at the same step. Their delays and slews agreed with the fixed window's within
+0.008 ps. The pair block's output slews are as long as its delays, up to 1,485 ps for a delay of
+1,405 ps, so five slews end a run no sooner than the fixed window did. The settle condition guards
+a chunk shorter than the output's true slew, which the scout curve can give. The least chunk of
+100 ps keeps an inner net of up to about 6 ns from 20 % to 80 % moving more than 18 mV a chunk,
+four times the kit's default_max_transition.
+
+The inner node of two transistors in series drifts long after its edge, by about 50 mV for each
+e-fold of time. In nor2_1 with A rising, B low and 8 fF, the node between the PMOS pair read
+0.806 V at 1 ns, 0.766 V at 2 ns, 0.730 V at 4 ns and 0.697 V at 8 ns, in a run made by hand with
+ngspice on the extracted cell. Such a node comes to rest only when the chunk is short against the
+time since its edge, so a run that fails at its window runs again in a longer window with the
+same chunk, and the window holds six chunks after the ramp at least.
+
+4.6 Failed runs
 ---------------
 
 A run gives no value when ngspice prints an error or "timestep too small", when the transient
-stops before its end, when a vector is missing, when the output does not cross a threshold, or
-when the output ends more than 1 % of the swing from its final rail. The error names the deck's
-hash, the run's alter list, its option line and its tran line. Before its failure stands, a
-failed run is run again with the window's expected delay and slew four times as long, at most
-three times. A run that then passes keeps its wider window when the step rule runs it once more.
-In run cells-17, 16 runs of fa_1's SUM rises needed this. Their candidates that pass through COUT
-were still moving at the end of the window that the scout curve had set. A failure that stands
+stops short of its chunk, when it reaches its window before it may end, when a vector is missing,
+when the output does not cross a threshold, or when the output ends more than 1 % of the swing
+from its final rail. The error names the deck's hash, the run's alter list, its option line, its
+tran line and its rest line, and a transient that stopped short names the stop that halted it.
+Before its failure stands, a failed run is run again once in a window twice as long. A run that
+then passes keeps its wider window when the step rule runs it once more. A failure that stands
 leaves the cell out of the library, listed in build/tt_025C_1v80/cells/left_out.txt with the
 error.
 
-4.6 Result cache
+4.7 Result cache
 ----------------
 
 Measured figures are cached in build/cache/, never vectors. The key is a SHA-256 over the deck's
 text and the text of every file it reaches through .lib, .include and .inc, the alter list, the
-option line, the tran line, the probes (nodes, edges, thresholds, derate and rails), the ngspice
-version string and a digest of the measurement source. A request without an option line is
-refused, so no run can take its options from the run before it. The digest is a SHA-256 over the files that read the vectors,
-parse the probes and measure crossings, listed as MEASURE_SOURCES in CMakeLists.txt, and the build
-writes it into a generated header whenever one of them changes. Which crossing a probe takes is
-the measurement code's, so the digest covers it, and a binary whose measurement changed misses every
-figure cached before it.
+option line, the tran line, the rest line (chunk, start of the chunks, move share and swing), the
+probes (nodes, edges, thresholds, derate and rails), the ngspice version string and a digest of
+the measurement source. A request without an option line is refused, so no run can take its
+options from the run before it. The digest is a SHA-256 over the files that read the vectors,
+parse the probes, measure crossings and end a run at rest, listed as MEASURE_SOURCES in
+CMakeLists.txt, and the build writes it into a generated header whenever one of them changes.
+Which crossing a probe takes is the measurement code's, so the digest covers it, and a binary
+whose measurement changed misses every figure cached before it.
+
+4.8 Run index and progress
+--------------------------
+
+Every ``degray cells`` and ``degray block`` writes a run index, runs.csv, beside its report. It
+holds one line a run, served by the cache or simulated, failed runs included, in the order the
+runs were sent. The table gives its columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Holds
+   * - subject, stage, purpose, attempt
+     - the cell or block, the stage of the method, what the run is for in it (a probe, a full
+       table, a survivor's centre, a refinement centre, slew edge or grid point, a validation
+       point and so on) and whether it is a first run, a wider one or one at a shorter step
+   * - kind, type, input, input_edge, output, output_edge, pulse, side
+     - the run's candidate
+   * - slew, load, max_step, stop
+     - the input slew, the external load, the largest step and the window, in s and F
+   * - key, stimulus
+     - the cache key, and a SHA-256 over the deck, the alters and the probes alone
+   * - cached, ok, seconds, reached, values, error
+     - whether the cache served it, whether it passed, its worker's CPU s, where it ended, its
+       figures at full precision and its error
+
+A run's stimulus digest leaves out its options, step, window and rest rule, so it names the same
+experiment made under another rule. ``degray rules`` replays the index through it (section 17).
+The index of a run made before runs ended at rest has no column of the time reached, and reads
+without it.
+
+Each stage of each subject prints a line as it starts and as it ends, and at most one a minute in
+between, with the runs done and asked for so far, the runs that the cache served and the CPU
+minutes of the stage and of the subject. A long main job then shows where it is.
 
 5 Measurement
 =============
@@ -301,9 +398,9 @@ reaches 1.5 ns, ten steps of bisection close in on it. The output's max_capacita
 end of the final bracket, the least over the two edges. These runs make the scout curve of delay
 and slew against load that sets each later run's step and window.
 
-The first run of each output edge has no neighbour and expects a delay and a slew of 50 ps
-(section 4.4). A cell of two or three stages, such as mux4_1, fa_1 or o311ai_4, is still moving at
-the end of that window, and the run is run again wider as section 4.5 gives.
+The first run of each output edge has no neighbour and expects a delay and a slew of 50 ps in its
+window (section 4.5). A cell of two or three stages, such as mux4_1, fa_1 or o311ai_4, can still
+be moving at the end of that window, and the run is then run again wider as section 4.6 gives.
 
 The first candidate need not be the slowest. After the probes, the slowest candidate of each output
 edge whose slew at the first slew and the greatest load lies over 1.5 ns is searched the same way,
@@ -522,7 +619,7 @@ move of delay or slew by more than 0.1 ps or 0.1 % of the figure, whichever is l
 cell out. The larger share over the two corners judges the table. Halving measures a change and
 not the error, which is why the study above stands behind the rule, and the step test guards every
 table of every cell, studied or not. runs/cells/report.md gives each cell's worst move at both
-corners. In run cells-17 the largest share was 0.26, mux4_1 S1 to X fall at its fastest corner.
+corners. In run cells-22a the largest share was 0.26, mux4_1 S1 to X fall at its fastest corner.
 
 11 Pin capacitance
 ==================
@@ -571,16 +668,17 @@ counts as missed, and ``make check`` fails on any miss.
 13 Results
 ==========
 
-Run cells-17 is the main job, ``make sample`` with six workers, from a fresh clone, beside the two
-workers of the step study's run steps-1. It characterised all ten cells, and runs/cells/ holds its
-library, digests and report, with the verdict of ``signoff run signoff/cells.toml`` on that library
-in the same clone. The table gives its main figures.
+Run cells-22a is the main job's characterisation of the cells, ``make cells-all report playback``
+with two workers in a clone of main at b47fb6a, from an empty cache, beside the six workers of run
+blocks-22a. It characterised all ten cells under the end rule of section 4.5, and runs/cells/
+holds its library, digests and report, with the verdict of ``signoff run signoff/cells.toml`` on
+that library in the same clone. The table gives its main figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Run cells-17
+     - Run cells-22a
    * - Cells written, of ten
      - 10, none left out
    * - Tables, of them three-state
@@ -594,31 +692,36 @@ in the same clone. The table gives its main figures.
    * - Largest share of the step test at either corner (limit 1)
      - 0.26 (mux4_1 S1 to X fall, fastest corner)
    * - ngspice runs, of them refinement and step test
-     - 34,701, of them 15,752 and 320
+     - 34,779, of them 15,848 and 318
    * - Runs made again with a wider window, and at a shorter step
-     - 16 and 3,587
+     - 18 and 3,608
    * - Mean CPU of a run
-     - 0.325 s
-   * - Deck loads (cells plus workers: 16)
-     - 16
+     - 0.233 s
+   * - Deck loads (cells plus workers: 12)
+     - 11
    * - CPU time of the cells, loads included
-     - 11,377 s
-   * - Wall time of the characterisation, six workers beside two of the study
-     - 33 min 46 s
+     - 8,217 s
+   * - Wall time of the characterisation, two workers beside six of run blocks-22a
+     - 72 min 52 s
    * - Largest worker
-     - 108 MB
+     - 426 MB
    * - Three-state playback
-     - 20 table points, none missed, and Z's capacitance within its bound
+     - 22 points, none missed, and Z's capacitance within its bound
    * - signoff's verdict
      - SIGNOFF OPEN, with 15 arcs items of ebufn_8 on 'tool:' rows, each holding for the index
        offset alone, and the ebufn_8 sense fault caught by the liberty senses item
 
-The table gives each cell's runs, CPU time and runs a written table point in run cells-17, and the
-CPU of a run before and after the step rule of section 10. A cell's CPU of a run is its CPU over
-its runs, loads included, in both runs. Run cells-12, under the earlier rule, timed each run by its
-worker's clock on a machine with eight workers, and run cells-17 by its worker's CPU time, so the
-two columns differ by that too. The step study compares the two rules under one measure. The first
-five cells are those that CI characterises.
+Every number of the cells in run cells-22a's library lies within 1.09 ps and 0.073 % of run
+cells-17's, whose runs lasted a fixed window, over the 9,722 numbers of the ten cells. The largest moves
+lie at the slowest corners, 1.09 ps of 1,499.99 ps in a2bb2o_2 and 0.44 ps of 1,500.00 ps in
+inv_1, and every other cell's worst move is under 0.05 ps. Each is within the step test's limit of
+0.1 ps or 0.1 %. The comparison was made with a script written for it, which read both libraries
+and is not committed.
+
+The table gives each cell's runs, CPU time and runs a written table point in run cells-22a, and
+the CPU of a run under the fixed window of run cells-17 and under the end rule. A cell's CPU of a
+run is its CPU over its runs, loads included. The first five cells are those that CI
+characterises.
 
 .. list-table::
    :header-rows: 1
@@ -628,100 +731,101 @@ five cells are those that CI characterises.
      - Candidates, tabled
      - Runs
      - CPU (s)
-     - CPU a run, cells-12 (s)
      - CPU a run, cells-17 (s)
+     - CPU a run, cells-22a (s)
      - Runs a written point
    * - inv_1
      - 2
      - 2, 2
      - 753
-     - 27.4
-     - 0.073
+     - 34.7
      - 0.036
+     - 0.031
      - 2.21
    * - buf_1
      - 2
      - 2, 2
      - 284
-     - 27.9
-     - 0.238
+     - 19.9
      - 0.098
+     - 0.047
      - 1.99
    * - nand2_1
      - 4
      - 4, 4
-     - 1,291
-     - 66.8
-     - 0.111
+     - 1,290
+     - 50.7
      - 0.052
+     - 0.032
      - 2.18
    * - nor2_1
      - 4
      - 4, 4
      - 1,138
-     - 66.8
-     - 0.103
+     - 52.0
      - 0.059
+     - 0.038
      - 2.14
    * - ebufn_8
      - 6
      - 6, 6
      - 1,030
-     - 713.6
-     - 0.745
+     - 449.0
      - 0.693
+     - 0.425
      - 1.96
    * - a2bb2o_2
      - 8
-     - 24, 15
-     - 2,425
-     - 606.7
-     - 0.332
+     - 24, 14
+     - 2,379
+     - 395.1
      - 0.250
-     - 4.56
+     - 0.163
+     - 4.47
    * - mux4_1
      - 12
      - 128, 72
-     - 14,000
-     - 4,877.6
-     - 0.399
+     - 14,122
+     - 3,779.4
      - 0.348
-     - 16.71
+     - 0.267
+     - 16.85
    * - fa_1
      - 12
      - 36, 22
-     - 3,206
-     - 1,387.3
-     - 0.665
+     - 3,209
+     - 1,057.3
      - 0.433
+     - 0.326
      - 4.00
    * - o311ai_4
      - 10
      - 34, 22
-     - 8,260
-     - 2,920.1
-     - 0.407
+     - 8,259
+     - 1,872.9
      - 0.354
-     - 8.82
+     - 0.225
+     - 8.81
    * - xnor3_1
      - 6
      - 24, 11
-     - 2,314
-     - 682.7
-     - 0.424
+     - 2,315
+     - 505.6
      - 0.295
-     - 5.34
+     - 0.212
+     - 5.35
 
-The ten cells take 190 CPU minutes, about 95 minutes on two cores. Against run cells-12 the main job
-made 1,888 more runs: 159 in the step test's new slowest corners, 944 in refinement, 383 in the
-probes and the rest in tables, promotion and validation. mux4_1 and o311ai_4 made 802 and 1,044 of
-them, and two more candidates of mux4_1 got full tables, 72 against 70. mux4_1 alone takes 81 CPU
-minutes. The five cells of CI take 4,496 runs and 902
-CPU seconds, 15.0 CPU minutes against their budget of 25, and section 14 gives how the other five
-reach the library in CI.
+The ten cells take 137 CPU minutes, against 190 in run cells-17, and a run costs 0.233 CPU s
+against 0.325 s. The saving is smallest in the cells whose output slews are as long as their
+delays, and the stack nodes of nand2_1 and nor2_1 rest only some time after their edge (section
+4.5). mux4_1 alone takes 63 CPU minutes. The runs differ from run cells-17's by a few in
+a2bb2o_2, mux4_1 and nand2_1, where a figure that moved by femtoseconds changed a choice of the
+refinement or of the full tables, and a2bb2o_2 tabled 14 candidates against 15. The five cells of
+CI take 4,495 runs and 606 CPU seconds, 10.1 CPU minutes against their budget of 21, and section 14
+gives how the other five reach the library in CI.
 
 signoff's reference check names ebufn_8 as the cell furthest from the kit. From signoff's
-models/reference.tt_025C_1v80.csv of run cells-17, its 448 entries of A to Z and the TE_B to Z
+models/reference.tt_025C_1v80.csv of run cells-22a, its 448 entries of A to Z and the TE_B to Z
 enable lie at a median of 25.1 % from the kit's, its cell_fall entries at 5.2 % and its cell_rise
 and transition entries at 23.5 to 34.0 %. Both libraries index Z by total load, but Degray writes 15.10 fF for
 Z against the kit's 9.75 fF, so at one index Degray simulates 5.35 fF less external load than the
@@ -729,10 +833,11 @@ kit did. That weighs most at small loads, where the transitions are short. No fu
 sought.
 
 signoff applies a table's index as external load, so its items on ebufn_8's A to Z and TE_B to Z
-enable tables simulate 15.10 fF more load than the index means. In run cells-17, 15 of them miss
-the bound, by 12.7 to 41.1 ps. For every one of them, the table read at the index plus 15.10 fF
-lies within 5 % or 2 ps of signoff's figure: within 1.8 ps on A to Z, and within 4.8 ps on the
-enable, against bounds of 4.0 to 20.4 ps there. Each stands in signoff/pending as a 'tool:' row
+enable tables simulate 15.10 fF more load than the index means. In run cells-22a, 15 of them miss
+the bound, by 12.6 to 41.0 ps. For every one of them, the table read at the index plus 15.10 fF
+lies within 5 % or 2 ps of signoff's figure: within 1.8 ps on A to Z, and within 5.1 ps on the
+enable, whose items allow 2.2 to 22.5 ps, 5.1 ps of the delay TE_B to Z fall between the points
+against its 10.4 ps. Each stands in signoff/pending as a 'tool:' row
 with both figures, and the playback stands in for them. With the driven phase of run cells-12,
 two enable slews lay 4.4 ps and 3.6 ps from signoff's figure at the offset, beyond the bound, and
 starting at the rail brought them to 1.6 ps and 0.6 ps.

@@ -56,7 +56,15 @@ verdict of signoff/blocks.toml. `make wire-part` prints the wire part of each ph
 a gray box in one context, as OpenSTA times it, and `make interface-subject` prints OpenSTA's
 arrivals and slack from every driven input to every physical output in one context, with the
 context's own harness and SPEF. `make steps` runs the step study of the method
-datasheet, and `make record-steps` copies its report into runs/steps/.
+datasheet, and `make record-steps` copies its report into runs/steps/. `make rules` replays the
+rules that choose full tables and check points on the run index of the main job's gray boxes, and
+`make record-rules` copies its report into runs/rules/.
+
+Every `degray cells` and `degray block` writes a run index, runs.csv, beside its report, with one
+line a run: its purpose, candidate, slew, load, cache key, stimulus digest and figures. Each stage
+of each subject prints a line as it starts and ends, and at most one a minute in between, with the
+runs done, the runs from the cache and the CPU so far. A run ends when the circuit is at rest, in
+chunks of one expected output slew, as the method datasheet, section 4.5, gives.
 
 ## 2 Tools and packages
 
@@ -102,4 +110,5 @@ The source follows the parts of the architecture, one folder each.
 | signoff | sign-off configurations, locked limits and the pending list |
 | runs/cells | the committed report, Liberty sample and digests of the last recorded run |
 | runs/steps | the committed report of the last recorded step study |
+| runs/rules | the committed report of the last recorded rules study |
 | runs/blocks | the committed promotion reports of the last recorded blocks run, and the report of the pair block's gray box from the CI run recorded there |
