@@ -9,6 +9,7 @@
 #include <gtest/gtest.h>
 
 #include "arcs/characterise.h"
+#include "cell_cases.h"
 #include "liberty/kit.h"
 #include "spice/pool.h"
 
@@ -26,25 +27,6 @@ std::string scratch(const std::string& name) {
   return folder.string();
 }
 
-// The extracted inv_1 as a one-cell block: its own candidates, one driver state an edge and no
-// neighbours, which make the characteriser take the block path.
-Subject inverterBlock() {
-  Subject subject;
-  subject.name     = "sky130_fd_sc_hd__inv_1";
-  subject.netlist  = "build/extracted/sky130_fd_sc_hd__inv_1.spice";
-  subject.function.name = subject.name;
-  subject.function.pins = {{"A", "input", "", ""}, {"Y", "output", "!A", ""}};
-  subject.area     = 4.0;
-  subject.candidates = [](const std::string& input, const std::string& output, ArcType type) {
-    if (type != ArcType::Combinational) return std::vector<Candidate>{};
-    return enumerateCandidates(*Expression::parse("!A"), {"A"}, input, output);
-  };
-  subject.driver_state = [](const Candidate& candidate) {
-    return std::string("u1 ") + spice::edgeName(candidate.output_edge);
-  };
-  subject.neighbours = [](const std::string&) { return std::vector<std::string>{}; };
-  return subject;
-}
 
 }  // namespace
 
@@ -64,7 +46,7 @@ TEST(GrayBox, ArcWhoseTableMissesIsLeftOutAndListed) {
   settings.bound_share       = 0;
   settings.bound_floor       = 1e-18;
   CellCharacteriser characteriser(pool, kit, corner, settings, scratch("gray_box_decks"));
-  const CellReport report = characteriser.characterise(inverterBlock());
+  const CellReport report = characteriser.characterise(extracted::inverterBlock());
 
   for (const std::string& failure : report.failures)
     ADD_FAILURE() << failure;

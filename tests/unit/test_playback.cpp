@@ -14,6 +14,7 @@
 #include <gtest/gtest.h>
 
 #include "arcs/playback.h"
+#include "cell_cases.h"
 #include "liberty/kit.h"
 #include "spice/deck.h"
 #include "spice/pool.h"
@@ -519,26 +520,9 @@ namespace {
 
 // A deck of the extracted ebufn_8 with a pull and a keeper on Z, as the playback writes it.
 PlaybackBench ebufnBench(const std::string& folder) {
-  const liberty::Kit kit = liberty::findKit("sky130hd");
-  const liberty::Corner corner = liberty::selectCorner(kit);
-  const std::string netlist = fs::absolute("build/extracted/sky130_fd_sc_hd__ebufn_8.spice");
-  spice::CellBench bench;
-  bench.title = "ebufn_8 enable start";
-  bench.verb = "playback";
-  bench.cell = "sky130_fd_sc_hd__ebufn_8";
-  bench.netlist = netlist;
-  bench.model_file = kit.model_file;
-  bench.model_section = kit.model_section;
-  bench.options = "noinit klu " + spice::Tolerances().text();
-  bench.temperature = corner.temperature;
-  bench.ports = spice::subcircuitPorts(netlist, bench.cell);
-  bench.supplies = {{kit.power_pin, corner.voltage}, {kit.nwell_pin, corner.voltage},
-                    {kit.ground_pin, 0.0}, {kit.pwell_pin, 0.0}};
-  bench.inputs = {"A", "TE_B"};
-  bench.outputs = {"Z"};
-  bench.pulls = {"Z"};
-  const std::string deck = folder + "/ebufn_8.sp";
-  std::ofstream(deck) << spice::cellDeck(bench);
+  const liberty::Corner corner = liberty::selectCorner(liberty::findKit("sky130hd"));
+  const std::string deck =
+      extracted::cellDeck(folder, "ebufn_8", {"A", "TE_B"}, {"Z"}, {"Z"}, "ebufn_8 enable start");
   return PlaybackBench{deck, {"A", "TE_B"}, {"Z"}, {"Z"}, corner};
 }
 

@@ -10,6 +10,7 @@
 #include <gtest/gtest.h>
 
 #include "arcs/characterise.h"
+#include "cell_cases.h"
 #include "liberty/kit.h"
 #include "spice/deck.h"
 #include "spice/measure.h"
@@ -117,10 +118,10 @@ TEST(RestRequest, RuleEntersTheTextAndRoundTrips) {
 }
 
 TEST(RestRequest, GarbledRuleFails) {
-  for (const std::string& line : {"rest 5e-11 3e-11 0.01", "rest 0 3e-11 0.01 1.8",
-                                  "rest 5e-11 3e-11 0.01 1.8V", "rest 5e-11 3e-11 -0.01 1.8"}) {
-    std::stringstream text("run 1\ndeck d.sp\noption reltol=1e-4\ntran 1e-12 1e-9\n" + line +
-                           "\nend\n");
+  for (const char* line : {"rest 5e-11 3e-11 0.01", "rest 0 3e-11 0.01 1.8",
+                           "rest 5e-11 3e-11 0.01 1.8V", "rest 5e-11 3e-11 -0.01 1.8"}) {
+    std::stringstream text("run 1\ndeck d.sp\noption reltol=1e-4\ntran 1e-12 1e-9\n" +
+                           std::string(line) + "\nend\n");
     long id = 0;
     RunRequest read;
     EXPECT_THROW(spice::readRequest(text, id, read), std::runtime_error) << line;
@@ -280,29 +281,12 @@ TEST(RestRun, DisableEndsAtItsTenPercentPoint) {
 // xnor3_1's A rise with B and C low makes X fall after several inner stages. The run that ends
 // at rest gives the delay and slew of the full window within 0.01 ps.
 TEST(RestSimulation, Xnor3EndedAtRestAgreesWithTheFullWindow) {
-  const liberty::Kit kit = liberty::findKit("sky130hd");
-  const liberty::Corner corner = liberty::selectCorner(kit);
   const std::string folder = scratch("rest_xnor3");
-  const std::string netlist = fs::absolute("build/extracted/sky130_fd_sc_hd__xnor3_1.spice");
-  spice::CellBench bench;
-  bench.title = "xnor3_1 at rest";
-  bench.verb = "test";
-  bench.cell = "sky130_fd_sc_hd__xnor3_1";
-  bench.netlist = netlist;
-  bench.model_file = kit.model_file;
-  bench.model_section = kit.model_section;
-  bench.options = "noinit klu " + spice::Tolerances().text();
-  bench.temperature = corner.temperature;
-  bench.ports = spice::subcircuitPorts(netlist, bench.cell);
-  bench.supplies = {{kit.power_pin, corner.voltage}, {kit.nwell_pin, corner.voltage},
-                    {kit.ground_pin, 0.0}, {kit.pwell_pin, 0.0}};
-  bench.inputs = {"A", "B", "C"};
-  bench.outputs = {"X"};
-  const std::string deck = folder + "/xnor3_1.sp";
-  std::ofstream(deck) << spice::cellDeck(bench);
+  const std::string deck =
+      extracted::cellDeck(folder, "xnor3_1", {"A", "B", "C"}, {"X"}, {}, "xnor3_1 at rest");
 
   RunRequest full;
-  full.deck = fs::absolute(deck).string();
+  full.deck = deck;
   full.options = spice::Tolerances().text();
   full.alters = {spice::pwlAlter("A", {{0, 0.0}, {20e-12, 0.0}, {103.3e-12, 1.8}}),
                  spice::pwlAlter("B", {{0, 0.0}, {20e-12, 0.0}}),

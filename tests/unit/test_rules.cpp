@@ -9,7 +9,7 @@
 #include <gtest/gtest.h>
 
 #include "app/rules.h"
-#include "arcs/function.h"
+#include "cell_cases.h"
 #include "liberty/kit.h"
 #include "spice/pool.h"
 
@@ -59,25 +59,6 @@ liberty::Cell cell(double delay, double slew) {
   return cell;
 }
 
-// The extracted inv_1 as a one-cell block on a small grid, as the gray-box tests take it.
-arcs::Subject inverterBlock() {
-  arcs::Subject subject;
-  subject.name     = "sky130_fd_sc_hd__inv_1";
-  subject.netlist  = "build/extracted/sky130_fd_sc_hd__inv_1.spice";
-  subject.function.name = subject.name;
-  subject.function.pins = {{"A", "input", "", ""}, {"Y", "output", "!A", ""}};
-  subject.area     = 4.0;
-  subject.candidates = [](const std::string& input, const std::string& output,
-                          arcs::ArcType type) {
-    if (type != arcs::ArcType::Combinational) return std::vector<arcs::Candidate>{};
-    return arcs::enumerateCandidates(*arcs::Expression::parse("!A"), {"A"}, input, output);
-  };
-  subject.driver_state = [](const arcs::Candidate& candidate) {
-    return std::string("u1 ") + spice::edgeName(candidate.output_edge);
-  };
-  subject.neighbours = [](const std::string&) { return std::vector<std::string>{}; };
-  return subject;
-}
 
 }  // namespace
 
@@ -247,7 +228,7 @@ TEST(RuleReplay, InverterBlockReplaysItsOwnIndex) {
   const arcs::Settings settings;
   spice::WorkerPool pool(2, folder + "/workers", folder + "/cache", DEGRAY_BINARY);
   arcs::CellCharacteriser first(pool, kit, corner, settings, folder + "/decks");
-  const arcs::CellReport made = first.characterise(inverterBlock());
+  const arcs::CellReport made = first.characterise(extracted::inverterBlock());
   ASSERT_TRUE(made.passed);
   ASSERT_TRUE(made.left_out.empty()) << made.left_out.front();
   std::vector<arcs::IndexedRun> index;
@@ -258,7 +239,7 @@ TEST(RuleReplay, InverterBlockReplaysItsOwnIndex) {
                               DEGRAY_BINARY);
   replaying.replay(replayOf(index));
   arcs::CellCharacteriser again(replaying, kit, corner, settings, folder + "/replay_decks");
-  const arcs::CellReport replayed = again.characterise(inverterBlock());
+  const arcs::CellReport replayed = again.characterise(extracted::inverterBlock());
   ASSERT_TRUE(replayed.passed);
   EXPECT_EQ(replaying.counts().simulated, 0);
   EXPECT_EQ(replayed.runs.size(), made.runs.size());
