@@ -324,6 +324,13 @@ arcs::Subject blockSubject(const std::string& source, const liberty::Kit& kit,
 // Verb
 // ---------------------------------------------------------------------------
 
+arcs::Settings blockSettings() {
+  arcs::Settings settings;
+  settings.centre_setters = true;
+  settings.promotion_diagonals = true;
+  return settings;
+}
+
 int block(int argc, char** argv) {
   po::options_description options("degray block");
   options.add_options()
@@ -375,7 +382,7 @@ int block(int argc, char** argv) {
 
   // Committed gray boxes must have been made from the core netlists just written, under this
   // build's deck template, options, step rule and measurement
-  const arcs::Settings settings;
+  const arcs::Settings settings = blockSettings();
   if (values.count("digests")) {
     const std::string file = values["digests"].as<std::string>();
     try {

@@ -11,6 +11,11 @@
 
 namespace degray::app {
 
+// The method's settings for gray boxes: those of cells with the rules that the study of the
+// method datasheet, section 17, took for blocks, the setters rule of refinement check points
+// and the diagonals rule of promotion.
+arcs::Settings blockSettings();
+
 // degray block: reads each block's Verilog, wiring and contexts, writes its core netlist, flat
 // netlist and promoted SPEF, and runs the read-back checks. Returns 1 when a check fails. With
 // --characterise, it then characterises each gray box on its core netlist.

@@ -11,6 +11,7 @@
 #include <iostream>
 #include <map>
 #include <set>
+#include <sstream>
 #include <stdexcept>
 
 #include <boost/program_options.hpp>
@@ -33,7 +34,8 @@ std::vector<Rule> studiedRules() {
   const arcs::Margin step_limit{0.001, 0.1e-12};
   std::vector<Rule> rules;
 
-  Rule method{"method", "the method as it stands", arcs::Settings()};
+  Rule method{"method", "the method before the study: every tabled candidate at every check point "
+                        "and every survivor at every centre of the base grid", arcs::Settings()};
   rules.push_back(method);
 
   Rule ties = method;
@@ -57,9 +59,15 @@ std::vector<Rule> studiedRules() {
   diagonals.settings.promotion_diagonals = true;
   rules.push_back(diagonals);
 
+  Rule two = setters;
+  two.name = "setters and diagonals";
+  two.text = "the setters rule and the diagonals rule together";
+  two.settings.promotion_diagonals = true;
+  rules.push_back(two);
+
   Rule all = ties;
   all.name = "ties, setters and diagonals";
-  all.text = "the three above together";
+  all.text = "the three rules together";
   all.settings.centre_setters = true;
   all.settings.promotion_diagonals = true;
   rules.push_back(all);
@@ -286,6 +294,7 @@ int rules(int argc, char** argv) {
         "grid | validation | other | all | a written point | not in the index | delay move | "
         "slew move |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
 
+  std::ostringstream by_block;
   bool complete = true;
   for (const Rule& rule : chosen) {
     std::cout << "rule " << rule.name << "\n" << std::flush;
@@ -327,7 +336,20 @@ int rules(int argc, char** argv) {
     for (const std::string& table : moves.missing)
       md << "\nRule " << rule.name << " did not write " << table << ".\n";
     complete = complete && moves.missing.empty();
+    for (const arcs::CellReport& report : run.reports) {
+      const RuleRuns own = countRuns({report});
+      by_block << "| " << rule.name << " | " << report.cell << " | " << own.all << " | "
+               << own.written_points << " | "
+               << (own.written_points > 0 ? format("%.2f", static_cast<double>(own.all) /
+                                                               own.written_points)
+                                          : std::string("-"))
+               << " |\n";
+    }
   }
+  md << "\nThe table gives each rule's runs and written points block by block.\n\n"
+        "| rule | block | runs | written points | runs a written point |\n"
+        "|---|---|---|---|---|\n"
+     << by_block.str();
   md.close();
   std::cout << "wrote " << folder << "/rules.md\n";
   return complete ? 0 : 1;
