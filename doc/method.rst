@@ -187,7 +187,8 @@ line (section 4.7) and the digest of every committed sample (section 14).
      - the lead, the ramp, four expected delays and ten expected slews, and at least six chunks
        after the ramp
    * - A run that reaches its window before it may end
-     - fails, and runs once more in a window twice as long with the same chunk
+     - fails, and runs once more in a window twice as long with the same chunk, up to three times
+       in a gray box
 
 A chunk's expected slew is the best estimate of the run's own slew: the scout curve at the run's
 load, raised to the candidate's measured floor of section 4.4, or the measured slew when the step
@@ -1014,6 +1015,12 @@ every other input low. A three-state output's capacitance sweeps the inputs of i
 On the pair block these took 32 and 4 runs in run ci-18b, where every level of every other input
 took 160 and 32 in the scratch run probe, which is not recorded.
 
+A gray box chooses its full tables and check points by two rules that cells do not take, from
+the study of section 17. A survivor without a full table is weighed at the centres of the base
+grid's cells on the grid's two diagonals, not at every centre. A refinement check point runs only
+the candidates that are slowest at a corner of its cell. In study rules-22a the two together
+saved 855 of ci_block's 6,587 runs and moved no entry.
+
 A table that misses, at the refinement's closing check, at a validation point or in a failed run,
 leaves its arc out of the gray box. The arc is listed with its error in the report and in
 left_out.txt, and ``degray block`` ends with exit status 1, so CI fails on it. A cell is still left
@@ -1269,3 +1276,79 @@ deck.cpp to the main build's entries. In run ci-18b the locale was not yet fixed
 its copies LANG=C.UTF-8 where CI's shell set none, and the fault build of signoff/cells.toml found
 none of its 43 files in the cache and took 3.34 CPU minutes. With the locale fixed, in run ci-18c,
 it took 0.14 CPU minutes, and the five fault builds 0.64 CPU minutes in all.
+
+17 Rules of full tables and check points
+========================================
+
+Most runs of a gray box write no entry. Section 6.1 weighs every survivor without a full table at
+the centres of the base grid, and section 8 runs every tabled candidate at every check point.
+``degray rules`` replays other rules for these choices on a run index (section 4.8). It runs the
+method under each rule on a pool that serves every run from the index by its stimulus digest, at
+the largest step nearest its own, and simulates none. Each table that a rule writes is then read
+at the grid points of the library that the indexed run wrote, and its worst move is judged against
+0.1 ps or 0.1 % of the entry, whichever is larger. A rule that moves an entry past that limit, or
+that asks for a run the index does not hold, is not taken. The table gives the rules tried.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - What it changes
+   * - ties
+     - Of candidates within 0.1 ps or 0.1 % of the slowest at a probe, the first alone counts as
+       the slowest.
+   * - setters
+     - A refinement check point runs only the candidates that are slowest at a corner of its cell.
+   * - diagonals
+     - A survivor without a full table is weighed at the centres of the base grid's cells on the
+       grid's two diagonals alone.
+   * - setters and diagonals
+     - Both of the rules above.
+   * - ties, setters and diagonals
+     - The three rules together.
+
+Run blocks-22a is ``make gray-boxes`` on ci_block and pulse_block with the code of run blocks-20a,
+in a clone of main at a327028, whose code is that run's with the run index and its stimulus
+digest, before runs ended at rest. Its library equals that of run blocks-20a byte for byte, and its run index holds the 8,818 runs of both blocks, 7,196 of them simulated in
+the run. Study rules-22a is ``make rules`` on that index and library with the binary of main at
+1c19b75. runs/rules/rules.md holds its report. The method's own replay asks for 7,800 runs, not
+8,818, because the index serves each of the 1,018 first runs whose window proved short with the
+figures of its wider run. The table gives the study's figures for the two blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Runs, ci_block and pulse_block
+     - Runs a written point, ci_block and pulse_block
+     - Worst move against its limit
+   * - method
+     - 6,587 and 1,213
+     - 4.73 and 4.07
+     - none
+   * - ties
+     - 5,667 and 1,213
+     - 4.07 and 4.07
+     - 4.11, -0.752 ps in ci_block's A to CO fall_transition
+   * - setters
+     - 6,284 and 1,146
+     - 4.51 and 3.85
+     - none
+   * - diagonals
+     - 6,035 and 1,165
+     - 4.34 and 3.91
+     - none
+   * - setters and diagonals
+     - 5,732 and 1,098
+     - 4.12 and 3.68
+     - none
+   * - ties, setters and diagonals
+     - 4,572 and 1,098
+     - 3.28 and 3.68
+     - 4.11, the move of ties
+
+The ties rule drops a candidate that equals the slowest at its probes but not elsewhere in the
+table, and is not taken. Gray boxes take the setters and diagonals rules together, as section 15.2
+gives. Cells keep the rules of sections 6.1 and 8, with which run cells-22a was made, so no
+committed cell changes. None of the rules reaches the goal of two runs a written point. Full
+tables alone cost ci_block 2,068 runs for 1,392 written points in the study, and validation 840.

@@ -326,8 +326,13 @@ arcs::Subject blockSubject(const std::string& source, const liberty::Kit& kit,
 
 arcs::Settings blockSettings() {
   arcs::Settings settings;
-  settings.centre_setters = true;
+  settings.centre_setters      = true;
   settings.promotion_diagonals = true;
+
+  // A block's run rests only when its other outputs do, and a late output through a long path
+  // can still be moving at twice the measured output's window, so a failed run is widened three
+  // times.
+  settings.window_widenings    = 3;
   return settings;
 }
 

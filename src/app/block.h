@@ -13,7 +13,7 @@ namespace degray::app {
 
 // The method's settings for gray boxes: those of cells with the rules that the study of the
 // method datasheet, section 17, took for blocks, the setters rule of refinement check points
-// and the diagonals rule of promotion.
+// and the diagonals rule of promotion, and three widenings of a failed run's window.
 arcs::Settings blockSettings();
 
 // degray block: reads each block's Verilog, wiring and contexts, writes its core netlist, flat

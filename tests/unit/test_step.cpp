@@ -18,6 +18,7 @@
 
 #include <sys/wait.h>
 
+#include "app/block.h"
 #include "app/steps.h"
 #include "arcs/digest.h"
 #include "arcs/step.h"
@@ -427,7 +428,7 @@ TEST(GrayBoxDigest, CoreNetlistChangedByOneElementFails) {
                               " > " + folder + "/out.txt 2>&1";
   ASSERT_EQ(std::system(command.c_str()), 0);
   const std::string core = folder + "/tt_025C_1v80/blocks/pair_block.sp";
-  const Settings settings;
+  const Settings settings = blockSettings();
   const std::string digest = subjectDigest(digestSources(core, settings));
 
   const auto [same, same_text] = blockWithDigests("gray_box_digest_same", "pair_block " + digest + "\n");
