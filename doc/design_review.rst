@@ -766,8 +766,9 @@ a measurement at the same review. The table gives each with what covers it in th
      - The study's table in the method datasheet.
      - Built as a run index in every job, with a stimulus digest that lets a later rule find the
        same experiment. The cache of run blocks-20a was not on the machine, so run blocks-22a made
-       its figures again from an empty cache with its code and wrote the index, which
-       ``degray rules`` replays.
+       its figures again from an empty cache with its code and wrote the index. Study rules-22a
+       replayed six rules on it, and the method datasheet, section 17, gives its table. Gray
+       boxes took the setters and diagonals rules, which moved no entry.
    * - E5
      - Budget lines disagreed with measured costs: 3 CPU hours for 2,500 runs allow 4.32 s a run
        against 7.25 s measured, and the pair block's 1,500 runs at 0.95 s are 23.7 CPU minutes
