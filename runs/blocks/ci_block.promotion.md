@@ -1,6 +1,6 @@
 # Promotion of ci_block
 
-Written by `degray block` in run blocks-1 from tests/cases/blocks/ci_block/ci_block.wires.
+Written by `degray block` in run blocks-22c from tests/cases/blocks/ci_block/ci_block.wires.
 
 ## 1 Port nets
 

@@ -1,6 +1,6 @@
 # Promotion of pulse_block
 
-Written by `degray block` in run blocks-20a from tests/cases/blocks/pulse_block/pulse_block.wires.
+Written by `degray block` in run blocks-22c from tests/cases/blocks/pulse_block/pulse_block.wires.
 
 ## 1 Port nets
 
