@@ -777,7 +777,9 @@ a measurement at the same review. The table gives each with what covers it in th
      - Each line is checked against the mean cost of a run measured under the adopted end rule.
      - The CI budget of the method datasheet.
      - Built in the datasheet's budget table, which gives each line with its measured run and
-       the load beside it.
+       the load beside it. Under runs that end at rest ci_block cost 7.22 CPU s a run and
+       788.1 CPU minutes in runs blocks-22b and blocks-22c, and both lines stay missed, pending
+       as degray:budget:ci_block and degray:budget:pair_block.
    * - E6
      - A non_unate arc has one table for both input edges, so a comparison of one input edge
        at a time fails where an xor's two edges differ by more than the bound.

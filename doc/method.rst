@@ -851,16 +851,19 @@ large_block and pulse_block into build/tt_025C_1v80/blocks/degray_blocks_main.li
 (``make gray-boxes``). signoff/blocks_main.toml, which includes the locked limits of
 signoff/blocks.toml, judges those gray boxes against their core netlists (``make signoff-main``),
 since a six-cell gray box alone takes signoff about 46 CPU minutes. ``make record-blocks`` then
-copies the library, its digests, its report and signoff's last line into runs/blocks. Run
-blocks-20a made the gray boxes of ci_block and pulse_block this way, and section 15.7 gives its
-figures. large_block's gray box has not been characterised, and signoff/pending says so.
+copies the library, its digests, its report and signoff's last line into runs/blocks. Runs
+blocks-22b and blocks-22c made the gray boxes of ci_block and pulse_block this way, and section
+15.7 gives their figures. large_block's gray box has not been characterised, and signoff/pending
+says so with its estimate.
 
 ``make sample`` first prints an estimate, the CPU minutes of every subject in the committed
 reports and their sum over the workers, and names each block that has no committed figure. From
-the committed report of run cells-17 it gives 190 CPU minutes for the ten cells, 32 minutes on six
-workers, against the 33 min 46 s that the run took. A block's committed CPU counts only the runs
+the committed reports of runs cells-22a and blocks-22c it gives 397 CPU minutes for the ten cells
+and the two gray boxes, 50 minutes on eight workers, and names large_block. A block's committed CPU counts only the runs
 that its run simulated, not those that the result cache served, so the estimate of a block falls
-short of a run with an empty cache. Each arc prints a line once validation has made its tables
+short of a run with an empty cache. The committed report of run blocks-22c gives 259.7 CPU
+minutes for ci_block and none for pulse_block, where section 15.7 gives 824.3 for the two blocks
+from an empty cache, and signoff/pending carries the gap as degray:estimate. Each arc prints a line once validation has made its tables
 final, and each subject a line as it finishes.
 
 CI, through ``make check``,
@@ -1087,7 +1090,8 @@ the pair block's Z in this configuration.
 15.6 Results
 ------------
 
-Run ci-18b is ``.ci/run`` on a fresh clone with two workers. It characterised the pair block into
+Run ci-22a is ``.ci/run`` on a fresh clone of main at 04938d6 with two workers, beside six
+workers of other work on eight cores. It characterised the pair block into
 build/tt_025C_1v80/blocks/degray_blocks.lib, and runs/blocks/report.md holds its report with the
 verdict of ``signoff run signoff/blocks.toml`` in the same run. The table gives its main figures.
 
@@ -1095,7 +1099,7 @@ verdict of ``signoff run signoff/blocks.toml`` in the same run. The table gives 
    :header-rows: 1
 
    * - Figure
-     - Run ci-18b
+     - Run ci-22a
    * - Arcs and tables written, of them left out
      - 6 and 12, none left out
    * - Candidates, kept after the probes, fully tabled
@@ -1105,13 +1109,13 @@ verdict of ``signoff run signoff/blocks.toml`` in the same run. The table gives 
    * - max_capacitance of X and Z, as written
      - 282.90 fF and 562.46 fF, Z with its own 15.10 fF
    * - ngspice runs, of them refinement and full tables
-     - 2,186, of them 1,031 and 660
+     - 2,074, of them 943 and 660
    * - Runs a written table point (goal 2)
-     - 2.41
+     - 2.29
    * - Mean CPU of a run
-     - 0.939 s
+     - 0.677 s, 0.695 s at the tables' fastest corners and 0.472 s at the slowest
    * - Worst unseen-point error, as a share of the bound
-     - 0.40 in slew (X_fb to Z fall, 2.11 ps on 104.8 ps), 0.35 in delay (X_fb to Z fall, -6.26 ps on 353.4 ps)
+     - 0.40 in slew (X_fb to Z fall, 2.11 ps on 104.8 ps), 0.35 in delay (X_fb to Z fall, -6.25 ps on 353.4 ps)
    * - Largest share of the step test at either corner (limit 1)
      - 0.15 (three_state_enable OE_B to Z fall, slowest corner)
    * - Playback of the gray box, points missed
@@ -1128,24 +1132,33 @@ as they should.
 
 The pair block is over its CI lines of 1,500 runs and 20 CPU minutes. A two-cell block costs a
 run about three times a cell's, and each of its 15 fully tabled candidates costs about a cell's
-runs: its 49 base points, 36 cell centres in the first round of refinement whether or not a
-table grows, and the points that refinement adds. signoff/pending carries the miss as
-degray:budget:pair_block.
+runs: its 49 base points, its 12 validation points, the refinement centres at which it sets a
+corner and the points that refinement adds. Run ci-18b, before runs ended at rest and before
+the rules of section 17, took 2,186 runs and 34.6 CPU minutes. signoff/pending carries the miss
+as degray:budget:pair_block.
 
 15.7 Main job
 -------------
 
-Run blocks-20a is ``make gray-boxes`` with BLOCKS set to ci_block and pulse_block and seven
-workers, in a clone of main at 3dc005d. The playback below and ``make signoff-main`` ran on its
-build folder afterwards, signoff with the clone at 45fdd03, whose changes add a tested function for
-a pulse's load axis with the same results, the playback target and the rows of signoff/pending.
-runs/blocks/degray_blocks_main.lib holds the two gray boxes, runs/blocks/digests.txt their digests,
-and runs/blocks/main.report.md the report with signoff's last line. The result cache served 7,792
-of its 8,818 runs. Those figures came from scratch runs of the same decks and measurement source,
-ci-probe and mj-a for ci_block and pb1 and pb2 for pulse_block, none of which is recorded. The CPU time that the
-report gives is therefore that of the 1,026 runs simulated in blocks-20a, not the blocks' cost.
-Run ci-probe measured 7.2 CPU s a run of ci_block, and run pb2 3.55 CPU s a run of pulse_block. The
-table gives the main figures of run blocks-20a.
+The main job's gray boxes of ci_block and pulse_block come from two runs in one clone of main,
+each ``make gray-boxes`` with BLOCKS set to the two blocks. Run blocks-22b ran at 1c19b75 from an
+empty cache with seven workers, beside two workers of run pair-22c. It wrote pulse_block whole
+and left six arcs of ci_block out, A, B and CI to Z rise and to CO rise, because some of their
+runs still moved at the end of a window twice as long as the first. A block's run rests only
+when its other output does too, and Z moves through the longest path of the block. Run
+blocks-22c ran at 6b2c508, which widens such a run up to three times, with eight workers on the
+cache of run blocks-22b. It wrote both gray boxes whole. ``make signoff-main`` and
+``make playback-main`` ran on its build folder afterwards. runs/blocks/degray_blocks_main.lib
+holds the two gray boxes, runs/blocks/digests.txt their digests, runs/blocks/main.report.md the
+report of run blocks-22c with signoff's last line, and runs/blocks/main.playback.md the playback.
+
+The report of run blocks-22c gives the CPU of the 2,284 runs that it simulated, and the cache of
+run blocks-22b served the other 5,365. The runs and CPU of the table below are those of every run
+that run blocks-22c asked for, each with its CPU from the run index of whichever run simulated
+it. They are the method's cost from an empty cache, under a load of eight to nine runs on eight
+cores. Run blocks-22b also simulated 588 runs of ci_block, 46.5 CPU minutes, that run blocks-22c
+did not ask for, since the first runs of the six arcs then passed and changed which candidates
+were searched and tabled. The table gives the main figures.
 
 .. list-table::
    :header-rows: 1
@@ -1157,7 +1170,7 @@ table gives the main figures of run blocks-20a.
      - 10 and 20, none left out
      - 2 and 4, none left out
    * - Candidates, kept after the probes, fully tabled
-     - 70, 70, 47
+     - 70, 70, 52
      - 8, 8, 6
    * - Pulsing candidates, kept and dropped
      - 0 and 2
@@ -1168,25 +1181,36 @@ table gives the main figures of run blocks-20a.
    * - max_capacitance as written
      - CO 141.21 fF, Z 562.26 fF with its own 14.92 fF
      - X 141.33 fF
-   * - ngspice runs, of them simulated in the run
-     - 7,605, of them 1,026
-     - 1,213, none
+   * - ngspice runs from an empty cache
+     - 6,551
+     - 1,098
+   * - CPU from an empty cache
+     - 788.1 minutes, 7.22 s a run
+     - 36.2 minutes, 1.98 s a run
    * - Runs a written table point (goal 2)
-     - 5.46
-     - 4.07
+     - 4.71
+     - 3.68
+   * - Mean CPU of a run at the tables' fastest and slowest corners, run blocks-22b
+     - 10.82 s over 73 runs and 3.13 s over 64 runs
+     - 2.33 s over 14 runs and 2.44 s over 10 runs
    * - Largest share of the step test at either corner (limit 1)
-     - 0.14 (combinational A to CO rise, fastest corner, and three_state_enable OE_B to Z fall,
-       slowest corner)
-     - 0.68 (combinational P to X rise, slowest corner)
+     - 0.14 (three_state_enable OE_B to Z fall, slowest corner)
+     - 0.63 (combinational P to X rise, slowest corner)
    * - Worst unseen-point error, delay and slew
-     - 13.32 ps (1.20 %, CI to CO fall) and 14.47 ps (1.73 %, OE_B to Z enable rise)
+     - -13.32 ps (-1.20 %, CI to CO fall) and 14.47 ps (1.73 %, OE_B to Z enable rise)
      - 21.43 ps (1.30 %, P to X fall) and 1.92 ps (1.12 %, P to X fall)
 
-ci_block took 7,605 runs against its line of 2,500 (architecture section 7). Full tables took
-2,330 of them, for 47 of its 70 candidates. Refinement took 2,536, the cell centres of the other
-survivors 1,060, validation 1,034, the probes 335 and the maximum capacitance searches 176.
-1,018 runs were first runs whose window, taken from the output's scout, was too short, and each
-was run again wider. The miss stands in signoff/pending as degray:budget:ci_block.
+ci_block's 6,551 runs went to full tables 2,489, refinement 2,189, validation 978, the probes
+318, promotion 247, the maximum capacitance searches 186, the step test 104 and the rest 40. 597
+of them were first or second runs whose window proved short, 488 because an inner node still
+moved and 109 because Z did, and 24 needed a third window. A run at a table's fastest corner
+costs three times one at its slowest, since its chunk is the least chunk of 100 ps and the run
+waits for the whole block. The lines of architecture section 7 are two runs a written point and
+3 CPU hours, and ci_block misses both, as degray:budget:ci_block records.
+
+Every number of the two gray boxes lies within 8.9e-5 in the library's units, ns and pF, and
+within 0.018 % of the library of run blocks-20a, made with fixed windows, and each table has the
+same grid.
 
 The four pulses of P in pulse_block are kept. They reach the slew threshold of their return edge
 up to 3.09 fF (P rise with Q = 0), 119.87 fF (P fall with Q = 0), 61.97 fF (P rise with Q = 1) and
@@ -1195,23 +1219,26 @@ up to 3.09 fF (P rise with Q = 0), 119.87 fF (P fall with Q = 0), 61.97 fF (P ri
 the select of mux4_1 with both data pins high gives X in the kit's function, and the two pulses of
 S that it makes are dropped, since Z moves by less than 0.001 of the swing.
 
-``signoff run signoff/blocks_main.toml`` ended SIGNOFF OPEN on the gray boxes of run blocks-20a.
+``signoff run signoff/blocks_main.toml`` ended SIGNOFF OPEN on the gray boxes of run blocks-22c.
 Every item of ci_block's CO and of pulse_block's Q to X passes, and so do the logic and lock
 checks. Three kinds of item are open, each in signoff/pending. signoff loads Z with the index as
-external load, so 24 items of ci_block's Z miss by 12.5 to 41.0 ps, and for each of them the table
-read at the index plus Z's 14.92 fF lies within 3.2 ps of signoff's figure, against bounds of 2.1
+external load, so 24 items of ci_block's Z miss by 12.5 to 40.9 ps, and for each of them the table
+read at the index plus Z's 14.92 fF lies within 3.11 ps of signoff's figure, against bounds of 2.1
 to 26.5 ps. Each stands as a 'tool:' row with both figures. signoff takes an arc's edges from the
 Boolean function, which holds no pulse, so it finds P to X of pulse_block against the function and
 simulates none of it. That item stands as a 'tool:' row, and the unseen-point check of P to X
 stands in. large_block is not in the library.
 
-The playback of section 15.4 ran on ci_block's gray box in the same clone, with the command that
-``make playback-main`` now gives. It played Z's tables at two points each, Z's capacitance and the
-max_capacitance of CO and Z, 55 points in 70.6 CPU minutes, and none missed. runs/blocks/main.playback.md holds its
-report.
+The playback of section 15.4 ran on ci_block's gray box of run blocks-22c with
+``make playback-main`` and six workers. It played Z's tables at two points each, Z's capacitance
+and the max_capacitance of CO and Z, 55 points in 660 runs and 137.9 CPU minutes beside the two
+workers of run ci-22a, and none missed. runs/blocks/main.playback.md holds its report.
 
-large_block was not characterised, since ci_block alone took 7,605 runs, and no run was started
-for it. Its gray box, with the CO_fb cut of case S1, stands in signoff/pending.
+large_block has 530 candidates in 36 tables, against ci_block's 70 in 20. The scratch run
+large-probe, which is not recorded, took about 8 CPU s a run over its first 42 runs. Scaled from
+ci_block by tables its gray box would take about 12,000 runs, and by candidates about 50,000, so
+26 to 110 CPU hours at that cost. No run was started for it, and its gray box, with the CO_fb cut
+of case S1, stands in signoff/pending as degray:blocks.
 
 16 CI budget
 ============
@@ -1219,54 +1246,60 @@ for it. Its gray box, with the CO_fb cut of case S1, stands in signoff/pending.
 ``make check`` times each stage with scripts/timed.sh, which adds the user and system time of
 every process that the stage started and reaped. signoff's copies inherit the stage log, so each
 fault build adds a line of its own, and the figure of a signoff stage less its fault builds is
-printed too. The table gives the lines of run ci-18b, two workers on a machine of eight cores
-with other work beside it, against the budget of architecture section 7.
+printed too. The table gives the lines of run ci-22a, two workers beside six of other work on a
+machine of eight cores, against the budget of architecture section 7.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - CPU minutes, run ci-18b
+     - CPU minutes, run ci-22a
      - Budget line
-   * - Build
-     - 5.14
-     - about 6 with the unit tests
+   * - Build and unit tests (379 tests)
+     - 14.09, 10.40 and 3.69
+     - 12.6
    * - Extraction
-     - 0.10
-     - -
-   * - Unit tests
-     - 1.96
+     - 0.18
      - -
    * - Five cells
-     - 16.13
+     - 10.85
      - 21
    * - Cell playback
-     - 0.52
+     - 0.76
      - -
    * - Mapping
      - 0.01
      - -
-   * - ci_block promotion
-     - 0.13
+   * - Promotion of ci_block, large_block and pulse_block
+     - 0.25
      - -
-   * - Pair block gray box, 2,186 runs
-     - 34.58
-     - 1,500 runs and 20
+   * - Pair block gray box, 2,074 runs, 0.695 s a run at the tables' fastest corners and 0.472 s
+       at the slowest
+     - 24.02
+     - 1,500 runs and 20, so at most 0.8 s a run
    * - Gray box playback
-     - 0.56
+     - 1.28
      - -
-   * - signoff/cells.toml without its fault build
-     - 0.78
-     - about 5
-   * - signoff/blocks.toml without its fault builds
-     - 1.30
-     - 8
+   * - Interface subject
+     - 0.01
+     - -
+   * - signoff/cells.toml and signoff/blocks.toml without their fault builds
+     - 3.65, 1.61 and 2.04
+     - about 6
    * - Fault builds, one of signoff/cells.toml and four of signoff/blocks.toml
-     - 3.90
-     - 10
+     - 1.25
+     - 0.8
    * - Total
-     - 65.11, 32.6 minutes on two cores
-     - 73, about 37 minutes on two cores
+     - 56.35, 28.2 minutes on two cores
+     - 77, about 39 minutes on two cores
+
+The run took 28 min 53 s of wall time. Three lines are missed under this load, the pair block's
+runs and CPU, the build with the unit tests, and the fault builds, and signoff/pending carries
+them as degray:budget:pair_block and degray:budget:ci-stages. The total stays within its line.
+The pair block's runs cost less than the 0.8 s a run that its CPU line needs, and its runs are
+over their line. ci_block's lines belong to the main job. Its line of 3 CPU hours for 2,786 runs
+needs 3.9 s a run, and section 15.7 gives 10.82 s at its tables' fastest corners and 3.13 s at
+the slowest, 7.22 s on average.
 
 The fault builds compile through ccache into a cache under the build folder. The source folder
 reaches only src/spice/deck.cpp as a definition, each build takes paths under its own root

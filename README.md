@@ -21,8 +21,11 @@ for the pair block, an a2bb2o_2 driving an ebufn_8, and signoff/blocks.toml judg
 job characterises the gray boxes of ci_block, large_block and pulse_block, whose output pulses
 through reconvergent paths, into one library that signoff/blocks_main.toml judges. runs/blocks
 holds the promotion reports, the pair block's gray-box report from CI, and the gray boxes of
-ci_block and pulse_block from the main job's run blocks-20a with their digests, report, playback
-and signoff's last line. large_block's gray box has not been characterised yet.
+ci_block and pulse_block from the main job's runs blocks-22b and blocks-22c with their digests,
+report, playback and signoff's last line. large_block's gray box has not been characterised,
+since its 530 candidates would take 26 to 110 CPU hours, as the method datasheet, section 15.7,
+gives. runs/rules holds the study that chose the rules of full tables and check points for gray
+boxes.
 
 doc/method.rst describes the cell and gray-box characterisation as a datasheet, with the step
 study that sets each run's largest step and the CI budget, doc/formats.rst the input formats of a block, and doc/promotion.rst the
