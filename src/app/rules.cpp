@@ -172,15 +172,6 @@ LibraryMoves libraryMoves(const std::vector<liberty::Cell>& reference,
 
 namespace {
 
-struct RuleRuns {
-  std::map<std::string, long> by_group;
-  long all = 0;
-  long missing = 0;                     // runs that the index could not serve
-  long written_points = 0;
-  long tabled = 0;
-  long candidates = 0;
-};
-
 std::string groupOf(const arcs::RunRecord& run) {
   if (run.stage == "refinement")
     return run.purpose == "grid" ? "refinement grid" : "refinement checks";
@@ -189,6 +180,8 @@ std::string groupOf(const arcs::RunRecord& run) {
     return run.purpose == "full table" ? "tables" : run.purpose;
   return "other";
 }
+
+}  // namespace
 
 RuleRuns countRuns(const std::vector<arcs::CellReport>& reports) {
   RuleRuns counts;
@@ -209,6 +202,8 @@ RuleRuns countRuns(const std::vector<arcs::CellReport>& reports) {
   }
   return counts;
 }
+
+namespace {
 
 std::string moveCell(const TableMove& move) {
   if (!move.measured)

@@ -4,6 +4,7 @@
 
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -58,6 +59,22 @@ struct LibraryMoves {
 
 LibraryMoves libraryMoves(const std::vector<liberty::Cell>& reference,
                           const std::vector<liberty::Cell>& replayed);
+
+// ---------------------------------------------------------------------------
+// Runs of a rule
+// ---------------------------------------------------------------------------
+
+// A rule's runs by group of the study's table, and the written points of the tables that passed.
+struct RuleRuns {
+  std::map<std::string, long> by_group;
+  long all = 0;
+  long missing = 0;                     // runs that the index could not serve
+  long written_points = 0;
+  long tabled = 0;
+  long candidates = 0;
+};
+
+RuleRuns countRuns(const std::vector<arcs::CellReport>& reports);
 
 // ---------------------------------------------------------------------------
 // Verb

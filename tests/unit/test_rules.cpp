@@ -160,6 +160,60 @@ TEST(LibraryMoves, TableTheReplayLacksIsListed) {
 }
 
 // ---------------------------------------------------------------------------
+// Runs of a rule
+// ---------------------------------------------------------------------------
+
+// By hand: block a has 4 runs and 3 x 2 grid points with 4 validation points written, block b
+// 1 run and a table that missed, so the two together give 5 runs for 10 written points.
+TEST(RuleRuns, GroupsAndWrittenPointsOfTwoBlocks) {
+  auto run = [](const std::string& stage, const std::string& purpose, bool ok,
+                const std::string& error) {
+    arcs::RunRecord record;
+    record.stage = stage;
+    record.purpose = purpose;
+    record.ok = ok;
+    record.error = error;
+    return record;
+  };
+  arcs::CellReport a;
+  a.cell = "a";
+  a.runs = {run("tables", "full table", true, ""), run("refinement", "grid", true, ""),
+            run("refinement", "centre", true, ""),
+            run("validation", "validation point", false, "not in the run index: stimulus 1")};
+  arcs::TableReport written;
+  written.candidates = 3;
+  written.tabled = 2;
+  written.slews = {1, 2, 3};
+  written.loads = {1, 2};
+  written.validation_points = 4;
+  a.tables = {written};
+
+  arcs::CellReport b;
+  b.cell = "b";
+  b.runs = {run("maximum capacitance", "search", false, "timestep too small")};
+  arcs::TableReport missed = written;
+  missed.failures = {"centre missed"};
+  b.tables = {missed};
+
+  const RuleRuns both = countRuns({a, b});
+  EXPECT_EQ(both.all, 5);
+  EXPECT_EQ(both.missing, 1);
+  EXPECT_EQ(both.written_points, 10);
+  EXPECT_EQ(both.tabled, 4);
+  EXPECT_EQ(both.candidates, 6);
+  EXPECT_EQ(both.by_group.at("tables"), 1);
+  EXPECT_EQ(both.by_group.at("refinement grid"), 1);
+  EXPECT_EQ(both.by_group.at("refinement checks"), 1);
+  EXPECT_EQ(both.by_group.at("validation point"), 1);
+  EXPECT_EQ(both.by_group.at("other"), 1);
+
+  const RuleRuns own = countRuns({b});
+  EXPECT_EQ(own.all, 1);
+  EXPECT_EQ(own.missing, 0);
+  EXPECT_EQ(own.written_points, 0);
+}
+
+// ---------------------------------------------------------------------------
 // Replay
 // ---------------------------------------------------------------------------
 
