@@ -856,15 +856,15 @@ blocks-22b and blocks-22c made the gray boxes of ci_block and pulse_block this w
 15.7 gives their figures. large_block's gray box has not been characterised, and signoff/pending
 says so with its estimate.
 
-``make sample`` first prints an estimate, the CPU minutes of every subject in the committed
-reports and their sum over the workers, and names each block that has no committed figure. From
-the committed reports of runs cells-22a and blocks-22c it gives 397 CPU minutes for the ten cells
-and the two gray boxes, 50 minutes on eight workers, and names large_block. A block's committed CPU counts only the runs
-that its run simulated, not those that the result cache served, so the estimate of a block falls
-short of a run with an empty cache. The committed report of run blocks-22c gives 259.7 CPU
-minutes for ci_block and none for pulse_block, where section 15.7 gives 824.3 for the two blocks
-from an empty cache, and signoff/pending carries the gap as degray:estimate. Each arc prints a line once validation has made its tables
-final, and each subject a line as it finishes.
+``make sample`` first prints an estimate, the CPU minutes of every subject in the committed reports
+and their sum over the workers, and names each block that has no committed figure. From the
+committed reports of runs cells-22a and blocks-22c it gives 397 CPU minutes for the ten cells and
+the two gray boxes, 50 minutes on eight workers, and names large_block. A block's committed CPU
+counts only the runs that its run simulated, not those that the result cache served, so the estimate
+of a block falls short of a run with an empty cache. The committed report of run blocks-22c gives
+259.7 CPU minutes for ci_block and none for pulse_block, where section 15.7 gives 824.3 for the two
+blocks from an empty cache, and signoff/pending carries the gap as degray:estimate. Each arc prints
+a line once validation has made its tables final, and each subject a line as it finishes.
 
 CI, through ``make check``,
 characterises inv_1, buf_1, nand2_1, nor2_1 and ebufn_8, and reads a2bb2o_2, mux4_1, fa_1,
@@ -1200,13 +1200,13 @@ were searched and tabled. The table gives the main figures.
      - -13.32 ps (-1.20 %, CI to CO fall) and 14.47 ps (1.73 %, OE_B to Z enable rise)
      - 21.43 ps (1.30 %, P to X fall) and 1.92 ps (1.12 %, P to X fall)
 
-ci_block's 6,551 runs went to full tables 2,489, refinement 2,189, validation 978, the probes
-318, promotion 247, the maximum capacitance searches 186, the step test 104 and the rest 40. 597
-of them were first or second runs whose window proved short, 488 because an inner node still
-moved and 109 because Z did, and 24 needed a third window. A run at a table's fastest corner
-costs three times one at its slowest, since its chunk is the least chunk of 100 ps and the run
-waits for the whole block. The lines of architecture section 7 are two runs a written point and
-3 CPU hours, and ci_block misses both, as degray:budget:ci_block records.
+ci_block's 6,551 runs went to full tables 2,489, refinement 2,189, validation 978, the probes 318,
+promotion 247, the maximum capacitance searches 186, the step test 104 and the rest 40. 597 of them
+were first or second runs whose window proved short, 488 because an inner node still moved and 109
+because Z did, and 24 needed a third window. A run at a table's fastest corner costs about three
+times one at its slowest. Such a run has the least chunk of 100 ps and ends only when the whole
+block rests, and its cost was not broken down further. The lines of architecture section 7 are two
+runs a written point and 3 CPU hours, and ci_block misses both, as degray:budget:ci_block records.
 
 Every number of the two gray boxes lies within 8.9e-5 in the library's units, ns and pF, and
 within 0.018 % of the library of run blocks-20a, made with fixed windows, and each table has the
@@ -1341,12 +1341,13 @@ that asks for a run the index does not hold, is not taken. The table gives the r
      - The three rules together.
 
 Run blocks-22a is ``make gray-boxes`` on ci_block and pulse_block with the code of run blocks-20a,
-in a clone of main at a327028, whose code is that run's with the run index and its stimulus
-digest, before runs ended at rest. Its library equals that of run blocks-20a byte for byte, and its run index holds the 8,818 runs of both blocks, 7,196 of them simulated in
-the run. Study rules-22a is ``make rules`` on that index and library with the binary of main at
-1c19b75. runs/rules/rules.md holds its report. The method's own replay asks for 7,800 runs, not
-8,818, because the index serves each of the 1,018 first runs whose window proved short with the
-figures of its wider run. The table gives the study's figures for the two blocks.
+in a clone of main at a327028, whose code is that run's with the run index and its stimulus digest,
+before runs ended at rest. Its library equals that of run blocks-20a byte for byte, and its run
+index holds the 8,818 runs of both blocks, 7,196 of them simulated in the run. Study rules-22a is
+``make rules`` on that index and library with the binary of main at 1c19b75. runs/rules/rules.md
+holds its report. The method's own replay asks for 7,800 runs, not 8,818, because the index serves
+each of the 1,018 first runs whose window proved short with the figures of its wider run. The table
+gives the study's figures for the two blocks.
 
 .. list-table::
    :header-rows: 1
