@@ -14,8 +14,8 @@ build/tt_025C_1v80/cells/degray_cells.lib, three-state arcs included, and the st
 sets the largest step of every run. Section 15 gives how the same stages make the gray box of a
 block, build/tt_025C_1v80/blocks/degray_blocks.lib, and section 16 the CI budget. The figures of
 sections 10, 13, 15 and 16 name the runs that made them. The promoted wiring of a block is
-described in the Foliation and promotion datasheet. The gray boxes of the main job's blocks are not
-built yet, and signoff/pending lists them.
+described in the Foliation and promotion datasheet. The gray boxes of ci_block and pulse_block are
+built (section 15.7). Only large_block's gray box is not built, and signoff/pending lists it.
 
 2 Corner and units
 ==================
@@ -298,8 +298,10 @@ An arc joins an input to an output whose function depends on it. For every input
 enumerates the levels of the other inputs and keeps each assignment under which the output
 toggles. Each kept assignment is a candidate, tagged with its output edge. A table holds one
 output edge of an arc, and its candidates come from either input edge, so a non_unate table holds
-the slowest of both input edges. A cell with two outputs, such as fa_1, has the arcs of each
-output, and a run loads the other output with 0.5 fF.
+the slowest of both input edges. A timed path through such an arc is therefore pessimistic, and
+paths through the non_unate arcs of fa_1, mux4_1 and xnor3_1 fail the specification's 10 % bound
+on whole timed paths. A cell with two outputs, such as fa_1, has the arcs of each output, and a
+run loads the other output with 0.5 fF.
 
 Every candidate is simulated at the four corners and the middle point of the base grid. A
 candidate more than 3 % below the slowest, in delay and in slew, at all five probes is dropped.

@@ -224,7 +224,8 @@ Until the gray box exists, ``degray block`` writes BLOCK_stub.lib, a Liberty cel
 box's pins and no arcs, and BLOCK_harness.v, a module whose ports are the physical ports. The
 harness declares one wire for each logical port, joins the physical ports to it with ``assign``,
 and instantiates the gray box as ``core``. A physical port named like its logical port is that
-wire already.
+wire already. A context that leaves a physical input open is timed with its own harness and SPEF
+(section 6), since BLOCK_harness.v makes an open input a second driver of its net.
 
 6 Read-back checks
 ==================
@@ -523,5 +524,3 @@ size is bounded by the interface comparison.
   not modelled. A met1 crossing of a met2 wire, both 0.14 um wide, couples 2.6 aF by overlap
   alone, where Magic extracts 33.9 aF with the fringe (Design review, section 6, finding P10).
 - The substrate capacitance under a crossing is not reduced by the shape below it.
-- The SPEF writes every physical port as a port. A context that leaves a physical input open
-  needs that input as an inner node of the SPEF, which comes with the interface comparator.
